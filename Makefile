@@ -1,0 +1,40 @@
+LEAVES := nutsa_halfcell nutsa_bitcell nutsa_precharge nutsa_writedrv nutsa_senseamp nutsa_outlatch \
+	nutsa_inlatch nutsa_predec nutsa_wldrv nutsa_delaychain nutsa_ctrl
+NETLISTS := $(LEAVES:%=build/netlist/%.spice)
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlists schematics ic read test pytest signoff clean
+
+all: netlists read
+
+netlists: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem
+build/netlist/%.spice: xschem/%.sch xschem/nutsa_halfcell.sym
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+		--tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
+		-o $(CURDIR)/build/netlist -N $*.spice $<
+
+# typed-out sources, committed with their scripts
+schematics:
+	$(PYTHON) xschem/leaves.py
+ic:
+	$(PYTHON) benches/ic.py
+
+read: netlists
+	signoff sim signoff/nutsa.toml read --corner typical
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
+
+test: pytest signoff
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,40 @@
+#!/usr/bin/env python3
+"""Types out the .ic files that set every bitcell and output latch of the macro before a run."""
+
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from nutsa.pattern import WORDS, checkerboard, inverse
+from nutsa.post import BITS, READ_WORD
+
+
+def state(name, cell, q_out):
+    """cell(word, bit) gives each stored bit, q_out(bit) each output latch."""
+    lines = [f"* {name}, typed out by benches/ic.py"]
+    for bit in range(BITS):
+        for word in range(WORDS):
+            value = cell(word, bit)
+            lines.append(f".ic v(xdut.xcol{bit}.xr{word}.q)={{{value}*vdd}} v(xdut.xcol{bit}.xr{word}.qb)={{{1 - value}*vdd}}")
+    for bit in range(BITS):
+        value = q_out(bit)
+        lines.append(f".ic v(xdut.xq{bit}.qi)={{{value}*vdd}} v(xdut.xq{bit}.qn)={{{1 - value}*vdd}}")
+    return "\n".join(lines) + "\n"
+
+
+def stored(image):
+    return lambda word, bit: image(word) >> bit & 1
+
+
+STATES = {
+    # read bench: the first read of each word moves every Q bit
+    "read": (stored(checkerboard), lambda bit: 1 - (READ_WORD >> bit & 1)),
+    # pattern halves: each write flips every cell
+    "inverse": (stored(inverse), lambda bit: 0),
+    "checker": (stored(checkerboard), lambda bit: 0),
+}
+
+if __name__ == "__main__":
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).resolve().parent / "ic")
+    for name, (cell, q_out) in STATES.items():
+        (folder / f"{name}.ic").write_text(state(name, cell, q_out))

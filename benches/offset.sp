@@ -1,0 +1,49 @@
+* nutsa sense amplifier offset: column alone, binary search on the bitline difference
+
+.param vdd=1.2 vdda=1.35
+.param dv=0 te=50p
+
+Vvdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+
+* bitlines held through 2 kohm near the precharge level
+Vbl pbl 0 {vdd - 30m + dv/2}
+Vblb pblb 0 {vdd - 30m - dv/2}
+Rbl pbl bl 2k
+Rblb pblb blb 2k
+
+* precharge off, writes off, every wordline low, SAE at 1 ns
+Vpchb ppchb 0 {vdd}
+Vlow plow 0 0
+Vsae psae 0 PWL(0 0 1n 0 {1n+te} {vdd})
+XBPCHB pchb ppchb vbench 0 sg13g2_buf_4
+XBWE we plow vbench 0 sg13g2_buf_1
+XBD d plow vbench 0 sg13g2_buf_1
+XBSAE sae psae vbench 0 sg13g2_buf_8
+
+XDUT 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb we d sae so sob bl blb vdd 0 nutsa_column
+
+* its own output latch as the load
+XLOAD so sob 0 q vdd 0 nutsa_outlatch
+
+.control
+let low = -0.06
+let high = 0.06
+let step = 0
+while step < 12
+  let middle = (low + high) / 2
+  alterparam dv = $&middle
+  reset
+  tran 10p 2n
+  let last = length(time) - 1
+  * SOB falls when the amplifier sees BL above BLB
+  if v(so)[last] > v(sob)[last]
+    let high = middle
+  else
+    let low = middle
+  end
+  let step = step + 1
+end
+let offset_mv = (low + high) / 2 * 1000
+print offset_mv
+.endc

@@ -1,0 +1,103 @@
+* nutsa read bench: two writes, a deselected cycle, two reads of word 0 and of word 15
+
+.param vdd=1.2 vdda=1.35
+.param tclk=4n t0=2n th=0.3n te=50p
+.csparam tstop={t0+7*tclk+0.2n}
+
+.include $ROOT/spice/nutsa_rowdec.spice
+.include $ROOT/spice/nutsa_macro.spice
+.include $ROOT/benches/ic/read.ic
+
+* supplies, the bench drivers on their own rail
+Vvdd vdd 0 {vdd}
+Vvdda vdda 0 {vdda}
+Vbench vbench 0 {vdd}
+
+* clock, rising at t0 + k tclk
+Vclk pclk 0 PULSE(0 {vdd} {t0-te/2} {te} {te} {tclk/2-te} {tclk})
+XBCLK clk pclk vbench 0 sg13g2_buf_4
+
+* input sequences, one value a cycle, each changed one hold time after the edge
+* cycle:       0 write 0, 1 write 15, 2 deselected, 3-4 read 0, 5-6 read 15
+.param e0={t0+th} e1={t0+tclk+th} e2={t0+2*tclk+th} e3={t0+3*tclk+th} e4={t0+4*tclk+th} e5={t0+5*tclk+th}
+* A0 and A3: 0 1 0 0 0 1 1
+Va03 pa03 0 PWL(0 0 {e0} 0 {e0+te} {vdd} {e1} {vdd} {e1+te} 0 {e4} 0 {e4+te} {vdd})
+* A1 and A2: 0 1 1 0 0 1 1
+Va12 pa12 0 PWL(0 0 {e0} 0 {e0+te} {vdd} {e2} {vdd} {e2+te} 0 {e4} 0 {e4+te} {vdd})
+* WEN: 0 0 0 1 1 1 1
+Vwen pwen 0 PWL(0 0 {e2} 0 {e2+te} {vdd})
+* CEN: 0 0 1 0 0 0 0
+Vcen pcen 0 PWL(0 0 {e1} 0 {e1+te} {vdd} {e2} {vdd} {e2+te} 0)
+* data bits that are one in A5C3: 1 0 1 0 0 0 0
+Vdone pdone 0 PWL(0 {vdd} {e0} {vdd} {e0+te} 0 {e1} 0 {e1+te} {vdd} {e2} {vdd} {e2+te} 0)
+* data bits that are zero in A5C3: 0 1 0 1 1 1 1
+Vdzero pdzero 0 PWL(0 0 {e0} 0 {e0+te} {vdd} {e1} {vdd} {e1+te} 0 {e2} 0 {e2+te} {vdd})
+
+XBA0 a0 pa03 vbench 0 sg13g2_buf_1
+XBA1 a1 pa12 vbench 0 sg13g2_buf_1
+XBA2 a2 pa12 vbench 0 sg13g2_buf_1
+XBA3 a3 pa03 vbench 0 sg13g2_buf_1
+XBWEN wen pwen vbench 0 sg13g2_buf_1
+XBCEN cen pcen vbench 0 sg13g2_buf_1
+XBD0 d0 pdone vbench 0 sg13g2_buf_1
+XBD1 d1 pdone vbench 0 sg13g2_buf_1
+XBD2 d2 pdzero vbench 0 sg13g2_buf_1
+XBD3 d3 pdzero vbench 0 sg13g2_buf_1
+XBD4 d4 pdzero vbench 0 sg13g2_buf_1
+XBD5 d5 pdzero vbench 0 sg13g2_buf_1
+XBD6 d6 pdone vbench 0 sg13g2_buf_1
+XBD7 d7 pdone vbench 0 sg13g2_buf_1
+XBD8 d8 pdone vbench 0 sg13g2_buf_1
+XBD9 d9 pdzero vbench 0 sg13g2_buf_1
+XBD10 d10 pdone vbench 0 sg13g2_buf_1
+XBD11 d11 pdzero vbench 0 sg13g2_buf_1
+XBD12 d12 pdzero vbench 0 sg13g2_buf_1
+XBD13 d13 pdone vbench 0 sg13g2_buf_1
+XBD14 d14 pdzero vbench 0 sg13g2_buf_1
+XBD15 d15 pdone vbench 0 sg13g2_buf_1
+
+XDUT clk a0 a1 a2 a3 cen wen d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdda 0 nutsa_macro
+
+* one standard input on every Q
+XLQ0 nq0 q0 vbench 0 sg13g2_inv_1
+XLQ1 nq1 q1 vbench 0 sg13g2_inv_1
+XLQ2 nq2 q2 vbench 0 sg13g2_inv_1
+XLQ3 nq3 q3 vbench 0 sg13g2_inv_1
+XLQ4 nq4 q4 vbench 0 sg13g2_inv_1
+XLQ5 nq5 q5 vbench 0 sg13g2_inv_1
+XLQ6 nq6 q6 vbench 0 sg13g2_inv_1
+XLQ7 nq7 q7 vbench 0 sg13g2_inv_1
+XLQ8 nq8 q8 vbench 0 sg13g2_inv_1
+XLQ9 nq9 q9 vbench 0 sg13g2_inv_1
+XLQ10 nq10 q10 vbench 0 sg13g2_inv_1
+XLQ11 nq11 q11 vbench 0 sg13g2_inv_1
+XLQ12 nq12 q12 vbench 0 sg13g2_inv_1
+XLQ13 nq13 q13 vbench 0 sg13g2_inv_1
+XLQ14 nq14 q14 vbench 0 sg13g2_inv_1
+XLQ15 nq15 q15 vbench 0 sg13g2_inv_1
+
+.save v(clk) v(vdd) v(vdda) i(vvdd) i(vvdda) v(xdut.sae) v(xdut.we) v(xdut.dclk)
+.save v(xdut.clki) v(xdut.wlen) v(xdut.so0) v(xdut.sob0)
+.save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+.save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
+.save v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)
+.save v(xdut.bl0) v(xdut.bl1) v(xdut.bl2) v(xdut.bl3) v(xdut.bl4) v(xdut.bl5) v(xdut.bl6) v(xdut.bl7)
+.save v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15)
+.save v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7)
+.save v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15)
+.save v(xdut.xcol0.xr0.q) v(xdut.xcol1.xr0.q) v(xdut.xcol2.xr0.q) v(xdut.xcol3.xr0.q)
+.save v(xdut.xcol4.xr0.q) v(xdut.xcol5.xr0.q) v(xdut.xcol6.xr0.q) v(xdut.xcol7.xr0.q)
+.save v(xdut.xcol8.xr0.q) v(xdut.xcol9.xr0.q) v(xdut.xcol10.xr0.q) v(xdut.xcol11.xr0.q)
+.save v(xdut.xcol12.xr0.q) v(xdut.xcol13.xr0.q) v(xdut.xcol14.xr0.q) v(xdut.xcol15.xr0.q)
+.save v(xdut.xcol0.xr15.q) v(xdut.xcol1.xr15.q) v(xdut.xcol2.xr15.q) v(xdut.xcol3.xr15.q)
+.save v(xdut.xcol4.xr15.q) v(xdut.xcol5.xr15.q) v(xdut.xcol6.xr15.q) v(xdut.xcol7.xr15.q)
+.save v(xdut.xcol8.xr15.q) v(xdut.xcol9.xr15.q) v(xdut.xcol10.xr15.q) v(xdut.xcol11.xr15.q)
+.save v(xdut.xcol12.xr15.q) v(xdut.xcol13.xr15.q) v(xdut.xcol14.xr15.q) v(xdut.xcol15.xr15.q)
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 20p $&tstop
+wrdata read.dat all
+.endc

@@ -1,0 +1,112 @@
+Design review
+=============
+
+The plan was reviewed from the requirements and the plan alone, before any circuit was drawn. Each finding below
+was shown with a failing case and fixed in the plan. A second reading of the plan added the cases S1 and S2. No
+requirement was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The pattern of 32 reads and writes, run as one transient of the whole macro, would take longer than the
+       30 minutes that one signoff run is given, so the function rows would fail on a working macro.
+     - high
+     - The pattern bench is a command that runs the checkerboard half (from the inverse image) and the inverse half
+       (from the checkerboard image, set by .ic) as two ngspice runs side by side. Every bench sets its own time
+       limit above its measured time.
+     - pattern bench at every corner in CI. Its measured time is in the error budget.
+   * - R2
+     - The worst read case of the supply ranges (VDD 1.14 V with VDDA 1.40 V, fast or fs, hot) and the worst write
+       case (VDD 1.26 V with VDDA 1.38 V, sf, cold) were never simulated, and one read of a word cannot show that
+       the read flipped it.
+     - high
+     - The read bench reads each word twice and counts changed cells. Rows of the project's own add the noise
+       margin and read errors at those crossings.
+     - read bench counts changed cells now. The crossing rows come with the corner work and are listed in
+       signoff/pending.
+   * - R3
+     - The offset budget counted only the input pair's threshold, and with minimum latch devices the kit's
+       coefficients give about 12.5 mV input-referred.
+     - high
+     - Input devices of 2 um2 at L of 0.5 um, latch NMOS of 1 um2 and latch PMOS of 0.5 um2, with the offset
+       budget as a root sum of squares.
+     - offset row, 40 samples at typical. Still missed, see signoff/pending.
+   * - R4
+     - There was no internal clock, so latches on the CLK pin would open at the falling edge while WLEN and WE
+       still saw the clock high.
+     - medium
+     - nutsa_ctrl drives CLKI, which clocks the input latches and the delay chain. The chain cuts the wordline
+       before CLK falls.
+     - pattern bench, inputs changed one hold time after each edge, double wordlines counted.
+   * - R5
+     - The hold time at the fast corner is close to a flip-flop's clock-to-Q, and nothing checked it.
+     - medium
+     - Setup and hold at every corner go in the datasheet. The benches change inputs one hold time after each edge.
+       The BIST flow carries setup and hold as output delays.
+     - pattern and read benches at fast and fs. The setup and hold bench and the flow_hold row come later
+       (signoff/pending).
+   * - R6
+     - Input and output latches start metastable after the operating point, so standby would measure crowbar
+       current and the pattern bench would count false Q edges.
+     - medium
+     - Every whole-macro deck sets its bitcells and output latches by .ic. Input latches are transparent while CLK
+       is low, so their inputs set them. Counting starts at the first rising edge.
+     - standby row, early Q edges of the pattern bench.
+   * - R7
+     - With the kit's Metal2 coefficients the bitline load is 41 to 44 fF, not 35 fF, which left the split at sf
+       and 85 C near 97 mV.
+     - medium
+     - The bitline is budgeted at 45 fF and the chain is set at sf and 85 C.
+     - split row at every corner.
+   * - R8
+     - The energy table left out the sense pairs' common-source charge and undercounted the control lines and the
+       write bitlines.
+     - medium
+     - 2.28 pJ a read and 1.86 pJ a write, 2.1 pJ on average against 3.0 pJ.
+     - energy row at typical.
+   * - R9
+     - SAE was gated only by the chain tap and the latched enables, so after a deselected cycle or a write it could
+       fire in the next low phase.
+     - low
+     - SAE and DCLK are gated by the enabled phase, which ends with CLKI. The output latch moves only on a falling
+       SO or SOB.
+     - misfire count of the read bench's deselected cycle.
+   * - R10
+     - PCHB rose at every rising edge, so a deselected cycle left the bitlines floating with the clock stopped high.
+     - low
+     - PCHB is gated by the latched CEN.
+     - standby row with the clock held high, read bench deselected cycle.
+   * - R11
+     - WE and PCHB switched on the same edges, so every write fought the precharge in all 16 columns.
+     - low
+     - WE waits for PCHB, and PCHB falls only after WE and WLEN are low.
+     - energy row, pattern bench.
+   * - R12
+     - The access budget had no step from CLKI to WLEN.
+     - low
+     - A step of 0.20 ns is budgeted, 1.71 ns in all.
+     - access row at every corner.
+   * - S1
+     - Writability was never tested with mismatch. A 0.15 by 0.13 um access device has a threshold sigma of about
+       28 mV, so a weak cell at the smallest boost (sf, -40 C, 1.26/1.38 V) could pass every nominal row and still
+       not be writable.
+     - high
+     - A write-margin bench of two half-cells with the true bitline grounded, 40 samples at that crossing, requires
+       mean minus 3 sigma above zero. The weakest sample is still to be written in the real wordline window.
+     - write_margin row of the project's own. The weak-cell write in the wordline window is listed in
+       signoff/pending.
+   * - S2
+     - The setup time is published and used as an output delay in the BIST's timing, but no bench measures or
+       applies it. A setup that is 0.1 ns too short at the slow corner would let an old wordline rise with the new
+       one on a write.
+     - medium
+     - A short bench of input latch, predecoder and wordline drivers finds setup and hold at every corner, and one
+       read-bench cycle applies its inputs at exactly that setup.
+     - not built yet, listed in signoff/pending.

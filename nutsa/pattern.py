@@ -1,0 +1,138 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .post import BITS, report, vector, word_bits
+from .waves import WaveError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+WORDS = 16
+FIRST_EDGE, HOLD, EDGE = 2e-9, 0.3e-9, 50e-12
+
+
+def checkerboard(word):
+    return sum((word + bit) % 2 << bit for bit in range(BITS))
+
+
+def inverse(word):
+    return ~checkerboard(word) & 0xFFFF
+
+
+# half: (image set by .ic, data written)
+HALVES = {"checker": ("inverse", checkerboard), "inverse": ("checker", inverse)}
+
+
+def cycles(data):
+    """(cen, wen, address, d) of each cycle: every word written, then every word read."""
+    return [(0, 0, word, data(word)) for word in range(WORDS)] + [(0, 1, word, 0) for word in range(WORDS)]
+
+
+def pwl(levels, period):
+    """A PWL source that holds each cycle's level and moves one hold time after each edge."""
+    points = [f"0 {{{levels[0]}*vdd}}"]
+    for cycle in range(1, len(levels)):
+        if levels[cycle] != levels[cycle - 1]:
+            start = FIRST_EDGE + (cycle - 1) * period + HOLD
+            points += [f"{start:.4e} {{{levels[cycle - 1]}*vdd}}", f"{start + EDGE:.4e} {{{levels[cycle]}*vdd}}"]
+    return "PWL(" + " ".join(points) + ")"
+
+
+def deck(half, period):
+    image, data = HALVES[half]
+    sequence = cycles(data)
+    pins = {"cen": [cen for cen, _, _, _ in sequence], "wen": [wen for _, wen, _, _ in sequence]}
+    pins |= {f"a{bit}": [address >> bit & 1 for _, _, address, _ in sequence] for bit in range(4)}
+    pins |= {f"d{bit}": [value >> bit & 1 for _, _, _, value in sequence] for bit in range(BITS)}
+    stop = FIRST_EDGE + len(sequence) * period + 0.2e-9
+
+    lines = [f"* nutsa pattern, {half} half",
+             f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
+             f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+             f".include {ROOT}/spice/nutsa_rowdec.spice", f".include {ROOT}/spice/nutsa_macro.spice",
+             f".include {ROOT}/benches/ic/{image}.ic",
+             "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}",
+             f"Vclk pclk 0 PULSE(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {period / 2 - EDGE:.4e} {period:.4e})",
+             "XBCLK clk pclk vbench 0 sg13g2_buf_4"]
+    for pin, levels in pins.items():
+        lines += [f"V{pin} p{pin} 0 {pwl(levels, period)}", f"XB{pin} {pin} p{pin} vbench 0 sg13g2_buf_1"]
+    data_pins = " ".join(f"d{bit}" for bit in range(BITS))
+    outputs = " ".join(f"q{bit}" for bit in range(BITS))
+    lines.append(f"XDUT clk a0 a1 a2 a3 cen wen {data_pins} {outputs} vdd vdda 0 nutsa_macro")
+    lines += [f"XLQ{bit} nq{bit} q{bit} vbench 0 sg13g2_inv_1" for bit in range(BITS)]
+
+    saved = ["v(clk)", "v(vdd)", "v(xdut.sae)"] + [f"v(q{bit})" for bit in range(BITS)]
+    saved += [f"v(xdut.wl{row})" for row in range(WORDS)]
+    saved += [f"v(xdut.xcol{bit}.xr{word}.q)" for bit in range(BITS) for word in range(WORDS)]
+    lines += [".save " + " ".join(saved[start:start + 8]) for start in range(0, len(saved), 8)]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 20p {stop:.4e}", f"wrdata {half}.dat all",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def counts(waves, half):
+    """Wrong Q bits, wrong cells at the end, double wordlines and early Q edges of one half."""
+    t = waves.time
+    vdd = float(np.median(vector(waves, "vdd")))
+    _, data = HALVES[half]
+    sequence = cycles(data)
+    rises = measure.crossings(t, vector(waves, "clk"), vdd / 2, rising=True)
+    if len(rises) < len(sequence) + 1:
+        raise WaveError(f"{half}: the clock rose {len(rises)} times, {len(sequence) + 1} are needed")
+
+    q = [vector(waves, f"q{bit}") for bit in range(BITS)]
+    wrong_bits = 0
+    for cycle, (_, wen, address, _) in enumerate(sequence):
+        if wen:
+            _, missed = measure.read_q(t, q, word_bits(data(address)), rises[cycle], rises[cycle + 1], vdd)
+            wrong_bits += missed
+
+    wrong_cells = 0
+    for word in range(WORDS):
+        cells = [measure.value_at(t, vector(waves, f"xdut.xcol{bit}.xr{word}.q"), t[-1]) for bit in range(BITS)]
+        wrong_cells += sum(a != b for a, b in zip(measure.bits(cells, vdd), word_bits(data(word))))
+
+    # counting starts at the first rising edge
+    after = t >= rises[0]
+    wordlines = [vector(waves, f"xdut.wl{row}")[after] for row in range(WORDS)]
+    double = measure.overlapping_wordlines(t[after], wordlines, vdd / 2)
+    early = measure.early_q_edges(t, q, vector(waves, "xdut.sae"), rises, vdd)
+    return np.array([wrong_bits, wrong_cells, double, early])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    period = float(os.environ.get("SIGNOFF_TCLK", "4e-9"))
+    runs = {}
+    for half in HALVES:
+        (folder / f"{half}.sp").write_text(deck(half, period))
+        log = open(folder / f"{half}.log", "w")
+        runs[half] = (subprocess.Popen(["ngspice", "-b", f"{half}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log)
+
+    failed = False
+    for half, (process, log) in runs.items():
+        process.wait()
+        log.close()
+        text = (folder / f"{half}.log").read_text(errors="replace")
+        trouble = [line.strip() for line in text.splitlines() if any(word in line for word in ("rror", "too small", "aborted"))]
+        if process.returncode or trouble:
+            print(f"error: ngspice failed on the {half} half (exit {process.returncode}): {'; '.join(trouble[:2])}")
+            failed = True
+    if failed:
+        return 1
+
+    try:
+        total = sum(counts(read_wrdata(folder / f"{half}.dat"), half) for half in HALVES)
+    except WaveError as error:
+        print(f"error: {error}")
+        return 1
+    names = ["wrong_bits", "wrong_cells", "double_wordlines", "early_q_edges"]
+    report({name: int(value) for name, value in zip(names, total)} | {"errors": int(total.sum())})
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,166 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .waves import WaveError, read_wrdata
+
+BITS = 16
+READ_WORD = 0xA5C3
+
+# read bench cycles: (operation, word)
+READ_CYCLES = [("write", 0), ("write", 15), ("idle", 6), ("read", 0), ("read", 0), ("read", 15), ("read", 15)]
+
+
+def word_bits(word):
+    return [word >> bit & 1 for bit in range(BITS)]
+
+
+def vector(waves, name):
+    """A node voltage as wrdata all names it."""
+    return waves[name]
+
+
+def rails(waves):
+    return float(np.median(vector(waves, "vdd"))), float(np.median(vector(waves, "vdda")))
+
+
+def clock_rises(waves, vdd, cycles):
+    rises = measure.crossings(waves.time, vector(waves, "clk"), vdd / 2, rising=True)
+    if len(rises) < cycles + 1:
+        raise WaveError(f"the clock rose {len(rises)} times, {cycles + 1} are needed")
+    return rises
+
+
+def pulses(waves, names, level, start, end):
+    """Rising crossings of level by the named nets inside [start, end)."""
+    count = 0
+    for name in names:
+        times = measure.crossings(waves.time, vector(waves, name), level, rising=True)
+        count += int(np.count_nonzero((times >= start) & (times < end)))
+    return count
+
+
+def first_after(times, start):
+    later = times[times > start]
+    if not later.size:
+        raise WaveError(f"no edge after {start * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def edge(waves, name, level, start, rising=None):
+    """The first crossing of level by a net after start."""
+    return first_after(measure.crossings(waves.time, vector(waves, name), level, rising=rising), start)
+
+
+def access_steps(waves, start, word, vdd, vdda):
+    """The farthest read of column 0 split into the error budget's steps, in ns."""
+    t = waves.time
+    rising = {name: edge(waves, name, vdd / 2, start, rising=True) for name in ("xdut.clki", "xdut.wlen", "xdut.sae")}
+    wordline = edge(waves, f"xdut.wl{word}", vdda / 2, start, rising=True)
+    split = np.abs(vector(waves, "xdut.bl0") - vector(waves, "xdut.blb0"))
+    signal = first_after(measure.crossings(t, split, 0.12, rising=True), wordline)
+    falls = np.concatenate([measure.crossings(t, vector(waves, name), vdd / 2, rising=False) for name in ("xdut.so0", "xdut.sob0")])
+    decision = first_after(np.sort(falls), rising["xdut.sae"])
+    output = edge(waves, "q0", vdd / 2, decision)
+    events = [start, rising["xdut.clki"], rising["xdut.wlen"], wordline, signal, rising["xdut.sae"], decision, output]
+    names = ["clki", "wlen", "wordline", "split", "margin", "decision", "q"]
+    steps = {f"step_{name}_ns": (after - before) * 1e9 for name, before, after in zip(names, events, events[1:])}
+
+    # where the high phase's events fall
+    dclk = edge(waves, "xdut.dclk", vdd / 2, start, rising=True)
+    cut = edge(waves, f"xdut.wl{word}", vdda / 2, wordline, rising=False)
+    placed = {"sae": rising["xdut.sae"], "dclk": dclk, "cut": cut}
+    return steps | {f"{name}_at_ns": (when - start) * 1e9 for name, when in placed.items()}
+
+
+def read_bench(waves):
+    t = waves.time
+    vdd, vdda = rails(waves)
+    rises = clock_rises(waves, vdd, len(READ_CYCLES))
+    q = [vector(waves, f"q{bit}") for bit in range(BITS)]
+    sae = vector(waves, "xdut.sae")
+    stored = {word: word_bits(READ_WORD if word == 0 else ~READ_WORD & 0xFFFF) for word in (0, 15)}
+
+    access, wrong, split = [], 0, []
+    for cycle, (operation, word) in enumerate(READ_CYCLES):
+        if operation != "read":
+            continue
+        delay, missed = measure.read_q(t, q, stored[word], rises[cycle], rises[cycle + 1], vdd)
+        wrong += missed
+        access.append(delay)
+        split += [measure.bitline_split(t, vector(waves, f"xdut.bl{bit}"), vector(waves, f"xdut.blb{bit}"), sae,
+                                        rises[cycle], rises[cycle + 1], vdd) for bit in range(BITS)]
+
+    # cells changed between the two reads of a word
+    changed = 0
+    for word, first, second in ((0, 4, 5), (15, 6, 7)):
+        cells = [vector(waves, f"xdut.xcol{bit}.xr{word}.q") for bit in range(BITS)]
+        before = measure.bits([measure.value_at(t, cell, rises[first]) for cell in cells], vdd)
+        after = measure.bits([measure.value_at(t, cell, rises[second]) for cell in cells], vdd)
+        changed += sum(a != b for a, b in zip(before, after))
+
+    # misfires in the deselected cycle
+    idle = READ_CYCLES.index(("idle", 6))
+    strobes = ["xdut.sae", "xdut.we"] + [f"xdut.wl{row}" for row in range(16)]
+    misfires = pulses(waves, strobes, vdd / 2, rises[idle], rises[idle + 1])
+
+    i_vdd, i_vdda = waves["vvdd#branch"], waves["vvdda#branch"]
+    write = measure.energy(t, i_vdd, i_vdda, vdd, vdda, rises[1], rises[2])
+    read = measure.energy(t, i_vdd, i_vdda, vdd, vdda, rises[5], rises[6])
+
+    # the budget follows the first read of the farthest word
+    farthest = READ_CYCLES.index(("read", 15))
+    steps = access_steps(waves, rises[farthest], 15, vdd, vdda) if wrong == 0 else {}
+    return steps | {
+        "access_ns": max(access) * 1e9 if wrong == 0 else float("nan"),
+        "split_mv": min(split) * 1e3,
+        "write_energy_pj": write * 1e12,
+        "read_energy_pj": read * 1e12,
+        "energy_pj": (write + read) / 2 * 1e12,
+        "wrong_bits": wrong,
+        "changed_cells": changed,
+        "misfires": misfires,
+        "errors": wrong + changed + misfires,
+    }
+
+
+def report(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+def snm_bench(waves):
+    sweep = waves.time
+    snm, lobe_a, lobe_b = measure.butterfly_snm(sweep, vector(waves, "outa"), sweep, vector(waves, "outb"))
+    return {"snm_mv": snm * 1e3, "lobe_a_mv": lobe_a * 1e3, "lobe_b_mv": lobe_b * 1e3}
+
+
+def write_margin_bench(waves):
+    """Half-cell A is written low, so its high lobe must be gone. The margin is how far it is gone."""
+    sweep = waves.time
+    _, lobe_a, lobe_b = measure.butterfly_snm(sweep, vector(waves, "outa"), sweep, vector(waves, "outb"))
+    return {"write_margin_mv": -lobe_a * 1e3, "kept_lobe_mv": lobe_b * 1e3}
+
+
+BENCHES = {"read": ("read.dat", read_bench), "snm": ("snm.dat", snm_bench), "wm": ("wm.dat", write_margin_bench)}
+
+
+def main(argv):
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m nutsa.post {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    data, bench = BENCHES[argv[0]]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        report(bench(read_wrdata(folder / data)))
+    except WaveError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+"""Types out the leaf schematics of Nutsa from the device tables below."""
+
+import sys
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+VERSION = "v {xschem version=3.4.5 file_version=1.2}\n"
+
+# name: ports, then devices as (name, kind, "drain gate source bulk", w, l, reason)
+# kind n and p are sg13_lv MOS; a cell name instances that leaf
+LEAVES = {
+    "nutsa_halfcell": ("BL IN OUT WL VDD VSS", [
+        ("MPU", "p", "OUT IN VDD VDD", 0.15, 0.13, "minimum, so the smallest boost still writes"),
+        ("MPD", "n", "OUT IN VSS VSS", 0.60, 0.13, "cell ratio 4 against the boosted access"),
+        ("MAX", "n", "BL WL OUT VSS", 0.15, 0.13, "minimum, read current set by the boost"),
+    ]),
+    "nutsa_bitcell": ("BL BLB WL VDD VSS", [
+        ("XA", "nutsa_halfcell", "BL QB Q WL VDD VSS", 0, 0, "true side, Q high stores a one"),
+        ("XB", "nutsa_halfcell", "BLB Q QB WL VDD VSS", 0, 0, "complement side"),
+    ]),
+    "nutsa_precharge": ("BL BLB PCHB VDD", [
+        ("MPBL", "p", "BL PCHB VDD VDD", 0.80, 0.13, "restores a written bitline within the low phase"),
+        ("MPBLB", "p", "BLB PCHB VDD VDD", 0.80, 0.13, "as MPBL"),
+        ("MEQ", "p", "BL PCHB BLB VDD", 0.40, 0.13, "equalize, half the precharge width"),
+    ]),
+    "nutsa_writedrv": ("BL BLB D WE VDD VSS", [
+        ("MPDB", "p", "DB D VDD VDD", 0.30, 0.13, "local data inverter"),
+        ("MNDB", "n", "DB D VSS VSS", 0.15, 0.13, "local data inverter"),
+        ("MNWL", "n", "BL WE NL VSS", 1.00, 0.13, "stack of two beats the boosted access"),
+        ("MNDL", "n", "NL DB VSS VSS", 1.00, 0.13, "pulls BL low to write a zero"),
+        ("MNWR", "n", "BLB WE NR VSS", 1.00, 0.13, "as MNWL"),
+        ("MNDR", "n", "NR D VSS VSS", 1.00, 0.13, "pulls BLB low to write a one"),
+    ]),
+    "nutsa_senseamp": ("BL BLB SAE SO SOB VDD VSS", [
+        ("MTAIL", "n", "TAIL SAE VSS VSS", 2.00, 0.13, "tail, decides in 0.21 ns at typical"),
+        ("MINL", "n", "XL BL TAIL VSS", 8.00, 0.50, "input pair, 4 um2 for offset"),
+        ("MINR", "n", "XR BLB TAIL VSS", 8.00, 0.50, "input pair, 4 um2 for offset"),
+        ("MNL", "n", "SOB SO XL VSS", 3.00, 0.50, "latch NMOS, 1.5 um2 for offset"),
+        ("MNR", "n", "SO SOB XR VSS", 3.00, 0.50, "latch NMOS, 1.5 um2 for offset"),
+        ("MPL", "p", "SOB SO VDD VDD", 2.00, 0.50, "latch PMOS, 1 um2 for offset"),
+        ("MPR", "p", "SO SOB VDD VDD", 2.00, 0.50, "latch PMOS, 1 um2 for offset"),
+        ("MRSO", "p", "SO SAE VDD VDD", 2.00, 0.26, "reset, still on as SAE rises, so sized for matching"),
+        ("MRSOB", "p", "SOB SAE VDD VDD", 2.00, 0.26, "reset"),
+        ("MRXL", "p", "XL SAE VDD VDD", 2.00, 0.26, "reset of the inner nodes, no memory"),
+        ("MRXR", "p", "XR SAE VDD VDD", 2.00, 0.26, "reset of the inner nodes"),
+    ]),
+    "nutsa_outlatch": ("SO SOB DCLK Q VDD VSS", [
+        ("MPS", "p", "SET SOB VDD VDD", 0.15, 0.13, "low threshold ignores the common-mode dip"),
+        ("MNS", "n", "SET SOB VSS VSS", 0.60, 0.13, "low threshold ignores the common-mode dip"),
+        ("MPR", "p", "RST SO VDD VDD", 0.15, 0.13, "as MPS"),
+        ("MNR", "n", "RST SO VSS VSS", 0.60, 0.13, "as MNS"),
+        ("MNSC", "n", "QN DCLK NS VSS", 1.00, 0.13, "set stack, twice the keeper PMOS"),
+        ("MNSD", "n", "NS SET VSS VSS", 1.00, 0.13, "set stack"),
+        ("MNRC", "n", "QI DCLK NR VSS", 1.00, 0.13, "reset stack, twice the keeper PMOS"),
+        ("MNRD", "n", "NR RST VSS VSS", 1.00, 0.13, "reset stack"),
+        ("MPKI", "p", "QI QN VDD VDD", 0.40, 0.13, "keeper, fast enough to raise QI after a set"),
+        ("MNKI", "n", "QI QN VSS VSS", 0.20, 0.13, "keeper"),
+        ("MPKN", "p", "QN QI VDD VDD", 0.40, 0.13, "keeper, raises QN and so Q after a reset"),
+        ("MNKN", "n", "QN QI VSS VSS", 0.20, 0.13, "keeper"),
+        ("MPQ", "p", "Q QN VDD VDD", 1.00, 0.13, "drives the user's gate and wire"),
+        ("MNQ", "n", "Q QN VSS VSS", 0.50, 0.13, "drives the user's gate and wire"),
+    ]),
+    "nutsa_inlatch": ("D CLKI Q QB VDD VSS", [
+        ("MPCK", "p", "CKB CLKI VDD VDD", 0.30, 0.13, "local clock inverter"),
+        ("MNCK", "n", "CKB CLKI VSS VSS", 0.15, 0.13, "local clock inverter"),
+        ("MNT", "n", "N1 CKB D VSS", 0.30, 0.13, "input gate, open while CLKI is low"),
+        ("MPT", "p", "N1 CLKI D VDD", 0.30, 0.13, "input gate"),
+        ("MPB", "p", "QB N1 VDD VDD", 0.60, 0.13, "drives two predecoder gates"),
+        ("MNB", "n", "QB N1 VSS VSS", 0.30, 0.13, "drives two predecoder gates"),
+        ("MPQ", "p", "Q QB VDD VDD", 0.60, 0.13, "drives two predecoder gates"),
+        ("MNQ", "n", "Q QB VSS VSS", 0.30, 0.13, "drives two predecoder gates"),
+        ("MNF", "n", "N1 CLKI Q VSS", 0.15, 0.13, "feedback gate, closed while CLKI is high"),
+        ("MPF", "p", "N1 CKB Q VDD", 0.15, 0.13, "feedback gate"),
+    ]),
+    "nutsa_predec": ("A1 A1B A0 A0B P0 P1 P2 P3 VDD VSS", [
+        *(device for index, (high, low) in enumerate((("A1", "A0"), ("A1", "A0B"), ("A1B", "A0"), ("A1B", "A0B")))
+          for device in (
+              (f"MPH{index}", "p", f"S{index} {high} VDD VDD", 1.20, 0.13, "series pair, drives four NAND3 inputs"),
+              (f"MPL{index}", "p", f"P{index} {low} S{index} VDD", 1.20, 0.13, "series pair"),
+              (f"MNH{index}", "n", f"P{index} {high} VSS VSS", 0.30, 0.13, "parallel pull-down"),
+              (f"MNL{index}", "n", f"P{index} {low} VSS VSS", 0.30, 0.13, "parallel pull-down"),
+          )),
+    ]),
+    "nutsa_wldrv": ("PL PH WLEN WL VDD VDDA VSS", [
+        ("MPA", "p", "NB PL VDD VDD", 0.40, 0.13, "NAND3 pull-up"),
+        ("MPB", "p", "NB PH VDD VDD", 0.40, 0.13, "NAND3 pull-up"),
+        ("MPC", "p", "NB WLEN VDD VDD", 0.40, 0.13, "NAND3 pull-up"),
+        ("MNA", "n", "NB WLEN NA VSS", 0.90, 0.13, "stack of three, WLEN nearest the output"),
+        ("MNB", "n", "NA PH NC VSS", 0.90, 0.13, "stack of three"),
+        ("MNC", "n", "NC PL VSS VSS", 0.90, 0.13, "stack of three"),
+        ("MPI", "p", "SEL NB VDD VDD", 0.40, 0.13, "complement for the level shifter"),
+        ("MNI", "n", "SEL NB VSS VSS", 0.20, 0.13, "complement for the level shifter"),
+        ("MNX", "n", "X NB VSS VSS", 0.80, 0.13, "shifter pull-down, three times its PMOS"),
+        ("MNY", "n", "Y SEL VSS VSS", 0.80, 0.13, "shifter pull-down, three times its PMOS"),
+        ("MPX", "p", "X Y VDDA VDDA", 0.40, 0.13, "cross-coupled on VDDA, gate on a VDDA node"),
+        ("MPY", "p", "Y X VDDA VDDA", 0.40, 0.13, "cross-coupled on VDDA, gate on a VDDA node"),
+        ("MPD", "p", "WL Y VDDA VDDA", 2.00, 0.13, "raises 32 access gates and 45 um of wire"),
+        ("MND", "n", "WL Y VSS VSS", 1.00, 0.13, "pulls the wordline down at the cut"),
+    ]),
+    "nutsa_delaychain": ("CLKI SAET DCLKT CUTT VDD VSS", []),
+    "nutsa_ctrl": ("CLK CENL WENL SAET DCLKT CUTT CLKI WLEN PCHB WE SAE DCLK VDD VSS", []),
+}
+
+
+OUTPUTS = {
+    "nutsa_halfcell": "", "nutsa_bitcell": "", "nutsa_precharge": "", "nutsa_writedrv": "", "nutsa_senseamp": "SO SOB",
+    "nutsa_outlatch": "Q", "nutsa_inlatch": "Q QB", "nutsa_predec": "P0 P1 P2 P3", "nutsa_wldrv": "WL",
+    "nutsa_delaychain": "SAET DCLKT CUTT", "nutsa_ctrl": "CLKI WLEN PCHB WE SAE DCLK",
+}
+
+
+def inverter(name, out, inp, wp, wn, reason, length=0.13):
+    return [(f"MP{name}", "p", f"{out} {inp} VDD VDD", wp, length, reason),
+            (f"MN{name}", "n", f"{out} {inp} VSS VSS", wn, length, reason)]
+
+
+def nand(name, out, inputs, wp, wn, reason):
+    """Parallel PMOS and an NMOS stack, the first input nearest the output."""
+    devices = [(f"MP{name}{index}", "p", f"{out} {net} VDD VDD", wp, 0.13, reason) for index, net in enumerate(inputs)]
+    nodes = [out] + [f"{name}S{index}" for index in range(1, len(inputs))] + ["VSS"]
+    devices += [(f"MN{name}{index}", "n", f"{nodes[index]} {net} {nodes[index + 1]} VSS", wn, 0.13, reason)
+                for index, net in enumerate(inputs)]
+    return devices
+
+
+def nor(name, out, inputs, wp, wn, reason):
+    """A PMOS stack, the first input nearest the output, and parallel NMOS."""
+    nodes = [out] + [f"{name}S{index}" for index in range(1, len(inputs))] + ["VDD"]
+    devices = [(f"MP{name}{index}", "p", f"{nodes[index]} {net} {nodes[index + 1]} VDD", wp, 0.13, reason)
+               for index, net in enumerate(inputs)]
+    devices += [(f"MN{name}{index}", "n", f"{out} {net} VSS VSS", wn, 0.13, reason) for index, net in enumerate(inputs)]
+    return devices
+
+
+# delay chain: long-channel stages, taps after an even count
+CHAIN_TAPS = {"SAET": 4, "CUTT": 6, "DCLKT": 8}
+CHAIN_STAGES = max(CHAIN_TAPS.values())
+
+
+def _chain_nets():
+    """The taps are nets inside the chain, so later stages read them by name."""
+    names = {at: tap for tap, at in CHAIN_TAPS.items()}
+    devices = []
+    for stage in range(1, CHAIN_STAGES + 1):
+        source = "CLKI" if stage == 1 else names.get(stage - 1, f"D{stage - 1}")
+        target = names.get(stage, f"D{stage}")
+        devices += inverter(f"D{stage}", target, source, 0.30, 0.15, "long channel sets the stage delay", length=0.40)
+    return devices
+
+
+LEAVES["nutsa_delaychain"] = (LEAVES["nutsa_delaychain"][0], _chain_nets())
+
+LEAVES["nutsa_ctrl"] = (LEAVES["nutsa_ctrl"][0], [
+    *inverter("CB", "CLKB", "CLK", 1.00, 0.50, "first clock stage"),
+    *inverter("CI", "CLKI", "CLKB", 4.00, 2.00, "22 latch clocks and the chain"),
+    *nor("EN", "EN", ["CLKB", "CENL"], 1.60, 0.60, "enabled high phase, five gate loads"),
+    *inverter("WB", "WENB", "WENL", 0.30, 0.15, "write select"),
+    *inverter("CT", "CUTB", "CUTT", 0.60, 0.30, "wordline cut"),
+    *nand("WL", "WLENB", ["CUTB", "EN", "PCHB"], 0.60, 1.20, "wordline window after the precharge is off"),
+    *inverter("WL", "WLEN", "WLENB", 4.00, 2.00, "16 NAND3 inputs"),
+    *nand("WE", "WEB", ["EN", "WENB", "PCHB"], 0.60, 1.20, "write drivers only while the precharge is off"),
+    *inverter("WE", "WE", "WEB", 4.00, 2.00, "32 write driver gates"),
+    *nor("PC", "PCB", ["EN", "WE", "WLEN"], 2.00, 1.00, "precharge ends last"),
+    *inverter("PC", "PCHB", "PCB", 8.00, 4.00, "48 precharge and equalize gates"),
+    *nand("SA", "SAEB", ["SAET", "EN", "WENL"], 1.00, 2.00, "reads only, ends with CLKI"),
+    *inverter("SA", "SAE", "SAEB", 12.00, 6.00, "16 tails and 64 reset gates, 30 ps edge"),
+    *nand("DC", "DCLKB", ["DCLKT", "EN", "WENL"], 0.60, 1.20, "reads only, ends with CLKI"),
+    *inverter("DC", "DCLK", "DCLKB", 3.00, 1.50, "32 latch gates"),
+])
+
+
+def mos_pins(kind):
+    """Pin offsets (drain, gate, source, bulk) of the kit's sg13_lv symbols."""
+    return ((20, -30), (-20, 0), (20, 30), (20, 0)) if kind == "n" else ((20, 30), (-20, 0), (20, -30), (20, 0))
+
+
+def direction(cell, port):
+    """(xschem pin symbol, symbol pin dir) of a port. Storage nodes and bitlines are both ways."""
+    if port in ("BL", "BLB", "OUT", "VDD", "VDDA", "VSS"):
+        return "iopin", "inout"
+    return ("opin", "out") if port in OUTPUTS[cell].split() else ("ipin", "in")
+
+
+def ports_of(cell):
+    return LEAVES[cell][0].split()
+
+
+def schematic(cell):
+    ports, devices = LEAVES[cell]
+    lines = [VERSION, "G {}\nK {}\nV {}\nS {}\nE {}\n",
+             f"T {{typed out by xschem/leaves.py, edit the table there}} -360 -300 0 0 0.3 0.3 {{}}\n"]
+    for index, port in enumerate(ports.split()):
+        lines.append(f"C {{{direction(cell, port)[0]}.sym}} -340 {index * 30 - 240} 0 0 {{name=p{index} lab={port}}}\n")
+    for index, (name, kind, nets, width, length, reason) in enumerate(devices):
+        x, y = 240 * (index % 8), 260 * (index // 8)
+        nets = nets.split()
+        if kind in ("n", "p"):
+            model = f"sg13_lv_{'nmos' if kind == 'n' else 'pmos'}"
+            lines.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 0 {{name={name} l={length:g}u w={width:g}u ng=1 m=1 "
+                         f"model={model} spiceprefix=X}}\n")
+            pins = mos_pins(kind)
+        else:
+            lines.append(f"C {{{kind}.sym}} {x} {y} 0 0 {{name={name}}}\n")
+            pins = [(-60, 30 * row - 60) for row in range(len(nets))]
+        for pin, ((dx, dy), net) in enumerate(zip(pins, nets)):
+            flip = 0 if dx < 0 else 1
+            lines.append(f"C {{lab_pin.sym}} {x + dx} {y + dy} 0 {flip} {{name=l{index}_{pin} lab={net}}}\n")
+        lines.append(f"T {{{reason}}} {x - 40} {y + 50} 0 0 0.15 0.15 {{}}\n")
+    return "".join(lines)
+
+
+def symbol(cell):
+    """A box with the ports down its left side, in port order."""
+    ports = ports_of(cell)
+    height = 30 * len(ports)
+    lines = [VERSION, "G {}\n", 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}\n',
+             "V {}\nS {}\nE {}\n",
+             f"B 4 -40 -70 40 {height - 50} {{}}\n", f"T {{@symname}} -35 -90 0 0 0.2 0.2 {{}}\n",
+             f"T {{@name}} -35 {height - 45} 0 0 0.2 0.2 {{}}\n"]
+    for row, port in enumerate(ports):
+        y = 30 * row - 60
+        lines.append(f"L 4 -60 {y} -40 {y} {{}}\n")
+        lines.append(f"B 5 -62.5 {y - 2.5} -57.5 {y + 2.5} {{name={port} dir={direction(cell, port)[1]}}}\n")
+        lines.append(f"T {{{port}}} -35 {y - 6} 0 0 0.12 0.12 {{}}\n")
+    return "".join(lines)
+
+
+def main(folder):
+    folder = Path(folder)
+    for cell in LEAVES:
+        (folder / f"{cell}.sch").write_text(schematic(cell))
+    (folder / "nutsa_halfcell.sym").write_text(symbol("nutsa_halfcell"))
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else HERE)

@@ -1,0 +1,91 @@
+# Nutsa
+
+Nutsa is a 256-bit synchronous single-port 6T SRAM macro, 16 words of 16 bits, in IHP SG13G2 with sg13_lv devices
+only. It serves as the operand scratchpad of a vector unit and runs at 250 MHz. The selected wordline is driven to a
+second rail, VDDA, above the core supply, so the accessed cells draw more read current and the bitline split needed
+by the sense amplifiers arrives earlier.
+
+```
+            A[3:0] CEN WEN D[15:0]       CLK
+                 |                        |
+          +------v------+          +------v------+     +--------------+
+          | input       |<--CLKI---| nutsa_ctrl  |<----| delay chain  |
+          | latches x22 |          |             |---->| SAET DCLKT   |
+          +--+-------+--+          +--+--+--+--+-+     | CUTT         |
+             |       |     WLEN       |  |  |  |       +--------------+
+      A,AB   |       | D      +-------+  |  |  | SAE, DCLK
+   +---------v---+   |        |    PCHB, WE |  |
+   | predecoders |   |   +----v----------------v-----------------------+
+   | 2 x NOR 2:4 |   |   | 16 columns: 16 bitcells, precharge,         |
+   +------+------+   +-->| write driver, strong-arm sense amplifier    |
+          |              +-----^---------------------------+-----------+
+   +------v------+  WL[15:0]   |                           | SO, SOB
+   | 16 wordline +-------------+                    +------v------+
+   | drivers     | to VDDA                          | 16 output   |---> Q[15:0]
+   +-------------+                                  | latches     |
+        VDDA                                        +-------------+
+```
+
+While CLK is low the bitlines precharge. At the rising edge the input latches close, the precharge turns off, the
+addressed wordline rises to VDDA, and on a read the delay chain fires the sense amplifiers and opens the output
+latches. The chain also cuts the wordline well before CLK falls. A cycle with CEN high does nothing and Q holds.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| CLK | input | clock, precharge while low, access while high |
+| A[3:0] | input | word address, captured at the rising edge |
+| CEN | input | chip enable, active low, captured at the rising edge |
+| WEN | input | write enable, active low, captured at the rising edge |
+| D[15:0] | input | write data, captured at the rising edge |
+| Q[15:0] | output | read data, changes only after sense enable of a read |
+| VDD | supply | core, 1.14 V to 1.26 V |
+| VDDA | supply | wordline, 1.30 V to 1.40 V, at least 0.12 V above VDD |
+| VSS | supply | ground |
+
+## Results
+
+The figures below are from the CI run of `signoff run signoff/nutsa.toml` on 2026-12-24, in a fresh clone of
+commit 472db7c, whose circuits and benches are those of this release. Every figure comes from the schematic, with
+estimated bitline and wordline wire loads, because the column is not drawn yet. The run's verdict was SIGNOFF OPEN:
+every binding row with a bench was met, and the rows of the model, the BIST and its flow have no bench yet and stand
+in signoff/pending.
+
+| Row | Limit | Worst | Where | Source |
+|---|---|---|---|---|
+| read access time, CLK to Q | at most 3.0 ns | 2.19 ns | slow, 85 C | schematic |
+| checkerboard and inverse at 250 MHz, errors | 0 | 0 | every corner | schematic |
+| sense offset sigma | at most 8 mV | 6.24 mV | typical, 40 samples | schematic |
+| bitline split at SAE | at least 50 mV | 496 mV | slow, -40 C | schematic |
+| read noise margin, mean minus 3 sigma | at least 20 mV | 182 mV | fast, 85 C, 40 samples | schematic |
+| standby current, both rails | at most 5 uA | 1.40 uA | fast, 85 C | schematic |
+| mean energy of a read and a write | at most 3.0 pJ | 2.80 pJ | typical, 27 C | schematic |
+| write margin, mean minus 3 sigma (own row) | above 0 mV | 479 mV | sf, -40 C, 1.26/1.38 V, 40 samples | schematic |
+| model, BIST and flow rows | | not measured | | pending |
+| access time, stretch | at most 2.0 ns | 2.19 ns, missed | slow, 85 C | schematic |
+| pattern at 500 MHz, stretch | 0 | 256 errors, missed | typical | schematic |
+
+At 500 MHz every read fails, because SAE comes about 1.0 ns after the CLK edge at typical, after the high phase
+has ended.
+
+## Building and testing
+
+`make` netlists the leaf schematics and runs the read bench at typical. `make test` runs the measurement code's
+pytest cases and then `signoff run` on each configuration in signoff/. `.ci/run` installs what the tests import,
+prints the open items of signoff/pending and calls `make test`.
+
+The project needs these tools on the machine: ngspice, xschem, Python 3 with numpy, and `signoff`, the sign-off
+command that judges every row of the specification over its corners and mismatch samples. The last line of a
+signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an item
+of signoff/pending.
+
+| Path | Contents |
+|---|---|
+| xschem/ | leaf schematics, typed out by xschem/leaves.py from its device tables |
+| spice/ | the column, the row decoder and the macro, hand-written SPICE above the leaves |
+| benches/ | ngspice decks, and benches/ic.py with the initial states it types out into benches/ic/ |
+| nutsa/ | measurement in Python and numpy, the post scripts and the pattern bench |
+| tests/ | pytest cases of the measurement code |
+| signoff/ | the sign-off configuration, the specification's limits and the open items |
+| doc/ | error budget, design review and notes on design failures |

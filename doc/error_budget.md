@@ -1,0 +1,75 @@
+# Error budget
+
+Nutsa must deliver Q within 3.0 ns of the CLK edge at every corner, with every event of the access inside the 2 ns
+high phase of a 250 MHz clock. The budget below splits that time among the blocks, places sense enable, the output
+latch clock and the wordline cut in the high phase, and splits the bitline signal at sense enable between the sense
+amplifier's offset and margin.
+
+Every simulated figure here comes from the schematic, with the bitline and wordline wire loads estimated as the
+kit's cparasitic, because the column is not drawn yet. The typical figures come from the read bench run by
+`signoff sim signoff/nutsa.toml read --corner typical` at 27 C. The slow figures come from the read bench in the CI
+run of `signoff run signoff/nutsa.toml` at the slow corner (ss, 1.14/1.30 V) and 85 C, the worse of its two temperatures for access.
+
+## Access time
+
+The steps are taken on the farthest word (row 15) in column 0, on the read whose Q bits all move.
+
+| Step | Event that ends it | Budget (ns) | Typical (ns) | Slow (ns) |
+|---|---|---|---|---|
+| CLK pin to CLKI | CLKI at half VDD | 0.15 | 0.13 | 0.18 |
+| CLKI to WLEN | WLEN at half VDD | 0.20 | 0.38 | 0.52 |
+| WLEN to wordline | WL at half VDDA | 0.45 | 0.17 | 0.25 |
+| bitline split of 120 mV | \|BL - BLB\| = 120 mV | 0.31 | 0.06 | 0.10 |
+| chain margin against the array | SAE at half VDD | 0.25 | 0.29 | 0.37 |
+| sense decision | SO or SOB at half VDD | 0.15 | 0.21 | 0.29 |
+| decision to Q | Q at half VDD | 0.20 | 0.33 | 0.49 |
+| CLK to Q valid | | 1.71 | 1.57 | 2.19 |
+
+The step from CLKI to WLEN is longer than planned, because WLEN waits for PCHB so that no wordline rises while the
+precharge is on. The wordline itself rises faster than planned and makes up for it. The cell also splits the
+bitlines faster than the plan assumed, because the sense pair's gates add little more than their overlap
+capacitance until SAE fires. The last step is set by DCLK, which comes after the decision.
+
+## Events in the high phase
+
+| Event, from the CLK edge | Typical (ns) | Slow (ns) |
+|---|---|---|
+| SAE rises | 1.03 | 1.41 |
+| DCLK rises | 1.36 | 1.91 |
+| wordline falls through half VDDA | 1.44 | 2.01 |
+| CLK falls | 2.00 | 2.00 |
+
+At the slow corner the wordline falls 10 ps after CLK does, and the plan's aim of ending every event of the high
+phase by 1.7 ns is missed. No access goes wrong, because the input latches open only after CLKI falls, and CLKI also
+ends WLEN. The chain's stages are to be shortened before the corners count as closed, since its margin at the slow
+corner (0.37 ns beyond the 120 mV point) leaves room.
+
+The delay chain taps SAET, CUTT and DCLKT after 4, 6 and 8 of its 8 inverters. CUTT ends WLEN, so the wordline is
+cut before DCLK opens the output latches. The output latch moves only on a falling SO or SOB, so DCLK needs no lead
+over SAE. When CLK falls, SAE and DCLK fall with CLKI, and PCHB falls once WE and WLEN are low.
+
+## Bitline signal
+
+| Part | Budget (mV) | Figure (mV) |
+|---|---|---|
+| six sigma of the sense offset | 39 | 37 (sigma 6.24 mV, 40 samples at typical) |
+| kickback and coupling | 10 | not separated yet |
+| chain tracking margin | 71 | |
+| split at SAE, target at sf and 85 C | 120 | 692 at sf and 85 C |
+
+The specification's floor is 50 mV at every corner. The worst split of the CI run is 496 mV, at the slow corner and -40 C.
+
+## CPU time
+
+Each bench ran on one core. The times are wall-clock times of single runs from `signoff sim` at typical, with other
+runs sharing the machine.
+
+| Bench | One run (s) | Runs in CI |
+|---|---|---|
+| read (30 ns of the whole macro) | 215 | 11 |
+| pattern (two halves of 130 ns side by side) | 540 | 6 |
+| standby | 91 | 1 |
+| offset (12 transients of the column) | 16 | 40 |
+| snm and wm (two DC sweeps) | under 1 | 80 and 40 |
+
+The whole CI run of 2026-12-24 took 24 minutes on 8 cores, 171 minutes of CPU time.
