@@ -1,7 +1,10 @@
 * nutsa read bench: two writes, a deselected cycle, two reads of word 0 and of word 15
 
 .param vdd=1.2 vdda=1.35
-.param tclk=4n t0=2n th=0.3n te=50p
+* th and tsu are the published hold and setup times, which the setup and hold rows hold the circuit to. The clock's
+* buffer reaches its pin about tskew later than the inputs' buffers reach theirs, so each input's source crosses
+* half VDD tskew later than the times at the pins are meant to be; post prints the times found at the pins.
+.param tclk=4n t0=2n th=0.15n te=50p tskew=12p
 .csparam tstop={t0+7*tclk+0.2n}
 
 .include $ROOT/spice/nutsa_rowdec.spice
@@ -17,21 +20,28 @@ Vbench vbench 0 {vdd}
 Vclk pclk 0 PULSE(0 {vdd} {t0-te/2} {te} {te} {tclk/2-te} {tclk})
 XBCLK clk pclk vbench 0 sg13g2_buf_4
 
-* input sequences, one value a cycle, each changed one hold time after the edge
+* input sequences, one value a cycle, each changed one hold time after the edge, except into cycles 1 and 3
 * cycle:       0 write 0, 1 write 15, 2 deselected, 3-4 read 0, 5-6 read 15
-.param e0={t0+th} e1={t0+tclk+th} e2={t0+2*tclk+th} e3={t0+3*tclk+th} e4={t0+4*tclk+th} e5={t0+5*tclk+th}
-* A0 and A3: 0 1 0 0 0 1 1
-Va03 pa03 0 PWL(0 0 {e0} 0 {e0+te} {vdd} {e1} {vdd} {e1+te} 0 {e4} 0 {e4+te} {vdd})
-* A1 and A2: 0 1 1 0 0 1 1
-Va12 pa12 0 PWL(0 0 {e0} 0 {e0+te} {vdd} {e2} {vdd} {e2+te} 0 {e4} 0 {e4+te} {vdd})
-* WEN: 0 0 0 1 1 1 1
-Vwen pwen 0 PWL(0 0 {e2} 0 {e2+te} {vdd})
-* CEN: 0 0 1 0 0 0 0
-Vcen pcen 0 PWL(0 0 {e1} 0 {e1+te} {vdd} {e2} {vdd} {e2+te} 0)
-* data bits that are one in A5C3: 1 0 1 0 0 0 0
-Vdone pdone 0 PWL(0 {vdd} {e0} {vdd} {e0+te} 0 {e1} 0 {e1+te} {vdd} {e2} {vdd} {e2+te} 0)
-* data bits that are zero in A5C3: 0 1 0 1 1 1 1
-Vdzero pdzero 0 PWL(0 0 {e0} 0 {e0+te} {vdd} {e1} {vdd} {e1+te} 0 {e2} 0 {e2+te} {vdd})
+* A and D change to the write of cycle 1 exactly one setup time, tsu, before its edge. In the deselected cycle A0,
+* A3 and D toggle while CLK is high, WEN stays low, and then A, CEN, WEN and D all change to the read of cycle 3
+* one setup time before its edge.
+.param tsu=0.10n
+.param tc={th+tskew-te/2}
+.param e0={t0+tc} e1={t0+tclk+tc} e2={t0+2*tclk+tc} e3={t0+3*tclk+tc} e4={t0+4*tclk+tc} e5={t0+5*tclk+tc}
+.param s1={t0+tclk-tsu+tskew-te/2} s3={t0+3*tclk-tsu+tskew-te/2}
+* A0 and A3: 0, at s1 to 1, 1 0, toggled to 1, at s3 to 0, then 0 1 1
+Va03 pa03 0 PWL(0 0 {s1} 0 {s1+te} {vdd} {e1} {vdd} {e1+te} 0 {e2} 0 {e2+te} {vdd} {s3} {vdd} {s3+te} 0
++ {e4} 0 {e4+te} {vdd})
+* A1 and A2: 0, at s1 to 1, 1 1, at s3 to 0, then 0 1 1
+Va12 pa12 0 PWL(0 0 {s1} 0 {s1+te} {vdd} {s3} {vdd} {s3+te} 0 {e4} 0 {e4+te} {vdd})
+* WEN: 0 0 0, at s3 to 1, then 1 1 1
+Vwen pwen 0 PWL(0 0 {s3} 0 {s3+te} {vdd})
+* CEN: 0 0 1, at s3 to 0, then 0 0 0
+Vcen pcen 0 PWL(0 0 {e1} 0 {e1+te} {vdd} {s3} {vdd} {s3+te} 0)
+* data bits that are one in A5C3: 1, at s1 to 0, 0 1, toggled to 0, at s3 to 1, then held
+Vdone pdone 0 PWL(0 {vdd} {s1} {vdd} {s1+te} 0 {e1} 0 {e1+te} {vdd} {e2} {vdd} {e2+te} 0 {s3} 0 {s3+te} {vdd})
+* data bits that are zero in A5C3: 0, at s1 to 1, 1 0, toggled to 1, at s3 to 0, then held
+Vdzero pdzero 0 PWL(0 0 {s1} 0 {s1+te} {vdd} {e1} {vdd} {e1+te} 0 {e2} 0 {e2+te} {vdd} {s3} {vdd} {s3+te} 0)
 
 XBA0 a0 pa03 vbench 0 sg13g2_buf_1
 XBA1 a1 pa12 vbench 0 sg13g2_buf_1
@@ -77,7 +87,7 @@ XLQ13 nq13 q13 vbench 0 sg13g2_inv_1
 XLQ14 nq14 q14 vbench 0 sg13g2_inv_1
 XLQ15 nq15 q15 vbench 0 sg13g2_inv_1
 
-.save v(clk) v(vdd) v(vdda) i(vvdd) i(vvdda) v(xdut.sae) v(xdut.we) v(xdut.dclk)
+.save v(clk) v(vdd) v(vdda) i(vvdd) i(vvdda) v(a0) v(a1) v(cen) v(wen) v(d0) v(d2) v(xdut.sae) v(xdut.we) v(xdut.dclk)
 .save v(xdut.clki) v(xdut.wlen) v(xdut.so0) v(xdut.sob0)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)

@@ -50,8 +50,8 @@ requirement was eased.
      - medium
      - Setup and hold at every corner go in the datasheet. The benches change inputs one hold time after each edge.
        The BIST flow carries setup and hold as output delays.
-     - pattern and read benches at fast and fs. The setup and hold bench and the flow_hold row come later
-       (signoff/pending).
+     - setup and hold rows at every corner; pattern and read benches at fast and fs with inputs changed at the
+       published hold. The flow_hold row comes with the BIST (signoff/pending).
    * - R6
      - Input and output latches start metastable after the operating point, so standby would measure crowbar
        current and the pattern bench would count false Q edges.
@@ -99,14 +99,19 @@ requirement was eased.
        not be writable.
      - high
      - A write-margin bench of two half-cells with the true bitline grounded, 40 samples at that crossing, requires
-       mean minus 3 sigma above zero. The weakest sample is still to be written in the real wordline window.
-     - write_margin row of the project's own. The weak-cell write in the wordline window is listed in
-       signoff/pending.
+       mean minus 3 sigma above zero. The weak-cell write bench hangs two cells on column 0 with all six devices
+       3 sigma toward a failed write, each weaker than the mean-minus-3-sigma cell, and writes them both ways in
+       the wordline window that the macro's own control and drivers make.
+     - write_margin and weak_write rows of the project's own, at sf, -40 C and 1.26/1.38 V.
    * - S2
      - The setup time is published and used as an output delay in the BIST's timing, but no bench measures or
        applies it. A setup that is 0.1 ns too short at the slow corner would let an old wordline rise with the new
        one on a write.
      - medium
-     - A short bench of input latch, predecoder and wordline drivers finds setup and hold at every corner, and one
-       read-bench cycle applies its inputs at exactly that setup.
-     - not built yet, listed in signoff/pending.
+     - The setup bench moves A, CEN and WEN in both directions across one edge through the input latches,
+       control, predecoders and wordline drivers, and finds by bisection the latest change at which the new state
+       acts cleanly and the earliest at which the old one does: its wordline or WE on time within 20 ps, and no
+       other wordline or WE above 0.1 V. The published setup (0.10 ns) and hold (0.15 ns) are rows at every
+       corner. The read bench applies A, CEN, WEN and D at the published setup before one read, and every bench
+       changes its inputs at the published hold.
+     - setup and hold rows of the project's own, and the read bench's cycle 3 at every corner.

@@ -11,7 +11,9 @@ from .waves import WaveError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 WORDS = 16
-FIRST_EDGE, HOLD, EDGE = 2e-9, 0.3e-9, 50e-12
+# HOLD is the published hold time, which the hold row holds the circuit to. The clock's buffer reaches its pin
+# about SKEW later than the inputs' buffers, so each source crosses half VDD that much later, as in the read bench.
+FIRST_EDGE, HOLD, EDGE, SKEW = 2e-9, 0.15e-9, 50e-12, 12e-12
 
 
 def checkerboard(word):
@@ -32,11 +34,11 @@ def cycles(data):
 
 
 def pwl(levels, period):
-    """A PWL source that holds each cycle's level and moves one hold time after each edge."""
+    """A PWL source that holds each cycle's level and moves one hold time after each edge, at the pins."""
     points = [f"0 {{{levels[0]}*vdd}}"]
     for cycle in range(1, len(levels)):
         if levels[cycle] != levels[cycle - 1]:
-            start = FIRST_EDGE + (cycle - 1) * period + HOLD
+            start = FIRST_EDGE + (cycle - 1) * period + HOLD + SKEW - EDGE / 2
             points += [f"{start:.4e} {{{levels[cycle - 1]}*vdd}}", f"{start + EDGE:.4e} {{{levels[cycle]}*vdd}}"]
     return "PWL(" + " ".join(points) + ")"
 

@@ -55,6 +55,36 @@ def edge(waves, name, level, start, rising=None):
     return first_after(measure.crossings(waves.time, vector(waves, name), level, rising=rising), start)
 
 
+# the input pins that the read bench moves, and the cycles whose inputs arrive one setup time before their edge
+INPUT_PINS = ["a0", "a1", "cen", "wen", "d0", "d2"]
+SETUP_CYCLES = (1, 3)
+
+
+def applied_timing(waves, rises, vdd):
+    """The longest setup given before a SETUP_CYCLES edge and the longest hold after any edge, at the pins, in ns:
+    the bench gives no input more time than these. A change in a cycle's high phase is a hold after its edge, and
+    one in the low phase before a SETUP_CYCLES edge is a setup to that edge."""
+    changes = np.sort(np.concatenate([measure.crossings(waves.time, vector(waves, pin), vdd / 2) for pin in INPUT_PINS]))
+    setups, holds = [], []
+    for cycle, rise in enumerate(rises[:-1]):
+        following = rises[cycle + 1]
+        middle = (rise + following) / 2
+        high = changes[(changes > rise) & (changes < middle)]
+        low = changes[(changes >= middle) & (changes < following)]
+        if high.size:
+            holds.append(high.max() - rise)
+        if cycle + 1 in SETUP_CYCLES:
+            if not low.size:
+                raise WaveError(f"no input changed in the low phase before cycle {cycle + 1}")
+            setups.append(following - low.min())
+    missing = [cycle for cycle in SETUP_CYCLES if cycle >= len(rises)]
+    if missing:
+        raise WaveError(f"the clock did not rise for cycle {missing[0]}")
+    if not holds:
+        raise WaveError("no input changed one hold time after any edge")
+    return {"setup_applied_ns": max(setups) * 1e9, "hold_applied_ns": max(holds) * 1e9}
+
+
 def access_steps(waves, start, word, vdd, vdda):
     """The farthest read of column 0 split into the error budget's steps, in ns."""
     t = waves.time
@@ -114,7 +144,7 @@ def read_bench(waves):
     # the budget follows the first read of the farthest word
     farthest = READ_CYCLES.index(("read", 15))
     steps = access_steps(waves, rises[farthest], 15, vdd, vdda) if wrong == 0 else {}
-    return steps | {
+    return steps | applied_timing(waves, rises, vdd) | {
         "access_ns": max(access) * 1e9 if wrong == 0 else float("nan"),
         "split_mv": min(split) * 1e3,
         "write_energy_pj": write * 1e12,

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -10,12 +12,9 @@ def write(tmp_path, text, name="bench.data"):
     return path
 
 
-GOOD = """ time             v(xdut.q0)       V(BL0)           i(vdd)
- 0.000000000e+00  0.000000000e+00  1.800000000e+00 -1.000000000e-06
- 1.000000000e-10  2.500000000e-01  1.750000000e+00 -2.000000000e-04
- 2.500000000e-10  9.000000000e-01  1.600000000e+00 -3.000000000e-04
- 4.000000000e-10  1.800000000e+00  1.500000000e+00 -1.000000000e-06
-"""
+CASES = Path(__file__).parent / "cases"
+# a small record in the layout of ngspice's wrdata with wr_vecnames, written for these tests
+GOOD = (CASES / "wrdata_good.data").read_text()
 
 
 def test_reads_columns(tmp_path):
@@ -104,10 +103,9 @@ def test_fewer_than_two_rows(tmp_path, text):
         read_wrdata(write(tmp_path, text))
 
 
-def test_text_in_number_field(tmp_path):
-    text = "time v(a) v(b)\n0 0 0\n1e-9 0.5 oops\n2e-9 1 1\n"
+def test_text_in_number_field():
     with pytest.raises(WaveError) as caught:
-        read_wrdata(write(tmp_path, text))
+        read_wrdata(CASES / "wrdata_text_field.data")
     message = str(caught.value)
     assert "oops" in message and "v(b)" in message and ":3:" in message
 
@@ -119,10 +117,9 @@ def test_ragged_row(tmp_path, row):
         read_wrdata(write(tmp_path, text))
 
 
-def test_decreasing_time(tmp_path):
-    text = "time v(a)\n0 0\n2e-9 0.5\n1e-9 1\n"
+def test_decreasing_time():
     with pytest.raises(WaveError, match="backward"):
-        read_wrdata(write(tmp_path, text))
+        read_wrdata(CASES / "wrdata_backward_time.data")
 
 
 @pytest.mark.parametrize("bad", ["nan", "NaN", "-nan", "inf", "-inf"])

@@ -44,6 +44,13 @@ latches. The chain also cuts the wordline well before CLK falls. A cycle with CE
 | VDDA | supply | wordline, 1.30 V to 1.40 V, at least 0.12 V above VDD |
 | VSS | supply | ground |
 
+A, CEN, WEN and D are captured by latches that close shortly after CLK rises. They must be stable from the setup
+time before CLK rises to the hold time after it, both at the pins: 0.10 ns and 0.15 ns at every corner. The setup
+and hold rows hold the circuit to these figures, measured on A, CEN and WEN by the setup bench. D, which feeds only
+the write drivers through the same latch, is not measured there; the read bench gives one write and one read all
+their inputs, D included, exactly one setup time before the edge, and every bench changes its inputs one hold time
+after each edge.
+
 ## Results
 
 The figures below are from the CI run of `signoff run signoff/nutsa.toml` on 2026-12-24, in a fresh clone of
@@ -86,6 +93,6 @@ of signoff/pending.
 | spice/ | the column, the row decoder and the macro, hand-written SPICE above the leaves |
 | benches/ | ngspice decks, and benches/ic.py with the initial states it types out into benches/ic/ |
 | nutsa/ | measurement in Python and numpy, the post scripts and the pattern bench |
-| tests/ | pytest cases of the measurement code |
+| tests/ | pytest cases of the measurement code, with the inputs that the project wrote for them in tests/cases/ |
 | signoff/ | the sign-off configuration, the specification's limits and the open items |
 | doc/ | error budget, design review and notes on design failures |
