@@ -37,7 +37,7 @@ requirement was eased.
      - high
      - Input devices of 2 um2 at L of 0.5 um, latch NMOS of 1 um2 and latch PMOS of 0.5 um2, with the offset
        budget as a root sum of squares.
-     - offset row, 40 samples at typical. Still missed, see signoff/pending.
+     - offset row, 40 samples at typical: 6.24 mV in the CI run of 2026-12-25 (schematic).
    * - R4
      - There was no internal clock, so latches on the CLK pin would open at the falling edge while WLEN and WE
        still saw the clock high.
@@ -69,7 +69,7 @@ requirement was eased.
      - The energy table left out the sense pairs' common-source charge and undercounted the control lines and the
        write bitlines.
      - medium
-     - 2.28 pJ a read and 1.86 pJ a write, 2.1 pJ on average against 3.0 pJ.
+     - The plan's table became 2.28 pJ a read and 1.86 pJ a write, 2.1 pJ on average against 3.0 pJ.
      - energy row at typical.
    * - R9
      - SAE was gated only by the chain tap and the latched enables, so after a deselected cycle or a write it could
@@ -112,6 +112,6 @@ requirement was eased.
        control, predecoders and wordline drivers, and finds by bisection the latest change at which the new state
        acts cleanly and the earliest at which the old one does: its wordline or WE on time within 20 ps, and no
        other wordline or WE above 0.1 V. The published setup (0.10 ns) and hold (0.15 ns) are rows at every
-       corner. The read bench applies A, CEN, WEN and D at the published setup before one read, and every bench
-       changes its inputs at the published hold.
-     - setup and hold rows of the project's own, and the read bench's cycle 3 at every corner.
+       corner. The read bench changes A and D at the published setup before one write, and A, CEN, WEN and D
+       before one read. Every bench changes its inputs at the published hold.
+     - setup and hold rows of the project's own, and the read bench's cycles 1 and 3 at every corner.

@@ -47,14 +47,16 @@ latches. The chain also cuts the wordline well before CLK falls. A cycle with CE
 A, CEN, WEN and D are captured by latches that close shortly after CLK rises. They must be stable from the setup
 time before CLK rises to the hold time after it, both at the pins: 0.10 ns and 0.15 ns at every corner. The setup
 and hold rows hold the circuit to these figures, measured on A, CEN and WEN by the setup bench. D, which feeds only
-the write drivers through the same latch, is not measured there; the read bench gives one write and one read all
-their inputs, D included, exactly one setup time before the edge, and every bench changes its inputs one hold time
-after each edge.
+the write drivers through the same latch, is not measured there; the read bench changes A and D one setup time before
+the edge of one write, and A, CEN, WEN and D one setup time before the edge of one read. Every bench changes its
+inputs one hold time after each edge. The read bench measures what it applied at the pins: in the CI run of 2026-12-25 the setup was 0.100 ns
+at typical and 0.106 ns at slow and 85 C, the hold 0.149 ns and 0.146 ns. The bench's 12 ps allowance for the
+later CLK buffer is a typical figure, and the gap between the buffers' delays grows at the slow corner.
 
 ## Results
 
-The figures below are from the CI run of `signoff run signoff/nutsa.toml` on 2026-12-24, in a fresh clone of
-commit 472db7c, whose circuits and benches are those of this release. Every figure comes from the schematic, with
+The figures below are from the CI run of `signoff run signoff/nutsa.toml` on 2026-12-25, in a fresh clone of
+commit 2254b96, whose circuits and benches are those of this release. Every figure comes from the schematic, with
 estimated bitline and wordline wire loads, because the column is not drawn yet. The run's verdict was SIGNOFF OPEN:
 every binding row with a bench was met, and the rows of the model, the BIST and its flow have no bench yet and stand
 in signoff/pending.
@@ -64,14 +66,26 @@ in signoff/pending.
 | read access time, CLK to Q | at most 3.0 ns | 2.19 ns | slow, 85 C | schematic |
 | checkerboard and inverse at 250 MHz, errors | 0 | 0 | every corner | schematic |
 | sense offset sigma | at most 8 mV | 6.24 mV | typical, 40 samples | schematic |
-| bitline split at SAE | at least 50 mV | 496 mV | slow, -40 C | schematic |
+| bitline split at SAE | at least 50 mV | 494 mV | slow, -40 C | schematic |
 | read noise margin, mean minus 3 sigma | at least 20 mV | 182 mV | fast, 85 C, 40 samples | schematic |
 | standby current, both rails | at most 5 uA | 1.40 uA | fast, 85 C | schematic |
-| mean energy of a read and a write | at most 3.0 pJ | 2.80 pJ | typical, 27 C | schematic |
+| mean energy of a read and a write | at most 3.0 pJ | 2.86 pJ | typical, 27 C | schematic |
 | write margin, mean minus 3 sigma (own row) | above 0 mV | 479 mV | sf, -40 C, 1.26/1.38 V, 40 samples | schematic |
+| two 3-sigma weak cells written both ways, errors (own row) | 0 | 0 | sf, -40 C, 1.26/1.38 V | schematic |
+| setup time of A, CEN and WEN (own row) | at most 0.10 ns | 0.033 ns | slow, -40 C | schematic |
+| hold time of A, CEN and WEN (own row) | at most 0.15 ns | 0.099 ns | slow, -40 C | schematic |
 | model, BIST and flow rows | | not measured | | pending |
 | access time, stretch | at most 2.0 ns | 2.19 ns, missed | slow, 85 C | schematic |
 | pattern at 500 MHz, stretch | 0 | 256 errors, missed | typical | schematic |
+
+The setup and hold rows take each corner at its own temperature in the sign-off configuration: slow and fs at
+-40 C, fast and sf at 85 C, typical at 27 C. A run of the setup bench alone at the slow corner and 85 C
+(`signoff sim ... setup --corner slow --at temp=85`, 2026-12-24, schematic) gave 0.037 ns setup and 0.104 ns hold,
+still inside the published figures.
+
+The energy row is met by 0.14 pJ only. It was 2.80 pJ in the CI run of 2026-12-24, before the read bench's
+input sequence was changed to apply the setup time in cycles 1 and 3 and to toggle A0, A3 and D in the deselected
+cycle; which of these changes adds the 0.06 pJ has not been separated.
 
 At 500 MHz every read fails, because SAE comes about 1.0 ns after the CLK edge at typical, after the high phase
 has ended.

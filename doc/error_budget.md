@@ -6,9 +6,10 @@ latch clock and the wordline cut in the high phase, and splits the bitline signa
 amplifier's offset and margin.
 
 Every simulated figure here comes from the schematic, with the bitline and wordline wire loads estimated as the
-kit's cparasitic, because the column is not drawn yet. The typical figures come from the read bench run by
-`signoff sim signoff/nutsa.toml read --corner typical` at 27 C. The slow figures come from the read bench in the CI
-run of `signoff run signoff/nutsa.toml` at the slow corner (ss, 1.14/1.30 V) and 85 C, the worse of its two temperatures for access.
+kit's cparasitic, because the column is not drawn yet. All figures come from the read bench in the CI run of
+`signoff run signoff/nutsa.toml` on 2026-12-25, in a fresh clone of commit 2254b96: the typical figures at 27 C, the
+slow figures at the slow corner (ss, 1.14/1.30 V) and 85 C, the worse of its two temperatures for access. The read
+bench prints each step as it measured it (post.log of the run).
 
 ## Access time
 
@@ -55,9 +56,32 @@ over SAE. When CLK falls, SAE and DCLK fall with CLKI, and PCHB falls once WE an
 | six sigma of the sense offset | 39 | 37 (sigma 6.24 mV, 40 samples at typical) |
 | kickback and coupling | 10 | not separated yet |
 | chain tracking margin | 71 | |
-| split at SAE, target at sf and 85 C | 120 | 692 at sf and 85 C |
+| split at SAE, target at sf and 85 C | 120 | 691 at sf and 85 C |
 
-The specification's floor is 50 mV at every corner. The worst split of the CI run is 496 mV, at the slow corner and -40 C.
+The specification's floor is 50 mV at every corner. The worst split of the CI run is 494 mV, at the slow corner and -40 C.
+
+## Setup and hold
+
+The setup bench (benches/setup.sp) holds the input latches, both predecoders, the control block, the delay chain
+and the sixteen wordline drivers, each input and CLK driven through a kit buffer as in the read bench. For each of
+six transitions (A from 0 to 15 and back, CEN and WEN each way) it bisects, in eight steps over plus and minus
+0.6 ns (a last step of 4.7 ps), the latest change at which the new state acts cleanly and the earliest at which the
+old one does. A state acts cleanly when its wordline and WE cross half their rail no more than 20 ps later than with
+settled inputs, and no other wordline or WE rises above 0.1 V. Times are taken at the pins, from CLK's crossing to
+the input's. The figure is the worst transition; a negative setup means that the input may arrive after the edge.
+
+| Corner, at its own temperature | Setup (ns) | Hold (ns) |
+|---|---|---|
+| typical, 27 C | 0.014 | 0.072 |
+| slow, -40 C | 0.033 | 0.099 |
+| fast, 85 C | -0.001 | 0.058 |
+| sf, 85 C | 0.015 | 0.088 |
+| fs, -40 C | 0.015 | 0.061 |
+| slow, 85 C (signoff sim, 2026-12-24) | 0.037 | 0.104 |
+| published, every corner | 0.10 | 0.15 |
+
+The first five lines come from the CI run of 2026-12-25, the sixth from a run of the bench by `signoff sim`; all are from the
+schematic. The published figures leave 0.063 ns of setup and 0.046 ns of hold at the worst corner found.
 
 ## CPU time
 
@@ -69,7 +93,9 @@ runs sharing the machine.
 | read (30 ns of the whole macro) | 215 | 11 |
 | pattern (two halves of 130 ns side by side) | 540 | 6 |
 | standby | 91 | 1 |
+| setup (111 transients of 2.3 ns, alone on the machine) | 330 | 5 |
+| weakwrite (two 3-sigma cells in the column) | 16 | 1 |
 | offset (12 transients of the column) | 16 | 40 |
 | snm and wm (two DC sweeps) | under 1 | 80 and 40 |
 
-The whole CI run of 2026-12-24 took 24 minutes on 8 cores, 171 minutes of CPU time.
+The whole CI run of 2026-12-25 took 30 minutes on 8 cores, nearly all of it (1803 s) the sign-off of the rows.
