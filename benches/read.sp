@@ -8,6 +8,7 @@
 .csparam tstop={t0+7*tclk+0.2n}
 
 .include $ROOT/spice/nutsa_rowdec.spice
+.include $ROOT/spice/nutsa_wlwire.spice
 .include $ROOT/spice/nutsa_macro.spice
 .include $ROOT/benches/ic/read.ic
 

@@ -4,6 +4,7 @@
 .param te=50p
 
 .include $ROOT/spice/nutsa_rowdec.spice
+.include $ROOT/spice/nutsa_wlwire.spice
 .include $ROOT/spice/nutsa_macro.spice
 .include $ROOT/benches/ic/read.ic
 

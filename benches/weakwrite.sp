@@ -20,6 +20,7 @@
 .param sax={3.9m/sqrt(0.15*0.13)} spd={3.9m/sqrt(0.60*0.13)} spu={2.2m/sqrt(0.15*0.13)}
 
 .include $ROOT/spice/nutsa_rowdec.spice
+.include $ROOT/spice/nutsa_wlwire.spice
 
 * a bitcell whose devices are shifted by 3 sigma through a source in series with each gate
 .subckt weak_bitcell BL BLB WL VDD VSS
@@ -85,38 +86,7 @@ XAX0L vdd wl0 0 0 sg13_lv_nmos w=2.25u l=0.13u
 XAX0H vdd wl0 vdd 0 sg13_lv_nmos w=2.25u l=0.13u
 
 * wordline wire as in nutsa_macro
-XCWL0A wl0 0 cparasitic c=3.5f
-XCWL0B wl0 0 cparasitic c=3.5f
-XCWL1A wl1 0 cparasitic c=3.5f
-XCWL1B wl1 0 cparasitic c=3.5f
-XCWL2A wl2 0 cparasitic c=3.5f
-XCWL2B wl2 0 cparasitic c=3.5f
-XCWL3A wl3 0 cparasitic c=3.5f
-XCWL3B wl3 0 cparasitic c=3.5f
-XCWL4A wl4 0 cparasitic c=3.5f
-XCWL4B wl4 0 cparasitic c=3.5f
-XCWL5A wl5 0 cparasitic c=3.5f
-XCWL5B wl5 0 cparasitic c=3.5f
-XCWL6A wl6 0 cparasitic c=3.5f
-XCWL6B wl6 0 cparasitic c=3.5f
-XCWL7A wl7 0 cparasitic c=3.5f
-XCWL7B wl7 0 cparasitic c=3.5f
-XCWL8A wl8 0 cparasitic c=3.5f
-XCWL8B wl8 0 cparasitic c=3.5f
-XCWL9A wl9 0 cparasitic c=3.5f
-XCWL9B wl9 0 cparasitic c=3.5f
-XCWL10A wl10 0 cparasitic c=3.5f
-XCWL10B wl10 0 cparasitic c=3.5f
-XCWL11A wl11 0 cparasitic c=3.5f
-XCWL11B wl11 0 cparasitic c=3.5f
-XCWL12A wl12 0 cparasitic c=3.5f
-XCWL12B wl12 0 cparasitic c=3.5f
-XCWL13A wl13 0 cparasitic c=3.5f
-XCWL13B wl13 0 cparasitic c=3.5f
-XCWL14A wl14 0 cparasitic c=3.5f
-XCWL14B wl14 0 cparasitic c=3.5f
-XCWL15A wl15 0 cparasitic c=3.5f
-XCWL15B wl15 0 cparasitic c=3.5f
+XWLW wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 nutsa_wlwire
 
 * column value 1 in every cell of column 0 and in cell A; cell B, mirrored, holds 1 on its own Q as well
 .ic v(xwa.q)={vdd} v(xwa.qb)=0 v(xwb.q)={vdd} v(xwb.qb)=0 v(xout.qi)=0 v(xout.qn)={vdd}

@@ -104,7 +104,7 @@ of signoff/pending.
 | Path | Contents |
 |---|---|
 | xschem/ | leaf schematics, typed out by xschem/leaves.py from its device tables |
-| spice/ | the column, the row decoder and the macro, hand-written SPICE above the leaves |
+| spice/ | the column, the row decoder, the wordline wire estimate and the macro, hand-written SPICE above the leaves |
 | benches/ | ngspice decks, and benches/ic.py with the initial states it types out into benches/ic/ |
 | nutsa/ | measurement in Python and numpy, the post scripts and the pattern bench |
 | tests/ | pytest cases of the measurement code, with the inputs that the project wrote for them in tests/cases/ |
