@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics ic read test pytest signoff clean
+.PHONY: all netlists schematics ic read kickback test pytest signoff clean
 
 all: netlists read
 
@@ -27,6 +27,9 @@ ic:
 
 read: netlists
 	signoff sim signoff/nutsa.toml read --corner typical
+
+kickback: netlists
+	signoff sim signoff/nutsa.toml kickback --corner typical
 
 pytest:
 	$(PYTHON) -m pytest -q tests
