@@ -158,19 +158,84 @@ def bitline_split(t, bl, blb, sae, t_from, t_to, vdd):
     return float(abs(np.interp(when, t, bl) - np.interp(when, t, blb)))
 
 
+def bitline_swing(t, bl, blb, wl, t_from, t_to, vdda):
+    """How far in V the lower of bl and blb has dropped below its level at t_from when wl, having risen through
+    vdda/2 in [t_from, t_to], first falls back through it."""
+    t, bl, blb, wl = _waveforms(t, ("bl", bl), ("blb", blb), ("wl", wl))
+    t_from, t_to = _window(t, "t_from", t_from, "t_to", t_to)
+    half = _supply("vdda", vdda) / 2
+
+    times, upward = _level_crossings(t, wl, half)
+    inside = (times >= t_from) & (times <= t_to)
+    rises = times[inside & upward]
+    if not rises.size:
+        raise WaveError(f"wl does not rise through {half:g} V between {t_from:.9g} and {t_to:.9g} s")
+    falls = times[inside & ~upward & (times > rises[0])]
+    if not falls.size:
+        raise WaveError(f"wl does not fall back through {half:g} V before {t_to:.9g} s")
+    cut = falls[0]
+
+    lower = bl if np.interp(cut, t, bl) <= np.interp(cut, t, blb) else blb
+    return float(np.interp(t_from, t, lower) - np.interp(cut, t, lower))
+
+
+def lowest_level(t, traces, t_from, t_to):
+    """The lowest level in V of any trace over [t_from, t_to], its ends interpolated."""
+    t, *traces = _waveforms(t, *_listed("traces", traces))
+    if not traces:
+        raise WaveError("traces is empty")
+    t_from, t_to = _window(t, "t_from", t_from, "t_to", t_to)
+    grid = _grid(t, t_from, t_to)
+    return float(min(np.interp(grid, t, trace).min() for trace in traces))
+
+
+def _grid(t, t0, t1):
+    inner = (t > t0) & (t < t1)
+    return np.concatenate(([t0], t[inner], [t1]))
+
+
+def _integral(t, power, t0, t1):
+    grid = _grid(t, t0, t1)
+    return float(np.trapezoid(np.interp(grid, t, power), grid))
+
+
+# ngspice reports source current flowing in at the positive node, so a rail
+# that delivers power shows a negative current
+
 def energy(t, i_vdd, i_vdda, vdd, vdda, t0, t1):
     """Energy in J delivered by both rails over [t0, t1]."""
     t, i_vdd, i_vdda = _waveforms(t, ("i_vdd", i_vdd), ("i_vdda", i_vdda))
     vdd = _scalar("vdd", vdd)
     vdda = _scalar("vdda", vdda)
     t0, t1 = _window(t, "t0", t0, "t1", t1)
+    return _integral(t, -(vdd * i_vdd + vdda * i_vdda), t0, t1)
 
-    # ngspice reports source current flowing in at the positive node, so a rail
-    # that delivers power shows a negative current
+
+def rail_energy(t, current, volts, t0, t1):
+    """Energy in J delivered by one rail over [t0, t1]."""
+    t, current = _waveforms(t, ("current", current))
+    volts = _scalar("volts", volts)
+    t0, t1 = _window(t, "t0", t0, "t1", t1)
+    return _integral(t, -volts * current, t0, t1)
+
+
+def window_energies(t, i_vdd, i_vdda, vdd, vdda, edges):
+    """Energy in J delivered by both rails between each edge and the next."""
+    t, i_vdd, i_vdda = _waveforms(t, ("i_vdd", i_vdd), ("i_vdda", i_vdda))
+    vdd = _scalar("vdd", vdd)
+    vdda = _scalar("vdda", vdda)
+    edges = _series("edges", edges)
+    if edges.size < 2:
+        raise WaveError(f"edges has {edges.size} times, at least 2 are needed")
+    later = np.diff(edges) > 0
+    if not later.all():
+        index = int(np.flatnonzero(~later)[0]) + 1
+        raise WaveError(f"edges[{index}] = {edges[index]:.9g} s is not after edges[{index - 1}] = {edges[index - 1]:.9g} s")
+    for index, when in enumerate(edges):
+        _inside(t, f"edges[{index}]", when)
+
     power = -(vdd * i_vdd + vdda * i_vdda)
-    inner = (t > t0) & (t < t1)
-    grid = np.concatenate(([t0], t[inner], [t1]))
-    return float(np.trapezoid(np.interp(grid, t, power), grid))
+    return [_integral(t, power, start, end) for start, end in zip(edges[:-1], edges[1:])]
 
 
 def _half_cell(name, x, y):

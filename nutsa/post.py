@@ -102,8 +102,77 @@ def access_steps(waves, start, word, vdd, vdda):
     # where the high phase's events fall
     dclk = edge(waves, "xdut.dclk", vdd / 2, start, rising=True)
     cut = edge(waves, f"xdut.wl{word}", vdda / 2, wordline, rising=False)
-    placed = {"sae": rising["xdut.sae"], "dclk": dclk, "cut": cut}
+    placed = {"split120": signal, "sae": rising["xdut.sae"], "dclk": dclk, "cut": cut}
     return steps | {f"{name}_at_ns": (when - start) * 1e9 for name, when in placed.items()}
+
+
+def clock_fall(waves, rise, following, vdd):
+    fall = edge(waves, "clk", vdd / 2, rise, rising=False)
+    if fall >= following:
+        raise WaveError(f"the clock did not fall between {rise * 1e9:.3f} and {following * 1e9:.3f} ns")
+    return fall
+
+
+def bitline_swings(waves, rises, vdd, vdda):
+    """The largest drop of a bitline by the cut, and the lowest bitline in any read's high phase."""
+    t = waves.time
+    lines = [(vector(waves, f"xdut.bl{bit}"), vector(waves, f"xdut.blb{bit}")) for bit in range(BITS)]
+    swings, lowest = [], []
+    for cycle, (operation, word) in enumerate(READ_CYCLES):
+        if operation != "read":
+            continue
+        wordline = vector(waves, f"xdut.wl{word}")
+        swings += [measure.bitline_swing(t, bl, blb, wordline, rises[cycle], rises[cycle + 1], vdda)
+                   for bl, blb in lines]
+        fall = clock_fall(waves, rises[cycle], rises[cycle + 1], vdd)
+        lowest.append(measure.lowest_level(t, [line for pair in lines for line in pair], rises[cycle], fall))
+    return {"swing_mv": max(swings) * 1e3, "lowest_bitline_v": min(lowest)}
+
+
+# the low phase of a read is split this long after CLK falls
+RESTORE = 1e-9
+
+
+def energy_windows(waves, rises, vdd, vdda):
+    """Energy of the write and read cycles that the energy row takes, by phase and by rail, and of the
+    deselected cycle, in pJ. The read's high phase is split at its wordline and SAE, its low phase at RESTORE."""
+    t = waves.time
+    i_vdd, i_vdda = waves["vvdd#branch"], waves["vvdda#branch"]
+    written = READ_CYCLES.index(("write", 15))
+    idle = READ_CYCLES.index(("idle", 6))
+    farthest = READ_CYCLES.index(("read", 15))
+
+    # write
+    fall = clock_fall(waves, rises[written], rises[written + 1], vdd)
+    write_high, write_low = measure.window_energies(t, i_vdd, i_vdda, vdd, vdda,
+                                                    [rises[written], fall, rises[written + 1]])
+    write_vdda = measure.rail_energy(t, i_vdda, vdda, rises[written], rises[written + 1])
+
+    # read, split at its own events
+    start, following = rises[farthest], rises[farthest + 1]
+    fall = clock_fall(waves, start, following, vdd)
+    wordline = edge(waves, "xdut.wl15", vdda / 2, start, rising=True)
+    sae = edge(waves, "xdut.sae", vdd / 2, start, rising=True)
+    decode, signal, sense, restore, leakage = measure.window_energies(
+        t, i_vdd, i_vdda, vdd, vdda, [start, wordline, sae, fall, fall + RESTORE, following])
+    read_vdda = measure.rail_energy(t, i_vdda, vdda, start, following)
+
+    idle_energy = measure.energy(t, i_vdd, i_vdda, vdd, vdda, rises[idle], rises[idle + 1])
+    joules = {
+        "write_high": write_high,
+        "write_low": write_low,
+        "write_vdda": write_vdda,
+        "read_high": decode + signal + sense,
+        "read_decode": decode,
+        "read_signal": signal,
+        "read_sense": sense,
+        "read_low": restore + leakage,
+        "read_restore": restore,
+        "read_leakage": leakage,
+        "read_vdda": read_vdda,
+        "idle_energy": idle_energy,
+    }
+    return {f"{name}_pj": value * 1e12 for name, value in joules.items()}
 
 
 def read_bench(waves):
@@ -154,7 +223,7 @@ def read_bench(waves):
         "changed_cells": changed,
         "misfires": misfires,
         "errors": wrong + changed + misfires,
-    }
+    } | bitline_swings(waves, rises, vdd, vdda) | energy_windows(waves, rises, vdd, vdda)
 
 
 def report(figures):

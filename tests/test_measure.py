@@ -5,14 +5,18 @@ import pytest
 
 from nutsa.measure import (
     bitline_split,
+    bitline_swing,
     bits,
     butterfly_snm,
     crossings,
     early_q_edges,
     energy,
+    lowest_level,
     overlapping_wordlines,
+    rail_energy,
     read_q,
     value_at,
+    window_energies,
 )
 from nutsa.waves import WaveError
 
@@ -580,3 +584,161 @@ def test_bits_inputs_are_checked():
         bits(["high"], 1.0)
     with pytest.raises(WaveError):
         bits([0.0], -1.0)
+
+
+# bitline_swing
+
+T_SWING = np.linspace(0.0, 10.0, 1001) * NS
+WL = pulse(T_SWING, 2.0 * NS, 5.0 * NS, 0.02 * NS, high=1.4)
+
+
+def falling(level, start, rate):
+    """A bitline at level that falls by rate in V/ns from start."""
+    return level - np.clip(T_SWING - start, 0.0, None) / NS * rate
+
+
+def test_swing_is_the_drop_of_the_lower_bitline_at_the_cut():
+    # the wordline falls through 0.7 V at 5.01 ns, so the falling bitline has dropped 0.1 V/ns for 3.01 ns
+    bl, blb = falling(1.2, 2.0 * NS, 0.1), np.full(T_SWING.size, 1.2)
+    assert bitline_swing(T_SWING, bl, blb, WL, 1.0 * NS, 9.0 * NS, 1.4) == pytest.approx(0.301, abs=1e-3)
+    assert bitline_swing(T_SWING, blb, bl, WL, 1.0 * NS, 9.0 * NS, 1.4) == pytest.approx(0.301, abs=1e-3)
+
+
+def test_swing_is_taken_from_the_level_at_the_clock_edge():
+    # the bitline already sits 0.05 V low at the edge and falls 0.2 V more by the cut
+    bl = falling(1.15, 2.01 * NS, 0.2 / 3.0)
+    blb = np.full(T_SWING.size, 1.2)
+    assert bitline_swing(T_SWING, bl, blb, WL, 1.0 * NS, 9.0 * NS, 1.4) == pytest.approx(0.2, abs=1e-3)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_swing_follows_the_lower_bitline_not_the_larger_drop(swap):
+    # BL starts high and drops 0.15 V to 1.05 V; BLB drops 0.05 V to 0.95 V and is the lower one at the cut
+    bl = falling(1.2, 2.01 * NS, 0.05)
+    blb = falling(1.0, 2.01 * NS, 0.05 / 3.0)
+    pair = (blb, bl) if swap else (bl, blb)
+    assert bitline_swing(T_SWING, *pair, WL, 1.0 * NS, 9.0 * NS, 1.4) == pytest.approx(0.05, abs=1e-3)
+
+
+def test_swing_cut_is_at_half_vdda():
+    # a slow wordline fall passes 0.7 V at 6 ns, and 0.5 V (half of a 1.0 V rail) only at 6.29 ns
+    wordline = np.interp(T_SWING, np.array([0, 1.9, 2.0, 5.0, 7.0, 10]) * NS, [0, 0, 1.4, 1.4, 0, 0])
+    bl, blb = falling(1.2, 2.0 * NS, 0.1), np.full(T_SWING.size, 1.2)
+    assert bitline_swing(T_SWING, bl, blb, wordline, 1.0 * NS, 9.0 * NS, 1.4) == pytest.approx(0.4, abs=1e-3)
+    assert bitline_swing(T_SWING, bl, blb, wordline, 1.0 * NS, 9.0 * NS, 1.0) == pytest.approx(0.4286, abs=1e-3)
+
+
+def test_swing_takes_the_first_cut_after_the_rise():
+    # a fall before the window and a second pulse inside it are both ignored
+    wordline = (pulse(T_SWING, 0.2 * NS, 0.5 * NS, 0.02 * NS, high=1.4) + WL
+                + pulse(T_SWING, 7.0 * NS, 8.0 * NS, 0.02 * NS, high=1.4))
+    bl, blb = falling(1.2, 2.0 * NS, 0.1), np.full(T_SWING.size, 1.2)
+    assert bitline_swing(T_SWING, bl, blb, wordline, 1.0 * NS, 9.0 * NS, 1.4) == pytest.approx(0.301, abs=1e-3)
+
+
+def test_swing_without_a_wordline_pulse_fails():
+    level = np.full(T_SWING.size, 1.2)
+    with pytest.raises(WaveError, match="does not rise"):
+        bitline_swing(T_SWING, level, level, np.zeros(T_SWING.size), 1.0 * NS, 9.0 * NS, 1.4)
+    with pytest.raises(WaveError, match="does not rise"):
+        bitline_swing(T_SWING, level, level, WL, 6.0 * NS, 9.0 * NS, 1.4)
+    held = np.interp(T_SWING, np.array([0, 1.9, 2.0, 10]) * NS, [0, 0, 1.4, 1.4])
+    with pytest.raises(WaveError, match="does not fall back"):
+        bitline_swing(T_SWING, level, level, held, 1.0 * NS, 9.0 * NS, 1.4)
+
+
+def test_swing_inputs_are_checked():
+    level = np.full(T_SWING.size, 1.2)
+    with pytest.raises(WaveError, match="blb"):
+        bitline_swing(T_SWING, level, level[:-1], WL, 1.0 * NS, 9.0 * NS, 1.4)
+    with pytest.raises(WaveError, match="bl\\["):
+        bitline_swing(T_SWING, np.where(T_SWING > 3 * NS, math.nan, level), level, WL, 1.0 * NS, 9.0 * NS, 1.4)
+    with pytest.raises(WaveError, match="before"):
+        bitline_swing(T_SWING, level, level, WL, 9.0 * NS, 1.0 * NS, 1.4)
+    with pytest.raises(WaveError, match="outside"):
+        bitline_swing(T_SWING, level, level, WL, 1.0 * NS, 11.0 * NS, 1.4)
+    with pytest.raises(WaveError, match="positive"):
+        bitline_swing(T_SWING, level, level, WL, 1.0 * NS, 9.0 * NS, -1.4)
+
+
+# lowest_level
+
+def test_lowest_level_of_several_traces():
+    # one trace dips to 0.6 V at 4 ns, the other to 0.8 V at 6 ns
+    first = np.interp(T_SWING, np.array([0, 3, 4, 5, 10]) * NS, [1.2, 1.2, 0.6, 1.2, 1.2])
+    second = np.interp(T_SWING, np.array([0, 5, 6, 7, 10]) * NS, [1.2, 1.2, 0.8, 1.2, 1.2])
+    assert lowest_level(T_SWING, [first, second], 1.0 * NS, 9.0 * NS) == pytest.approx(0.6)
+    assert lowest_level(T_SWING, [second, first], 1.0 * NS, 9.0 * NS) == pytest.approx(0.6)
+    assert lowest_level(T_SWING, [second, first], 4.5 * NS, 9.0 * NS) == pytest.approx(0.8)
+
+
+def test_lowest_level_interpolates_the_window_ends():
+    # the trace falls 0.1 V/ns, and a deeper dip after the window is left out
+    trace = np.interp(T_SWING, np.array([0, 8, 9, 10]) * NS, [1.2, 0.4, 0.0, 1.2])
+    assert lowest_level(T_SWING[::100], [trace[::100]], 1.0 * NS, 5.5 * NS) == pytest.approx(0.65)
+
+
+def test_lowest_level_inputs_are_checked():
+    level = np.full(T_SWING.size, 1.2)
+    with pytest.raises(WaveError, match="empty"):
+        lowest_level(T_SWING, [], 1.0 * NS, 9.0 * NS)
+    with pytest.raises(WaveError, match="traces\\[1\\]"):
+        lowest_level(T_SWING, [level, level[:-1]], 1.0 * NS, 9.0 * NS)
+    with pytest.raises(WaveError, match="before"):
+        lowest_level(T_SWING, [level], 5.0 * NS, 5.0 * NS)
+    with pytest.raises(WaveError, match="outside"):
+        lowest_level(T_SWING, [level], -1.0 * NS, 5.0 * NS)
+
+
+# rail_energy and window_energies
+
+def test_rail_energy_of_one_rail():
+    t = np.array([0.0, 0.7, 2.0]) * NS
+    assert rail_energy(t, np.full(3, -1e-3), 1.2, 0.0, 2.0 * NS) == pytest.approx(2.4e-12)
+    assert rail_energy(t, np.full(3, 1e-3), 1.2, 0.0, 2.0 * NS) == pytest.approx(-2.4e-12)
+    assert rail_energy(t, np.full(3, -1e-3), 1.2, 0.5 * NS, 1.0 * NS) == pytest.approx(0.6e-12)
+
+
+def test_rail_energy_inputs_are_checked():
+    t = np.array([0.0, 1.0, 2.0])
+    with pytest.raises(WaveError, match="current"):
+        rail_energy(t, [0.0, 0.0], 1.0, 0.0, 1.0)
+    with pytest.raises(WaveError, match="volts"):
+        rail_energy(t, np.zeros(3), "high", 0.0, 1.0)
+    with pytest.raises(WaveError, match="before"):
+        rail_energy(t, np.zeros(3), 1.0, 1.0, 0.5)
+
+
+# power rises as t / 10 on VDD, and VDDA at 2 V delivers a steady 1 W
+T_POWER = np.array([0.0, 1.0, 4.0, 9.0, 10.0])
+I_VDD = -T_POWER / 10.0
+I_VDDA = np.full(T_POWER.size, -0.5)
+
+
+def test_window_energies_between_edges():
+    found = window_energies(T_POWER, I_VDD, I_VDDA, 1.0, 2.0, [2.5, 5.0, 7.5])
+    expected = [(5.0**2 - 2.5**2) / 20 + 2.5, (7.5**2 - 5.0**2) / 20 + 2.5]
+    np.testing.assert_allclose(found, expected)
+    whole = energy(T_POWER, I_VDD, I_VDDA, 1.0, 2.0, 2.5, 7.5)
+    assert sum(found) == pytest.approx(whole)
+
+
+def test_window_energies_count_each_rail_at_its_own_voltage():
+    idle = np.zeros(T_POWER.size)
+    assert window_energies(T_POWER, idle, I_VDDA, 1.0, 2.0, [0.0, 10.0]) == pytest.approx([10.0])
+    assert window_energies(T_POWER, idle, I_VDDA, 2.0, 1.0, [0.0, 10.0]) == pytest.approx([5.0])
+
+
+def test_window_energies_need_edges_in_order():
+    with pytest.raises(WaveError, match="edges\\[2\\]"):
+        window_energies(T_POWER, I_VDD, I_VDDA, 1.0, 2.0, [1.0, 5.0, 3.0])
+    with pytest.raises(WaveError, match="edges\\[1\\]"):
+        window_energies(T_POWER, I_VDD, I_VDDA, 1.0, 2.0, [1.0, 1.0])
+    with pytest.raises(WaveError, match="at least 2"):
+        window_energies(T_POWER, I_VDD, I_VDDA, 1.0, 2.0, [1.0])
+    with pytest.raises(WaveError, match="outside"):
+        window_energies(T_POWER, I_VDD, I_VDDA, 1.0, 2.0, [1.0, 11.0])
+    with pytest.raises(WaveError, match="edges\\[1\\]"):
+        window_energies(T_POWER, I_VDD, I_VDDA, 1.0, 2.0, [1.0, math.nan])
+    with pytest.raises(WaveError, match="i_vdda"):
+        window_energies(T_POWER, I_VDD, I_VDDA[:-1], 1.0, 2.0, [1.0, 2.0])
