@@ -2,13 +2,15 @@
 
 .param vdd=1.2 vdda=1.35
 .param dv=0 te=50p
+* mean drop of the two bitlines below VDD when SAE fires
+.param cm_drop=30m
 
 Vvdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
 * bitlines held through 2 kohm near the precharge level
-Vbl pbl 0 {vdd - 30m + dv/2}
-Vblb pblb 0 {vdd - 30m - dv/2}
+Vbl pbl 0 {vdd - cm_drop + dv/2}
+Vblb pblb 0 {vdd - cm_drop - dv/2}
 Rbl pbl bl 2k
 Rblb pblb blb 2k
 
