@@ -2,9 +2,9 @@
 
 .param vdd=1.2 vdda=1.35
 .param te=50p
-* the wordline's source rises at twl and stays high for width, which the search sets for a split of target
+* the wordline's source rises at twl and stays high for width, which the search sets for a split of 120 mV
 * just before SAE. SAE's source rises gap after the wordline's source has fallen.
-.param twl=1n width=0.1n gap=0.1n target=120m
+.param twl=1n width=0.1n gap=0.1n
 
 Vvdd vdd 0 {vdd}
 Vvdda vdda 0 {vdda}
@@ -48,7 +48,7 @@ XLOAD so sob 0 q vdd 0 nutsa_outlatch
 .ic v(xdut.xr14.q)={vdd} v(xdut.xr14.qb)=0
 
 .control
-* search the wordline's width for the target split just before SAE
+* wordline width for 120 mV, the tran stopping as SAE's source starts to rise
 let low = 0
 let high = 0.4e-9
 let step = 0

@@ -92,9 +92,9 @@ has ended.
 
 ## Building and testing
 
-`make` netlists the leaf schematics and runs the read bench at typical. `make test` runs the measurement code's
-pytest cases and then `signoff run` on each configuration in signoff/. `.ci/run` installs what the tests import,
-prints the open items of signoff/pending and calls `make test`.
+`make` netlists the leaf schematics and runs the read bench at typical, and `make kickback` runs the kickback bench
+at typical. `make test` runs the measurement code's pytest cases and then `signoff run` on each configuration in
+signoff/. `.ci/run` installs what the tests import, prints the open items of signoff/pending and calls `make test`.
 
 The project needs these tools on the machine: ngspice, xschem, Python 3 with numpy, and `signoff`, the sign-off
 command that judges every row of the specification over its corners and mismatch samples. The last line of a

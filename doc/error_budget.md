@@ -54,11 +54,31 @@ over SAE. When CLK falls, SAE and DCLK fall with CLKI, and PCHB falls once WE an
 | Part | Budget (mV) | Figure (mV) |
 |---|---|---|
 | six sigma of the sense offset | 39 | 37 (sigma 6.24 mV, 40 samples at typical) |
-| kickback and coupling | 10 | not separated yet |
+| kickback and coupling | 10 | 57 at typical, 61 at fast (kickback bench, floating bitlines) |
 | chain tracking margin | 71 | |
 | split at SAE, target at sf and 85 C | 120 | 691 at sf and 85 C |
 
 The specification's floor is 50 mV at every corner. The worst split of the CI run is 494 mV, at the slow corner and -40 C.
+
+## Kickback
+
+The kickback bench (benches/kickback.sp) holds the column alone. Row 15 is read through a wordline driven by a kit
+buffer on VDDA, and the wordline's pulse is searched so that the bitlines split by 120 mV. The wordline then falls,
+the bitlines float, and SAE fires through a kit buffer 0.1 ns later. The kickback is the split just before SAE
+(SAE at a tenth of VDD) less the split when SO falls through half VDD. The common-mode dip is the fall of the
+bitlines' mean over the same interval.
+
+| Corner | Split before SAE (mV) | Split at the decision (mV) | Kickback (mV) | Common-mode dip (mV) | SAE to decision (ns) |
+|---|---|---|---|---|---|
+| typical, 27 C | 119.1 | 62.1 | 57.0 | 562 | 0.171 |
+| slow, -40 C | 120.2 | 67.4 | 52.7 | 469 | 0.199 |
+| fast, 85 C | 118.9 | 58.0 | 60.9 | 645 | 0.158 |
+
+The figures come from `signoff sim signoff/nutsa.toml kickback --corner NAME` on 2026-12-25, on the schematic with
+the estimated bitline wire. The kickback is about six times its budget. The gates of the input pair, 8/0.5 um each,
+couple each floating bitline to the tail, so the falling tail drags both bitlines down by about half of VDD, and the
+higher bitline, whose device conducts more, loses more. In the read bench's present timing the wordline stays on
+past the decision and the split at SAE is several hundred millivolts, so no read fails there.
 
 ## Setup and hold
 
