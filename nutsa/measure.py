@@ -199,8 +199,11 @@ def _integral(t, power, t0, t1):
     return float(np.trapezoid(np.interp(grid, t, power), grid))
 
 
-# ngspice reports source current flowing in at the positive node, so a rail
-# that delivers power shows a negative current
+def _delivered(*rails):
+    # ngspice reports source current flowing in at the positive node, so a rail
+    # that delivers power shows a negative current
+    return -sum(volts * current for volts, current in rails)
+
 
 def energy(t, i_vdd, i_vdda, vdd, vdda, t0, t1):
     """Energy in J delivered by both rails over [t0, t1]."""
@@ -208,7 +211,7 @@ def energy(t, i_vdd, i_vdda, vdd, vdda, t0, t1):
     vdd = _scalar("vdd", vdd)
     vdda = _scalar("vdda", vdda)
     t0, t1 = _window(t, "t0", t0, "t1", t1)
-    return _integral(t, -(vdd * i_vdd + vdda * i_vdda), t0, t1)
+    return _integral(t, _delivered((vdd, i_vdd), (vdda, i_vdda)), t0, t1)
 
 
 def rail_energy(t, current, volts, t0, t1):
@@ -216,7 +219,7 @@ def rail_energy(t, current, volts, t0, t1):
     t, current = _waveforms(t, ("current", current))
     volts = _scalar("volts", volts)
     t0, t1 = _window(t, "t0", t0, "t1", t1)
-    return _integral(t, -volts * current, t0, t1)
+    return _integral(t, _delivered((volts, current)), t0, t1)
 
 
 def window_energies(t, i_vdd, i_vdda, vdd, vdda, edges):
@@ -230,11 +233,12 @@ def window_energies(t, i_vdd, i_vdda, vdd, vdda, edges):
     later = np.diff(edges) > 0
     if not later.all():
         index = int(np.flatnonzero(~later)[0]) + 1
-        raise WaveError(f"edges[{index}] = {edges[index]:.9g} s is not after edges[{index - 1}] = {edges[index - 1]:.9g} s")
+        raise WaveError(f"edges[{index}] = {edges[index]:.9g} s is not after "
+                        f"edges[{index - 1}] = {edges[index - 1]:.9g} s")
     for index, when in enumerate(edges):
         _inside(t, f"edges[{index}]", when)
 
-    power = -(vdd * i_vdd + vdda * i_vdda)
+    power = _delivered((vdd, i_vdd), (vdda, i_vdda))
     return [_integral(t, power, start, end) for start, end in zip(edges[:-1], edges[1:])]
 
 
