@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics ic read test pytest signoff clean
+.PHONY: all netlists schematics ic read crossings test pytest signoff clean
 
 all: netlists read
 
@@ -27,6 +27,10 @@ ic:
 
 read: netlists
 	signoff sim signoff/nutsa.toml read --corner typical
+
+# outside CI, two runs at a time, summary in build/crossings/summary.md
+crossings: netlists
+	$(PYTHON) crossings/run.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
