@@ -25,11 +25,17 @@ CROSSINGS = {
 # longest first, so that the two workers finish together
 BENCHES = ["setup", "read", "standby", "offset", "weakwrite", "snm", "wm"]
 
+# the offset deck holds the column alone with every wordline low, and signoff refuses a vdda that a deck never
+# uses, so that bench keeps the corner's own VDDA, which equals the crossing's
+NO_VDDA = {"offset"}
+
 
 def command(bench, crossing):
     _, corner, temp, vdd, vdda = CROSSINGS[crossing]
-    return ["signoff", "sim", CONFIG, bench, "-j", "1", "--corner", corner, "--at", f"temp={temp:g}",
-            "--at", f"vdd={vdd:g}", "--at", f"vdda={vdda:g}", "--out", str(OUT / f"{bench}.{crossing}")]
+    line = ["signoff", "sim", CONFIG, bench, "-j", "1", "--corner", corner, "--at", f"temp={temp:g}", "--at", f"vdd={vdd:g}"]
+    if bench not in NO_VDDA:
+        line += ["--at", f"vdda={vdda:g}"]
+    return line + ["--out", str(OUT / f"{bench}.{crossing}")]
 
 
 def run(job):
@@ -61,9 +67,13 @@ def git(*arguments):
     return subprocess.run(["git", *arguments], capture_output=True, text=True, check=True).stdout.strip()
 
 
-def main():
+def main(benches):
+    unknown = sorted(set(benches) - set(BENCHES))
+    if unknown:
+        print(f"usage: crossings/run.py [{' '.join(BENCHES)}], not {' '.join(unknown)}", file=sys.stderr)
+        return 2
     OUT.mkdir(parents=True, exist_ok=True)
-    jobs = [(bench, crossing) for bench in BENCHES for crossing in CROSSINGS]
+    jobs = [(bench, crossing) for bench in BENCHES if bench in (benches or BENCHES) for crossing in CROSSINGS]
     started = datetime.now(timezone.utc)
     commit = git("rev-parse", "--short", "HEAD")
     if git("status", "--porcelain", "--untracked-files=no"):
@@ -88,4 +98,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
