@@ -29,8 +29,9 @@ requirement was eased.
      - high
      - The read bench reads each word twice and counts changed cells. Rows of the project's own add the noise
        margin and read errors at those crossings.
-     - read bench counts changed cells now. The crossing rows come with the corner work and are listed in
-       signoff/pending.
+     - read bench counts changed cells. Rows of the project's own: snm_crossing (fast and fs, 1.14/1.40 V, -40 and
+       85 C), read_crossing_boost (fast and fs, 85 C, 1.14/1.40 V) and read_crossing_write (sf, -40 C,
+       1.26/1.38 V). Their figures and the crossing runs are in doc/crossings.md.
    * - R3
      - The offset budget counted only the input pair's threshold, and with minimum latch devices the kit's
        coefficients give about 12.5 mV input-referred.

@@ -93,7 +93,9 @@ has ended.
 ## Building and testing
 
 `make` netlists the leaf schematics and runs the read bench at typical. `make test` runs the measurement code's
-pytest cases and then `signoff run` on each configuration in signoff/. `.ci/run` installs what the tests import,
+pytest cases and then `signoff run` on each configuration in signoff/. `make crossings`, which CI does not run,
+runs each block's shortest bench at the crossings of the supply, temperature and corner ranges and writes
+build/crossings/summary.md. The last run is kept in doc/crossings.md. `.ci/run` installs what the tests import,
 prints the open items of signoff/pending and calls `make test`.
 
 The project needs these tools on the machine: ngspice, xschem, Python 3 with numpy, and `signoff`, the sign-off
@@ -107,6 +109,7 @@ of signoff/pending.
 | spice/ | the column, the row decoder, the wordline wire estimate and the macro, hand-written SPICE above the leaves |
 | benches/ | ngspice decks, and benches/ic.py with the initial states it types out into benches/ic/ |
 | nutsa/ | measurement in Python and numpy, the post scripts and the pattern bench |
-| tests/ | pytest cases of the measurement code, with the inputs that the project wrote for them in tests/cases/ |
+| tests/ | pytest cases of the measurement code with their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the specification's limits and the open items |
+| crossings/ | the configuration with the mixed process and cap corners, and the script of `make crossings` |
 | doc/ | error budget, design review and notes on design failures |
