@@ -11,8 +11,8 @@ CONFIG = "crossings/nutsa.toml"
 OUT = Path("build/crossings")
 WORKERS = 2
 
-# name: (where, corner, temperature, VDD, VDDA); every point is given in full, because a row's own
-# settings would otherwise add runs at its own temperatures and supplies
+# every point is given in full, because a row's own settings would otherwise add runs at its own temperatures
+# and supplies
 CROSSINGS = {
     "slow_cold": ("ss, wcs, -40 C, 1.14/1.30 V", "slow", -40, 1.14, 1.30),
     "fast_hot_low": ("ff, bcs, 85 C, 1.14/1.40 V", "fast", 85, 1.14, 1.40),
@@ -32,7 +32,8 @@ NO_VDDA = {"offset"}
 
 def command(bench, crossing):
     _, corner, temp, vdd, vdda = CROSSINGS[crossing]
-    line = ["signoff", "sim", CONFIG, bench, "-j", "1", "--corner", corner, "--at", f"temp={temp:g}", "--at", f"vdd={vdd:g}"]
+    line = ["signoff", "sim", CONFIG, bench, "-j", "1", "--corner", corner,
+            "--at", f"temp={temp:g}", "--at", f"vdd={vdd:g}"]
     if bench not in NO_VDDA:
         line += ["--at", f"vdda={vdda:g}"]
     return line + ["--out", str(OUT / f"{bench}.{crossing}")]
@@ -82,7 +83,8 @@ def main(benches):
     with ThreadPoolExecutor(WORKERS) as pool:
         results = list(pool.map(run, jobs))
 
-    lines = [f"Crossing runs of `make crossings`, started {started:%Y-%m-%d %H:%M} UTC on commit {commit}, "
+    invocation = " ".join(["crossings/run.py", *benches])
+    lines = [f"Crossing runs of `{invocation}`, started {started:%Y-%m-%d %H:%M} UTC on commit {commit}, "
              f"by `signoff sim {CONFIG} BENCH -j 1 --corner CORNER --at ...`, default seeds.", "",
              "| Bench | Crossing | Where | Row | Worst | Limit | Status | Exit |", "|---|---|---|---|---|---|---|---|"]
     for bench, crossing, code in results:
