@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics ic read kickback test pytest signoff clean
+.PHONY: all netlists schematics ic read kickback crossings test pytest signoff clean
 
 all: netlists read
 
@@ -30,6 +30,10 @@ read: netlists
 
 kickback: netlists
 	signoff sim signoff/nutsa.toml kickback --corner typical
+
+# outside CI, two runs at a time, summary in build/crossings/summary.md
+crossings: netlists
+	$(PYTHON) crossings/run.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests
