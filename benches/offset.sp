@@ -3,7 +3,7 @@
 .param vdd=1.2 vdda=1.35
 .param dv=0 te=50p
 * mean drop of the two bitlines below VDD when SAE fires
-.param cm_drop=30m
+.param cm_drop=80m
 
 Vvdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}

@@ -13,6 +13,7 @@
 .param x=0 au=0 cenu=0 wenu=1 av=1 cenv=0 wenv=1
 .csparam tstop={t0+1.3n}
 
+.include $ROOT/spice/nutsa_timing.spice
 .include $ROOT/spice/nutsa_rowdec.spice
 .include $ROOT/spice/nutsa_wlwire.spice
 
@@ -35,8 +36,7 @@ XBCEN cen pcen vbench 0 sg13g2_buf_1
 XBWEN wen pwen vbench 0 sg13g2_buf_1
 
 * the macro's address and control path, wired as in nutsa_macro
-XCTRL clk cenl wenl saet dclkt cutt clki wlen pchb we sae dclk vdd 0 nutsa_ctrl
-XCHAIN clki saet dclkt cutt vdd 0 nutsa_delaychain
+XTIME clk cenl wenl clki wlen pchb we sae dclk vdd vdda 0 nutsa_timing
 XLA0 a0 clki al0 al0b vdd 0 nutsa_inlatch
 XLA1 a1 clki al1 al1b vdd 0 nutsa_inlatch
 XLA2 a2 clki al2 al2b vdd 0 nutsa_inlatch

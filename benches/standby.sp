@@ -3,6 +3,7 @@
 .param vdd=1.26 vdda=1.4
 .param te=50p
 
+.include $ROOT/spice/nutsa_timing.spice
 .include $ROOT/spice/nutsa_rowdec.spice
 .include $ROOT/spice/nutsa_wlwire.spice
 .include $ROOT/spice/nutsa_macro.spice

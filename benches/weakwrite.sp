@@ -19,6 +19,7 @@
 * over the square root of the gate area: access 0.15 x 0.13, pull-down 0.60 x 0.13, pull-up 0.15 x 0.13
 .param sax={3.9m/sqrt(0.15*0.13)} spd={3.9m/sqrt(0.60*0.13)} spu={2.2m/sqrt(0.15*0.13)}
 
+.include $ROOT/spice/nutsa_timing.spice
 .include $ROOT/spice/nutsa_rowdec.spice
 .include $ROOT/spice/nutsa_wlwire.spice
 
@@ -57,8 +58,7 @@ XBWEN wen plow vbench 0 sg13g2_buf_1
 XBD d pd vbench 0 sg13g2_buf_1
 
 * the macro's address, data and control path, wired as in nutsa_macro
-XCTRL clk cenl wenl saet dclkt cutt clki wlen pchb we sae dclk vdd 0 nutsa_ctrl
-XCHAIN clki saet dclkt cutt vdd 0 nutsa_delaychain
+XTIME clk cenl wenl clki wlen pchb we sae dclk vdd vdda 0 nutsa_timing
 XLA0 a clki al0 al0b vdd 0 nutsa_inlatch
 XLA1 a clki al1 al1b vdd 0 nutsa_inlatch
 XLA2 a clki al2 al2b vdd 0 nutsa_inlatch

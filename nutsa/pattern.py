@@ -54,7 +54,7 @@ def deck(half, period):
     lines = [f"* nutsa pattern, {half} half",
              f".include {os.environ['SIGNOFF_HEADER']}", f".include {os.environ['SIGNOFF_NETLIST']}",
              f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-             f".include {ROOT}/spice/nutsa_rowdec.spice", f".include {ROOT}/spice/nutsa_wlwire.spice",
+             f".include {ROOT}/spice/nutsa_timing.spice", f".include {ROOT}/spice/nutsa_rowdec.spice", f".include {ROOT}/spice/nutsa_wlwire.spice",
              f".include {ROOT}/spice/nutsa_macro.spice",
              f".include {ROOT}/benches/ic/{image}.ic",
              "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}",

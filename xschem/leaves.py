@@ -42,8 +42,6 @@ LEAVES = {
         ("MPR", "p", "SO SOB VDD VDD", 2.00, 0.50, "latch PMOS, 1 um2 for offset"),
         ("MRSO", "p", "SO SAE VDD VDD", 2.00, 0.26, "reset, still on as SAE rises, so sized for matching"),
         ("MRSOB", "p", "SOB SAE VDD VDD", 2.00, 0.26, "reset"),
-        ("MRXL", "p", "XL SAE VDD VDD", 2.00, 0.26, "reset of the inner nodes, no memory"),
-        ("MRXR", "p", "XR SAE VDD VDD", 2.00, 0.26, "reset of the inner nodes"),
     ]),
     "nutsa_outlatch": ("SO SOB DCLK Q VDD VSS", [
         ("MPS", "p", "SET SOB VDD VDD", 0.15, 0.13, "low threshold ignores the common-mode dip"),
@@ -85,28 +83,28 @@ LEAVES = {
     "nutsa_wldrv": ("PL PH WLEN WL VDD VDDA VSS", [
         ("MPA", "p", "NB PL VDD VDD", 0.40, 0.13, "NAND3 pull-up"),
         ("MPB", "p", "NB PH VDD VDD", 0.40, 0.13, "NAND3 pull-up"),
-        ("MPC", "p", "NB WLEN VDD VDD", 0.40, 0.13, "NAND3 pull-up"),
+        ("MPC", "p", "NB WLEN VDD VDD", 1.00, 0.13, "NAND3 pull-up, raises NB fast at the cut"),
         ("MNA", "n", "NB WLEN NA VSS", 0.90, 0.13, "stack of three, WLEN nearest the output"),
         ("MNB", "n", "NA PH NC VSS", 0.90, 0.13, "stack of three"),
         ("MNC", "n", "NC PL VSS VSS", 0.90, 0.13, "stack of three"),
         ("MPI", "p", "SEL NB VDD VDD", 0.40, 0.13, "complement for the level shifter"),
         ("MNI", "n", "SEL NB VSS VSS", 0.20, 0.13, "complement for the level shifter"),
-        ("MNX", "n", "X NB VSS VSS", 0.80, 0.13, "shifter pull-down, three times its PMOS"),
-        ("MNY", "n", "Y SEL VSS VSS", 0.80, 0.13, "shifter pull-down, three times its PMOS"),
-        ("MPX", "p", "X Y VDDA VDDA", 0.40, 0.13, "cross-coupled on VDDA, gate on a VDDA node"),
-        ("MPY", "p", "Y X VDDA VDDA", 0.40, 0.13, "cross-coupled on VDDA, gate on a VDDA node"),
+        ("MNX", "n", "X NB VSS VSS", 1.20, 0.13, "shifter pull-down, twice its PMOS"),
+        ("MNY", "n", "Y SEL VSS VSS", 1.20, 0.13, "shifter pull-down, twice its PMOS"),
+        ("MPX", "p", "X Y VDDA VDDA", 0.60, 0.13, "cross-coupled on VDDA, gate on a VDDA node"),
+        ("MPY", "p", "Y X VDDA VDDA", 0.60, 0.13, "cross-coupled on VDDA, raises Y fast at the cut"),
         ("MPD", "p", "WL Y VDDA VDDA", 2.00, 0.13, "raises 32 access gates and 45 um of wire"),
-        ("MND", "n", "WL Y VSS VSS", 1.00, 0.13, "pulls the wordline down at the cut"),
+        ("MND", "n", "WL Y VSS VSS", 1.50, 0.13, "pulls the wordline down within 40 ps of Y"),
     ]),
-    "nutsa_delaychain": ("CLKI SAET DCLKT CUTT VDD VSS", []),
-    "nutsa_ctrl": ("CLK CENL WENL SAET DCLKT CUTT CLKI WLEN PCHB WE SAE DCLK VDD VSS", []),
+    "nutsa_delaychain": ("WSTART DWL CUTRT CUTWT VDD VSS", []),
+    "nutsa_ctrl": ("CLK CENL WENL DWL CUTRT CUTWT CLKI WSTART WLEN PCHB WE SAE DCLK VDD VSS", []),
 }
 
 
 OUTPUTS = {
     "nutsa_halfcell": "", "nutsa_bitcell": "", "nutsa_precharge": "", "nutsa_writedrv": "", "nutsa_senseamp": "SO SOB",
     "nutsa_outlatch": "Q", "nutsa_inlatch": "Q QB", "nutsa_predec": "P0 P1 P2 P3", "nutsa_wldrv": "WL",
-    "nutsa_delaychain": "SAET DCLKT CUTT", "nutsa_ctrl": "CLKI WLEN PCHB WE SAE DCLK",
+    "nutsa_delaychain": "CUTRT CUTWT", "nutsa_ctrl": "CLKI WSTART WLEN PCHB WE SAE DCLK",
 }
 
 
@@ -133,19 +131,33 @@ def nor(name, out, inputs, wp, wn, reason):
     return devices
 
 
-# delay chain: long-channel stages, taps after an even count
-CHAIN_TAPS = {"SAET": 4, "CUTT": 6, "DCLKT": 8}
-CHAIN_STAGES = max(CHAIN_TAPS.values())
+def aoi21(name, out, first, second, alone, wp, wn, reason):
+    """out = not (first and second, or alone)."""
+    return [(f"MP{name}A", "p", f"{name}S {first} VDD VDD", wp, 0.13, reason),
+            (f"MP{name}B", "p", f"{name}S {second} VDD VDD", wp, 0.13, reason),
+            (f"MP{name}C", "p", f"{out} {alone} {name}S VDD", wp, 0.13, reason),
+            (f"MN{name}A", "n", f"{out} {first} {name}N VSS", wn, 0.13, reason),
+            (f"MN{name}B", "n", f"{name}N {second} VSS VSS", wn, 0.13, reason),
+            (f"MN{name}C", "n", f"{out} {alone} VSS VSS", wn / 2, 0.13, reason)]
+
+
+# delay chains, each an even count of inverters: (source, stages, L, wp, wn)
+# the read cut starts with the window, so the wordline falls just after SAE, which follows the dummy wordline;
+# the write cut keeps the long window that a weak cell needs
+CHAINS = {
+    "CUTRT": ("WSTART", 2, 0.13, 0.30, 0.15),
+    "CUTWT": ("DWL", 6, 0.40, 0.30, 0.15),
+}
 
 
 def _chain_nets():
-    """The taps are nets inside the chain, so later stages read them by name."""
-    names = {at: tap for tap, at in CHAIN_TAPS.items()}
     devices = []
-    for stage in range(1, CHAIN_STAGES + 1):
-        source = "CLKI" if stage == 1 else names.get(stage - 1, f"D{stage - 1}")
-        target = names.get(stage, f"D{stage}")
-        devices += inverter(f"D{stage}", target, source, 0.30, 0.15, "long channel sets the stage delay", length=0.40)
+    for tap, (source, stages, length, wp, wn) in CHAINS.items():
+        for stage in range(1, stages + 1):
+            target = tap if stage == stages else f"{tap}{stage}"
+            reason = "long channel sets the stage delay" if length > 0.13 else "short stage, tracks the gates around it"
+            devices += inverter(f"{tap}{stage}", target, source, wp, wn, reason, length=length)
+            source = target
     return devices
 
 
@@ -153,20 +165,21 @@ LEAVES["nutsa_delaychain"] = (LEAVES["nutsa_delaychain"][0], _chain_nets())
 
 LEAVES["nutsa_ctrl"] = (LEAVES["nutsa_ctrl"][0], [
     *inverter("CB", "CLKB", "CLK", 1.00, 0.50, "first clock stage"),
-    *inverter("CI", "CLKI", "CLKB", 4.00, 2.00, "22 latch clocks and the chain"),
-    *nor("EN", "EN", ["CLKB", "CENL"], 1.60, 0.60, "enabled high phase, five gate loads"),
+    *inverter("CI", "CLKI", "CLKB", 4.00, 2.00, "22 latch clocks"),
+    *nor("EN", "EN", ["CLKB", "CENL"], 1.60, 0.60, "enabled high phase, six gate loads"),
     *inverter("WB", "WENB", "WENL", 0.30, 0.15, "write select"),
-    *inverter("CT", "CUTB", "CUTT", 0.60, 0.30, "wordline cut"),
-    *nand("WL", "WLENB", ["CUTB", "EN", "PCHB"], 0.60, 1.20, "wordline window after the precharge is off"),
+    *aoi21("CT", "CUTB", "CUTRT", "WENL", "CUTWT", 1.20, 0.60, "read cut or write cut"),
+    *nand("WL", "WLENB", ["CUTB", "EN", "PCHB"], 1.20, 1.20, "wordline window after the precharge is off, fast cut"),
     *inverter("WL", "WLEN", "WLENB", 4.00, 2.00, "16 NAND3 inputs"),
+    *nand("WS", "WSTARTB", ["EN", "PCHB"], 0.60, 0.80, "twin of the wordline window, never cut"),
+    *inverter("WS", "WSTART", "WSTARTB", 0.60, 0.30, "dummy driver and read cut chain"),
     *nand("WE", "WEB", ["EN", "WENB", "PCHB"], 0.60, 1.20, "write drivers only while the precharge is off"),
     *inverter("WE", "WE", "WEB", 4.00, 2.00, "32 write driver gates"),
     *nor("PC", "PCB", ["EN", "WE", "WLEN"], 2.00, 1.00, "precharge ends last"),
     *inverter("PC", "PCHB", "PCB", 8.00, 4.00, "48 precharge and equalize gates"),
-    *nand("SA", "SAEB", ["SAET", "EN", "WENL"], 1.00, 2.00, "reads only, ends with CLKI"),
-    *inverter("SA", "SAE", "SAEB", 12.00, 6.00, "16 tails and 64 reset gates, 30 ps edge"),
-    *nand("DC", "DCLKB", ["DCLKT", "EN", "WENL"], 0.60, 1.20, "reads only, ends with CLKI"),
-    *inverter("DC", "DCLK", "DCLKB", 3.00, 1.50, "32 latch gates"),
+    *nand("SA", "SAEB", ["DWL", "EN", "WENL"], 2.00, 4.00, "reads only, on the dummy wordline, ends with CLKI"),
+    *inverter("SE", "SAE", "SAEB", 20.00, 10.00, "16 tails and 32 reset gates, 40 ps edge"),
+    *inverter("DC", "DCLK", "SAEB", 4.00, 2.00, "32 latch gates, rises with SAE"),
 ])
 
 
