@@ -1,0 +1,456 @@
+set out build/layout
+file mkdir $out
+cd $out
+# load would read back a cell left by an earlier run
+file delete {*}[glob -nocomplain *.mag]
+random seed 1
+drc off
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+# a cut centred on x y, metal grown as the kit's via procedures grow it
+proc via {kind x y {dir horz}} {
+    set lower [dict get {1 m1 2 m2 3 m3} $kind]
+    set upper [dict get {1 m2 2 m3 3 m4} $kind]
+    set cut [dict get {1 via1 2 via2 3 via3} $kind]
+    set x1 [expr {$x - 0.1}]
+    set y1 [expr {$y - 0.1}]
+    set x2 [expr {$x + 0.1}]
+    set y2 [expr {$y + 0.1}]
+    if {$dir eq "horz"} {
+        rect $lower [expr {$x1 - 0.05}] [expr {$y1 - 0.005}] [expr {$x2 + 0.05}] [expr {$y2 + 0.005}]
+        rect $upper $x1 [expr {$y1 - 0.045}] $x2 [expr {$y2 + 0.045}]
+    } else {
+        rect $lower [expr {$x1 - 0.005}] [expr {$y1 - 0.05}] [expr {$x2 + 0.005}] [expr {$y2 + 0.05}]
+        rect $upper [expr {$x1 - 0.045}] $y1 [expr {$x2 + 0.045}] $y2
+    }
+    rect $cut $x1 $y1 $x2 $y2
+}
+
+proc polycontact {x y {dir vert}} {
+    rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    if {$dir eq "vert"} {
+        rect m1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
+    } else {
+        rect m1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+    }
+}
+
+# one device cell for each size, centred on its gate, without vias or labels
+proc device {cell kind w l {extra {}}} {
+    load $cell -silent
+    box values 0 0 0 0
+    set defaults [sg13g2::sg13_lv_${kind}_defaults]
+    set params [dict merge $defaults {guard 0 viasrc 0 viadrn 0 viagate 0 doports 0 topc 0 botc 0 nf 1 m 1} \
+        [list w $w l $l] $extra]
+    sg13g2::sg13_lv_${kind}_draw $params
+    save $cell
+}
+
+proc place {cell x y {orient 0}} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell $orient child 0 0 parent ${x}um ${y}um
+}
+
+# turned by 90 so that source and drain stack along the bitlines
+device dev_n015 nmos 0.15 0.13
+device dev_n060 nmos 0.60 0.13
+device dev_p015 pmos 0.15 0.13
+device dev_n200l050 nmos 2.00 0.50
+device dev_n200l013 nmos 2.00 0.13
+device dev_n300l050 nmos 3.00 0.50
+device dev_p200l050 pmos 2.00 0.50
+device dev_p200l026 pmos 2.00 0.26
+
+# bitcell pitch and the x of its four device columns
+set W 4.30
+set H 1.60
+set x1 0.75
+set x2 1.85
+set x3 2.45
+set x4 3.55
+
+# half-cell, the B side is the same cell turned by 180 degrees about the centre
+load half -silent
+# access at the bitline contact, shared with the mirrored row below
+place dev_n015 $x1 0.285 90
+# pull-down at the ground contact, shared with the mirrored row above
+place dev_n060 $x1 [expr {$H - 0.255}] 90
+# pull-up at the supply contact, shared with the mirrored row above
+place dev_p015 $x2 [expr {$H - 0.285}] 90
+rect nwell 1.39 0 2.91 $H
+
+# wordline gate, dropped from the Metal3 ladder
+polycontact 0.26 0.285
+rect poly 0.40 0.22 0.50 0.35
+via 1 0.26 0.285 horz
+rect m1 0.11 0.12 0.41 0.45
+via 2 0.26 0.62 vert
+# Metal2 landing grown to the minimum area, upwards only, away from the mirrored row
+rect m2 0.155 0.135 0.365 0.835
+rect m3 0 0.135 $W 0.435
+rect m3 0.115 0.135 0.405 [expr {$H - 0.135}]
+
+# input gate, pull-down to pull-up, then to the other side's output
+rect poly [expr {$x1 + 0.37}] [expr {$H - 0.35}] [expr {$x2 - 0.22}] [expr {$H - 0.19}]
+rect poly [expr {$x2 + 0.245}] [expr {$H - 0.35}] $x3 [expr {$H - 0.22}]
+polycontact $x3 [expr {$H - 0.46}]
+
+# output node
+rect m1 [expr {$x1 - 0.08}] 0.57 [expr {$x1 + 0.08}] [expr {$H - 0.51}]
+rect m1 [expr {$x1 - 0.08}] 0.49 [expr {$x2 + 0.08}] 0.65
+rect m1 [expr {$x2 - 0.08}] 0.38 [expr {$x2 + 0.08}] [expr {$H - 0.57}]
+
+# bitline
+via 1 $x1 0 horz
+# pad grown inwards to the minimum area where no mirrored row shares it
+rect m1 [expr {$x1 - 0.15}] 0 [expr {$x1 + 0.15}] 0.2
+rect m2 [expr {$x1 - 0.1}] 0 [expr {$x1 + 0.1}] $H
+
+# ground
+rect m1 $x1 [expr {$H - 0.13}] 1.45 [expr {$H + 0.13}]
+via 1 1.45 $H vert
+rect m2 1.35 0 1.55 $H
+
+# supply, on the centre track that both halves share
+rect m1 2.045 [expr {$H - 0.15}] [expr {$x2 + 0.08}] [expr {$H + 0.15}]
+via 1 2.15 $H vert
+rect m2 2.05 0 2.25 $H
+save half
+
+load bitcell -silent
+place half 0 0
+place half $W $H 180
+save bitcell
+
+
+# periphery: devices 2 or 3 um wide centred on the column, their own gate contacts at the column's sides
+set centre 2.15
+set left 0.43
+set right 3.87
+
+# n devices turned as in the array, contact k at ybottom + k pitch
+proc row {cell ybottom l n} {
+    set pitch [expr {$l + 0.38}]
+    for {set k 0} {$k < $n} {incr k} {
+        place $cell $::centre [expr {$ybottom + ($k + 0.5) * $pitch}] 90
+    }
+}
+
+# gate of a device w wide at y, taken out to a contact at x
+proc gate {x y w l {centre {}}} {
+    if {$centre eq ""} {set centre $::centre}
+    set h [expr {$l < 0.3 ? $l : 0.3}]
+    set inner [expr {$x < $centre ? $centre - $w / 2.0 - 0.1 : $centre + $w / 2.0 + 0.1}]
+    rect poly [expr {min($x, $inner)}] [expr {$y - $h / 2.0}] [expr {max($x, $inner)}] [expr {$y + $h / 2.0}]
+    polycontact $x $y
+}
+
+# a source or drain reaches track x, the pad grown out where the device is narrower than the track's reach
+proc tap {x y w} {
+    set edge [expr {$w / 2.0 - 0.07}]
+    if {$x < $::centre - $edge + 0.15} {
+        rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$::centre - $edge + 0.01}] [expr {$y + 0.105}]
+    } elseif {$x > $::centre + $edge - 0.15} {
+        rect m1 [expr {$::centre + $edge - 0.01}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    }
+    via 1 $x $y horz
+}
+
+proc track {x y1 y2} {
+    rect m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
+}
+
+# Metal1 under a gate contact's via grown to the minimum area
+proc landing {x y} {
+    via 1 $x $y vert
+    rect m1 [expr {$x - 0.105}] [expr {$y - 0.225}] [expr {$x + 0.105}] [expr {$y + 0.225}]
+}
+
+# gate contact dropped onto an M2 stub to track x
+proc stub {xpc y x} {
+    landing $xpc $y
+    rect m2 [expr {min($xpc, $x) - 0.1}] [expr {$y - 0.1}] [expr {max($xpc, $x) + 0.1}] [expr {$y + 0.1}]
+}
+
+# supply rail: tap strip, Metal1 and a Metal3 twin for the straps, joined near the centre
+proc rail {net y {x1 0.25} {x2 4.05} {stack 2.15}} {
+    set tap [expr {$net eq "VSS" ? "psd" : "nsd"}]
+    set cut [expr {$net eq "VSS" ? "psc" : "nsc"}]
+    rect $tap $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+    rect $cut [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+    rect m1 0 [expr {$y - 0.15}] $::W [expr {$y + 0.15}]
+    rect m3 0 [expr {$y - 0.15}] $::W [expr {$y + 0.15}]
+    via 1 [expr {$stack - 0.25}] $y horz
+    rect m2 [expr {$stack - 0.35}] [expr {$y - 0.15}] [expr {$stack + 0.355}] [expr {$y + 0.15}]
+    via 2 [expr {$stack + 0.25}] $y vert
+    set strap [expr {$net eq "VSS" ? $::vss_strap : $::vdd_strap}]
+    via 3 $strap $y horz
+}
+set vss_strap 1.50
+set vdd_strap 2.90
+
+load sense -silent
+
+# reset, latch and tail rows, bottom up, with their rails
+rail VDD 0.45
+rect nwell 0 0 $W 9.81
+
+# latch pull-ups, same orientation, a dummy at each end of the row
+row dev_p200l050 1.05 0.50 2
+row dev_p200l050 3.32 0.50 2
+foreach y {1.05 1.93 3.32} {tap 2.15 $y 2.0}
+tap 3.35 2.81 2.0
+foreach y {4.20 5.08} {tap 0.95 $y 2.0}
+gate $left 1.49 2.0 0.5
+rect m1 0.35 0.45 0.51 1.49
+gate $left 2.37 2.0 0.5
+stub $left 2.37 0.95
+gate $right 3.76 2.0 0.5
+stub $right 3.76 3.35
+gate $left 4.64 2.0 0.5
+rect m1 0.35 4.64 0.51 5.68
+rail VDD 5.68
+
+# resets on SAE, sized for matching as they are still on as SAE rises
+row dev_p200l026 6.28 0.26 2
+row dev_p200l026 8.07 0.26 2
+tap 0.95 6.28 2.0
+tap 2.15 6.92 2.0
+tap 3.35 7.56 2.0
+tap 1.45 8.07 2.0
+tap 2.15 8.71 2.0
+tap 2.85 9.35 2.0
+foreach y {6.60 7.24 8.39 9.03} {gate $right $y 2.0 0.26}
+rect m1 3.79 6.60 3.95 9.03
+via 1 $right 7.815 vert
+rect m2 3.765 7.715 3.975 8.415
+via 2 $right 8.265 vert
+rect m3 0 8.115 $W 8.415
+via 3 3.45 8.265 horz
+track 2.15 0.45 8.71
+track 0.95 0 11.68
+track 3.35 0 13.07
+track 1.45 8.07 23.58
+track 2.85 9.35 21.82
+
+# latch pull-downs, same orientation, a dummy at each end of the row
+rail VSS 10.20
+row dev_n300l050 10.80 0.50 2
+row dev_n300l050 13.07 0.50 2
+foreach y {10.80 11.68} {tap 0.95 $y 3.0}
+tap 2.85 12.56 3.0
+tap 3.35 13.07 3.0
+foreach y {13.95 14.83} {tap 1.45 $y 3.0}
+gate $left 11.24 3.0 0.5
+rect m1 0.35 10.20 0.51 11.24
+gate $right 12.12 3.0 0.5
+stub $right 12.12 3.35
+gate $left 13.51 3.0 0.5
+stub $left 13.51 0.95
+gate $left 14.39 3.0 0.5
+rect m1 0.35 14.39 0.51 15.43
+rail VSS 15.43
+
+# tail, 2 um for a 0.21 ns decision at typical
+row dev_n200l013 16.03 0.13 1
+rect m1 2.0 15.43 2.3 16.03
+gate $right 16.285 2.0 0.13
+landing $right 16.285
+rect m2 3.765 16.185 3.975 16.885
+via 2 $right 16.735 vert
+rect m3 3.765 16.60 3.975 17.30
+via 3 $right 17.15 vert
+rect m4 3.35 8.115 3.55 8.415
+rect m4 3.35 8.115 3.55 8.415
+rect m4 3.77 8.115 3.97 17.30
+rect m4 3.35 8.165 3.97 8.365
+
+# input pair as AABBBBAA, 2 um fingers, a dummy at each end; A fingers take BL from the left, B fingers BLB from the right
+row dev_n200l050 16.54 0.50 10
+foreach k {0 1 3 5 7 9 10} {tap 2.15 [expr {16.54 + $k * 0.88}] 2.0}
+foreach k {2 8} {tap 1.45 [expr {16.54 + $k * 0.88}] 2.0}
+foreach k {4 6} {tap 2.85 [expr {16.54 + $k * 0.88}] 2.0}
+foreach k {2 3 8 9} {
+    gate $left [expr {16.54 + ($k - 0.5) * 0.88}] 2.0 0.5
+    landing $left [expr {16.54 + ($k - 0.5) * 0.88}]
+}
+foreach k {4 5 6 7} {
+    gate $right [expr {16.54 + ($k - 0.5) * 0.88}] 2.0 0.5
+    landing $right [expr {16.54 + ($k - 0.5) * 0.88}]
+}
+gate 0.75 16.98 2.0 0.5
+rect m1 0.67 15.43 0.83 16.98
+gate 0.75 24.90 2.0 0.5
+rect m1 0.67 24.90 0.83 25.94
+track 2.15 16.54 25.34
+rail VSS 25.94
+save sense
+
+device dev_n100 nmos 1.00 0.13
+device dev_p080 pmos 0.80 0.13
+device dev_p040 pmos 0.40 0.13
+device dev_p030 pmos 0.30 0.13
+
+load drive -silent
+
+# write driver, one stack each side sharing the ground contact, turned as the array
+row dev_n100 26.54 0.13 4
+# ground contact out to the left, past the WE strip, down to the rail
+rect m1 0.77 27.48 1.73 27.64
+rect m1 0.77 25.94 0.93 27.64
+# both WE gates joined by a poly strip left of the stack
+gate 1.225 26.795 1.0 0.13
+rect poly 1.16 28.26 1.55 28.39
+rect poly 1.16 26.795 1.29 28.39
+rect m1 1.145 26.54 1.305 26.795
+via 1 1.225 26.54 vert
+rect m2 1.12 26.09 1.33 26.79
+via 2 1.225 26.24 vert
+rect m3 0 26.09 $W 26.39
+gate 2.95 27.305 1.0 0.13
+gate 2.95 27.815 1.0 0.13
+foreach y {27.305 27.815} {
+    via 1 2.95 $y vert
+    rect m1 2.77 [expr {$y - 0.13}] 3.13 [expr {$y + 0.13}]
+}
+tap 2.35 26.54 1.0
+rect m2 2.25 26.44 3.97 26.64
+tap 1.75 28.58 1.0
+rect m2 0.33 28.48 1.85 28.68
+rail VSS 29.18 0.25 2.0 1.6
+
+# local data inverter, the p device in a tongue of the precharge well
+place dev_n015 1.0 29.78
+place dev_p030 3.2 29.78
+rect nwell 2.3 29.32 4.3 30.24
+rect m1 1.285 29.70 3.05 29.86
+polycontact 1.0 30.20 horz
+polycontact 3.2 30.20 horz
+rect poly 0.935 29.9 1.065 30.2
+rect poly 3.135 29.9 3.265 30.2
+rect m1 0.8 30.12 3.33 30.28
+rect m1 0.635 29.18 0.795 29.86
+rect m1 3.375 29.70 3.98 29.86
+rect m1 3.82 29.70 3.98 33.87
+rect m1 2.48 30.59 3.98 30.85
+via 1 2.95 29.78 vert
+rect m2 2.85 27.815 3.05 29.78
+via 1 2.4 30.2 vert
+rect m2 2.3 27.205 2.5 30.2
+rect m2 2.3 27.205 3.05 27.405
+via 1 0.95 30.2 horz
+rect m2 0.845 29.55 1.055 30.35
+via 2 0.95 29.7 horz
+rect m3 0.5 29.58 1.12 29.82
+via 3 0.65 29.7 horz
+rect m4 0.55 0 0.75 29.82
+
+# precharge and equalize on PCHB, the well tied by the rail above
+rect nwell 0 30.24 $W 34.26
+place dev_p080 2.15 30.975 90
+place dev_p040 2.15 31.995 90
+place dev_p080 2.15 33.015 90
+gate 1.53 30.975 0.8 0.13
+gate 1.53 31.995 0.4 0.13
+gate 1.53 33.015 0.8 0.13
+rect m1 1.45 30.975 1.61 33.015
+via 1 1.53 30.975 vert
+rect m2 1.425 30.45 1.635 31.15
+via 2 1.53 30.6 vert
+rect m3 0 30.45 $W 30.75
+rect m1 2.02 31.23 2.28 31.74
+rect m1 2.02 32.25 2.28 32.76
+via 1 2.35 31.23 vert
+rect m2 2.35 31.13 3.97 31.33
+via 1 1.95 32.76 vert
+rect m2 0.33 32.66 1.95 32.86
+rect m1 1.82 33.27 2.48 33.87
+rail VDD 33.87
+
+# bitlines from the array's tracks to the periphery's
+track $left 17.86 33.97
+track $right 19.62 33.97
+rect m2 0.33 33.77 0.85 33.97
+rect m2 3.45 33.77 3.97 33.97
+track 2.15 33.87 35.25
+save drive
+
+# tie strip under the array, mirrored over it; every n device of the array is within 14 um of one
+load ties -silent
+rect psd 0.2 -0.75 1.08 -0.45
+rect psc 0.27 -0.68 1.01 -0.52
+rect m1 0.2 -0.75 1.31 -0.45
+rect psd 3.22 -0.75 4.1 -0.45
+rect psc 3.29 -0.68 4.03 -0.52
+rect m1 2.99 -0.75 4.1 -0.45
+rect nwell 1.39 -0.99 2.91 0
+rect nsd 1.63 -0.75 2.67 -0.45
+rect nsc 1.8 -0.68 2.5 -0.52
+via 1 2.15 -0.6 vert
+rect m2 2.05 -0.6 2.25 0
+via 1 1.16 -0.6 horz
+rect m2 1.06 -0.745 1.55 -0.455
+rect m2 1.35 -0.745 1.55 0
+via 1 3.14 -0.6 horz
+rect m2 2.75 -0.745 3.24 -0.455
+rect m2 2.75 -0.745 2.95 0
+rect m3 1.3 -0.75 3.0 -0.45
+via 2 1.45 -0.6 horz
+via 2 2.85 -0.6 horz
+via 3 1.8 -0.6 horz
+rect m4 1.4 -0.745 1.9 -0.455
+save ties
+
+load nutsa_column -silent
+place sense 0 0
+place drive 0 0
+set base 35.25
+set top [expr {$base + 16 * $H}]
+place ties 0 $base
+place ties 0 $top v
+for {set row 0} {$row < 16} {incr row} {
+    set y [expr {$base + $row * $H}]
+    if {$row % 2} {
+        place bitcell 0 [expr {$y + $H}] v
+        set wl [expr {$y + $H - 0.285}]
+    } else {
+        place bitcell 0 $y
+        set wl [expr {$y + 0.285}]
+    }
+    box values 0 ${wl}um 0.1um ${wl}um
+    label WL$row c m3
+}
+
+# the top strip's supply reaches its strap through Metal3
+rect m2 2.05 [expr {$top + 0.6}] 2.25 [expr {$top + 1.35}]
+via 2 2.15 [expr {$top + 1.2}] vert
+rect m3 2.045 [expr {$top + 1.05}] 3.005 [expr {$top + 1.35}]
+via 3 2.9 [expr {$top + 1.2}] vert
+
+# straps
+rect m4 [expr {$vss_strap - 0.1}] 0 [expr {$vss_strap + 0.1}] [expr {$top + 1.4}]
+rect m4 [expr {$vdd_strap - 0.1}] 0 [expr {$vdd_strap + 0.1}] [expr {$top + 1.4}]
+
+proc pin {name layer x y} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+pin PCHB m3 0.05 30.6
+pin WE m3 0.05 26.24
+pin SAE m3 0.05 8.265
+pin D m4 0.65 0.05
+pin SO m2 0.95 0.05
+pin SOB m2 3.35 0.05
+pin BL m2 $left 20
+pin BLB m2 $right 20
+pin VDD m4 $vdd_strap 20
+pin VSS m4 $vss_strap 20
+save nutsa_column
+gds write nutsa_column.gds
+quit -noprompt
