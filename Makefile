@@ -6,9 +6,11 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists schematics ic read test pytest signoff clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: netlists read
+.PHONY: all netlists layout schematics ic read test pytest signoff clean
+
+all: netlists layout read
 
 netlists: $(NETLISTS)
 
@@ -19,19 +21,24 @@ build/netlist/%.spice: xschem/%.sch xschem/nutsa_halfcell.sym
 		--tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 		-o $(CURDIR)/build/netlist -N $*.spice $<
 
+layout: build/layout/nutsa_column.gds
+
+build/layout/nutsa_column.gds: layout/nutsa_column.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null
+
 # typed-out sources, committed with their scripts
 schematics:
 	$(PYTHON) xschem/leaves.py
 ic:
 	$(PYTHON) benches/ic.py
 
-read: netlists
+read: netlists layout
 	signoff sim signoff/nutsa.toml read --corner typical
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "== $$config"; signoff run $$config || exit 1; done
 
 test: pytest signoff

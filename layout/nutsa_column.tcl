@@ -2,7 +2,7 @@ set out build/layout
 file mkdir $out
 cd $out
 # load would read back a cell left by an earlier run
-file delete {*}[glob -nocomplain *.mag]
+file delete {*}[glob -nocomplain *.mag *.gds]
 random seed 1
 drc off
 snap internal
@@ -202,6 +202,7 @@ rail VDD 0.45
 rect nwell 0 0 $W 9.81
 
 # latch pull-ups, same orientation, a dummy at each end of the row
+# each dummy has all its terminals on one net, so the comparison drops it
 row dev_p200l050 1.05 0.50 2
 row dev_p200l050 3.32 0.50 2
 foreach y {1.05 1.93 3.32} {tap 2.15 $y 2.0}
@@ -214,7 +215,8 @@ stub $left 2.37 0.95
 gate $right 3.76 2.0 0.5
 stub $right 3.76 3.35
 gate $left 4.64 2.0 0.5
-rect m1 0.35 4.64 0.51 5.68
+rect m1 0.35 4.64 0.51 5.185
+rect m1 0.35 4.975 0.95 5.185
 rail VDD 5.68
 
 # resets on SAE, sized for matching as they are still on as SAE rises
@@ -234,7 +236,7 @@ via 2 $right 8.265 vert
 rect m3 0 8.115 $W 8.415
 via 3 3.45 8.265 horz
 track 2.15 0.45 8.71
-track 0.95 0 11.68
+track 0.95 0 13.61
 track 3.35 0 13.07
 track 1.45 8.07 23.58
 track 2.85 9.35 21.82
@@ -248,13 +250,15 @@ tap 2.85 12.56 3.0
 tap 3.35 13.07 3.0
 foreach y {13.95 14.83} {tap 1.45 $y 3.0}
 gate $left 11.24 3.0 0.5
-rect m1 0.35 10.20 0.51 11.24
+rect m1 0.35 10.80 0.51 11.24
+rect m1 0.35 10.70 0.80 10.90
 gate $right 12.12 3.0 0.5
 stub $right 12.12 3.35
 gate $left 13.51 3.0 0.5
 stub $left 13.51 0.95
 gate $left 14.39 3.0 0.5
-rect m1 0.35 14.39 0.51 15.43
+rect m1 0.35 14.39 0.51 14.83
+rect m1 0.35 14.73 0.80 14.93
 rail VSS 15.43
 
 # tail, 2 um for a 0.21 ns decision at typical
@@ -285,9 +289,11 @@ foreach k {4 5 6 7} {
     landing $right [expr {16.54 + ($k - 0.5) * 0.88}]
 }
 gate 0.75 16.98 2.0 0.5
-rect m1 0.67 15.43 0.83 16.98
+rect m1 0.67 16.54 0.83 16.98
+rect m1 0.67 16.44 1.30 16.64
 gate 0.75 24.90 2.0 0.5
-rect m1 0.67 24.90 0.83 25.94
+rect m1 0.67 24.90 0.83 25.34
+rect m1 0.67 25.24 1.30 25.44
 track 2.15 16.54 25.34
 rail VSS 25.94
 save sense
@@ -311,8 +317,8 @@ rect poly 1.16 26.795 1.29 28.39
 rect m1 1.145 26.54 1.305 26.795
 via 1 1.225 26.54 vert
 rect m2 1.12 26.09 1.33 26.79
-via 2 1.225 26.24 vert
-rect m3 0 26.09 $W 26.39
+via 2 1.225 26.45 vert
+rect m3 0 26.30 $W 26.60
 gate 2.95 27.305 1.0 0.13
 gate 2.95 27.815 1.0 0.13
 foreach y {27.305 27.815} {
@@ -378,6 +384,8 @@ track $left 17.86 33.97
 track $right 19.62 33.97
 rect m2 0.33 33.77 0.85 33.97
 rect m2 3.45 33.77 3.97 33.97
+rect m2 0.65 33.77 0.85 35.25
+rect m2 3.45 33.77 3.65 35.25
 track 2.15 33.87 35.25
 save drive
 
@@ -407,6 +415,13 @@ via 3 1.8 -0.6 horz
 rect m4 1.4 -0.745 1.9 -0.455
 save ties
 
+# a port's label on a piece of its own wire, drawn again in the top cell
+proc pin {name layer x y} {
+    rect $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    box values ${x}um ${y}um ${x}um ${y}um
+    label $name c $layer
+}
+
 load nutsa_column -silent
 place sense 0 0
 place drive 0 0
@@ -423,8 +438,7 @@ for {set row 0} {$row < 16} {incr row} {
         place bitcell 0 $y
         set wl [expr {$y + 0.285}]
     }
-    box values 0 ${wl}um 0.1um ${wl}um
-    label WL$row c m3
+    pin WL$row m3 0.1 $wl
 }
 
 # the top strip's supply reaches its strap through Metal3
@@ -437,16 +451,12 @@ via 3 2.9 [expr {$top + 1.2}] vert
 rect m4 [expr {$vss_strap - 0.1}] 0 [expr {$vss_strap + 0.1}] [expr {$top + 1.4}]
 rect m4 [expr {$vdd_strap - 0.1}] 0 [expr {$vdd_strap + 0.1}] [expr {$top + 1.4}]
 
-proc pin {name layer x y} {
-    box values ${x}um ${y}um ${x}um ${y}um
-    label $name c $layer
-}
-pin PCHB m3 0.05 30.6
-pin WE m3 0.05 26.24
-pin SAE m3 0.05 8.265
-pin D m4 0.65 0.05
-pin SO m2 0.95 0.05
-pin SOB m2 3.35 0.05
+pin PCHB m3 0.1 30.6
+pin WE m3 0.1 26.45
+pin SAE m3 0.1 8.265
+pin D m4 0.65 0.1
+pin SO m2 0.95 0.1
+pin SOB m2 3.35 0.1
 pin BL m2 $left 20
 pin BLB m2 $right 20
 pin VDD m4 $vdd_strap 20

@@ -26,11 +26,4 @@ XPRE BL BLB PCHB VDD nutsa_precharge
 XWD BL BLB D WE VDD VSS nutsa_writedrv
 XSA BL BLB SAE SO SOB VDD VSS nutsa_senseamp
 
-* bitline wire, 80 um of Metal2 as the two ends of a pi
-* until the column is drawn
-XCBL0 BL VSS cparasitic c=7f
-XCBL1 BL VSS cparasitic c=7f
-XCBLB0 BLB VSS cparasitic c=7f
-XCBLB1 BLB VSS cparasitic c=7f
-
 .ends nutsa_column
