@@ -180,6 +180,14 @@ proc stub {xpc y x} {
 
 # supply rail: tap strip, Metal1 and a Metal3 twin for the straps, joined near the centre
 proc rail {net y {x1 0.25} {x2 4.05} {stack 2.15}} {
+    if {$stack eq "none"} {
+        set tap [expr {$net eq "VSS" ? "psd" : "nsd"}]
+        set cut [expr {$net eq "VSS" ? "psc" : "nsc"}]
+        rect $tap $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        rect $cut [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
+        rect m1 0 [expr {$y - 0.15}] $::W [expr {$y + 0.15}]
+        return
+    }
     set tap [expr {$net eq "VSS" ? "psd" : "nsd"}]
     set cut [expr {$net eq "VSS" ? "psc" : "nsc"}]
     rect $tap $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
@@ -198,67 +206,82 @@ set vdd_strap 2.90
 load sense -silent
 
 # reset, latch and tail rows, bottom up, with their rails
-rail VDD 0.45
-rect nwell 0 0 $W 9.81
+rail VDD -2.46
+rect nwell 0 -2.90 $W 8.10
 
 # latch pull-ups, same orientation, a dummy at each end of the row
-# each dummy has all its terminals on one net, so the comparison drops it
-row dev_p200l050 1.05 0.50 2
-row dev_p200l050 3.32 0.50 2
-foreach y {1.05 1.93 3.32} {tap 2.15 $y 2.0}
-tap 3.35 2.81 2.0
-foreach y {4.20 5.08} {tap 0.95 $y 2.0}
-gate $left 1.49 2.0 0.5
-rect m1 0.35 0.45 0.51 1.49
-gate $left 2.37 2.0 0.5
-stub $left 2.37 0.95
-gate $right 3.76 2.0 0.5
-stub $right 3.76 3.35
-gate $left 4.64 2.0 0.5
-rect m1 0.35 4.64 0.51 5.185
-rect m1 0.35 4.975 0.95 5.185
-rail VDD 5.68
+# every dummy has all its terminals on one net, so the comparison drops it, and none loads SO, SOB, XL or XR
+row dev_p200l050 -1.86 0.50 2
+row dev_p200l050 0.41 0.50 1
+row dev_p200l050 1.80 0.50 1
+foreach y {-1.86 -0.98 0.41 1.80 2.68} {tap 2.15 $y 2.0}
+tap 3.35 -0.10 2.0
+tap 0.95 1.29 2.0
+gate $left -1.42 2.0 0.5
+rect m1 0.35 -2.46 0.51 -1.42
+gate $left -0.54 2.0 0.5
+stub $left -0.54 0.95
+gate $right 0.85 2.0 0.5
+stub $right 0.85 3.35
+gate $left 2.24 2.0 0.5
+rect m1 0.35 2.24 0.51 3.28
+rail VDD 3.28
 
 # resets on SAE, sized for matching as they are still on as SAE rises
-row dev_p200l026 6.28 0.26 2
-row dev_p200l026 8.07 0.26 2
-tap 0.95 6.28 2.0
-tap 2.15 6.92 2.0
-tap 3.35 7.56 2.0
-tap 1.45 8.07 2.0
-tap 2.15 8.71 2.0
-tap 2.85 9.35 2.0
-foreach y {6.60 7.24 8.39 9.03} {gate $right $y 2.0 0.26}
-rect m1 3.79 6.60 3.95 9.03
-via 1 $right 7.815 vert
-rect m2 3.765 7.715 3.975 8.415
-via 2 $right 8.265 vert
-rect m3 0 8.115 $W 8.415
-via 3 3.45 8.265 horz
-track 2.15 0.45 8.71
-track 0.95 0 13.61
-track 3.35 0 13.07
-track 1.45 8.07 23.58
-track 2.85 9.35 21.82
+# each side's pair takes SAE from its own side, and a rail parts the pairs, so that SAE and the pairs couple alike
+row dev_p200l026 3.88 0.26 2
+row dev_p200l026 6.36 0.26 2
+tap 0.95 3.88 2.0
+tap 2.15 4.52 2.0
+tap 3.35 5.16 2.0
+tap 1.45 6.36 2.0
+tap 2.15 7.00 2.0
+tap 2.85 7.64 2.0
+foreach y {4.20 6.68} {
+    gate $left $y 2.0 0.26
+    landing $left $y
+}
+foreach y {4.84 7.32} {
+    gate $right $y 2.0 0.26
+    landing $right $y
+}
+track $left 4.20 6.68
+track $right 4.84 7.32
+rail VDD 5.76 0.25 4.05 none
+via 1 2.15 5.76 horz
+rect m3 0 5.61 $W 5.91
+via 2 $left 5.76 horz
+via 2 $right 5.76 horz
+via 3 2.15 5.76 horz
+rect m4 2.05 5.61 2.25 16.885
+track 2.15 -2.46 7.00
+# SO and SOB, and XL and XR, as long as each other
+track 0.95 -2.90 13.10
+track 3.35 -2.90 13.10
+track 1.45 6.36 23.58
+track 2.85 6.36 23.58
 
-# latch pull-downs, same orientation, a dummy at each end of the row
-rail VSS 10.20
-row dev_n300l050 10.80 0.50 2
-row dev_n300l050 13.07 0.50 2
-foreach y {10.80 11.68} {tap 0.95 $y 3.0}
-tap 2.85 12.56 3.0
-tap 3.35 13.07 3.0
-foreach y {13.95 14.83} {tap 1.45 $y 3.0}
-gate $left 11.24 3.0 0.5
-rect m1 0.35 10.80 0.51 11.24
-rect m1 0.35 10.70 0.80 10.90
-gate $right 12.12 3.0 0.5
-stub $right 12.12 3.35
-gate $left 13.51 3.0 0.5
-stub $left 13.51 0.95
+# latch pull-downs, same orientation, a dummy at each end of the row, a rail between them
+rail VSS 8.49
+row dev_n300l050 9.09 0.50 1
+row dev_n300l050 10.48 0.50 1
+rail VSS 11.96
+row dev_n300l050 12.56 0.50 1
+row dev_n300l050 13.95 0.50 1
+tap 0.95 10.48 3.0
+tap 2.85 11.36 3.0
+tap 3.35 12.56 3.0
+tap 1.45 13.44 3.0
+gate $left 9.53 3.0 0.5
+rect m1 0.35 8.49 0.51 9.53
+rect m1 2.0 8.49 2.3 9.97
+gate $right 10.92 3.0 0.5
+stub $right 10.92 3.35
+gate $left 13.00 3.0 0.5
+stub $left 13.00 0.95
 gate $left 14.39 3.0 0.5
-rect m1 0.35 14.39 0.51 14.83
-rect m1 0.35 14.73 0.80 14.93
+rect m1 0.35 14.39 0.51 15.43
+rect m1 2.0 13.95 2.3 15.43
 rail VSS 15.43
 
 # tail, 2 um for a 0.21 ns decision at typical
@@ -268,12 +291,8 @@ gate $right 16.285 2.0 0.13
 landing $right 16.285
 rect m2 3.765 16.185 3.975 16.885
 via 2 $right 16.735 vert
-rect m3 3.765 16.60 3.975 17.30
-via 3 $right 17.15 vert
-rect m4 3.35 8.115 3.55 8.415
-rect m4 3.35 8.115 3.55 8.415
-rect m4 3.77 8.115 3.97 17.30
-rect m4 3.35 8.165 3.97 8.365
+rect m3 2.05 16.60 3.975 16.87
+via 3 2.15 16.735 horz
 
 # input pair as AABBBBAA, 2 um fingers, a dummy at each end; A fingers take BL from the left, B fingers BLB from the right
 row dev_n200l050 16.54 0.50 10
@@ -355,7 +374,7 @@ rect m2 0.845 29.55 1.055 30.35
 via 2 0.95 29.7 horz
 rect m3 0.5 29.58 1.12 29.82
 via 3 0.65 29.7 horz
-rect m4 0.55 0 0.75 29.82
+rect m4 0.55 -2.90 0.75 29.82
 
 # precharge and equalize on PCHB, the well tied by the rail above
 rect nwell 0 30.24 $W 34.26
@@ -448,15 +467,15 @@ rect m3 2.045 [expr {$top + 1.05}] 3.005 [expr {$top + 1.35}]
 via 3 2.9 [expr {$top + 1.2}] vert
 
 # straps
-rect m4 [expr {$vss_strap - 0.1}] 0 [expr {$vss_strap + 0.1}] [expr {$top + 1.4}]
-rect m4 [expr {$vdd_strap - 0.1}] 0 [expr {$vdd_strap + 0.1}] [expr {$top + 1.4}]
+rect m4 [expr {$vss_strap - 0.1}] -2.90 [expr {$vss_strap + 0.1}] [expr {$top + 1.4}]
+rect m4 [expr {$vdd_strap - 0.1}] -2.90 [expr {$vdd_strap + 0.1}] [expr {$top + 1.4}]
 
 pin PCHB m3 0.1 30.6
 pin WE m3 0.1 26.45
-pin SAE m3 0.1 8.265
-pin D m4 0.65 0.1
-pin SO m2 0.95 0.1
-pin SOB m2 3.35 0.1
+pin SAE m3 0.1 5.76
+pin D m4 0.65 -2.8
+pin SO m2 0.95 -2.8
+pin SOB m2 3.35 -2.8
 pin BL m2 $left 20
 pin BLB m2 $right 20
 pin VDD m4 $vdd_strap 20

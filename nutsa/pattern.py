@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -43,7 +44,29 @@ def pwl(levels, period):
     return "PWL(" + " ".join(points) + ")"
 
 
-def deck(half, period):
+def cell_separator(netlist):
+    """'.' where the column is its schematic, '_' where it is the extracted flat netlist (x1/n becomes x1_n).
+
+    signoff renames probes for decks but not for a command's own decks, so the names follow the netlist given."""
+    text = Path(netlist).read_text(errors="replace").lower()
+    start = text.find(".subckt nutsa_column ")
+    if start < 0:
+        raise WaveError(f"{netlist} holds no nutsa_column")
+    body = text[start:text.find(".ends", start)]
+    return "_" if "xr0_q" in body else "."
+
+
+def cell_node(bit, word, node, separator):
+    return f"xdut.xcol{bit}.xr{word}{separator}{node}"
+
+
+def initial_state(image, separator):
+    """The image's .ic lines, with the bitcells' nodes named as the netlist names them."""
+    text = (ROOT / "benches" / "ic" / f"{image}.ic").read_text()
+    return re.sub(r"(xdut\.xcol\d+\.xr\d+)\.(qb?)\)", rf"\1{separator}\2)", text).splitlines()
+
+
+def deck(half, period, separator):
     image, data = HALVES[half]
     sequence = cycles(data)
     pins = {"cen": [cen for cen, _, _, _ in sequence], "wen": [wen for _, wen, _, _ in sequence]}
@@ -56,7 +79,7 @@ def deck(half, period):
              f".include {os.environ['PDK_ROOT']}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
              f".include {ROOT}/spice/nutsa_rowdec.spice", f".include {ROOT}/spice/nutsa_wlwire.spice",
              f".include {ROOT}/spice/nutsa_macro.spice",
-             f".include {ROOT}/benches/ic/{image}.ic",
+             *initial_state(image, separator),
              "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}",
              f"Vclk pclk 0 PULSE(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {period / 2 - EDGE:.4e} {period:.4e})",
              "XBCLK clk pclk vbench 0 sg13g2_buf_4"]
@@ -69,14 +92,14 @@ def deck(half, period):
 
     saved = ["v(clk)", "v(vdd)", "v(xdut.sae)"] + [f"v(q{bit})" for bit in range(BITS)]
     saved += [f"v(xdut.wl{row})" for row in range(WORDS)]
-    saved += [f"v(xdut.xcol{bit}.xr{word}.q)" for bit in range(BITS) for word in range(WORDS)]
+    saved += [f"v({cell_node(bit, word, 'q', separator)})" for bit in range(BITS) for word in range(WORDS)]
     lines += [".save " + " ".join(saved[start:start + 8]) for start in range(0, len(saved), 8)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 20p {stop:.4e}", f"wrdata {half}.dat all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def counts(waves, half):
+def counts(waves, half, separator):
     """Wrong Q bits, wrong cells at the end, double wordlines and early Q edges of one half."""
     t = waves.time
     vdd = float(np.median(vector(waves, "vdd")))
@@ -95,7 +118,7 @@ def counts(waves, half):
 
     wrong_cells = 0
     for word in range(WORDS):
-        cells = [measure.value_at(t, vector(waves, f"xdut.xcol{bit}.xr{word}.q"), t[-1]) for bit in range(BITS)]
+        cells = [measure.value_at(t, vector(waves, cell_node(bit, word, "q", separator)), t[-1]) for bit in range(BITS)]
         wrong_cells += sum(a != b for a, b in zip(measure.bits(cells, vdd), word_bits(data(word))))
 
     # counting starts at the first rising edge
@@ -109,9 +132,14 @@ def counts(waves, half):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     period = float(os.environ.get("SIGNOFF_TCLK", "4e-9"))
+    try:
+        separator = cell_separator(os.environ["SIGNOFF_NETLIST"])
+    except WaveError as error:
+        print(f"error: {error}")
+        return 1
     runs = {}
     for half in HALVES:
-        (folder / f"{half}.sp").write_text(deck(half, period))
+        (folder / f"{half}.sp").write_text(deck(half, period, separator))
         log = open(folder / f"{half}.log", "w")
         runs[half] = (subprocess.Popen(["ngspice", "-b", f"{half}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log)
 
@@ -128,7 +156,7 @@ def main():
         return 1
 
     try:
-        total = sum(counts(read_wrdata(folder / f"{half}.dat"), half) for half in HALVES)
+        total = sum(counts(read_wrdata(folder / f"{half}.dat"), half, separator) for half in HALVES)
     except WaveError as error:
         print(f"error: {error}")
         return 1

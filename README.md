@@ -104,9 +104,10 @@ of signoff/pending.
 | Path | Contents |
 |---|---|
 | xschem/ | leaf schematics, typed out by xschem/leaves.py from its device tables |
-| spice/ | the column, the row decoder, the wordline wire estimate and the macro, hand-written SPICE above the leaves |
+| spice/ | the column, the row decoder, the wordline stub and the macro, hand-written SPICE above the leaves |
+| layout/ | the column drawn in Magic Tcl from the kit's device generators; `make layout` writes build/layout/ |
 | benches/ | ngspice decks, and benches/ic.py with the initial states it types out into benches/ic/ |
 | nutsa/ | measurement in Python and numpy, the post scripts and the pattern bench |
 | tests/ | pytest cases of the measurement code, with the inputs that the project wrote for them in tests/cases/ |
 | signoff/ | the sign-off configuration, the specification's limits and the open items |
-| doc/ | error budget, design review and notes on design failures |
+| doc/ | error budget, design review, notes on design failures, and the drawn column (column.png, rendered by doc/column_png.py) |
