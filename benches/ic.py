@@ -1,11 +1,15 @@
 #!/usr/bin/env python3
-"""Types out the .ic files that set every bitcell and output latch of the macro before a run."""
+"""Types out the .ic files that set every bitcell and output latch of the macro before a run.
+
+The bitcells' nodes carry the extracted column's flat names (xr0_q), which the macro's decks reach because the
+sign-off configuration simulates the extracted column; signoff renames probes in the column itself, not through the
+macro's own subcircuit, so a --schematic run of these decks finds no such node."""
 
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from nutsa.pattern import WORDS, checkerboard, inverse
+from nutsa.pattern import WORDS, cell_node, checkerboard, inverse
 from nutsa.post import BITS, READ_WORD
 
 
@@ -15,7 +19,8 @@ def state(name, cell, q_out):
     for bit in range(BITS):
         for word in range(WORDS):
             value = cell(word, bit)
-            lines.append(f".ic v(xdut.xcol{bit}.xr{word}.q)={{{value}*vdd}} v(xdut.xcol{bit}.xr{word}.qb)={{{1 - value}*vdd}}")
+            lines.append(f".ic v({cell_node(bit, word, 'q', '_')})={{{value}*vdd}} "
+                         f"v({cell_node(bit, word, 'qb', '_')})={{{1 - value}*vdd}}")
     for bit in range(BITS):
         value = q_out(bit)
         lines.append(f".ic v(xdut.xq{bit}.qi)={{{value}*vdd}} v(xdut.xq{bit}.qn)={{{1 - value}*vdd}}")

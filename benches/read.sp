@@ -97,14 +97,14 @@ XLQ15 nq15 q15 vbench 0 sg13g2_inv_1
 .save v(xdut.bl8) v(xdut.bl9) v(xdut.bl10) v(xdut.bl11) v(xdut.bl12) v(xdut.bl13) v(xdut.bl14) v(xdut.bl15)
 .save v(xdut.blb0) v(xdut.blb1) v(xdut.blb2) v(xdut.blb3) v(xdut.blb4) v(xdut.blb5) v(xdut.blb6) v(xdut.blb7)
 .save v(xdut.blb8) v(xdut.blb9) v(xdut.blb10) v(xdut.blb11) v(xdut.blb12) v(xdut.blb13) v(xdut.blb14) v(xdut.blb15)
-.save v(xdut.xcol0.xr0.q) v(xdut.xcol1.xr0.q) v(xdut.xcol2.xr0.q) v(xdut.xcol3.xr0.q)
-.save v(xdut.xcol4.xr0.q) v(xdut.xcol5.xr0.q) v(xdut.xcol6.xr0.q) v(xdut.xcol7.xr0.q)
-.save v(xdut.xcol8.xr0.q) v(xdut.xcol9.xr0.q) v(xdut.xcol10.xr0.q) v(xdut.xcol11.xr0.q)
-.save v(xdut.xcol12.xr0.q) v(xdut.xcol13.xr0.q) v(xdut.xcol14.xr0.q) v(xdut.xcol15.xr0.q)
-.save v(xdut.xcol0.xr15.q) v(xdut.xcol1.xr15.q) v(xdut.xcol2.xr15.q) v(xdut.xcol3.xr15.q)
-.save v(xdut.xcol4.xr15.q) v(xdut.xcol5.xr15.q) v(xdut.xcol6.xr15.q) v(xdut.xcol7.xr15.q)
-.save v(xdut.xcol8.xr15.q) v(xdut.xcol9.xr15.q) v(xdut.xcol10.xr15.q) v(xdut.xcol11.xr15.q)
-.save v(xdut.xcol12.xr15.q) v(xdut.xcol13.xr15.q) v(xdut.xcol14.xr15.q) v(xdut.xcol15.xr15.q)
+.save v(xdut.xcol0.xr0_q) v(xdut.xcol1.xr0_q) v(xdut.xcol2.xr0_q) v(xdut.xcol3.xr0_q)
+.save v(xdut.xcol4.xr0_q) v(xdut.xcol5.xr0_q) v(xdut.xcol6.xr0_q) v(xdut.xcol7.xr0_q)
+.save v(xdut.xcol8.xr0_q) v(xdut.xcol9.xr0_q) v(xdut.xcol10.xr0_q) v(xdut.xcol11.xr0_q)
+.save v(xdut.xcol12.xr0_q) v(xdut.xcol13.xr0_q) v(xdut.xcol14.xr0_q) v(xdut.xcol15.xr0_q)
+.save v(xdut.xcol0.xr15_q) v(xdut.xcol1.xr15_q) v(xdut.xcol2.xr15_q) v(xdut.xcol3.xr15_q)
+.save v(xdut.xcol4.xr15_q) v(xdut.xcol5.xr15_q) v(xdut.xcol6.xr15_q) v(xdut.xcol7.xr15_q)
+.save v(xdut.xcol8.xr15_q) v(xdut.xcol9.xr15_q) v(xdut.xcol10.xr15_q) v(xdut.xcol11.xr15_q)
+.save v(xdut.xcol12.xr15_q) v(xdut.xcol13.xr15_q) v(xdut.xcol14.xr15_q) v(xdut.xcol15.xr15_q)
 
 .control
 set wr_singlescale

@@ -57,7 +57,7 @@ proc place {cell x y {orient 0}} {
     getcell $cell $orient child 0 0 parent ${x}um ${y}um
 }
 
-# turned by 90 so that source and drain stack along the bitlines
+# sizes as in the leaf schematics; placed turned by 90 so that source and drain stack along the bitlines
 device dev_n015 nmos 0.15 0.13
 device dev_n060 nmos 0.60 0.13
 device dev_p015 pmos 0.15 0.13
@@ -86,6 +86,8 @@ place dev_p015 $x2 [expr {$H - 0.285}] 90
 rect nwell 1.39 0 2.91 $H
 
 # wordline gate, dropped from the Metal3 ladder
+# The wordline runs on Metal3 alone, as a ladder of two lines across the cell joined at both ends, because the
+# cross-coupled nodes take Metal1 across the cell. Each half's line spans the full width, so columns abut.
 polycontact 0.26 0.285
 rect poly 0.40 0.22 0.50 0.35
 via 1 0.26 0.285 horz
@@ -178,21 +180,14 @@ proc stub {xpc y x} {
     rect m2 [expr {min($xpc, $x) - 0.1}] [expr {$y - 0.1}] [expr {max($xpc, $x) + 0.1}] [expr {$y + 0.1}]
 }
 
-# supply rail: tap strip, Metal1 and a Metal3 twin for the straps, joined near the centre
+# supply rail: tap strip and Metal1, and unless stack is none a Metal3 twin that meets its strap
 proc rail {net y {x1 0.25} {x2 4.05} {stack 2.15}} {
-    if {$stack eq "none"} {
-        set tap [expr {$net eq "VSS" ? "psd" : "nsd"}]
-        set cut [expr {$net eq "VSS" ? "psc" : "nsc"}]
-        rect $tap $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
-        rect $cut [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
-        rect m1 0 [expr {$y - 0.15}] $::W [expr {$y + 0.15}]
-        return
-    }
     set tap [expr {$net eq "VSS" ? "psd" : "nsd"}]
     set cut [expr {$net eq "VSS" ? "psc" : "nsc"}]
     rect $tap $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
     rect $cut [expr {$x1 + 0.07}] [expr {$y - 0.08}] [expr {$x2 - 0.07}] [expr {$y + 0.08}]
     rect m1 0 [expr {$y - 0.15}] $::W [expr {$y + 0.15}]
+    if {$stack eq "none"} {return}
     rect m3 0 [expr {$y - 0.15}] $::W [expr {$y + 0.15}]
     via 1 [expr {$stack - 0.25}] $y horz
     rect m2 [expr {$stack - 0.35}] [expr {$y - 0.15}] [expr {$stack + 0.355}] [expr {$y + 0.15}]
@@ -200,6 +195,7 @@ proc rail {net y {x1 0.25} {x2 4.05} {stack 2.15}} {
     set strap [expr {$net eq "VSS" ? $::vss_strap : $::vdd_strap}]
     via 3 $strap $y horz
 }
+# Metal4 straps join every rail of the column
 set vss_strap 1.50
 set vdd_strap 2.90
 
@@ -294,7 +290,8 @@ via 2 $right 16.735 vert
 rect m3 2.05 16.60 3.975 16.87
 via 3 2.15 16.735 horz
 
-# input pair as AABBBBAA, 2 um fingers, a dummy at each end; A fingers take BL from the left, B fingers BLB from the right
+# input pair as a common centroid, ABBA with each letter two 2 um fingers that share a drain, a dummy at each end
+# A fingers (MINL) take BL from the left, B fingers (MINR) BLB from the right; XL and XR drains have two contacts each
 row dev_n200l050 16.54 0.50 10
 foreach k {0 1 3 5 7 9 10} {tap 2.15 [expr {16.54 + $k * 0.88}] 2.0}
 foreach k {2 8} {tap 1.45 [expr {16.54 + $k * 0.88}] 2.0}
@@ -307,6 +304,7 @@ foreach k {4 5 6 7} {
     gate $right [expr {16.54 + ($k - 0.5) * 0.88}] 2.0 0.5
     landing $right [expr {16.54 + ($k - 0.5) * 0.88}]
 }
+# end dummies with every terminal on TAIL
 gate 0.75 16.98 2.0 0.5
 rect m1 0.67 16.54 0.83 16.98
 rect m1 0.67 16.44 1.30 16.64

@@ -63,7 +63,7 @@ def cell_node(bit, word, node, separator):
 def initial_state(image, separator):
     """The image's .ic lines, with the bitcells' nodes named as the netlist names them."""
     text = (ROOT / "benches" / "ic" / f"{image}.ic").read_text()
-    return re.sub(r"(xdut\.xcol\d+\.xr\d+)\.(qb?)\)", rf"\1{separator}\2)", text).splitlines()
+    return re.sub(r"(xdut\.xcol\d+\.xr\d+)[._](qb?)\)", rf"\1{separator}\2)", text).splitlines()
 
 
 def deck(half, period, separator):

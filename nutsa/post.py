@@ -127,7 +127,7 @@ def read_bench(waves):
     # cells changed between the two reads of a word
     changed = 0
     for word, first, second in ((0, 4, 5), (15, 6, 7)):
-        cells = [vector(waves, f"xdut.xcol{bit}.xr{word}.q") for bit in range(BITS)]
+        cells = [vector(waves, f"xdut.xcol{bit}.xr{word}_q") for bit in range(BITS)]
         before = measure.bits([measure.value_at(t, cell, rises[first]) for cell in cells], vdd)
         after = measure.bits([measure.value_at(t, cell, rises[second]) for cell in cells], vdd)
         changed += sum(a != b for a, b in zip(before, after))
