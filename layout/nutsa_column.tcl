@@ -315,6 +315,7 @@ track 2.15 16.54 25.34
 rail VSS 25.94
 save sense
 
+# write driver and precharge, sizes as in the leaf schematics
 device dev_n100 nmos 1.00 0.13
 device dev_p080 pmos 0.80 0.13
 device dev_p040 pmos 0.40 0.13
@@ -375,6 +376,7 @@ via 3 0.65 29.7 horz
 rect m4 0.55 -2.90 0.75 29.82
 
 # precharge and equalize on PCHB, the well tied by the rail above
+# MEQ has contacts of its own, as its narrow gate between the wide contacts of a shared stack would break Gat.d
 rect nwell 0 30.24 $W 34.26
 place dev_p080 2.15 30.975 90
 place dev_p040 2.15 31.995 90

@@ -110,4 +110,4 @@ of signoff/pending.
 | nutsa/ | measurement in Python and numpy, the post scripts and the pattern bench |
 | tests/ | pytest cases of the measurement code, with the inputs that the project wrote for them in tests/cases/ |
 | signoff/ | the sign-off configuration, the specification's limits and the open items |
-| doc/ | error budget, design review, notes on design failures, and the drawn column (column.png, rendered by doc/column_png.py) |
+| doc/ | error budget, design review, notes on design failures, and the drawn column (column.md) |
