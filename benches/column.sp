@@ -29,6 +29,8 @@ XBWL wl pwl vdda 0 sg13g2_buf_4
 
 XDUT 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl pchb we d sae so sob bl blb vdd 0 nutsa_column
 
+* its own output latch as the load, from the netlist that make netlists writes
+.include $ROOT/build/netlist/nutsa_outlatch.spice
 XLOAD so sob dclk q vdd 0 nutsa_outlatch
 
 * word 15 starts at one so that the first write flips it, the others hold zero
