@@ -42,6 +42,8 @@ LEAVES = {
         ("MPR", "p", "SO SOB VDD VDD", 2.00, 0.50, "latch PMOS, 1 um2 for offset"),
         ("MRSO", "p", "SO SAE VDD VDD", 2.00, 0.26, "reset, still on as SAE rises, so sized for matching"),
         ("MRSOB", "p", "SOB SAE VDD VDD", 2.00, 0.26, "reset"),
+        ("MRXL", "p", "XL SAE VDD VDD", 0.15, 0.50, "weak, gives the inner node a DC path while reset"),
+        ("MRXR", "p", "XR SAE VDD VDD", 0.15, 0.50, "weak, as MRXL, so its charge and SAE load stay small"),
     ]),
     "nutsa_outlatch": ("SO SOB DCLK Q VDD VSS", [
         ("MPS", "p", "SET SOB VDD VDD", 0.15, 0.13, "low threshold ignores the common-mode dip"),
@@ -93,7 +95,7 @@ LEAVES = {
         ("MNY", "n", "Y SEL VSS VSS", 1.20, 0.13, "shifter pull-down, twice its PMOS"),
         ("MPX", "p", "X Y VDDA VDDA", 0.60, 0.13, "cross-coupled on VDDA, gate on a VDDA node"),
         ("MPY", "p", "Y X VDDA VDDA", 0.60, 0.13, "cross-coupled on VDDA, raises Y fast at the cut"),
-        ("MPD", "p", "WL Y VDDA VDDA", 2.00, 0.13, "raises 32 access gates and 45 um of wire"),
+        ("MPD", "p", "WL Y VDDA VDDA", 2.00, 0.13, "raises 32 access gates and 69 um of wire"),
         ("MND", "n", "WL Y VSS VSS", 1.50, 0.13, "pulls the wordline down within 40 ps of Y"),
     ]),
     "nutsa_delaychain": ("WSTART DWL CUTRT CUTWT VDD VSS", []),

@@ -89,7 +89,7 @@ C {lab_pin.sym} 980 290 0 1 {name=l12_0 lab=WL}
 C {lab_pin.sym} 940 260 0 0 {name=l12_1 lab=Y}
 C {lab_pin.sym} 980 230 0 1 {name=l12_2 lab=VDDA}
 C {lab_pin.sym} 980 260 0 1 {name=l12_3 lab=VDDA}
-T {raises 32 access gates and 45 um of wire} 920 310 0 0 0.15 0.15 {}
+T {raises 32 access gates and 69 um of wire} 920 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MND l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 1 {name=l13_0 lab=WL}
 C {lab_pin.sym} 1180 260 0 0 {name=l13_1 lab=Y}
