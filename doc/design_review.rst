@@ -116,3 +116,52 @@ requirement was eased.
        corner. The read bench changes A and D at the published setup before one write, and A, CEN, WEN and D
        before one read. Every bench changes its inputs at the published hold.
      - setup and hold rows of the project's own, and the read bench's cycles 1 and 3 at every corner.
+
+Review of the whole macro
+-------------------------
+
+The whole macro was read at the five corners and both temperature ends from the read bench's waveforms on the
+schematic, and each block's shortest bench was run at the crossings of the supply, temperature and cap ranges
+(doc/crossings.md). The findings below changed the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Every row passed, yet SAE came 0.20 to 0.37 ns after the 120 mV point, so the split at SAE was 497 to
+       941 mV, and the wordline stayed on 0.3 to 0.6 ns past SAE. One bitline of every column fell to ground on
+       every read, a read cost 3.4 to 4.6 pJ, and at the slow corner and 85 C the wordline fell after CLK.
+     - high
+     - SAE follows a dummy wordline driven from the uncut window start, the read cut starts two stages after the
+       window opens so that the wordline falls just after SAE, DCLK rises with SAE, and the write cut keeps its
+       own long chain. The sense pair's kickback, which pulls both floating bitlines down by about half of VDD,
+       sets the read energy more than the cell's swing, and the amplifier's inner-node resets, which were a third
+       of SAE's load, became weak devices (doc/notes/sense-timing-and-kickback.md).
+     - read bench at every corner, printing the split at SAE, the swing at the cut and both energies; the split,
+       access, energy and stretch rows; weak_write for the write window; the planted fault sae_early_tap.
+   * - C1
+     - The offset sigma was 8.05 mV at the fast corner and 85 C, above the 8 mV limit, which is judged at typical
+       only.
+     - high
+     - The inner-node resets became weak devices and the offset bench holds its bitlines at the common mode that
+       the new timing gives at SAE (80 mV below VDD at typical).
+     - offset_fast row of the project's own, 40 samples at the fast corner.
+   * - C2
+     - A wordline driver whose output PMOS takes its gate from the VDD-domain NAND3 draws 3.8 uA in standby at
+       the fast corner's own supplies, inside the 5 uA limit, but 31 uA at VDD 1.14 V with VDDA 1.40 V, where its
+       gate drive is 0.26 V.
+     - medium
+     - The largest boost is made a standby row of its own.
+     - standby_boost row at the fast corner, 85 C, 1.14/1.40 V; the planted fault wldrv_vdd_gate.
+   * - C3
+     - With no reset on the amplifier's inner nodes, XL, XR and the tail had no DC path while SAE was low, and the
+       read bench's operating point failed at sf and -40 C.
+     - medium
+     - Weak resets of 0.15/0.50 um on XL and XR give them a path without loading SAE.
+     - read bench at sf and -40 C.
