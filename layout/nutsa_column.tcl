@@ -66,6 +66,7 @@ device dev_n200l013 nmos 2.00 0.13
 device dev_n300l050 nmos 3.00 0.50
 device dev_p200l050 pmos 2.00 0.50
 device dev_p200l026 pmos 2.00 0.26
+device dev_p015l050 pmos 0.15 0.50
 
 # bitcell pitch and the x of its four device columns
 set W 4.30
@@ -223,26 +224,29 @@ gate $left 2.24 2.0 0.5
 rect m1 0.35 2.24 0.51 3.28
 rail VDD 3.28
 
-# resets on SAE, sized for matching as they are still on as SAE rises
-# each side's pair takes SAE from its own side, and a rail parts the pairs, so that SAE and the pairs couple alike
+# output resets on SAE, sized for matching as they are still on as SAE rises
+# each takes SAE from its own side, so that SAE couples to SO and SOB alike
 row dev_p200l026 3.88 0.26 2
-row dev_p200l026 6.36 0.26 2
 tap 0.95 3.88 2.0
 tap 2.15 4.52 2.0
 tap 3.35 5.16 2.0
-tap 1.45 6.36 2.0
-tap 2.15 7.00 2.0
-tap 2.85 7.64 2.0
-foreach y {4.20 6.68} {
-    gate $left $y 2.0 0.26
-    landing $left $y
+gate $left 4.20 2.0 0.26
+landing $left 4.20
+gate $right 4.84 2.0 0.26
+landing $right 4.84
+
+# inner-node resets, weak as they only hold XL and XR while SAE is low
+# a pair side by side in the same orientation under the XL and XR tracks, sources down to the rail
+foreach {x side} [list 1.45 $left 2.85 $right] {
+    place dev_p015l050 $x 6.80 90
+    rect m1 [expr {$x - 0.08}] 5.91 [expr {$x + 0.08}] 6.36
+    landing $x 7.24
+    gate $side 6.80 0.15 0.5 $x
+    landing $side 6.80
 }
-foreach y {4.84 7.32} {
-    gate $right $y 2.0 0.26
-    landing $right $y
-}
-track $left 4.20 6.68
-track $right 4.84 7.32
+# the right track runs on past its landing, as long as the left one, so that SAE loads SO and SOB alike
+track $left 4.20 6.80
+track $right 4.84 7.44
 rail VDD 5.76 0.25 4.05 none
 via 1 2.15 5.76 horz
 rect m3 0 5.61 $W 5.91
@@ -250,12 +254,12 @@ via 2 $left 5.76 horz
 via 2 $right 5.76 horz
 via 3 2.15 5.76 horz
 rect m4 2.05 5.61 2.25 16.885
-track 2.15 -2.46 7.00
+track 2.15 -2.46 5.76
 # SO and SOB, and XL and XR, as long as each other
 track 0.95 -2.90 13.10
 track 3.35 -2.90 13.10
-track 1.45 6.36 23.58
-track 2.85 6.36 23.58
+track 1.45 7.24 23.58
+track 2.85 7.24 23.58
 
 # latch pull-downs, same orientation, a dummy at each end of the row, a rail between them
 rail VSS 8.49
