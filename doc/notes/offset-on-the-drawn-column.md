@@ -17,9 +17,27 @@ centre on Metal4, and the SO and SOB tracks, and the XL and XR tracks, are as lo
 then differ by 0.3 fF at most, and the offset bench (`signoff sim -j 2 signoff/nutsa.toml offset --corner typical`,
 2026-12-25, extracted column) spread from -19.8 to 13.3 mV with a sigma of 8.89 mV over 40 samples.
 
+## Weak inner-node resets
+The figures above were taken with 2.00/0.26 um resets on XL and XR. Those became weak 0.15/0.50 um devices, which
+only give the inner nodes a DC path while SAE is low, and layout/nutsa_column.tcl draws them side by side in the
+same orientation, each under its own XL or XR track. The extraction of 2026-12-25 (`signoff extract
+signoff/column.toml nutsa_column`, commit 0fa5670) gives SO 5.63 fF and SOB 5.41 fF, XL 4.70 fF and XR 4.57 fF of
+wire, so each pair differs by 0.22 fF or less.
+
+The offset bench was run on that commit on 2026-12-25 with 40 samples, on the extracted column and, with
+`--schematic`, on the schematic.
+
+| Command | Corner | Netlist | Offset range (mV) | Sigma (mV) |
+|---|---|---|---|---|
+| `signoff sim -j 3 signoff/nutsa.toml offset --corner typical` | typical | extracted | -16.45 to 17.27 | 7.44 |
+| `signoff sim -j 3 signoff/nutsa.toml offset --corner typical --schematic` | typical | schematic | -12.41 to 13.26 | 6.58 |
+| `signoff sim -j 3 signoff/nutsa.toml offset --corner fast` | fast | extracted | -20.11 to 20.14 | 8.59 |
+| `signoff sim -j 3 signoff/nutsa.toml offset --corner fast --schematic` | fast | schematic | -15.37 to 16.98 | 8.43 |
+
+The extracted column now meets the limit of 8 mV at typical, 0.86 mV above the schematic. The fingers of the drawn
+input pair draw their mismatch one by one, so the two netlists are not judged on the same 40 draws, and a sigma
+from 40 samples carries a standard error of about 11%. The gap was not split further.
+
 ## Still open
-That sigma misses the limit of 8 mV, against 6.50 mV for the schematic in the same run of the bench. Hand runs of
-the same 40 seeds showed where the rest comes from: the schematic with each input device split into the four
-2 um fingers of the layout gave 7.95 mV, and the extracted column with its wire capacitance removed 8.42 mV. The
-fingers draw their mismatch one by one, which does not change the expected sigma but does change the 40 draws that
-the row is judged on, so the design's margin of 1.5 mV was within the spread of that estimate.
+Both netlists miss the limit at the fast corner (ff, 1.26 V, 85 C), and the schematic by 0.43 mV already, so that
+miss comes from the circuit and not from the drawing.
