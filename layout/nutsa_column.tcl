@@ -235,7 +235,7 @@ landing $left 4.20
 gate $right 4.84 2.0 0.26
 landing $right 4.84
 
-# inner-node resets, weak as they only hold XL and XR while SAE is low
+# inner-node resets, weak, they only give XL and XR a DC path while SAE is low
 # a pair side by side in the same orientation under the XL and XR tracks, sources down to the rail
 foreach {x side} [list 1.45 $left 2.85 $right] {
     place dev_p015l050 $x 6.80 90
