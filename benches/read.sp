@@ -107,9 +107,11 @@ XLQ15 nq15 q15 vbench 0 sg13g2_inv_1
 .save v(xdut.xcol8.xr15_q) v(xdut.xcol9.xr15_q) v(xdut.xcol10.xr15_q) v(xdut.xcol11.xr15_q)
 .save v(xdut.xcol12.xr15_q) v(xdut.xcol13.xr15_q) v(xdut.xcol14.xr15_q) v(xdut.xcol15.xr15_q)
 
+* uic: Newton finds no operating point for the whole macro at sf and -40 C, so the run starts from the .ic states
+* and settles before the first edge
 .control
 set wr_singlescale
 set wr_vecnames
-tran 20p $&tstop
+tran 20p $&tstop uic
 wrdata read.dat all
 .endc

@@ -45,8 +45,10 @@ XLQ15 nq15 q15 vbench 0 sg13g2_inv_1
 
 .save i(vvdd) i(vvdda)
 
+* uic: Newton finds no operating point for the whole macro at sf and -40 C, so the run starts from the .ic states
+* and settles before the first edge
 .control
-tran 20p 12n
+tran 20p 12n uic
 
 * each window starts well after its clock level settles
 meas tran vdd_low avg i(vvdd) from=4n to=6n

@@ -101,8 +101,10 @@ XWLW wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 0 nut
 
 .save v(clk) v(vdd) v(vdda) v(wl0) v(we) v(bl) v(blb) v(xwa.q) v(xwb.q) v(xcol.xr0.q)
 
+* uic: Newton finds no operating point for the whole macro at sf and -40 C, so the run starts from the .ic states
+* and settles before the first edge
 .control
-tran 10p $&tstop 0 10p
+tran 10p $&tstop 0 10p uic
 let half = vecmax(v(vdd)) / 2
 * column values at the end of each cycle: cell A's Q, the inverse of cell B's Q, and row 0's Q
 meas tran qa0 find v(xwa.q) at=$&tcheck0

@@ -66,7 +66,6 @@ device dev_n200l013 nmos 2.00 0.13
 device dev_n300l050 nmos 3.00 0.50
 device dev_p200l050 pmos 2.00 0.50
 device dev_p200l026 pmos 2.00 0.26
-device dev_p015l050 pmos 0.15 0.50
 
 # bitcell pitch and the x of its four device columns
 set W 4.30
@@ -235,15 +234,6 @@ landing $left 4.20
 gate $right 4.84 2.0 0.26
 landing $right 4.84
 
-# inner-node resets, weak, they only give XL and XR a DC path while SAE is low
-# a pair side by side in the same orientation under the XL and XR tracks, sources down to the rail
-foreach {x side} [list 1.45 $left 2.85 $right] {
-    place dev_p015l050 $x 6.80 90
-    rect m1 [expr {$x - 0.08}] 5.91 [expr {$x + 0.08}] 6.36
-    landing $x 7.24
-    gate $side 6.80 0.15 0.5 $x
-    landing $side 6.80
-}
 # the right track runs on past its landing, as long as the left one, so that SAE loads SO and SOB alike
 track $left 4.20 6.80
 track $right 4.84 7.44

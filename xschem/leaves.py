@@ -42,8 +42,6 @@ LEAVES = {
         ("MPR", "p", "SO SOB VDD VDD", 2.00, 0.50, "latch PMOS, 1 um2 for offset"),
         ("MRSO", "p", "SO SAE VDD VDD", 2.00, 0.26, "reset, still on as SAE rises, so sized for matching"),
         ("MRSOB", "p", "SOB SAE VDD VDD", 2.00, 0.26, "reset"),
-        ("MRXL", "p", "XL SAE VDD VDD", 0.15, 0.50, "weak, gives the inner node a DC path while reset"),
-        ("MRXR", "p", "XR SAE VDD VDD", 0.15, 0.50, "weak, as MRXL, so its charge and SAE load stay small"),
     ]),
     "nutsa_outlatch": ("SO SOB DCLK Q VDD VSS", [
         ("MPS", "p", "SET SOB VDD VDD", 0.15, 0.13, "low threshold ignores the common-mode dip"),
@@ -91,22 +89,22 @@ LEAVES = {
         ("MNC", "n", "NC PL VSS VSS", 0.90, 0.13, "stack of three"),
         ("MPI", "p", "SEL NB VDD VDD", 0.40, 0.13, "complement for the level shifter"),
         ("MNI", "n", "SEL NB VSS VSS", 0.20, 0.13, "complement for the level shifter"),
-        ("MNX", "n", "X NB VSS VSS", 1.20, 0.13, "shifter pull-down, twice its PMOS"),
-        ("MNY", "n", "Y SEL VSS VSS", 1.20, 0.13, "shifter pull-down, twice its PMOS"),
-        ("MPX", "p", "X Y VDDA VDDA", 0.60, 0.13, "cross-coupled on VDDA, gate on a VDDA node"),
-        ("MPY", "p", "Y X VDDA VDDA", 0.60, 0.13, "cross-coupled on VDDA, raises Y fast at the cut"),
+        ("MNX", "n", "X NB VSS VSS", 0.80, 0.13, "shifter pull-down, twice its PMOS"),
+        ("MNY", "n", "Y SEL VSS VSS", 0.80, 0.13, "shifter pull-down, twice its PMOS"),
+        ("MPX", "p", "X Y VDDA VDDA", 0.40, 0.13, "cross-coupled on VDDA, gate on a VDDA node"),
+        ("MPY", "p", "Y X VDDA VDDA", 0.40, 0.13, "cross-coupled on VDDA, gate on a VDDA node"),
         ("MPD", "p", "WL Y VDDA VDDA", 2.00, 0.13, "raises 32 access gates and 69 um of wire"),
-        ("MND", "n", "WL Y VSS VSS", 1.50, 0.13, "pulls the wordline down within 40 ps of Y"),
+        ("MND", "n", "WL Y VSS VSS", 1.00, 0.13, "pulls the wordline down at the cut"),
     ]),
-    "nutsa_delaychain": ("WSTART DWL CUTRT CUTWT VDD VSS", []),
-    "nutsa_ctrl": ("CLK CENL WENL DWL CUTRT CUTWT CLKI WSTART WLEN PCHB WE SAE DCLK VDD VSS", []),
+    "nutsa_delaychain": ("WSTART DWL SAET CUTRT CUTWT VDD VSS", []),
+    "nutsa_ctrl": ("CLK CENL WENL SAET CUTRT CUTWT CLKI WSTART WLEN PCHB WE SAE DCLK VDD VSS", []),
 }
 
 
 OUTPUTS = {
     "nutsa_halfcell": "", "nutsa_bitcell": "", "nutsa_precharge": "", "nutsa_writedrv": "", "nutsa_senseamp": "SO SOB",
     "nutsa_outlatch": "Q", "nutsa_inlatch": "Q QB", "nutsa_predec": "P0 P1 P2 P3", "nutsa_wldrv": "WL",
-    "nutsa_delaychain": "CUTRT CUTWT", "nutsa_ctrl": "CLKI WSTART WLEN PCHB WE SAE DCLK",
+    "nutsa_delaychain": "SAET CUTRT CUTWT", "nutsa_ctrl": "CLKI WSTART WLEN PCHB WE SAE DCLK",
 }
 
 
@@ -144,10 +142,12 @@ def aoi21(name, out, first, second, alone, wp, wn, reason):
 
 
 # delay chains, each an even count of inverters: (source, stages, L, wp, wn)
-# the read cut starts with the window, so the wordline falls just after SAE, which follows the dummy wordline;
-# the write cut keeps the long window that a weak cell needs
+# SAE follows the dummy wordline, whose wire is lighter than a drawn row's, so two stages make up the difference;
+# the read cut starts with the window, so the wordline falls just after SAE; the write cut keeps the long window
+# that a weak cell needs
 CHAINS = {
-    "CUTRT": ("WSTART", 2, 0.13, 0.30, 0.15),
+    "SAET": ("DWL", 2, 0.13, 0.30, 0.15),
+    "CUTRT": ("WSTART", 4, 0.13, 0.30, 0.15),
     "CUTWT": ("DWL", 6, 0.40, 0.30, 0.15),
 }
 
@@ -179,7 +179,7 @@ LEAVES["nutsa_ctrl"] = (LEAVES["nutsa_ctrl"][0], [
     *inverter("WE", "WE", "WEB", 4.00, 2.00, "32 write driver gates"),
     *nor("PC", "PCB", ["EN", "WE", "WLEN"], 2.00, 1.00, "precharge ends last"),
     *inverter("PC", "PCHB", "PCB", 8.00, 4.00, "48 precharge and equalize gates"),
-    *nand("SA", "SAEB", ["DWL", "EN", "WENL"], 2.00, 4.00, "reads only, on the dummy wordline, ends with CLKI"),
+    *nand("SA", "SAEB", ["SAET", "EN", "WENL"], 2.00, 4.00, "reads only, after the dummy wordline, ends with CLKI"),
     *inverter("SE", "SAE", "SAEB", 20.00, 10.00, "16 tails and 32 reset gates, 40 ps edge"),
     *inverter("DC", "DCLK", "SAEB", 4.00, 2.00, "32 latch gates, rises with SAE"),
 ])

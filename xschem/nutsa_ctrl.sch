@@ -8,7 +8,7 @@ T {typed out by xschem/leaves.py, edit the table there} -360 -300 0 0 0.3 0.3 {}
 C {ipin.sym} -340 -240 0 0 {name=p0 lab=CLK}
 C {ipin.sym} -340 -210 0 0 {name=p1 lab=CENL}
 C {ipin.sym} -340 -180 0 0 {name=p2 lab=WENL}
-C {ipin.sym} -340 -150 0 0 {name=p3 lab=DWL}
+C {ipin.sym} -340 -150 0 0 {name=p3 lab=SAET}
 C {ipin.sym} -340 -120 0 0 {name=p4 lab=CUTRT}
 C {ipin.sym} -340 -90 0 0 {name=p5 lab=CUTWT}
 C {opin.sym} -340 -60 0 0 {name=p6 lab=CLKI}
@@ -298,40 +298,40 @@ C {lab_pin.sym} 1220 1300 0 1 {name=l45_3 lab=VSS}
 T {48 precharge and equalize gates} 1160 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1300 0 0 {name=MPSA0 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 1330 0 1 {name=l46_0 lab=SAEB}
-C {lab_pin.sym} 1420 1300 0 0 {name=l46_1 lab=DWL}
+C {lab_pin.sym} 1420 1300 0 0 {name=l46_1 lab=SAET}
 C {lab_pin.sym} 1460 1270 0 1 {name=l46_2 lab=VDD}
 C {lab_pin.sym} 1460 1300 0 1 {name=l46_3 lab=VDD}
-T {reads only, on the dummy wordline, ends with CLKI} 1400 1350 0 0 0.15 0.15 {}
+T {reads only, after the dummy wordline, ends with CLKI} 1400 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1300 0 0 {name=MPSA1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1330 0 1 {name=l47_0 lab=SAEB}
 C {lab_pin.sym} 1660 1300 0 0 {name=l47_1 lab=EN}
 C {lab_pin.sym} 1700 1270 0 1 {name=l47_2 lab=VDD}
 C {lab_pin.sym} 1700 1300 0 1 {name=l47_3 lab=VDD}
-T {reads only, on the dummy wordline, ends with CLKI} 1640 1350 0 0 0.15 0.15 {}
+T {reads only, after the dummy wordline, ends with CLKI} 1640 1350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MPSA2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1590 0 1 {name=l48_0 lab=SAEB}
 C {lab_pin.sym} -20 1560 0 0 {name=l48_1 lab=WENL}
 C {lab_pin.sym} 20 1530 0 1 {name=l48_2 lab=VDD}
 C {lab_pin.sym} 20 1560 0 1 {name=l48_3 lab=VDD}
-T {reads only, on the dummy wordline, ends with CLKI} -40 1610 0 0 0.15 0.15 {}
+T {reads only, after the dummy wordline, ends with CLKI} -40 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 1560 0 0 {name=MNSA0 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 1530 0 1 {name=l49_0 lab=SAEB}
-C {lab_pin.sym} 220 1560 0 0 {name=l49_1 lab=DWL}
+C {lab_pin.sym} 220 1560 0 0 {name=l49_1 lab=SAET}
 C {lab_pin.sym} 260 1590 0 1 {name=l49_2 lab=SAS1}
 C {lab_pin.sym} 260 1560 0 1 {name=l49_3 lab=VSS}
-T {reads only, on the dummy wordline, ends with CLKI} 200 1610 0 0 0.15 0.15 {}
+T {reads only, after the dummy wordline, ends with CLKI} 200 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 1560 0 0 {name=MNSA1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1530 0 1 {name=l50_0 lab=SAS1}
 C {lab_pin.sym} 460 1560 0 0 {name=l50_1 lab=EN}
 C {lab_pin.sym} 500 1590 0 1 {name=l50_2 lab=SAS2}
 C {lab_pin.sym} 500 1560 0 1 {name=l50_3 lab=VSS}
-T {reads only, on the dummy wordline, ends with CLKI} 440 1610 0 0 0.15 0.15 {}
+T {reads only, after the dummy wordline, ends with CLKI} 440 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 1560 0 0 {name=MNSA2 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1530 0 1 {name=l51_0 lab=SAS2}
 C {lab_pin.sym} 700 1560 0 0 {name=l51_1 lab=WENL}
 C {lab_pin.sym} 740 1590 0 1 {name=l51_2 lab=VSS}
 C {lab_pin.sym} 740 1560 0 1 {name=l51_3 lab=VSS}
-T {reads only, on the dummy wordline, ends with CLKI} 680 1610 0 0 0.15 0.15 {}
+T {reads only, after the dummy wordline, ends with CLKI} 680 1610 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 1560 0 0 {name=MPSE l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1590 0 1 {name=l52_0 lab=SAE}
 C {lab_pin.sym} 940 1560 0 0 {name=l52_1 lab=SAEB}

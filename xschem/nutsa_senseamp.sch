@@ -66,15 +66,3 @@ C {lab_pin.sym} -20 260 0 0 {name=l8_1 lab=SAE}
 C {lab_pin.sym} 20 230 0 1 {name=l8_2 lab=VDD}
 C {lab_pin.sym} 20 260 0 1 {name=l8_3 lab=VDD}
 T {reset} -40 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 260 0 0 {name=MRXL l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 290 0 1 {name=l9_0 lab=XL}
-C {lab_pin.sym} 220 260 0 0 {name=l9_1 lab=SAE}
-C {lab_pin.sym} 260 230 0 1 {name=l9_2 lab=VDD}
-C {lab_pin.sym} 260 260 0 1 {name=l9_3 lab=VDD}
-T {weak, gives the inner node a DC path while reset} 200 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 260 0 0 {name=MRXR l=0.5u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 290 0 1 {name=l10_0 lab=XR}
-C {lab_pin.sym} 460 260 0 0 {name=l10_1 lab=SAE}
-C {lab_pin.sym} 500 230 0 1 {name=l10_2 lab=VDD}
-C {lab_pin.sym} 500 260 0 1 {name=l10_3 lab=VDD}
-T {weak, as MRXL, so its charge and SAE load stay small} 440 310 0 0 0.15 0.15 {}
