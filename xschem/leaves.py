@@ -146,8 +146,8 @@ def aoi21(name, out, first, second, alone, wp, wn, reason):
 # the read cut starts with the window, so the wordline falls just after SAE; the write cut keeps the long window
 # that a weak cell needs
 CHAINS = {
-    "SAET": ("DWL", 2, 0.13, 0.30, 0.15),
-    "CUTRT": ("WSTART", 4, 0.13, 0.30, 0.15),
+    "SAET": ("DWL", 2, 0.13, 1.00, 0.50),
+    "CUTRT": ("WSTART", 2, 0.13, 0.30, 0.15),
     "CUTWT": ("DWL", 6, 0.40, 0.30, 0.15),
 }
 
