@@ -138,19 +138,19 @@ schematic, and each block's shortest bench was run at the crossings of the suppl
        941 mV, and the wordline stayed on 0.3 to 0.6 ns past SAE. One bitline of every column fell to ground on
        every read, a read cost 3.4 to 4.6 pJ, and at the slow corner and 85 C the wordline fell after CLK.
      - high
-     - SAE follows a dummy wordline driven from the uncut window start, the read cut starts two stages after the
-       window opens so that the wordline falls just after SAE, DCLK rises with SAE, and the write cut keeps its
+     - SAE follows a dummy wordline driven from the uncut window start, two stages later, the read cut starts two
+       stages after the window opens so that the wordline falls just after SAE, DCLK rises with SAE, and the write cut keeps its
        own long chain. The sense pair's kickback, which pulls both floating bitlines down by about half of VDD,
        sets the read energy more than the cell's swing, and the amplifier's inner-node resets, which were a third
-       of SAE's load, became weak devices (doc/notes/sense-timing-and-kickback.md).
+       of SAE's load and 0.5 pJ a read, were taken out (doc/notes/sense-timing-and-kickback.md).
      - read bench at every corner, printing the split at SAE, the swing at the cut and both energies; the split,
        access, energy and stretch rows; weak_write for the write window; the planted fault sae_early_tap.
    * - C1
      - The offset sigma was 8.05 mV at the fast corner and 85 C, above the 8 mV limit, which is judged at typical
        only.
      - high
-     - The inner-node resets became weak devices and the offset bench holds its bitlines at the common mode that
-       the new timing gives at SAE (80 mV below VDD at typical).
+     - The inner-node resets were taken out, and the offset bench holds its bitlines at the common mode that the
+       new timing gives at SAE (80 mV below VDD at typical).
      - offset_fast row of the project's own, 40 samples at the fast corner.
    * - C2
      - A wordline driver whose output PMOS takes its gate from the VDD-domain NAND3 draws 3.8 uA in standby at
@@ -160,8 +160,10 @@ schematic, and each block's shortest bench was run at the crossings of the suppl
      - The largest boost is made a standby row of its own.
      - standby_boost row at the fast corner, 85 C, 1.14/1.40 V; the planted fault wldrv_vdd_gate.
    * - C3
-     - With no reset on the amplifier's inner nodes, XL, XR and the tail had no DC path while SAE was low, and the
-       read bench's operating point failed at sf and -40 C.
+     - With no reset on the amplifier's inner nodes, XL, XR and the tail have no DC path while SAE is low, and the
+       read bench's operating point failed at sf and -40 C. Weak resets of 0.15/0.50 um gave the nodes a path but
+       raised the offset sigma at the fast corner to 8.43 mV (schematic) and 8.59 mV (extracted).
      - medium
-     - Weak resets of 0.15/0.50 um on XL and XR give them a path without loading SAE.
-     - read bench at sf and -40 C.
+     - The resets stay out. The macro's decks (read, standby, weak-cell write, pattern) start their transient from
+       the .ic states with uic and settle before the first edge.
+     - read bench at sf and -40 C; offset and offset_fast rows.

@@ -9,9 +9,9 @@ by the sense amplifiers arrives earlier.
             A[3:0] CEN WEN D[15:0]       CLK
                  |                        |
           +------v------+          +------v------+     +--------------+
-          | input       |<--CLKI---| nutsa_ctrl  |<----| delay chain  |
-          | latches x22 |          |             |---->| SAET DCLKT   |
-          +--+-------+--+          +--+--+--+--+-+     | CUTT         |
+          | input       |<--CLKI---| nutsa_ctrl  |<----| dummy        |
+          | latches x22 |          |             |---->| wordline and |
+          +--+-------+--+          +--+--+--+--+-+     | delay chains |
              |       |     WLEN       |  |  |  |       +--------------+
       A,AB   |       | D      +-------+  |  |  | SAE, DCLK
    +---------v---+   |        |    PCHB, WE |  |
@@ -26,9 +26,11 @@ by the sense amplifiers arrives earlier.
         VDDA                                        +-------------+
 ```
 
-While CLK is low the bitlines precharge. At the rising edge the input latches close, the precharge turns off, the
-addressed wordline rises to VDDA, and on a read the delay chain fires the sense amplifiers and opens the output
-latches. The chain also cuts the wordline well before CLK falls. A cycle with CEN high does nothing and Q holds.
+While CLK is low the bitlines precharge. At the rising edge the input latches close, the precharge turns off, and
+the addressed wordline rises to VDDA together with a dummy wordline that is loaded like a real row. On a read the
+dummy wordline fires the sense amplifiers and opens the output latches, and the wordline is cut just after the
+sense amplifiers fire, so each bitline swings only a few hundred millivolts. A write keeps a longer window, which
+also ends well before CLK falls. A cycle with CEN high does nothing and Q holds.
 
 ## Pins
 

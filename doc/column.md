@@ -14,7 +14,7 @@ diffusion, poly, contacts and Metal1 to Metal3.*
 
 | Rows, bottom up | Height (um) | Contents |
 |---|---|---|
-| sense amplifier | 29.0 | latch pull-ups, output resets, inner-node resets, latch pull-downs, tail, input pair, each group between tap rails |
+| sense amplifier | 29.0 | latch pull-ups, output resets, latch pull-downs, tail, input pair, each group between tap rails |
 | write driver | 3.2 | two stacks sharing the ground contact, the local data inverter |
 | precharge | 4.7 | MPBLB, MEQ and MPBL stacked, the supply rail with the well's taps |
 | array | 28.2 | 16 bitcells of 4.30 by 1.60 um, 25.6 um in all, between two tie strips |
@@ -31,18 +31,16 @@ each end of the row. The latch pull-downs and the latch pull-ups are drawn in th
 the row ends, and every dummy has all its terminals on one net, so the comparison drops it. The output resets MRSO
 and MRSOB share their supply contact, and each takes SAE from its own side of the column.
 
-The inner-node resets MRXL and MRXR are weak 0.15/0.50 um devices. They stand side by side in one row, in the same
-orientation, each under its own XL or XR track with its source dropped to the supply rail below. The row holds the
-pair alone and has no dummies. It is 0.40 um shorter than the row of 2.00/0.26 um devices that it replaced, and
-the freed height is left empty, so the column keeps its outline.
+The inner nodes XL and XR have no reset device. Their row, first drawn with 2.00/0.26 um resets and then with weak
+0.15/0.50 um ones, is left empty, so the column keeps its outline.
 
 The extraction of 2026-12-25 (`signoff extract signoff/column.toml nutsa_column`, extracted column at commit
-0fa5670) gives each bitline 11.8 fF of wire and each wordline 2.2 fF a column. The sense nodes carry the following
+4e26250) gives each bitline 11.8 fF of wire and each wordline 2.2 fF a column. The sense nodes carry the following
 wire capacitance, summed over every coupling.
 
 | Node | Wire (fF) |
 |---|---|
-| SO | 5.63 |
-| SOB | 5.41 |
-| XL | 4.70 |
-| XR | 4.57 |
+| SO | 5.58 |
+| SOB | 5.37 |
+| XL | 4.58 |
+| XR | 4.46 |

@@ -42,6 +42,11 @@ recorded below but is no breach of the specification.
 
 ## Rows of the project's own
 
+Every figure on this page comes from the circuits of commit d1656e4, before the sense timing was repaired and
+before the column was drawn. The three crossing rows, with the rows offset_fast and standby_boost that these runs
+led to, are judged on the present design by every CI run, and the README gives their figures. The table of
+`make crossings` has not been run again on the present design.
+
 The three crossing rows in signoff/nutsa.toml were run once at each of their points by `signoff sim
 signoff/nutsa.toml BENCH --corner CORNER --at temp=T --at vdd=V --at vdda=VA` on 2026-12-25, with the circuits and
 benches of commit d1656e4, from the schematic.

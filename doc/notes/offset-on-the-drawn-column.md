@@ -38,6 +38,8 @@ The extracted column now meets the limit of 8 mV at typical, 0.86 mV above the s
 input pair draw their mismatch one by one, so the two netlists are not judged on the same 40 draws, and a sigma
 from 40 samples carries a standard error of about 11%. The gap was not split further.
 
-## Still open
-Both netlists miss the limit at the fast corner (ff, 1.26 V, 85 C), and the schematic by 0.43 mV already, so that
-miss comes from the circuit and not from the drawing.
+## Without inner-node resets
+The weak resets were then taken out of the schematic and the layout (the column of commit 4e26250), and the offset bench holds
+its bitlines 80 mV below VDD, the common mode at SAE in the read bench at typical. With 40 samples on the extracted
+column (`signoff sim -j 3 signoff/nutsa.toml offset --corner typical` and `--corner fast`, 2026-12-25) the sigma is
+5.63 mV at typical and 6.75 mV at fast, both inside the limit of 8 mV.

@@ -18,16 +18,18 @@ every column still had to be restored. A first version with the cut ahead of SAE
 
 ## Fix
 - SAE is taken from a dummy wordline: a wordline driver that is always selected, fed by WSTART (the twin of the
-  wordline window that the cut never reaches), into the gates of a row's 32 access devices and its wire. SAE then
-  tracks the decoder, the level shifter and VDDA, and the NAND3 and a single 20/10 um inverter place it about
-  0.1 ns after the selected wordline.
-- The read cut starts two short inverters after WSTART, so the wordline falls 0.05 to 0.08 ns after SAE. The
-  write cut stays on its own six-stage chain from the dummy wordline.
+  wordline window that the cut never reaches), into the gates of a row's 32 access devices and a wire estimate.
+  SAE then tracks the decoder, the level shifter and VDDA. The dummy's wire is 7 fF against the 35 fF that the
+  drawn columns give a real wordline, so two 1.0/0.5 um stages (SAET) follow it before the SAE NAND3.
+- The read cut starts two short inverters after WSTART, so the wordline falls 0.01 to 0.04 ns after SAE and the
+  swing at the cut stays within about 0.1 V of the split. The write cut stays on its own six-stage chain from the
+  dummy wordline.
 - DCLK is driven from the SAE NAND3, so it rises with SAE.
-- The level shifter's devices grew to 0.6 um PMOS and 1.2 um NMOS and the driver's pull-down to 1.5 um, so the
-  wordline falls sooner after the cut.
 - The sense amplifier lost its two reset devices on the inner nodes XL and XR. They were a third of SAE's load and
-  their charge was 0.5 pJ a read. XL and XR now charge to one threshold below VDD through the latch NMOS. The offset
-  sigma went from 6.24 to 5.0 mV at typical and 6.4 mV at fast (40 samples, offset bench at the new common mode).
-- A driver of 64/32 um on SAE cost 0.33 pJ a read more than 32/16 um for 40 ps, and a pull-down gated from NB,
-  which skips the shifter, cost more in crowbar current on VDDA than it saved on the bitlines. Neither was kept.
+  their charge was 0.5 pJ a read. XL and XR now charge to one threshold below VDD through the latch NMOS.
+- A driver of 64/32 um on SAE cost 0.33 pJ a read more than 32/16 um for 40 ps, and a wordline pull-down gated from
+  NB, which skips the shifter, cost more in crowbar current on VDDA than it saved on the bitlines. Neither was
+  kept, and the SAE driver is one 20/10 um inverter.
+- Weak inner-node resets of 0.15/0.50 um, tried so that the operating point had a DC path, raised the offset sigma
+  at the fast corner to 8.59 mV on the extracted column and were taken out again. The macro's decks start from
+  their .ic states (uic) instead.
