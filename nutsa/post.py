@@ -153,19 +153,23 @@ def energy_windows(waves, rises, vdd, vdda):
     fall = clock_fall(waves, start, following, vdd)
     wordline = edge(waves, "xdut.wl15", vdda / 2, start, rising=True)
     sae = edge(waves, "xdut.sae", vdd / 2, start, rising=True)
-    decode, signal, sense, restore, leakage = measure.window_energies(
-        t, i_vdd, i_vdda, vdd, vdda, [start, wordline, sae, fall, fall + RESTORE, following])
+    high, restore, leakage = measure.window_energies(
+        t, i_vdd, i_vdda, vdd, vdda, [start, fall, fall + RESTORE, following])
     read_vdda = measure.rail_energy(t, i_vdda, vdda, start, following)
+
+    # a sense enable that fires before its wordline leaves the high phase whole, and the split row tells
+    split = {}
+    if start < wordline < sae < fall:
+        decode, signal, sense = measure.window_energies(t, i_vdd, i_vdda, vdd, vdda, [start, wordline, sae, fall])
+        split = {"read_decode": decode, "read_signal": signal, "read_sense": sense}
 
     idle_energy = measure.energy(t, i_vdd, i_vdda, vdd, vdda, rises[idle], rises[idle + 1])
     joules = {
         "write_high": write_high,
         "write_low": write_low,
         "write_vdda": write_vdda,
-        "read_high": decode + signal + sense,
-        "read_decode": decode,
-        "read_signal": signal,
-        "read_sense": sense,
+        "read_high": high,
+        **split,
         "read_low": restore + leakage,
         "read_restore": restore,
         "read_leakage": leakage,

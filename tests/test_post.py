@@ -196,11 +196,18 @@ def test_read_high_phase_splits_at_its_own_events():
     assert figures["read_sense_pj"] == pytest.approx(2.09, abs=0.01)
 
 
-def test_energy_windows_need_events_in_order():
-    with pytest.raises(WaveError, match="edges\\[2\\]"):
-        post.energy_windows(bench(supplies(wordline=0.9e-9, sae=0.7e-9)), BENCH_RISES, VDD, VDDA)
-    with pytest.raises(WaveError, match="edges\\[3\\]"):
-        post.energy_windows(bench(supplies(sae=2.5e-9)), BENCH_RISES, VDD, VDDA)
+def test_energy_windows_keep_the_high_phase_whole_when_sae_is_out_of_place():
+    # SAE before its wordline, and SAE after CLK falls: the split row judges such a read, so the high phase
+    # stays whole and only the three windows that need the order are left out
+    whole = post.energy_windows(bench(supplies()), BENCH_RISES, VDD, VDDA)
+    for sae, wordline in ((0.7e-9, 0.9e-9), (2.5e-9, 0.6e-9)):
+        figures = post.energy_windows(bench(supplies(wordline=wordline, sae=sae)), BENCH_RISES, VDD, VDDA)
+        assert not {"read_decode_pj", "read_signal_pj", "read_sense_pj"} & figures.keys()
+        assert figures["read_high_pj"] == pytest.approx(3.8, rel=0.01) == whole["read_high_pj"]
+        assert figures["read_low_pj"] == pytest.approx(whole["read_low_pj"], rel=1e-6)
+
+
+def test_energy_windows_need_their_waveforms():
     columns = supplies()
     columns["xdut.sae"] = np.zeros(T_BENCH.size)
     with pytest.raises(WaveError, match="no edge"):

@@ -51,46 +51,63 @@ time before CLK rises to the hold time after it, both at the pins: 0.10 ns and 0
 and hold rows hold the circuit to these figures, measured on A, CEN and WEN by the setup bench. D, which feeds only
 the write drivers through the same latch, is not measured there; the read bench changes A and D one setup time before
 the edge of one write, and A, CEN, WEN and D one setup time before the edge of one read. Every bench changes its
-inputs one hold time after each edge. The read bench measures what it applied at the pins: in the CI run of 2026-12-25 the setup was 0.100 ns
-at typical and 0.106 ns at slow and 85 C, the hold 0.149 ns and 0.146 ns. The bench's 12 ps allowance for the
+inputs one hold time after each edge. The read bench measures what it applied at the pins: in the CI run of
+commit 4e26250 the setup was 0.100 ns at typical and 0.106 ns at slow and 85 C, the hold 0.149 ns and 0.146 ns. The bench's 12 ps allowance for the
 later CLK buffer is a typical figure, and the gap between the buffers' delays grows at the slow corner.
 
 ## Results
 
-The figures below are from the CI run of `signoff run signoff/nutsa.toml` on 2026-12-25, in a fresh clone of
-commit 2254b96, whose circuits and benches are those of this release. Every figure comes from the schematic, with
-estimated bitline and wordline wire loads, because the column is not drawn yet. The run's verdict was SIGNOFF OPEN:
-every binding row with a bench was met, and the rows of the model, the BIST and its flow have no bench yet and stand
-in signoff/pending.
+The figures below are from the CI run of `signoff run signoff/nutsa.toml` and `signoff run signoff/column.toml`
+on 2026-12-25, in a fresh clone of commit 4e26250 with an empty HOME, whose circuits and benches are those of this
+release. The column is the drawn one, extracted with its capacitance and simulated in all 16 column positions of the
+macro; the rest of the macro is the schematic. The column's own run ended in SIGNOFF PASS (DRC, LVS, extraction, its
+bench and its planted fault), and the macro's in SIGNOFF OPEN: every binding row with a bench was met, and the rows
+of the model, the BIST and its flow have no bench yet and stand in signoff/pending.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| read access time, CLK to Q | at most 3.0 ns | 2.19 ns | slow, 85 C | schematic |
-| checkerboard and inverse at 250 MHz, errors | 0 | 0 | every corner | schematic |
-| sense offset sigma | at most 8 mV | 6.24 mV | typical, 40 samples | schematic |
-| bitline split at SAE | at least 50 mV | 494 mV | slow, -40 C | schematic |
-| read noise margin, mean minus 3 sigma | at least 20 mV | 182 mV | fast, 85 C, 40 samples | schematic |
-| standby current, both rails | at most 5 uA | 1.40 uA | fast, 85 C | schematic |
-| mean energy of a read and a write | at most 3.0 pJ | 2.86 pJ | typical, 27 C | schematic |
+| read access time, CLK to Q | at most 3.0 ns | 2.10 ns | slow, 85 C | extracted column |
+| checkerboard and inverse at 250 MHz, errors | 0 | 0 | every corner | extracted column |
+| sense offset sigma | at most 8 mV | 5.63 mV | typical, 40 samples | extracted column |
+| bitline split at SAE | at least 50 mV | 233 mV | sf, 85 C | extracted column |
+| read noise margin, mean minus 3 sigma | at least 20 mV | 182.5 mV | fast, 85 C, 40 samples | schematic |
+| standby current, both rails | at most 5 uA | 4.28 uA | fast, 85 C | extracted column |
+| mean energy of a read and a write | at most 3.0 pJ | 2.92 pJ | typical, 27 C | extracted column |
+| sense offset sigma at fast (own row) | at most 8 mV | 6.75 mV | fast, 40 samples | extracted column |
+| standby at the largest boost (own row) | at most 5 uA | 4.17 uA | fast, 85 C, 1.14/1.40 V | extracted column |
+| read noise margin at the largest boost (own row) | at least 20 mV | 123.7 mV | fs, 85 C, 1.14/1.40 V, 40 samples | schematic |
+| read errors at the largest boost (own row) | 0 | 0 | fast and fs, 85 C, 1.14/1.40 V | extracted column |
+| read errors at the smallest boost (own row) | 0 | 0 | sf, -40 C, 1.26/1.38 V | extracted column |
 | write margin, mean minus 3 sigma (own row) | above 0 mV | 479 mV | sf, -40 C, 1.26/1.38 V, 40 samples | schematic |
-| two 3-sigma weak cells written both ways, errors (own row) | 0 | 0 | sf, -40 C, 1.26/1.38 V | schematic |
+| two 3-sigma weak cells written both ways, errors (own row) | 0 | 0 | sf, -40 C, 1.26/1.38 V | extracted column |
 | setup time of A, CEN and WEN (own row) | at most 0.10 ns | 0.033 ns | slow, -40 C | schematic |
 | hold time of A, CEN and WEN (own row) | at most 0.15 ns | 0.099 ns | slow, -40 C | schematic |
+| column write and read, errors (column's own row) | 0 | 0 | typical, slow and fast | extracted column |
 | model, BIST and flow rows | | not measured | | pending |
-| access time, stretch | at most 2.0 ns | 2.19 ns, missed | slow, 85 C | schematic |
-| pattern at 500 MHz, stretch | 0 | 256 errors, missed | typical | schematic |
+| access time, stretch | at most 2.0 ns | 2.10 ns, missed | slow, 85 C | extracted column |
+| pattern at 500 MHz, stretch | 0 | 0, met | typical | extracted column |
 
-The setup and hold rows take each corner at its own temperature in the sign-off configuration: slow and fs at
--40 C, fast and sf at 85 C, typical at 27 C. A run of the setup bench alone at the slow corner and 85 C
-(`signoff sim ... setup --corner slow --at temp=85`, 2026-12-24, schematic) gave 0.037 ns setup and 0.104 ns hold,
-still inside the published figures.
+The noise margin, write margin, setup and hold benches hold no column, so they are schematic figures. The setup and
+hold rows take each corner at its own temperature in the sign-off configuration: slow and fs at -40 C, fast and sf
+at 85 C, typical at 27 C.
 
-The energy row is met by 0.14 pJ only. It was 2.80 pJ in the CI run of 2026-12-24, before the read bench's
-input sequence was changed to apply the setup time in cycles 1 and 3 and to toggle A0, A3 and D in the deselected
-cycle; which of these changes adds the 0.06 pJ has not been separated.
+The standby figure is pessimistic. The macro's decks start from their .ic states (uic), and the sense amplifiers'
+inner nodes, which have no reset, charge up through leakage for several nanoseconds, inside the bench's first
+window (4 to 6 ns). The second window (10 to 12 ns) gave 2.48 uA, and an operating point of one amplifier at the
+fast corner puts those nodes 0.07 V below VDD. Setting them by .ic as well is an open item in signoff/pending.
 
-At 500 MHz every read fails, because SAE comes about 1.0 ns after the CLK edge at typical, after the high phase
-has ended.
+The energy row is met by 0.08 pJ. A read costs 3.61 pJ and a write 2.22 pJ at typical. The wordline now falls
+0.01 to 0.04 ns after SAE and each bitline's swing at the cut stays within about 0.1 V of the split, but the sense
+pair's kickback still pulls both bitlines of every column down by about half a volt, so the restore after a read
+stays the largest part of its energy (doc/error_budget.md).
+
+The access stretch row misses by 0.10 ns at the slow corner and 85 C, where the output latch and its Q driver take
+0.48 ns after the decision. At 500 MHz every word is written and read back without error at typical.
+
+The column is 4.30 by 65.15 um, 280.14 um2 (column.area_um2 of the same CI run, extracted). Sixteen columns are
+68.8 by 65.15 um, 4,480 um2. The periphery (17 wordline drivers with the dummy, two predecoders, the timing block,
+22 input latches and 16 output latches, 792 devices) is not drawn yet. At the density of the kit's sg13g2_inv_1,
+2.7 um2 a device, it would take about 2,150 um2 before routing, so the macro is estimated at about 6,600 um2.
 
 ## Building and testing
 
