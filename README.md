@@ -52,17 +52,18 @@ and hold rows hold the circuit to these figures, measured on A, CEN and WEN by t
 the write drivers through the same latch, is not measured there; the read bench changes A and D one setup time before
 the edge of one write, and A, CEN, WEN and D one setup time before the edge of one read. Every bench changes its
 inputs one hold time after each edge. The read bench measures what it applied at the pins: in the CI run of
-commit 4e26250 the setup was 0.100 ns at typical and 0.106 ns at slow and 85 C, the hold 0.149 ns and 0.146 ns. The bench's 12 ps allowance for the
+commit 429d211 the setup was 0.100 ns at typical and 0.106 ns at slow and 85 C, the hold 0.149 ns and 0.146 ns. The bench's 12 ps allowance for the
 later CLK buffer is a typical figure, and the gap between the buffers' delays grows at the slow corner.
 
 ## Results
 
-The figures below are from the CI run of `signoff run signoff/nutsa.toml` and `signoff run signoff/column.toml`
-on 2026-12-25, in a fresh clone of commit 4e26250 with an empty HOME, whose circuits and benches are those of this
-release. The column is the drawn one, extracted with its capacitance and simulated in all 16 column positions of the
+The figures below are from the CI run (`.ci/run`, which calls `signoff run` on signoff/nutsa.toml and
+signoff/column.toml) of 2026-12-25, in a fresh clone of commit 429d211 with an empty HOME, whose circuits and benches
+are those of this release. It took 40 minutes on 8 cores. The column is the drawn one, extracted with its capacitance and simulated in all 16 column positions of the
 macro; the rest of the macro is the schematic. The column's own run ended in SIGNOFF PASS (DRC, LVS, extraction, its
-bench and its planted fault), and the macro's in SIGNOFF OPEN: every binding row with a bench was met, and the rows
-of the model, the BIST and its flow have no bench yet and stand in signoff/pending.
+bench and its planted fault), and the macro's in SIGNOFF OPEN: every binding row with a bench was met, both planted
+circuit faults were caught, and the rows of the model, the BIST and its flow have no bench yet and stand in
+signoff/pending.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|

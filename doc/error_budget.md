@@ -7,7 +7,7 @@ amplifier's offset, its kickback and margin.
 
 Every figure here comes from the extracted column, simulated in every column position of the macro, with the
 schematic of the periphery. The read-bench figures come from the CI run of `signoff run signoff/nutsa.toml` on
-2026-12-25 in a fresh clone of commit 4e26250, each from the post.log of its run. Typical is tt, 1.20/1.35 V and
+2026-12-25 in a fresh clone of commit 429d211, each from the post.log of its run. Typical is tt, 1.20/1.35 V and
 27 C, and slow is ss, 1.14/1.30 V and 85 C, the worse of its two temperatures for access.
 
 ## Sense timing
@@ -137,7 +137,8 @@ may arrive after the edge.
 
 ## CPU time
 
-The CI run of 4e26250 took 44 minutes on 8 cores and 263 CPU minutes, one ngspice thread a run. The times below
+The CI run of 4e26250 took 44 minutes on 8 cores and 263 CPU minutes (the run of 429d211, with the same
+circuits, 40 minutes and 243 CPU minutes), one ngspice thread a run. The times below
 are wall-clock times of single runs in that CI run, taken from the files each run left, with the other runs
 sharing the machine.
 
