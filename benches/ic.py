@@ -9,8 +9,8 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from nutsa.pattern import WORDS, cell_node, checkerboard, inverse
-from nutsa.post import BITS, READ_WORD
+from nutsa.pattern import WORDS, checkerboard, inverse
+from nutsa.post import BITS, READ_WORD, cell_node
 
 
 def state(name, cell, q_out):

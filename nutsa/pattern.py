@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .post import BITS, report, vector, word_bits
+from .post import BITS, cell_node, report, vector, word_bits
 from .waves import WaveError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -54,10 +54,6 @@ def cell_separator(netlist):
         raise WaveError(f"{netlist} holds no nutsa_column")
     body = text[start:text.find(".ends", start)]
     return "_" if "xr0_q" in body else "."
-
-
-def cell_node(bit, word, node, separator):
-    return f"xdut.xcol{bit}.xr{word}{separator}{node}"
 
 
 def initial_state(image, separator):

@@ -18,6 +18,10 @@ def word_bits(word):
     return [word >> bit & 1 for bit in range(BITS)]
 
 
+def cell_node(bit, word, node, separator):
+    return f"xdut.xcol{bit}.xr{word}{separator}{node}"
+
+
 def vector(waves, name):
     """A node voltage as wrdata all names it."""
     return waves[name]
@@ -200,7 +204,7 @@ def read_bench(waves):
     # cells changed between the two reads of a word
     changed = 0
     for word, first, second in ((0, 4, 5), (15, 6, 7)):
-        cells = [vector(waves, f"xdut.xcol{bit}.xr{word}_q") for bit in range(BITS)]
+        cells = [vector(waves, cell_node(bit, word, "q", "_")) for bit in range(BITS)]
         before = measure.bits([measure.value_at(t, cell, rises[first]) for cell in cells], vdd)
         after = measure.bits([measure.value_at(t, cell, rises[second]) for cell in cells], vdd)
         changed += sum(a != b for a, b in zip(before, after))
