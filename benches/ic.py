@@ -27,6 +27,18 @@ def state(name, cell, q_out):
     return "\n".join(lines) + "\n"
 
 
+def sense_nodes():
+    """The bitlines and sense outputs precharged, and the sense amplifiers' inner nodes, which have no reset, at about
+    the level that they leak to with SAE low. Bitlines that rose from 0 V after the start would pump the floating
+    inner nodes 0.7 V above VDD through the input pair's gates."""
+    lines = ["* sense, typed out by benches/ic.py"]
+    for bit in range(BITS):
+        outer = [f"v(xdut.{node}{bit})={{vdd}}" for node in ("bl", "blb", "so", "sob")]
+        inner = [f"v(xdut.xcol{bit}.xsa_{node})={{vdd-0.07}}" for node in ("xl", "xr", "tail")]
+        lines.append(" ".join([".ic"] + outer + inner))
+    return "\n".join(lines) + "\n"
+
+
 def stored(image):
     return lambda word, bit: image(word) >> bit & 1
 
@@ -43,3 +55,4 @@ if __name__ == "__main__":
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).resolve().parent / "ic")
     for name, (cell, q_out) in STATES.items():
         (folder / f"{name}.ic").write_text(state(name, cell, q_out))
+    (folder / "sense.ic").write_text(sense_nodes())

@@ -8,6 +8,7 @@
 .include $ROOT/spice/nutsa_wlwire.spice
 .include $ROOT/spice/nutsa_macro.spice
 .include $ROOT/benches/ic/read.ic
+.include $ROOT/benches/ic/sense.ic
 
 Vvdd vdd 0 {vdd}
 Vvdda vdda 0 {vdda}
@@ -45,10 +46,11 @@ XLQ15 nq15 q15 vbench 0 sg13g2_inv_1
 
 .save i(vvdd) i(vvdda)
 
-* uic: Newton finds no operating point for the whole macro at sf and -40 C, so the run starts from the .ic states
-* and settles before the first edge
+* no uic here: started from its .ic states, the bitlines and control rising from 0 V pumped the sense amplifiers'
+* floating inner nodes 0.7 V above VDD, where they leaked to ground unseen by the supplies. The operating point,
+* with the .ic nodes held, converges at fast, where both standby rows are judged.
 .control
-tran 20p 12n uic
+tran 20p 12n
 
 * each window starts well after its clock level settles
 meas tran vdd_low avg i(vvdd) from=4n to=6n

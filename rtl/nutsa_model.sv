@@ -1,0 +1,197 @@
+`timescale 1ns / 1fs
+
+module nutsa_model (
+  input  logic        CLK,
+  input  logic [3:0]  A,
+  input  logic        CEN,
+  input  logic        WEN,
+  input  logic [15:0] D,
+  output logic [15:0] Q
+);
+
+  localparam int WORDS = 16;
+  localparam int BITS = 16;
+
+  // corner parameters, typical defaults, replaced by plusargs from the block benches
+  real t_clk_wl = 0.55;      // CLK to the selected wordline at half VDDA (ns)
+  real wl_start = 0.05;      // wordline midpoint to the cell current's effective start (ns)
+  real i_cell = 30.0;        // read current of one cell (uA)
+  real c_bl = 50.0;          // bitline capacitance (fF)
+  real t_clk_sae = 1.25;     // CLK to SAE at half VDD (ns)
+  real t_clk_dclk = 1.25;    // CLK to DCLK at half VDD (ns)
+  real t_clk_cut = 1.30;     // CLK to the read wordline's fall (ns)
+  real t_clk_cutw = 1.60;    // CLK to the write wordline's fall (ns)
+  real t_decide = 0.08;      // SAE to decision at split_ref (ns)
+  real split_ref = 250.0;    // split of that decision (mV)
+  real tau = 0.03;           // regeneration time constant (ns)
+  real t_latch = 0.06;       // decision to Q at half VDD (ns)
+  real offset_mean = 0.0;    // sense offset, mean (mV)
+  real offset_sigma = 0.0;   // sense offset, sigma; zero for the nominal circuit (mV)
+  integer offset_seed = 1;
+  real t_restore = 0.40;     // bitline restored from a write's full swing after PCHB falls (ns)
+  real t_setup = 0.10;       // published setup (ns)
+  real t_hold = 0.15;        // published hold (ns)
+
+  logic [BITS-1:0] mem [0:WORDS-1];
+  real offset [0:BITS-1];
+
+  // what the benches read
+  integer violations = 0;
+  real split_mv = 0.0;
+  real access_ns = 0.0;
+
+  real rise_time = -1.0e9, fall_time = -1.0e9;
+  real a_time = -1.0e9, cen_time = -1.0e9, wen_time = -1.0e9, d_time = -1.0e9;
+  logic a_held, cen_held, wen_held, d_held;
+
+  initial begin
+    void'($value$plusargs("t_clk_wl=%f", t_clk_wl));
+    void'($value$plusargs("wl_start=%f", wl_start));
+    void'($value$plusargs("i_cell=%f", i_cell));
+    void'($value$plusargs("c_bl=%f", c_bl));
+    void'($value$plusargs("t_clk_sae=%f", t_clk_sae));
+    void'($value$plusargs("t_clk_dclk=%f", t_clk_dclk));
+    void'($value$plusargs("t_clk_cut=%f", t_clk_cut));
+    void'($value$plusargs("t_clk_cutw=%f", t_clk_cutw));
+    void'($value$plusargs("t_decide=%f", t_decide));
+    void'($value$plusargs("split_ref=%f", split_ref));
+    void'($value$plusargs("tau=%f", tau));
+    void'($value$plusargs("t_latch=%f", t_latch));
+    void'($value$plusargs("offset_mean=%f", offset_mean));
+    void'($value$plusargs("offset_sigma=%f", offset_sigma));
+    void'($value$plusargs("offset_seed=%d", offset_seed));
+    void'($value$plusargs("t_restore=%f", t_restore));
+    void'($value$plusargs("t_setup=%f", t_setup));
+    void'($value$plusargs("t_hold=%f", t_hold));
+
+    // one offset a column, drawn once in microvolts
+    for (int column = 0; column < BITS; column++)
+      offset[column] = offset_mean + $dist_normal(offset_seed, 0, $rtoi(offset_sigma * 1000.0)) / 1000.0;
+
+    Q = 'x;
+    for (int word = 0; word < WORDS; word++) mem[word] = 'x;
+  end
+
+  // last change of each input
+  always @(A) begin a_time = $realtime; if ($realtime - rise_time < t_hold - 1e-6) a_held = 1'b0; end
+  always @(CEN) begin cen_time = $realtime; if ($realtime - rise_time < t_hold - 1e-6) cen_held = 1'b0; end
+  always @(WEN) begin wen_time = $realtime; if ($realtime - rise_time < t_hold - 1e-6) wen_held = 1'b0; end
+  always @(D) begin d_time = $realtime; if ($realtime - rise_time < t_hold - 1e-6) d_held = 1'b0; end
+
+  // split at SAE: cell current over bitline capacitance from the current's effective start (uA/fF = V/ns)
+  function automatic real split_at_sae();
+    real signal = t_clk_sae - t_clk_wl - wl_start;
+    return signal > 0.0 ? 1000.0 * i_cell / c_bl * signal : 0.0;
+  endfunction
+
+  // a strong-arm latch regenerates from its net input, so the decision slows as ln(1/input)
+  function automatic real decision(real input_mv);
+    return t_decide + tau * $ln(split_ref / input_mv);
+  endfunction
+
+  task automatic broken(string rule);
+    violations++;
+    $display("nutsa_model: %s at %0.3f ns", rule, $realtime);
+  endtask
+
+  task automatic corrupt(logic [3:0] address, logic address_good);
+    if (address_good) mem[address] = 'x;
+    else for (int word = 0; word < WORDS; word++) mem[word] = 'x;
+  endtask
+
+  // an access, decided once the hold window has closed
+  task automatic access(real start, logic [3:0] address, logic enable, logic write, logic [BITS-1:0] data,
+                        logic setup_a, logic setup_cen, logic setup_wen, logic setup_d, logic restored);
+    logic address_good, enable_good, write_good;
+    #(t_hold);
+    address_good = setup_a && a_held && !$isunknown(address);
+    enable_good = setup_cen && cen_held && !$isunknown(enable);
+    write_good = setup_wen && wen_held && !$isunknown(write);
+
+    // deselected
+    if (enable_good && enable) return;
+
+    if (!enable_good) begin
+      broken("CEN unknown or changed within setup or hold");
+      corrupt(address, address_good);
+      Q = 'x;
+      return;
+    end
+    if (!address_good || !write_good) begin
+      broken("A or WEN unknown or changed within setup or hold");
+      corrupt(address, address_good);
+      Q = 'x;
+      return;
+    end
+
+    if (!write) begin
+      if (!setup_d || !d_held) broken("D changed within setup or hold");
+      #(t_clk_wl - t_hold);
+      mem[address] = (setup_d && d_held) ? data : 'x;
+      #(t_clk_cutw - t_clk_wl);
+      if (fall_time > start) begin
+        broken("CLK fell before the write wordline's cut");
+        mem[address] = 'x;
+      end
+    end else begin
+      read(start, address, restored);
+    end
+  endtask
+
+  task automatic read(real start, logic [3:0] address, logic restored);
+    logic [BITS-1:0] value = mem[address];
+    logic [BITS-1:0] resolved = '1;
+    real split = split_at_sae();
+    real sensed = 0.0;
+    real input_mv, ready;
+
+    if (!restored) begin
+      broken("CLK low too short to restore the bitlines");
+      resolved = '0;
+    end
+
+    // each column decides on its split less its own offset, which helps or opposes the data
+    for (int column = 0; column < BITS; column++) begin
+      input_mv = value[column] ? split - offset[column] : split + offset[column];
+      if ($isunknown(value[column])) continue;
+      if (input_mv <= 0.0) resolved[column] = 1'b0;
+      else if (decision(input_mv) > sensed) sensed = decision(input_mv);
+    end
+    if (restored && resolved != '1) broken("read with a split below the sense offset");
+
+    // the output latch opens on DCLK and moves on the decision
+    split_mv = split;
+    ready = t_clk_sae + sensed > t_clk_dclk ? t_clk_sae + sensed : t_clk_dclk;
+    access_ns = ready + t_latch;
+    #(access_ns - t_hold);
+
+    // SAE and DCLK fall with CLK, and PCHB must not meet a raised wordline
+    if (fall_time > start && fall_time - start < (ready > t_clk_cut ? ready : t_clk_cut)) begin
+      broken("CLK fell before the decision or the read wordline's cut");
+      resolved = '0;
+    end
+    for (int column = 0; column < BITS; column++) Q[column] = resolved[column] ? value[column] : 1'bx;
+  endtask
+
+  always @(negedge CLK) fall_time = $realtime;
+
+  // static variables of the always block, so set on every start rather than declared with a value
+  real start;
+  logic restored, setup_a, setup_cen, setup_wen, setup_d;
+
+  always @(posedge CLK) begin
+    start = $realtime;
+    restored = start - fall_time >= t_restore;
+    setup_a = start - a_time >= t_setup;
+    setup_cen = start - cen_time >= t_setup;
+    setup_wen = start - wen_time >= t_setup;
+    setup_d = start - d_time >= t_setup;
+    rise_time = start;
+    {a_held, cen_held, wen_held, d_held} = '1;
+    if ($isunknown(CLK)) broken("CLK unknown");
+    fork
+      access(start, A, CEN, WEN, D, setup_a, setup_cen, setup_wen, setup_d, restored);
+    join_none
+  end
+
+endmodule
