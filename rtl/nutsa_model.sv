@@ -21,10 +21,12 @@ module nutsa_model (
   real t_clk_dclk = 1.25;    // CLK to DCLK at half VDD (ns)
   real t_clk_cut = 1.30;     // CLK to the read wordline's fall (ns)
   real t_clk_cutw = 1.60;    // CLK to the write wordline's fall (ns)
-  real t_decide = 0.08;      // SAE to decision at split_ref (ns)
-  real split_ref = 250.0;    // split of that decision (mV)
-  real tau = 0.03;           // regeneration time constant (ns)
-  real t_latch = 0.06;       // decision to Q at half VDD (ns)
+  real t_decide0 = 0.18;     // SAE to decision at split_ref, reading a zero (ns)
+  real t_decide1 = 0.18;     // and reading a one (ns)
+  real split_ref = 350.0;    // split of those decisions (mV)
+  real tau = 0.01;           // regeneration time constant (ns)
+  real t_latch0 = 0.30;      // decision to Q falling through half VDD (ns)
+  real t_latch1 = 0.39;      // decision to Q rising through half VDD (ns)
   real offset_mean = 0.0;    // sense offset, mean (mV)
   real offset_sigma = 0.0;   // sense offset, sigma; zero for the nominal circuit (mV)
   integer offset_seed = 1;
@@ -53,10 +55,12 @@ module nutsa_model (
     void'($value$plusargs("t_clk_dclk=%f", t_clk_dclk));
     void'($value$plusargs("t_clk_cut=%f", t_clk_cut));
     void'($value$plusargs("t_clk_cutw=%f", t_clk_cutw));
-    void'($value$plusargs("t_decide=%f", t_decide));
+    void'($value$plusargs("t_decide0=%f", t_decide0));
+    void'($value$plusargs("t_decide1=%f", t_decide1));
     void'($value$plusargs("split_ref=%f", split_ref));
     void'($value$plusargs("tau=%f", tau));
-    void'($value$plusargs("t_latch=%f", t_latch));
+    void'($value$plusargs("t_latch0=%f", t_latch0));
+    void'($value$plusargs("t_latch1=%f", t_latch1));
     void'($value$plusargs("offset_mean=%f", offset_mean));
     void'($value$plusargs("offset_sigma=%f", offset_sigma));
     void'($value$plusargs("offset_seed=%d", offset_seed));
@@ -85,8 +89,8 @@ module nutsa_model (
   endfunction
 
   // a strong-arm latch regenerates from its net input, so the decision slows as ln(1/input)
-  function automatic real decision(real input_mv);
-    return t_decide + tau * $ln(split_ref / input_mv);
+  function automatic real decision(logic value, real input_mv);
+    return (value ? t_decide1 : t_decide0) + tau * $ln(split_ref / input_mv);
   endfunction
 
   task automatic broken(string rule);
@@ -141,36 +145,52 @@ module nutsa_model (
   task automatic read(real start, logic [3:0] address, logic restored);
     logic [BITS-1:0] value = mem[address];
     logic [BITS-1:0] resolved = '1;
+    logic [BITS-1:0] pending = '1;
     real split = split_at_sae();
-    real sensed = 0.0;
-    real input_mv, ready;
+    real ready [0:BITS-1];
+    real output_time [0:BITS-1];
+    real input_mv, elapsed, next;
 
     if (!restored) begin
       broken("CLK low too short to restore the bitlines");
       resolved = '0;
     end
 
-    // each column decides on its split less its own offset, which helps or opposes the data
+    // each column decides on its split less its own offset, which helps or opposes the data, and its output latch
+    // opens on DCLK
+    split_mv = split;
+    access_ns = 0.0;
     for (int column = 0; column < BITS; column++) begin
       input_mv = value[column] ? split - offset[column] : split + offset[column];
-      if ($isunknown(value[column])) continue;
-      if (input_mv <= 0.0) resolved[column] = 1'b0;
-      else if (decision(input_mv) > sensed) sensed = decision(input_mv);
+      ready[column] = t_clk_sae;
+      if (!$isunknown(value[column])) begin
+        if (input_mv <= 0.0) resolved[column] = 1'b0;
+        else ready[column] = t_clk_sae + decision(value[column], input_mv);
+      end
+      if (ready[column] < t_clk_dclk) ready[column] = t_clk_dclk;
+      output_time[column] = ready[column] + (value[column] === 1'b1 ? t_latch1 : t_latch0);
+      if (output_time[column] > access_ns) access_ns = output_time[column];
     end
     if (restored && resolved != '1) broken("read with a split below the sense offset");
 
-    // the output latch opens on DCLK and moves on the decision
-    split_mv = split;
-    ready = t_clk_sae + sensed > t_clk_dclk ? t_clk_sae + sensed : t_clk_dclk;
-    access_ns = ready + t_latch;
-    #(access_ns - t_hold);
-
-    // SAE and DCLK fall with CLK, and PCHB must not meet a raised wordline
-    if (fall_time > start && fall_time - start < (ready > t_clk_cut ? ready : t_clk_cut)) begin
-      broken("CLK fell before the decision or the read wordline's cut");
-      resolved = '0;
+    // outputs in the order that they settle; SAE and DCLK fall with CLK, and PCHB must not meet a raised wordline
+    elapsed = t_hold;
+    while (pending != '0) begin
+      next = 1.0e9;
+      for (int column = 0; column < BITS; column++)
+        if (pending[column] && output_time[column] < next) next = output_time[column];
+      #(next - elapsed);
+      elapsed = next;
+      for (int column = 0; column < BITS; column++) begin
+        if (!pending[column] || output_time[column] != next) continue;
+        pending[column] = 1'b0;
+        if (fall_time > start && fall_time - start < (ready[column] > t_clk_cut ? ready[column] : t_clk_cut)) begin
+          broken("CLK fell before the decision or the read wordline's cut");
+          resolved[column] = 1'b0;
+        end
+        Q[column] = resolved[column] ? value[column] : 1'bx;
+      end
     end
-    for (int column = 0; column < BITS; column++) Q[column] = resolved[column] ? value[column] : 1'bx;
   endtask
 
   always @(negedge CLK) fall_time = $realtime;

@@ -1,0 +1,538 @@
+import math
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+from .pattern import EDGE, FIRST_EDGE, cell_separator, initial_state, pwl
+from .post import BITS, report, word_bits
+from .waves import WaveError, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+WORDS = 16
+ROW = 15
+# word 15 of the read state (the checkerboard)
+STORED = sum((ROW + bit) % 2 << bit for bit in range(BITS))
+
+# the offset bench's drop of both bitlines below VDD, its resistors and its search
+COMMON_DROP, SEARCH_SPAN, SEARCH_STEPS = 0.08, 0.06, 12
+MISMATCH_SEEDS = range(1, 9)
+# test current into a bitline for its capacitance, and how long
+TEST_CURRENT, TEST_WIDTH = 20e-6, 0.5e-9
+# the sense bench's wordline enable rises here
+OPEN = 1e-9
+# the smaller split's signal time, as a fraction of the macro's, for the regeneration time constant
+SMALL = 0.25
+# the part of the split that the wordline start is fitted to, about the macro's split at SAE
+FIT = (0.05, 0.25)
+# residual difference of the bitlines that counts as restored
+RESTORED = 5e-3
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDDA", "PDK_ROOT"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"missing environment: {', '.join(missing)}")
+    return {
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "vdda": float(os.environ["SIGNOFF_VDDA"]),
+        "period": float(os.environ.get("SIGNOFF_TCLK", "4e-9")),
+        "stdcells": f"{os.environ['PDK_ROOT']}/{STDCELLS}",
+    }
+
+
+def includes(env, *spice, header=None):
+    lines = [f".include {header or env['header']}", f".include {env['netlist']}", f".include {env['stdcells']}"]
+    return lines + [f".include {ROOT}/spice/{name}.spice" for name in spice]
+
+
+def simulate(folder, name, text):
+    """Runs one deck with ngspice in folder and returns its log; any error stops the bench."""
+    (folder / f"{name}.sp").write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
+    output = (folder / f"{name}.log").read_text(errors="replace")
+    trouble = [line.strip() for line in output.splitlines() if any(word in line for word in ("rror", "too small", "aborted"))]
+    if code or trouble:
+        raise BenchError(f"ngspice failed on {name} (exit {code}): {'; '.join(trouble[:2])}")
+    return output
+
+
+def control_lines(period):
+    return [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+            f"tran 10p {FIRST_EDGE + 2 * period + 0.2e-9:.4e}", "wrdata control.dat all", ".endc", ".end"]
+
+
+def net_capacitance(netlist, nets):
+    """Wire capacitance on each of nets inside nutsa_column, summed over every capacitor that touches it, in F."""
+    text = Path(netlist).read_text(errors="replace")
+    start = text.lower().find(".subckt nutsa_column ")
+    if start < 0:
+        raise BenchError(f"{netlist} holds no nutsa_column")
+    body = text[start:text.lower().find(".ends", start)]
+    total = {net: 0.0 for net in nets}
+    for line in body.splitlines():
+        fields = line.split()
+        if not fields or not fields[0].upper().startswith("C"):
+            continue
+        value = parse_value(fields[3])
+        for net in nets:
+            if net.upper() in (fields[1].upper(), fields[2].upper()):
+                total[net] += value
+    return total
+
+
+def parse_value(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise BenchError(f"capacitor value {text!r} not understood")
+    scale = {"": 1, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    unit = match.group(2).lower()[:1]
+    if unit not in scale:
+        raise BenchError(f"capacitor unit {text!r} not understood")
+    return float(match.group(1)) * scale[unit]
+
+
+# control bench: a write of word 15, then a read of it, through the clock buffer, control, chain, dummy wordline,
+# input latches and row decoder, into the loads of 16 columns
+
+
+def control_deck(env):
+    period = env["period"]
+    sequence = [(0, 0, ROW), (0, 1, ROW)]
+    wires = net_capacitance(env["netlist"], ["PCHB", "WE", "SAE", f"WL{ROW}"])
+    lines = ["* nutsa model, control block bench", *includes(env, "nutsa_timing", "nutsa_rowdec", "nutsa_wlwire"),
+             "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}",
+             "* the sense amplifiers' inputs apart, so that their decisions are quick",
+             "Vsplit low 0 {vdd-0.1}",
+             f"Vclk pclk 0 PULSE(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {period / 2 - EDGE:.4e} {period:.4e})",
+             "XBCLK clk pclk vbench 0 sg13g2_buf_4",
+             f"Vcen pcen 0 {pwl([cen for cen, _, _ in sequence], period)}", "XBCEN cen pcen vbench 0 sg13g2_buf_1",
+             f"Vwen pwen 0 {pwl([wen for _, wen, _ in sequence], period)}", "XBWEN wen pwen vbench 0 sg13g2_buf_1",
+             "Vaddr paddr 0 {vdd}", "XBA addr paddr vbench 0 sg13g2_buf_1",
+             "Vdata pdata 0 0", "XBD data pdata vbench 0 sg13g2_buf_1",
+             "XTIME clk cenl wenl clki wlen pchb we sae dclk vdd vdda 0 nutsa_timing",
+             *[f"XLA{bit} addr clki al{bit} alb{bit} vdd 0 nutsa_inlatch" for bit in range(4)],
+             "XLCEN cen clki cenl cenlb vdd 0 nutsa_inlatch", "XLWEN wen clki wenl wenlb vdd 0 nutsa_inlatch",
+             *[f"XLD{bit} data clki dl{bit} dlb{bit} vdd 0 nutsa_inlatch" for bit in range(BITS)],
+             "XROW al0 alb0 al1 alb1 al2 alb2 al3 alb3 wlen " + " ".join(f"wl{row}" for row in range(WORDS))
+             + " vdd vdda 0 nutsa_rowdec",
+             "XWLW " + " ".join(f"wl{row}" for row in range(WORDS)) + " 0 nutsa_wlwire"]
+
+    # the loads of 16 columns: their periphery, one cell each on the selected row, and their extracted wires
+    for bit in range(BITS):
+        lines += [f"XPRE{bit} vdd low pchb vdd nutsa_precharge",
+                  f"XWD{bit} vdd low dl{bit} we vdd 0 nutsa_writedrv",
+                  f"XSA{bit} vdd low sae so{bit} sob{bit} vdd 0 nutsa_senseamp",
+                  f"XQ{bit} so{bit} sob{bit} dclk q{bit} vdd 0 nutsa_outlatch",
+                  f"XLQ{bit} nq{bit} q{bit} vbench 0 sg13g2_inv_1",
+                  f"XCELL{bit} vdd low wl{ROW} vdd 0 nutsa_bitcell"]
+    lines += [f"Cwire{net} {net.lower()} 0 {BITS * value:.4e}" for net, value in wires.items()]
+    lines += [f".ic v(xq{bit}.qi)=0 v(xq{bit}.qn)={{vdd}}" for bit in range(BITS)]
+    lines += [".save v(clk) v(sae) v(dclk) v(pchb) v(wlen) v(wl15)"]
+    return "\n".join(lines + control_lines(period)) + "\n"
+
+
+def control_figures(waves, env):
+    t = waves.time
+    vdd, vdda = env["vdd"], env["vdda"]
+    rises = measure.crossings(t, waves["clk"], vdd / 2, rising=True)
+    if len(rises) < 2:
+        raise BenchError(f"control bench: the clock rose {len(rises)} times, 2 are needed")
+    write, read = rises[:2]
+    wordline = waves[f"wl{ROW}"]
+
+    def after(name, start, level, rising):
+        found = measure.crossings(t, waves[name] if isinstance(name, str) else name, level, rising=rising)
+        found = found[found > start]
+        if not found.size:
+            raise BenchError(f"control bench: {name} does not cross {level:.3f} V after {start * 1e9:.3f} ns")
+        return found[0] - start
+
+    rise_start = after(wordline, read, 0.1 * vdda, True)
+    rise_end = after(wordline, read, 0.9 * vdda, True)
+    return {
+        "t_clk_wl": after(wordline, read, vdda / 2, True),
+        "t_wl_rise": rise_end - rise_start,
+        "t_clk_sae": after("sae", read, vdd / 2, True),
+        "t_clk_dclk": after("dclk", read, vdd / 2, True),
+        "t_clk_cut": after(wordline, read, vdda / 2, False),
+        "t_clk_cutw": after(wordline, write, vdda / 2, False),
+    }
+
+
+# column benches, on the column as signoff gives it (extracted where it is drawn)
+
+
+def cell_ic(separator, column="xcol", row=None, value=0):
+    """Every cell of the column holds one on BL's side, except row, which holds value."""
+    lines = []
+    for word in range(WORDS):
+        stored = value if word == row else 1
+        lines.append(f".ic v({column}.xr{word}{separator}q)={{{stored}*vdd}} "
+                     f"v({column}.xr{word}{separator}qb)={{{1 - stored}*vdd}}")
+    return lines
+
+
+def column_instance(wordline_row=None, name="XCOL", suffix=""):
+    wordlines = " ".join(f"wl{row}" if row == wordline_row else "0" for row in range(WORDS))
+    ports = " ".join(f"{port}{suffix}" for port in ("so", "sob", "bl", "blb"))
+    return f"{name} {wordlines} pchb we d sae {ports} vdd 0 nutsa_column"
+
+
+def bitline_deck(env, separator):
+    """Precharge off at 0.5 ns, a test current out of BL from 1.0 ns, a write of BL to ground from 2 ns, and the
+    precharge back at 3.2 ns."""
+    start = 1e-9
+    lines = ["* nutsa model, bitline block bench", *includes(env),
+             "Vvdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}",
+             "Vpchb ppchb 0 PWL(0 0 0.5n 0 0.55n {vdd} 3.2n {vdd} 3.25n 0)", "XBPCHB pchb ppchb vbench 0 sg13g2_buf_4",
+             "Vwe pwe 0 PWL(0 0 2n 0 2.05n {vdd} 3n {vdd} 3.05n 0)", "XBWE we pwe vbench 0 sg13g2_buf_1",
+             "Vlow plow 0 0", "XBD d plow vbench 0 sg13g2_buf_1", "XBSAE sae plow vbench 0 sg13g2_buf_1",
+             f"Itest bl 0 PULSE(0 {TEST_CURRENT:.4e} {start:.4e} 5p 5p {TEST_WIDTH:.4e} 1)",
+             column_instance(),
+             "XLOAD so sob 0 q vdd 0 nutsa_outlatch",
+             *cell_ic(separator),
+             ".save v(bl) v(blb) v(pchb)",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "tran 5p 4.5n",
+             "wrdata bitline.dat all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bitline_figures(waves, env):
+    t = waves.time
+    bl, blb = waves["bl"], waves["blb"]
+    start, end = 1e-9, 1e-9 + TEST_WIDTH
+    drop = measure.value_at(t, bl, start) - measure.value_at(t, bl, end + 20e-12)
+    if drop <= 0:
+        raise BenchError("bitline bench: the test current did not lower BL")
+    capacitance = TEST_CURRENT * (TEST_WIDTH + 5e-12) / drop
+
+    # restore from the write's full swing, from PCHB's fall
+    fall = measure.crossings(t, waves["pchb"], env["vdd"] / 2, rising=False)
+    fall = fall[fall > 3e-9]
+    if not fall.size:
+        raise BenchError("bitline bench: PCHB did not fall for the restore")
+    if min(measure.value_at(t, bl, fall[0]), measure.value_at(t, blb, fall[0])) > 0.2 * env["vdd"]:
+        raise BenchError("bitline bench: the write did not take a bitline to ground")
+    apart = np.abs(bl - blb)
+    later = (t > fall[0]) & (apart > RESTORED)
+    if not later.any() or t[later][-1] >= t[-1] - 1e-12:
+        raise BenchError("bitline bench: the bitlines were not restored by the end")
+    return {"c_bl": capacitance, "t_restore": t[later][-1] - fall[0]}
+
+
+def sense_deck(env, separator, name, fire, cut):
+    """A read of row 15 in two columns, one cell holding zero and one holding one, through a wordline driver into
+    14 more cells on its wordline, cut at cut. SAE is fired at fire through a copy of the macro's SAE stage (the NAND3, the SAE
+    and DCLK inverters) into the load of 16 columns, so that its edge is the macro's."""
+    wires = net_capacitance(env["netlist"], [f"WL{ROW}", "SAE"])
+    lines = [f"* nutsa model, sense block bench ({name})", *includes(env),
+             "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}",
+             "Vpchb ppchb 0 PWL(0 0 0.5n 0 0.55n {vdd})", "XBPCHB pchb ppchb vbench 0 sg13g2_buf_4",
+             "Vlow plow 0 0", "XBWE we plow vbench 0 sg13g2_buf_1", "XBD d plow vbench 0 sg13g2_buf_1",
+             f"Vwlen pwlen 0 PWL(0 0 {OPEN:.4e} 0 {OPEN + EDGE:.4e} {{vdd}} {cut:.4e} {{vdd}} {cut + EDGE:.4e} 0)",
+             "XBWLEN wlen pwlen vbench 0 sg13g2_buf_1",
+             f"XWD vdd vdd wlen wl{ROW} vdd vdda 0 nutsa_wldrv",
+             *[f"XCELL{bit} vdd vdd wl{ROW} vdd 0 nutsa_bitcell" for bit in range(BITS - 2)],
+             f"Cwire wl{ROW} 0 {(BITS - 2) * wires[f'WL{ROW}']:.4e}",
+             f"Vfire pfire 0 PWL(0 0 {fire:.4e} 0 {fire + EDGE:.4e} {{vdd}})",
+             "XBFIRE saet pfire vbench 0 sg13g2_buf_1",
+             "* the macro's SAE stage, its other NAND3 inputs held high",
+             "XMPSA0 saeb saet vdd vdd sg13_lv_pmos w=2u l=0.13u",
+             "XMPSA1 saeb vdd vdd vdd sg13_lv_pmos w=2u l=0.13u",
+             "XMPSA2 saeb vdd vdd vdd sg13_lv_pmos w=2u l=0.13u",
+             "XMNSA0 saeb saet sas1 0 sg13_lv_nmos w=4u l=0.13u",
+             "XMNSA1 sas1 vdd sas2 0 sg13_lv_nmos w=4u l=0.13u",
+             "XMNSA2 sas2 vdd 0 0 sg13_lv_nmos w=4u l=0.13u",
+             "XMPSE sae saeb vdd vdd sg13_lv_pmos w=20u l=0.13u",
+             "XMNSE sae saeb 0 0 sg13_lv_nmos w=10u l=0.13u",
+             "XMPDC dclkx saeb vdd vdd sg13_lv_pmos w=4u l=0.13u",
+             "XMNDC dclkx saeb 0 0 sg13_lv_nmos w=2u l=0.13u",
+             "* the other 14 columns' sense amplifiers and SAE wire",
+             "Vsplit low 0 {vdd-0.1}",
+             *[f"XSA{bit} vdd low sae so{bit}x sob{bit}x vdd 0 nutsa_senseamp" for bit in range(BITS - 2)],
+             f"Cwiresae sae 0 {(BITS - 2) * wires['SAE']:.4e}",
+             "Vdclk pdclk 0 PWL(0 0 1n 0 1.05n {vdd})", "XBDCLK dclk pdclk vbench 0 sg13g2_buf_1"]
+    for value in (0, 1):
+        lines += [column_instance(ROW, f"XCOL{value}", str(value)),
+                  f"XQ{value} so{value} sob{value} dclk q{value} vdd 0 nutsa_outlatch",
+                  f"XLQ{value} nq{value} q{value} vbench 0 sg13g2_inv_1",
+                  *cell_ic(separator, f"xcol{value}", ROW, value),
+                  f".ic v(xq{value}.qi)={{{1 - value}*vdd}} v(xq{value}.qn)={{{value}*vdd}}"]
+    lines += [f".save v(wl{ROW}) v(sae) " + " ".join(f"v({node}{value})" for value in (0, 1)
+                                                    for node in ("bl", "blb", "so", "sob", "q")),
+              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"tran 5p {max(fire, cut) + 1.2e-9:.4e}",
+              f"wrdata {name}.dat all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def sense_figures(waves, env):
+    """Wordline midpoint and SAE, and for each stored value its split at SAE, decision time and latch delay."""
+    t = waves.time
+    vdd, vdda = env["vdd"], env["vdda"]
+
+    def first(name, level, rising, start=0.0):
+        found = measure.crossings(t, waves[name], level, rising=rising)
+        found = found[found > start]
+        if not found.size:
+            raise BenchError(f"sense bench: {name} does not cross {level:.3f} V after {start * 1e9:.3f} ns")
+        return found[0]
+
+    figures = {"wordline": first(f"wl{ROW}", vdda / 2, True), "sae": first("sae", vdd / 2, True)}
+    figures["cut"] = first(f"wl{ROW}", vdda / 2, False, figures["wordline"])
+    for value in (0, 1):
+        # a zero pulls BL down, so SO falls and Q falls; a one the other way
+        falling = "sob" if value else "so"
+        other = "so" if value else "sob"
+        decision = first(f"{falling}{value}", vdd / 2, False, figures["sae"])
+        if measure.value_at(t, waves[f"{other}{value}"], t[-1]) < vdd / 2:
+            raise BenchError(f"sense bench: the amplifier did not read the {value} that its cell holds")
+        output = first(f"q{value}", vdd / 2, bool(value), decision)
+        figures |= {
+            f"split{value}": measure.bitline_split(t, waves[f"bl{value}"], waves[f"blb{value}"], waves["sae"], 0.0,
+                                                   t[-1], vdd),
+            f"decide{value}": decision - figures["sae"],
+            f"latch{value}": output - decision,
+        }
+    figures["split"] = min(figures["split0"], figures["split1"])
+    return figures
+
+
+def signal_start(waves, wordline, sae):
+    """Fits the split before SAE to a line and returns (slope in V/s, time where the line starts)."""
+    t = waves.time
+    split = np.abs(waves["bl0"] - waves["blb0"])
+    window = (t > wordline) & (t < sae) & (split > FIT[0]) & (split < FIT[1])
+    if window.sum() < 5:
+        raise BenchError("sense bench: too few points of the split to fit")
+    slope, intercept = np.polyfit(t[window], split[window], 1)
+    if slope <= 0:
+        raise BenchError("sense bench: the split does not grow")
+    return slope, -intercept / slope
+
+
+def offset_deck(env, header, name):
+    low, high = -SEARCH_SPAN, SEARCH_SPAN
+    lines = [f"* nutsa model, sense offset ({name})", *includes(env, header=header),
+             "Vvdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", ".param dv=0",
+             f"Vbl pbl 0 {{vdd - {COMMON_DROP} + dv/2}}", f"Vblb pblb 0 {{vdd - {COMMON_DROP} - dv/2}}",
+             "Rbl pbl bl 2k", "Rblb pblb blb 2k",
+             "Vpchb ppchb 0 {vdd}", "Vlow plow 0 0", "Vsae psae 0 PWL(0 0 1n 0 1.05n {vdd})",
+             "XBPCHB pchb ppchb vbench 0 sg13g2_buf_4", "XBWE we plow vbench 0 sg13g2_buf_1",
+             "XBD d plow vbench 0 sg13g2_buf_1", "XBSAE sae psae vbench 0 sg13g2_buf_8",
+             column_instance(), "XLOAD so sob 0 q vdd 0 nutsa_outlatch",
+             ".control", f"let low = {low}", f"let high = {high}", "let step = 0", f"while step < {SEARCH_STEPS}",
+             "  let middle = (low + high) / 2", "  alterparam dv = $&middle", "  reset", "  tran 10p 2n",
+             "  let last = length(time) - 1",
+             "  if v(so)[last] > v(sob)[last]", "    let high = middle", "  else", "    let low = middle", "  end",
+             "  let step = step + 1", "end", "let offset_mv = (low + high) / 2 * 1000", "print offset_mv", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def mismatch_header(env, folder, seed):
+    """The corner's header with the kit's mismatch sections of the MOS models and a fixed seed."""
+    text = Path(env["header"]).read_text()
+    changed, count = re.subn(r"(cornerMOS[lh]v\.lib\s+mos_\w+?)(_mismatch)?(\s*$)", r"\1_mismatch\3", text, flags=re.M)
+    changed, seeds = re.subn(r"seed=\d+", f"seed={seed}", changed)
+    if count != 2 or seeds != 1:
+        raise BenchError("the corner's header has no MOS model sections or seed to set for mismatch")
+    path = folder / f"header_seed{seed}.spice"
+    path.write_text(changed)
+    return str(path)
+
+
+def offset_of(output, name):
+    match = re.search(r"offset_mv\s*=\s*([-+0-9.eE]+)", output)
+    if not match:
+        raise BenchError(f"{name}: no offset printed")
+    value = float(match.group(1))
+    if abs(value) >= SEARCH_SPAN * 1000 * (1 - 2.0 ** -SEARCH_STEPS) - 1e-6:
+        raise BenchError(f"{name}: the offset {value:.2f} mV reached the end of the search")
+    return value
+
+
+# the transistor read: the whole macro reads word 15 from its first edge, every Q bit moving
+
+
+def read_deck(env, separator):
+    period = env["period"]
+    state = [line for line in initial_state("read", separator) if ".xq" not in line]
+    state += [f".ic v(xdut.xq{bit}.qi)={{{1 - (STORED >> bit & 1)}*vdd}} v(xdut.xq{bit}.qn)={{{STORED >> bit & 1}*vdd}}"
+              for bit in range(BITS)]
+    state += (ROOT / "benches" / "ic" / "sense.ic").read_text().splitlines()
+    outputs = " ".join(f"q{bit}" for bit in range(BITS))
+    lines = ["* nutsa model, transistor read of word 15",
+             *includes(env, "nutsa_timing", "nutsa_rowdec", "nutsa_wlwire", "nutsa_macro"), *state,
+             "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}",
+             f"Vclk pclk 0 PULSE(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {period / 2 - EDGE:.4e} {period:.4e})",
+             "XBCLK clk pclk vbench 0 sg13g2_buf_4",
+             "Vhigh phigh 0 {vdd}", "Vlow plow 0 0",
+             "XBA addr phigh vbench 0 sg13g2_buf_1", "XBCEN cen plow vbench 0 sg13g2_buf_1",
+             "XBWEN wen phigh vbench 0 sg13g2_buf_1", "XBD data plow vbench 0 sg13g2_buf_1",
+             f"XDUT clk addr addr addr addr cen wen {' '.join('data' for _ in range(BITS))} {outputs} vdd vdda 0 nutsa_macro",
+             *[f"XLQ{bit} nq{bit} q{bit} vbench 0 sg13g2_inv_1" for bit in range(BITS)],
+             ".save v(clk) v(xdut.sae) v(xdut.bl0) v(xdut.blb0) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
+             "* uic: Newton finds no operating point for the whole macro at sf and -40 C",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
+             f"tran 20p {FIRST_EDGE + period + 0.1e-9:.4e} uic", "wrdata read.dat all", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_figures(waves, env):
+    t = waves.time
+    vdd = env["vdd"]
+    rises = measure.crossings(t, waves["clk"], vdd / 2, rising=True)
+    if len(rises) < 2:
+        raise BenchError("transistor read: the clock did not rise twice")
+    q = [waves[f"q{bit}"] for bit in range(BITS)]
+    access, wrong = measure.read_q(t, q, word_bits(STORED), rises[0], rises[1], vdd)
+    if wrong:
+        raise BenchError(f"transistor read: {wrong} wrong Q bits")
+    split = measure.bitline_split(t, waves["xdut.bl0"], waves["xdut.blb0"], waves["xdut.sae"], rises[0], rises[1], vdd)
+    return {"access": access, "split": split}
+
+
+# the model in Icarus
+
+
+def plusargs(parameters):
+    """Model plusargs in its units: ns, uA, fF and mV."""
+    units = {"i_cell": 1e6, "c_bl": 1e15, "split_ref": 1e3, "offset_mean": 1e3, "offset_sigma": 1e3}
+    return [f"+{name}={value * units.get(name, 1e9):.6g}" for name, value in parameters.items()]
+
+
+def run_model(folder, arguments):
+    binary = folder / "model_access.vvp"
+    compile_line = ["iverilog", "-g2012", "-o", str(binary), str(ROOT / "benches" / "model_access.sv"),
+                    str(ROOT / "rtl" / "nutsa_model.sv")]
+    built = subprocess.run(compile_line, capture_output=True, text=True)
+    if built.returncode:
+        raise BenchError(f"iverilog failed: {built.stderr.strip()[:300]}")
+    ran = subprocess.run(["vvp", "-n", str(binary), *arguments], capture_output=True, text=True, cwd=folder)
+    (folder / "model_access.log").write_text(ran.stdout + ran.stderr)
+    if ran.returncode:
+        raise BenchError(f"vvp failed (exit {ran.returncode})")
+    found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", ran.stdout, flags=re.M))
+    for name in ("access_ns", "split_mv", "violations"):
+        if name not in found:
+            raise BenchError(f"the model's bench printed no {name}")
+    return {name: float(value) for name, value in found.items()}
+
+
+def measure_parameters(folder, env):
+    """Simulates the block benches of the corner in hand and returns the model's parameters in SI units."""
+    separator = cell_separator(env["netlist"])
+    control = control_figures(read_wrdata_after(folder, "control", control_deck(env)), env)
+    bitline = bitline_figures(read_wrdata_after(folder, "bitline", bitline_deck(env, separator)), env)
+
+    # a first read fires and cuts late, for the wordline's timing, the split's slope and the drivers' delays
+    late, later = OPEN + 1.5e-9, OPEN + 2.2e-9
+    probe = read_wrdata_after(folder, "sense_probe", sense_deck(env, separator, "sense_probe", late, later))
+    probe_figures = sense_figures(probe, env)
+    slope, start = signal_start(probe, probe_figures["wordline"], probe_figures["sae"])
+    driver = probe_figures["sae"] - late
+    cutter = probe_figures["cut"] - later
+
+    # then SAE where the macro fires it, and with a small split, each with the macro's read cut after SAE, since a
+    # wordline left on would widen the split as the amplifier decides
+    signal = control["t_clk_sae"] - control["t_clk_wl"]
+    after_sae = control["t_clk_cut"] - control["t_clk_sae"]
+    runs = {}
+    for name, fraction in (("sense_full", 1.0), ("sense_small", SMALL)):
+        sae = probe_figures["wordline"] + fraction * signal
+        deck = sense_deck(env, separator, name, sae - driver, sae + after_sae - cutter)
+        runs[name] = sense_figures(read_wrdata_after(folder, name, deck), env)
+    full, small = runs["sense_full"], runs["sense_small"]
+    if not full["split"] > small["split"] > 0:
+        raise BenchError("sense bench: the later SAE did not see the larger split")
+    slower = [small[f"decide{value}"] - full[f"decide{value}"] for value in (0, 1)]
+    tau = max(slower) / math.log(full["split"] / small["split"])
+
+    nominal = offset_of(simulate(folder, "offset", offset_deck(env, env["header"], "nominal")), "offset")
+    samples = [offset_of(simulate(folder, f"offset_seed{seed}", offset_deck(env, mismatch_header(env, folder, seed),
+                                                                             f"seed {seed}")), f"offset seed {seed}")
+               for seed in MISMATCH_SEEDS]
+
+    return {
+        "t_clk_wl": control["t_clk_wl"],
+        "wl_start": start - probe_figures["wordline"],
+        "i_cell": slope * bitline["c_bl"],
+        "c_bl": bitline["c_bl"],
+        "t_clk_sae": control["t_clk_sae"],
+        "t_clk_dclk": control["t_clk_dclk"],
+        "t_clk_cut": control["t_clk_cut"],
+        "t_clk_cutw": control["t_clk_cutw"],
+        "t_decide0": full["decide0"],
+        "t_decide1": full["decide1"],
+        "split_ref": full["split"],
+        "tau": tau,
+        "t_latch0": full["latch0"],
+        "t_latch1": full["latch1"],
+        "offset_mean": nominal * 1e-3,
+        "offset_sigma": float(np.std(samples, ddof=1)) * 1e-3,
+        "t_restore": bitline["t_restore"],
+    }, {"t_wl_rise_ns": control["t_wl_rise"] * 1e9, "offset_samples": len(samples)}
+
+
+def read_wrdata_after(folder, name, text):
+    simulate(folder, name, text)
+    try:
+        return read_wrdata(folder / f"{name}.dat")
+    except WaveError as error:
+        raise BenchError(str(error)) from error
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        env = environment()
+        separator = cell_separator(env["netlist"])
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            transistor = pool.submit(lambda: read_figures(read_wrdata_after(folder, "read", read_deck(env, separator)), env))
+            parameters, extra = measure_parameters(folder, env)
+            transistor = transistor.result()
+
+        # the nominal circuit has no mismatch, so neither has the model that it is held to
+        arguments = plusargs(parameters | {"offset_sigma": 0.0})
+        (folder / "model.args").write_text("\n".join(plusargs(parameters)) + "\n")
+        model = run_model(folder, arguments)
+    except (BenchError, WaveError) as error:
+        print(f"error: {error}")
+        return 1
+
+    access = transistor["access"] * 1e9
+    split = transistor["split"] * 1e3
+    figures = {
+        "error_pct": abs(model["access_ns"] - access) / access * 100,
+        "access_ns": model["access_ns"],
+        "access_transistor_ns": access,
+        "split_error_pct": abs(model["split_mv"] - split) / split * 100,
+        "split_mv": model["split_mv"],
+        "split_transistor_mv": split,
+        "violations": int(model["violations"]),
+    }
+    units = {"i_cell": ("ua", 1e6), "c_bl": ("ff", 1e15), "split_ref": ("mv", 1e3), "offset_mean": ("mv", 1e3),
+             "offset_sigma": ("mv", 1e3)}
+    for name, value in parameters.items():
+        unit, scale = units.get(name, ("ns", 1e9))
+        figures[f"{name}_{unit}"] = value * scale
+    report(figures | extra)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
