@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout schematics ic read kickback crossings test pytest signoff clean
+.PHONY: all netlists layout schematics ic read kickback bist crossings test pytest signoff clean
 
 all: netlists layout read
 
@@ -37,6 +37,10 @@ read: netlists layout
 
 kickback: netlists layout
 	signoff sim signoff/nutsa.toml kickback --corner typical
+
+# the BIST's benches in Icarus around the model, logs in build/bist/
+bist:
+	$(PYTHON) -m nutsa.bist build/bist
 
 # outside CI, two runs at a time, summary in build/crossings/summary.md
 crossings: netlists layout

@@ -88,6 +88,9 @@ signoff/pending.
 | access time, stretch | at most 2.0 ns | 2.10 ns, missed | slow, 85 C | extracted column |
 | pattern at 500 MHz, stretch | 0 | 0, met | typical | extracted column |
 
+The BIST's two rows have had a bench since that run, in Icarus around the real-number model, and their figures are
+in doc/bist.md.
+
 The noise margin, write margin, setup and hold benches hold no column, so they are schematic figures. The setup and
 hold rows take each corner at its own temperature in the sign-off configuration: slow and fs at -40 C, fast and sf
 at 85 C, typical at 27 C.
@@ -112,15 +115,16 @@ The column is 4.30 by 65.15 um, 280.14 um2 (column.area_um2 of the same CI run, 
 
 ## Building and testing
 
-`make` netlists the leaf schematics and runs the read bench at typical, and `make kickback` runs the kickback bench
-at typical. `make test` runs the measurement code's pytest cases and then `signoff run` on each configuration in
-signoff/. `make crossings`, which CI does not run, runs each block's shortest bench at the crossings of the supply,
-temperature and corner ranges and writes build/crossings/summary.md. The last run is kept in doc/crossings.md.
-`.ci/run` installs what the tests import, prints the open items of signoff/pending and calls `make test`.
+`make` netlists the leaf schematics and runs the read bench at typical, and `make kickback` runs the kickback bench at
+typical. `make bist` runs the BIST's testbench in Icarus around the model. `make test` runs the measurement code's
+pytest cases and then `signoff run` on each configuration in signoff/. `make crossings`, which CI does not run, runs
+each block's shortest bench at the crossings of the supply, temperature and corner ranges and writes
+build/crossings/summary.md. The last run is kept in doc/crossings.md. `.ci/run` installs what the tests import, prints
+the open items of signoff/pending and calls `make test`.
 
-The project needs these tools on the machine: ngspice, xschem, Python 3 with numpy, and `signoff`, the sign-off
-command that judges every row of the specification over its corners and mismatch samples. The last line of a
-signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an item
+The project needs these tools on the machine: ngspice, xschem, Icarus Verilog 13, Python 3 with numpy, and `signoff`,
+the sign-off command that judges every row of the specification over its corners and mismatch samples. The last line
+of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an item
 of signoff/pending.
 
 | Path | Contents |
@@ -130,7 +134,8 @@ of signoff/pending.
 | layout/ | the column drawn in Magic Tcl from the kit's device generators; `make layout` writes build/layout/ |
 | benches/ | ngspice decks, and benches/ic.py with the initial states it types out into benches/ic/ |
 | nutsa/ | measurement in Python and numpy, the post scripts and the pattern bench |
-| tests/ | pytest cases of the measurement code with their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| rtl/ | the BIST and the real-number model of the macro, in SystemVerilog |
+| tests/ | pytest cases of the measurement code with their inputs in tests/cases/, the BIST's testbench in tests/bist/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the specification's limits and the open items |
 | crossings/ | the configuration with the mixed process and cap corners, and the script of `make crossings` |
-| doc/ | error budget, design review, notes on design failures, and the drawn column (column.md) |
+| doc/ | error budget, design review, notes on design failures, the drawn column (column.md) and the BIST (bist.md) |
