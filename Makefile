@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout schematics ic read kickback bist crossings test pytest signoff clean
+.PHONY: all netlists layout schematics ic read kickback bist records crossings test pytest signoff clean
 
 all: netlists layout read
 
@@ -38,9 +38,13 @@ read: netlists layout
 kickback: netlists layout
 	signoff sim signoff/nutsa.toml kickback --corner typical
 
-# the BIST's benches in Icarus around the model, logs in build/bist/
-bist:
-	$(PYTHON) -m nutsa.bist build/bist
+# the BIST's benches in Icarus around the model, on the model's block benches at typical
+bist: netlists layout
+	signoff sim signoff/nutsa.toml bist --corner typical --out build/bist
+
+# outside CI: March C- and random traffic on the model at every corner's parameters, written to doc/records.md
+records: netlists layout
+	$(PYTHON) -m nutsa.records
 
 # outside CI, two runs at a time, summary in build/crossings/summary.md
 crossings: netlists layout

@@ -167,3 +167,128 @@ schematic, and each block's shortest bench was run at the crossings of the suppl
      - The resets stay out. The macro's decks (read, standby, weak-cell write, pattern) start their transient from
        the .ic states with uic and settle before the first edge.
      - read bench at sf and -40 C; offset and offset_fast rows.
+
+Review of the model, the BIST and its flow
+------------------------------------------
+
+Before the model and the BIST were written, their plan was read by a reviewer with no part in it: the model's
+equations and parameters, the BIST's sequences and bench, and the flow's constraints. Each finding was worked as a
+case with numbers or a cycle-by-cycle sequence. All were taken into the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - In Icarus the BIST's registers change A, CEN, WEN and D 0 ns after each edge, inside the macro's 0.15 ns
+       hold, so the model would corrupt every word and the bench would end on an all-X memory.
+     - high
+     - Every BIST output reaches the model through a 0.5 ns transport delay, which the flow guarantees as an
+       arrival between the hold time and the period less the setup time. A change at exactly the hold time is
+       legal in the model, and the bench adds the model's rule breaks to its failures.
+     - bist bench (model_violations); flow_setup and flow_hold rows.
+   * - M2
+     - A compare written as an if drops an unknown Q, so an all-X read passes, and a reset test that looks only
+       once after reset misses an X that reaches fail later.
+     - high
+     - fail is set by fail | (check & (q != expected)), with no if. The bench counts an unknown Q at any compare
+       strobe, and the reset test checks all 29 outputs on every edge until done.
+     - bist bench cases clean and unknown_cell_word7; bist_reset row.
+   * - M3
+     - One stuck-at cell at word 15 lets through a BIST whose failing address is off by one in the read-only
+       elements, whose checkerboard compare is dead, or whose counter stops at 14 in the up elements only, and a
+       counter that never finishes hangs the bench.
+     - medium
+     - A pin scoreboard (224 enabled cycles, 7 reads and 7 writes of every word, in order with their data),
+       stuck-at-0 and stuck-at-1 cells at words 0 and 15, cells flipped in the checkerboard phase and in the last
+       read, a first-failure case and a watchdog.
+     - bist bench, ten cases; the planted fault bist_counter_14.
+   * - M4
+     - The BIST bench had no source for the model's parameters, and typed-in numbers are not parameters from the
+       corner's block benches.
+     - medium
+     - The bist bench lists the cells and runs the model's block benches at typical before Icarus.
+     - bist bench.
+   * - M5
+     - A CEN that rises inside the setup window, or falls inside the hold window of a deselected edge, can start
+       an access in the macro, and a WEN change inside hold can write, while the model ignored all three.
+     - medium
+     - A CEN change inside either window breaks a rule whatever its value. A broken CEN, A or WEN rule sets the
+       addressed word (every word when A is broken) and Q unknown.
+     - model rule tests in pytest (tests/test_model_rules.py).
+   * - M6
+     - The access row moves only by tau ln k for a split that is wrong by a factor k, so the model's split, its
+       cell current and capacitance are not held to anything, and the decision used the split rather than the
+       split less the column's offset.
+     - medium
+     - The model bench prints the model's split at SAE against the transistor read's and their difference. The
+       decision runs from the split less the column's offset, signed by the data. No row is set on the split: it
+       sets only the X rule, where it stands 230 mV and more against offsets of 5 to 6 mV sigma.
+     - model bench figures split_mv, split_transistor_mv and split_error_pct at every corner.
+   * - M7
+     - DCLK was not in the model, so at a corner where the decision came before DCLK the model's Q would be early.
+     - medium
+     - The control bench measures CLK to DCLK, and each Q bit moves at the later of its decision and DCLK, plus
+       the latch delay of its own direction (Q rising and falling measured apart).
+     - model row at every corner.
+   * - M8
+     - The flow timed only CLK, the macro pins and Q, so rst_n and the status outputs were unconstrained and the
+       slacks the worst of a subset.
+     - medium
+     - rst_n has an input delay, the status outputs have output delays, and the flow script fails on an
+       unconstrained endpoint.
+     - flow bench.
+   * - M9
+     - An input delay of 2.2 ns on Q is below the worst measured access with the 5 % derate (2.21 ns) and far
+       below the 3.0 ns that the macro is specified to.
+     - low
+     - Q's input delay is 3.0 ns, the specification's limit.
+     - flow_setup row.
+   * - M10
+     - Liberty's fanout limit of 8 binds the clock leaves on the kit, and the violation count left out slew,
+       capacitance and fanout.
+     - low
+     - CTS_CLUSTER_SIZE of 8 at most, CTS_BUF_DISTANCE and HOLD_SLACK_MARGIN are set, and the flow counts slew,
+       capacitance and fanout violations with the routing and antenna ones.
+     - flow_violations row.
+   * - M11
+     - Half the wordline rise was added to CLK-to-wordline, which already ends at the wordline's midpoint, so the
+       split started late by a quarter to a half of the rise.
+     - low
+     - The cell current's effective start is fitted from the sense bench, whose wordline comes from a real driver
+       into a row's load.
+     - model bench figure wl_start_ns.
+   * - M12
+     - The clock-phase rules had no parameters.
+     - low
+     - The control bench measures the read and write cuts, the bitline bench the restore time and the write time,
+       and the model breaks a rule when CLK falls before a read's decision or cut, before a written cell flips, or
+       rises again before the bitlines are restored.
+     - model rule tests short_high, short_low and short_write.
+   * - M13
+     - The model row runs each corner at its own temperature, so the fastest (fast, -40 C) and slowest (slow,
+       85 C) reads are never compared.
+     - low
+     - A row of the project's own, model_temps, holds the model to the transistors at slow and fast at both
+       temperature ends.
+     - model_temps row.
+   * - M14
+     - A model that reads A at the decision would give the next word in a read-only pass.
+     - low
+     - The model captures A, CEN, WEN and D at the edge.
+     - bist bench scoreboard.
+   * - M15
+     - The reset test's outputs were not listed, and A, WEN and D without a reset would stay unknown.
+     - low
+     - All 29 outputs have reset values and are checked.
+     - bist_reset row.
+   * - M16
+     - A checkerboard of equal words is stripes.
+     - low
+     - Word w holds bit b = (w + b) mod 2, as in the pattern bench.
+     - bist bench scoreboard.

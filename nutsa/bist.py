@@ -4,7 +4,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+from . import model
 from .post import report
+from .waves import WaveError
 
 ROOT = Path(__file__).resolve().parent.parent
 SOURCES = [ROOT / "rtl" / "nutsa_model.sv", ROOT / "rtl" / "nutsa_bist.sv", ROOT / "tests" / "bist" / "nutsa_bist_tb.sv"]
@@ -89,12 +91,10 @@ def run_benches(folder, plusargs):
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     folder.mkdir(parents=True, exist_ok=True)
-    # the model's parameters at the corner in hand come from the block benches; until they do, none are passed
-    # and the model keeps its typical defaults
-    plusargs = {}
     try:
-        figures = run_benches(folder.resolve(), plusargs)
-    except (BenchError, OSError) as error:
+        parameters, _ = model.measure_parameters(folder.resolve(), model.environment())
+        figures = run_benches(folder.resolve(), model.arguments(parameters))
+    except (BenchError, model.BenchError, WaveError, OSError) as error:
         print(f"error: {error}")
         return 1
     report(figures)

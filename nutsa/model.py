@@ -17,7 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 WORDS = 16
 ROW = 15
-# word 15 of the read state (the checkerboard)
+# words 0 and 15 of the read state (the checkerboard), apart in every bit
+FIRST = sum(bit % 2 << bit for bit in range(BITS))
 STORED = sum((ROW + bit) % 2 << bit for bit in range(BITS))
 
 # the offset bench's drop of both bitlines below VDD, its resistors and its search
@@ -25,10 +26,17 @@ COMMON_DROP, SEARCH_SPAN, SEARCH_STEPS = 0.08, 0.06, 12
 MISMATCH_SEEDS = range(1, 9)
 # test current into a bitline for its capacitance, and how long
 TEST_CURRENT, TEST_WIDTH = 20e-6, 0.5e-9
+# Each column bench first fires its sense amplifier once with the bitlines precharged, and starts its own read
+# LATER after that, because a read stream leaves the inner nodes about a threshold below VDD with the input pair
+# half on, which adds its gate to the bitline. From the operating point they sit near VDD with the pair off.
+PRE_FIRE = (0.1e-9, 0.6e-9)
+LATER = 2.5e-9
 # the sense bench's wordline enable rises here
-OPEN = 1e-9
+OPEN = LATER + 1e-9
 # the smaller split's signal time, as a fraction of the macro's, for the regeneration time constant
 SMALL = 0.25
+# a regeneration time constant this far below zero is taken as zero, and further is a fault of the bench
+TAU_NOISE = 2e-12
 # the part of the split that the wordline start is fitted to, about the macro's split at SAE
 FIT = (0.05, 0.25)
 # residual difference of the bitlines that counts as restored
@@ -154,23 +162,28 @@ def control_figures(waves, env):
         raise BenchError(f"control bench: the clock rose {len(rises)} times, 2 are needed")
     write, read = rises[:2]
     wordline = waves[f"wl{ROW}"]
+    wordline_name = f"wl{ROW}"
 
     def after(name, start, level, rising):
-        found = measure.crossings(t, waves[name] if isinstance(name, str) else name, level, rising=rising)
+        found = measure.crossings(t, waves[name], level, rising=rising)
         found = found[found > start]
         if not found.size:
             raise BenchError(f"control bench: {name} does not cross {level:.3f} V after {start * 1e9:.3f} ns")
         return found[0] - start
 
-    rise_start = after(wordline, read, 0.1 * vdda, True)
-    rise_end = after(wordline, read, 0.9 * vdda, True)
+    # at the fast corners the read cut comes before the wordline reaches 90 %, so its rise is taken to the midpoint
+    rise_start = after(wordline_name, read, 0.1 * vdda, True)
+    middle = after(wordline_name, read, vdda / 2, True)
+    following = t >= read
     return {
-        "t_clk_wl": after(wordline, read, vdda / 2, True),
-        "t_wl_rise": rise_end - rise_start,
+        "t_clk_wl": middle,
+        "t_wl_rise": middle - rise_start,
+        "wl_peak": float(wordline[following].max()) / vdda,
         "t_clk_sae": after("sae", read, vdd / 2, True),
         "t_clk_dclk": after("dclk", read, vdd / 2, True),
-        "t_clk_cut": after(wordline, read, vdda / 2, False),
-        "t_clk_cutw": after(wordline, write, vdda / 2, False),
+        "t_wlen": after("wlen", after("wlen", read, vdd / 2, True) + read, vdd / 2, False),
+        "t_clk_cut": after(wordline_name, read, vdda / 2, False),
+        "t_clk_cutw": after(wordline_name, write, vdda / 2, False),
     }
 
 
@@ -194,28 +207,41 @@ def column_instance(wordline_row=None, name="XCOL", suffix=""):
 
 
 def bitline_deck(env, separator):
-    """Precharge off at 0.5 ns, a test current out of BL from 1.0 ns, a write of BL to ground from 2 ns, and the
-    precharge back at 3.2 ns."""
-    start = 1e-9
+    """After the first firing, precharge off at 0.5 ns, a test current out of BL from 1.0 ns, a write of zero into
+    row 15 from 2 ns through a wordline driver that carries 15 more cells, and the precharge back at 3.2 ns, each
+    LATER."""
+    start = LATER + 1e-9
+    wires = net_capacitance(env["netlist"], [f"WL{ROW}"])
     lines = ["* nutsa model, bitline block bench", *includes(env),
-             "Vvdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}",
-             "Vpchb ppchb 0 PWL(0 0 0.5n 0 0.55n {vdd} 3.2n {vdd} 3.25n 0)", "XBPCHB pchb ppchb vbench 0 sg13g2_buf_4",
-             "Vwe pwe 0 PWL(0 0 2n 0 2.05n {vdd} 3n {vdd} 3.05n 0)", "XBWE we pwe vbench 0 sg13g2_buf_1",
-             "Vlow plow 0 0", "XBD d plow vbench 0 sg13g2_buf_1", "XBSAE sae plow vbench 0 sg13g2_buf_1",
+             "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}",
+             f"Vpchb ppchb 0 PWL(0 0 {LATER + 0.5e-9:.4e} 0 {LATER + 0.55e-9:.4e} {{vdd}} {LATER + 3.2e-9:.4e} {{vdd}} "
+             f"{LATER + 3.25e-9:.4e} 0)",
+             "XBPCHB pchb ppchb vbench 0 sg13g2_buf_4",
+             f"Vwe pwe 0 PWL(0 0 {LATER + 2e-9:.4e} 0 {LATER + 2.05e-9:.4e} {{vdd}} {LATER + 3e-9:.4e} {{vdd}} "
+             f"{LATER + 3.05e-9:.4e} 0)",
+             "XBWE we pwe vbench 0 sg13g2_buf_1",
+             "Vlow plow 0 0", "XBD d plow vbench 0 sg13g2_buf_1",
+             f"Vsae psae 0 {pre_fire()}", "XBSAE sae psae vbench 0 sg13g2_buf_1",
              f"Itest bl 0 PULSE(0 {TEST_CURRENT:.4e} {start:.4e} 5p 5p {TEST_WIDTH:.4e} 1)",
-             column_instance(),
+             f"Vwlen pwlen 0 PWL(0 0 {LATER + 2.1e-9:.4e} 0 {LATER + 2.15e-9:.4e} {{vdd}} {LATER + 2.9e-9:.4e} {{vdd}} "
+             f"{LATER + 2.95e-9:.4e} 0)",
+             "XBWLEN wlen pwlen vbench 0 sg13g2_buf_1",
+             f"XWD vdd vdd wlen wl{ROW} vdd vdda 0 nutsa_wldrv",
+             *[f"XCELL{bit} vdd vdd wl{ROW} vdd 0 nutsa_bitcell" for bit in range(BITS - 1)],
+             f"Cwire wl{ROW} 0 {(BITS - 1) * wires[f'WL{ROW}']:.4e}",
+             column_instance(ROW),
              "XLOAD so sob 0 q vdd 0 nutsa_outlatch",
              *cell_ic(separator),
-             ".save v(bl) v(blb) v(pchb)",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", "tran 5p 4.5n",
+             f".save v(bl) v(blb) v(pchb) v(wl{ROW}) v(xcol.xr{ROW}{separator}q)",
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"tran 5p {LATER + 4.5e-9:.4e}",
              "wrdata bitline.dat all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def bitline_figures(waves, env):
+def bitline_figures(waves, env, cell):
     t = waves.time
     bl, blb = waves["bl"], waves["blb"]
-    start, end = 1e-9, 1e-9 + TEST_WIDTH
+    start, end = LATER + 1e-9, LATER + 1e-9 + TEST_WIDTH
     drop = measure.value_at(t, bl, start) - measure.value_at(t, bl, end + 20e-12)
     if drop <= 0:
         raise BenchError("bitline bench: the test current did not lower BL")
@@ -223,7 +249,7 @@ def bitline_figures(waves, env):
 
     # restore from the write's full swing, from PCHB's fall
     fall = measure.crossings(t, waves["pchb"], env["vdd"] / 2, rising=False)
-    fall = fall[fall > 3e-9]
+    fall = fall[fall > LATER + 3e-9]
     if not fall.size:
         raise BenchError("bitline bench: PCHB did not fall for the restore")
     if min(measure.value_at(t, bl, fall[0]), measure.value_at(t, blb, fall[0])) > 0.2 * env["vdd"]:
@@ -232,7 +258,21 @@ def bitline_figures(waves, env):
     later = (t > fall[0]) & (apart > RESTORED)
     if not later.any() or t[later][-1] >= t[-1] - 1e-12:
         raise BenchError("bitline bench: the bitlines were not restored by the end")
-    return {"c_bl": capacitance, "t_restore": t[later][-1] - fall[0]}
+    # the write, from the wordline's midpoint to the cell's flip
+    wordline = measure.crossings(t, waves[f"wl{ROW}"], env["vdda"] / 2, rising=True)
+    flip = measure.crossings(t, waves[cell], env["vdd"] / 2, rising=False)
+    if not wordline.size or not flip.size or flip[0] < wordline[0]:
+        raise BenchError("bitline bench: the write did not flip the cell after its wordline rose")
+    return {"c_bl": capacitance, "t_restore": t[later][-1] - fall[0], "t_write": flip[0] - wordline[0]}
+
+
+def pre_fire(fire=None):
+    """A PWL that fires once with the bitlines precharged and again at fire."""
+    low, high = PRE_FIRE
+    points = f"0 0 {low:.4e} 0 {low + EDGE:.4e} {{vdd}} {high:.4e} {{vdd}} {high + EDGE:.4e} 0"
+    if fire is not None:
+        points += f" {fire:.4e} 0 {fire + EDGE:.4e} {{vdd}}"
+    return f"PWL({points})"
 
 
 def sense_deck(env, separator, name, fire, cut):
@@ -242,14 +282,15 @@ def sense_deck(env, separator, name, fire, cut):
     wires = net_capacitance(env["netlist"], [f"WL{ROW}", "SAE"])
     lines = [f"* nutsa model, sense block bench ({name})", *includes(env),
              "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}",
-             "Vpchb ppchb 0 PWL(0 0 0.5n 0 0.55n {vdd})", "XBPCHB pchb ppchb vbench 0 sg13g2_buf_4",
+             f"Vpchb ppchb 0 PWL(0 0 {LATER + 0.5e-9:.4e} 0 {LATER + 0.55e-9:.4e} {{vdd}})",
+             "XBPCHB pchb ppchb vbench 0 sg13g2_buf_4",
              "Vlow plow 0 0", "XBWE we plow vbench 0 sg13g2_buf_1", "XBD d plow vbench 0 sg13g2_buf_1",
              f"Vwlen pwlen 0 PWL(0 0 {OPEN:.4e} 0 {OPEN + EDGE:.4e} {{vdd}} {cut:.4e} {{vdd}} {cut + EDGE:.4e} 0)",
              "XBWLEN wlen pwlen vbench 0 sg13g2_buf_1",
              f"XWD vdd vdd wlen wl{ROW} vdd vdda 0 nutsa_wldrv",
              *[f"XCELL{bit} vdd vdd wl{ROW} vdd 0 nutsa_bitcell" for bit in range(BITS - 2)],
              f"Cwire wl{ROW} 0 {(BITS - 2) * wires[f'WL{ROW}']:.4e}",
-             f"Vfire pfire 0 PWL(0 0 {fire:.4e} 0 {fire + EDGE:.4e} {{vdd}})",
+             f"Vfire pfire 0 {pre_fire(fire)}",
              "XBFIRE saet pfire vbench 0 sg13g2_buf_1",
              "* the macro's SAE stage, its other NAND3 inputs held high",
              "XMPSA0 saeb saet vdd vdd sg13_lv_pmos w=2u l=0.13u",
@@ -266,7 +307,8 @@ def sense_deck(env, separator, name, fire, cut):
              "Vsplit low 0 {vdd-0.1}",
              *[f"XSA{bit} vdd low sae so{bit}x sob{bit}x vdd 0 nutsa_senseamp" for bit in range(BITS - 2)],
              f"Cwiresae sae 0 {(BITS - 2) * wires['SAE']:.4e}",
-             "Vdclk pdclk 0 PWL(0 0 1n 0 1.05n {vdd})", "XBDCLK dclk pdclk vbench 0 sg13g2_buf_1"]
+             "* DCLK opens the output latch after the first firing",
+             f"Vdclk pdclk 0 PWL(0 0 {OPEN:.4e} 0 {OPEN + EDGE:.4e} {{vdd}})", "XBDCLK dclk pdclk vbench 0 sg13g2_buf_1"]
     for value in (0, 1):
         lines += [column_instance(ROW, f"XCOL{value}", str(value)),
                   f"XQ{value} so{value} sob{value} dclk q{value} vdd 0 nutsa_outlatch",
@@ -292,7 +334,7 @@ def sense_figures(waves, env):
             raise BenchError(f"sense bench: {name} does not cross {level:.3f} V after {start * 1e9:.3f} ns")
         return found[0]
 
-    figures = {"wordline": first(f"wl{ROW}", vdda / 2, True), "sae": first("sae", vdd / 2, True)}
+    figures = {"wordline": first(f"wl{ROW}", vdda / 2, True), "sae": first("sae", vdd / 2, True, LATER)}
     figures["cut"] = first(f"wl{ROW}", vdda / 2, False, figures["wordline"])
     for value in (0, 1):
         # a zero pulls BL down, so SO falls and Q falls; a one the other way
@@ -303,7 +345,7 @@ def sense_figures(waves, env):
             raise BenchError(f"sense bench: the amplifier did not read the {value} that its cell holds")
         output = first(f"q{value}", vdd / 2, bool(value), decision)
         figures |= {
-            f"split{value}": measure.bitline_split(t, waves[f"bl{value}"], waves[f"blb{value}"], waves["sae"], 0.0,
+            f"split{value}": measure.bitline_split(t, waves[f"bl{value}"], waves[f"blb{value}"], waves["sae"], LATER,
                                                    t[-1], vdd),
             f"decide{value}": decision - figures["sae"],
             f"latch{value}": output - decision,
@@ -365,30 +407,29 @@ def offset_of(output, name):
     return value
 
 
-# the transistor read: the whole macro reads word 15 from its first edge, every Q bit moving
+# the transistor read: the whole macro reads word 0 and then word 15, every Q bit moving in the second. The first read
+# leaves the sense amplifiers' inner nodes where a read stream leaves them; after the decks' uic start they sit
+# pumped above VDD, which slowed the first decision by about 60 ps at typical.
 
 
 def read_deck(env, separator):
     period = env["period"]
-    state = [line for line in initial_state("read", separator) if ".xq" not in line]
-    state += [f".ic v(xdut.xq{bit}.qi)={{{1 - (STORED >> bit & 1)}*vdd}} v(xdut.xq{bit}.qn)={{{STORED >> bit & 1}*vdd}}"
-              for bit in range(BITS)]
-    state += (ROOT / "benches" / "ic" / "sense.ic").read_text().splitlines()
+    state = initial_state("read", separator) + (ROOT / "benches" / "ic" / "sense.ic").read_text().splitlines()
     outputs = " ".join(f"q{bit}" for bit in range(BITS))
-    lines = ["* nutsa model, transistor read of word 15",
+    lines = ["* nutsa model, transistor reads of words 0 and 15",
              *includes(env, "nutsa_timing", "nutsa_rowdec", "nutsa_wlwire", "nutsa_macro"), *state,
              "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}",
              f"Vclk pclk 0 PULSE(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {period / 2 - EDGE:.4e} {period:.4e})",
              "XBCLK clk pclk vbench 0 sg13g2_buf_4",
-             "Vhigh phigh 0 {vdd}", "Vlow plow 0 0",
-             "XBA addr phigh vbench 0 sg13g2_buf_1", "XBCEN cen plow vbench 0 sg13g2_buf_1",
+             f"Vaddr paddr 0 {pwl([0, 1], period)}", "Vhigh phigh 0 {vdd}", "Vlow plow 0 0",
+             "XBA addr paddr vbench 0 sg13g2_buf_1", "XBCEN cen plow vbench 0 sg13g2_buf_1",
              "XBWEN wen phigh vbench 0 sg13g2_buf_1", "XBD data plow vbench 0 sg13g2_buf_1",
              f"XDUT clk addr addr addr addr cen wen {' '.join('data' for _ in range(BITS))} {outputs} vdd vdda 0 nutsa_macro",
              *[f"XLQ{bit} nq{bit} q{bit} vbench 0 sg13g2_inv_1" for bit in range(BITS)],
              ".save v(clk) v(xdut.sae) v(xdut.bl0) v(xdut.blb0) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
              "* uic: Newton finds no operating point for the whole macro at sf and -40 C",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-             f"tran 20p {FIRST_EDGE + period + 0.1e-9:.4e} uic", "wrdata read.dat all", ".endc", ".end"]
+             f"tran 20p {FIRST_EDGE + 2 * period + 0.1e-9:.4e} uic", "wrdata read.dat all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -396,23 +437,28 @@ def read_figures(waves, env):
     t = waves.time
     vdd = env["vdd"]
     rises = measure.crossings(t, waves["clk"], vdd / 2, rising=True)
-    if len(rises) < 2:
-        raise BenchError("transistor read: the clock did not rise twice")
+    if len(rises) < 3:
+        raise BenchError("transistor read: the clock did not rise three times")
     q = [waves[f"q{bit}"] for bit in range(BITS)]
-    access, wrong = measure.read_q(t, q, word_bits(STORED), rises[0], rises[1], vdd)
-    if wrong:
-        raise BenchError(f"transistor read: {wrong} wrong Q bits")
-    split = measure.bitline_split(t, waves["xdut.bl0"], waves["xdut.blb0"], waves["xdut.sae"], rises[0], rises[1], vdd)
+    _, wrong = measure.read_q(t, q, word_bits(FIRST), rises[0], rises[1], vdd)
+    access, wrong_second = measure.read_q(t, q, word_bits(STORED), rises[1], rises[2], vdd)
+    if wrong or wrong_second:
+        raise BenchError(f"transistor read: {wrong} and {wrong_second} wrong Q bits")
+    split = measure.bitline_split(t, waves["xdut.bl0"], waves["xdut.blb0"], waves["xdut.sae"], rises[1], rises[2], vdd)
     return {"access": access, "split": split}
 
 
 # the model in Icarus
 
 
-def plusargs(parameters):
-    """Model plusargs in its units: ns, uA, fF and mV."""
+def arguments(parameters):
+    """The model's plusargs in its own units: ns, uA, fF and mV."""
     units = {"i_cell": 1e6, "c_bl": 1e15, "split_ref": 1e3, "offset_mean": 1e3, "offset_sigma": 1e3}
-    return [f"+{name}={value * units.get(name, 1e9):.6g}" for name, value in parameters.items()]
+    return {name: f"{value * units.get(name, 1e9):.6g}" for name, value in parameters.items()}
+
+
+def plusargs(parameters):
+    return [f"+{name}={value}" for name, value in arguments(parameters).items()]
 
 
 def run_model(folder, arguments):
@@ -437,7 +483,8 @@ def measure_parameters(folder, env):
     """Simulates the block benches of the corner in hand and returns the model's parameters in SI units."""
     separator = cell_separator(env["netlist"])
     control = control_figures(read_wrdata_after(folder, "control", control_deck(env)), env)
-    bitline = bitline_figures(read_wrdata_after(folder, "bitline", bitline_deck(env, separator)), env)
+    bitline = bitline_figures(read_wrdata_after(folder, "bitline", bitline_deck(env, separator)), env,
+                              f"xcol.xr{ROW}{separator}q")
 
     # a first read fires and cuts late, for the wordline's timing, the split's slope and the drivers' delays
     late, later = OPEN + 1.5e-9, OPEN + 2.2e-9
@@ -447,20 +494,31 @@ def measure_parameters(folder, env):
     driver = probe_figures["sae"] - late
     cutter = probe_figures["cut"] - later
 
-    # then SAE where the macro fires it, and with a small split, each with the macro's read cut after SAE, since a
-    # wordline left on would widen the split as the amplifier decides
+    # then SAE where the macro fires it, with the macro's wordline enable window, which starts the wordline's fall
+    # before SAE, so the cell current falls off before the split is sensed
     signal = control["t_clk_sae"] - control["t_clk_wl"]
-    after_sae = control["t_clk_cut"] - control["t_clk_sae"]
-    runs = {}
-    for name, fraction in (("sense_full", 1.0), ("sense_small", SMALL)):
-        sae = probe_figures["wordline"] + fraction * signal
-        deck = sense_deck(env, separator, name, sae - driver, sae + after_sae - cutter)
-        runs[name] = sense_figures(read_wrdata_after(folder, name, deck), env)
-    full, small = runs["sense_full"], runs["sense_small"]
+    full = sense_figures(read_wrdata_after(folder, "sense_full", sense_deck(
+        env, separator, "sense_full", probe_figures["wordline"] + signal - driver, OPEN + control["t_wlen"])), env)
+
+    # and with a small split, cut just after SAE (but not before the wordline's midpoint), since a wordline left on
+    # would widen the split as the amplifier decides
+    sae = probe_figures["wordline"] + SMALL * signal
+    cut = max(sae + control["t_clk_cut"] - control["t_clk_sae"] - cutter, probe_figures["wordline"])
+    small = sense_figures(read_wrdata_after(folder, "sense_small", sense_deck(
+        env, separator, "sense_small", sae - driver, cut)), env)
     if not full["split"] > small["split"] > 0:
         raise BenchError("sense bench: the later SAE did not see the larger split")
+    # the cell's mean current over the sensed window, from the split at SAE, which the linear fit overstates
+    wl_start = start - probe_figures["wordline"]
+    window = full["sae"] - full["wordline"] - wl_start
+    if window <= 0:
+        raise BenchError("sense bench: SAE fired before the cell current's start")
+    current = bitline["c_bl"] * full["split"] / window
+
     slower = [small[f"decide{value}"] - full[f"decide{value}"] for value in (0, 1)]
     tau = max(slower) / math.log(full["split"] / small["split"])
+    if tau < -TAU_NOISE:
+        raise BenchError(f"sense bench: the smaller split decided {-tau * 1e12:.1f} ps a neper sooner")
 
     nominal = offset_of(simulate(folder, "offset", offset_deck(env, env["header"], "nominal")), "offset")
     samples = [offset_of(simulate(folder, f"offset_seed{seed}", offset_deck(env, mismatch_header(env, folder, seed),
@@ -469,8 +527,8 @@ def measure_parameters(folder, env):
 
     return {
         "t_clk_wl": control["t_clk_wl"],
-        "wl_start": start - probe_figures["wordline"],
-        "i_cell": slope * bitline["c_bl"],
+        "wl_start": wl_start,
+        "i_cell": current,
         "c_bl": bitline["c_bl"],
         "t_clk_sae": control["t_clk_sae"],
         "t_clk_dclk": control["t_clk_dclk"],
@@ -479,13 +537,17 @@ def measure_parameters(folder, env):
         "t_decide0": full["decide0"],
         "t_decide1": full["decide1"],
         "split_ref": full["split"],
-        "tau": tau,
+        # at these splits the decision is set by SAE's edge, and a few tenths of a picosecond either way is noise
+        "tau": max(tau, 0.0),
         "t_latch0": full["latch0"],
         "t_latch1": full["latch1"],
         "offset_mean": nominal * 1e-3,
         "offset_sigma": float(np.std(samples, ddof=1)) * 1e-3,
         "t_restore": bitline["t_restore"],
-    }, {"t_wl_rise_ns": control["t_wl_rise"] * 1e9, "offset_samples": len(samples)}
+        "t_write": bitline["t_write"],
+    }, {"t_wl_rise_ns": control["t_wl_rise"] * 1e9, "wl_peak_pct": control["wl_peak"] * 100,
+        "i_cell_fit_ua": slope * bitline["c_bl"] * 1e6, "t_wlen_ns": control["t_wlen"] * 1e9,
+        "offset_samples": len(samples)}
 
 
 def read_wrdata_after(folder, name, text):

@@ -30,7 +30,8 @@ module nutsa_model (
   real offset_mean = 0.0;    // sense offset, mean (mV)
   real offset_sigma = 0.0;   // sense offset, sigma; zero for the nominal circuit (mV)
   integer offset_seed = 1;
-  real t_restore = 0.40;     // bitline restored from a write's full swing after PCHB falls (ns)
+  real t_restore = 0.26;     // bitline restored from a write's full swing after PCHB falls (ns)
+  real t_write = 0.10;       // wordline midpoint to the written cell's flip (ns)
   real t_setup = 0.10;       // published setup (ns)
   real t_hold = 0.15;        // published hold (ns)
 
@@ -65,6 +66,7 @@ module nutsa_model (
     void'($value$plusargs("offset_sigma=%f", offset_sigma));
     void'($value$plusargs("offset_seed=%d", offset_seed));
     void'($value$plusargs("t_restore=%f", t_restore));
+    void'($value$plusargs("t_write=%f", t_write));
     void'($value$plusargs("t_setup=%f", t_setup));
     void'($value$plusargs("t_hold=%f", t_hold));
 
@@ -130,12 +132,13 @@ module nutsa_model (
 
     if (!write) begin
       if (!setup_d || !d_held) broken("D changed within setup or hold");
-      #(t_clk_wl - t_hold);
-      mem[address] = (setup_d && d_held) ? data : 'x;
-      #(t_clk_cutw - t_clk_wl);
-      if (fall_time > start) begin
-        broken("CLK fell before the write wordline's cut");
+      // the window ends at the write cut or when CLK falls, and the cell must flip inside it
+      #(t_clk_wl + t_write - t_hold);
+      if (fall_time > start || t_clk_cutw < t_clk_wl + t_write) begin
+        broken("write wordline ended before the cell flipped");
         mem[address] = 'x;
+      end else begin
+        mem[address] = (setup_d && d_held) ? data : 'x;
       end
     end else begin
       read(start, address, restored);
@@ -150,6 +153,7 @@ module nutsa_model (
     real ready [0:BITS-1];
     real output_time [0:BITS-1];
     real input_mv, elapsed, next;
+    logic late;
 
     if (!restored) begin
       broken("CLK low too short to restore the bitlines");
@@ -175,6 +179,7 @@ module nutsa_model (
 
     // outputs in the order that they settle; SAE and DCLK fall with CLK, and PCHB must not meet a raised wordline
     elapsed = t_hold;
+    late = 1'b0;
     while (pending != '0) begin
       next = 1.0e9;
       for (int column = 0; column < BITS; column++)
@@ -185,7 +190,8 @@ module nutsa_model (
         if (!pending[column] || output_time[column] != next) continue;
         pending[column] = 1'b0;
         if (fall_time > start && fall_time - start < (ready[column] > t_clk_cut ? ready[column] : t_clk_cut)) begin
-          broken("CLK fell before the decision or the read wordline's cut");
+          if (!late) broken("CLK fell before the decision or the read wordline's cut");
+          late = 1'b1;
           resolved[column] = 1'b0;
         end
         Q[column] = resolved[column] ? value[column] : 1'bx;
