@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout schematics ic read kickback crossings test pytest signoff clean
+.PHONY: all netlists layout schematics ic read kickback crossings flow test pytest signoff clean
 
 all: netlists layout read
 
@@ -41,6 +41,10 @@ kickback: netlists layout
 # outside CI, two runs at a time, summary in build/crossings/summary.md
 crossings: netlists layout
 	$(PYTHON) crossings/run.py
+
+# the BIST through the kit's OpenROAD flow, run folder build/flow
+flow:
+	$(PYTHON) -m nutsa.flow
 
 pytest:
 	$(PYTHON) -m pytest -q tests
