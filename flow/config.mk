@@ -19,8 +19,13 @@ export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
 
+# port buffers on the outputs only
+# q settles as late as 1.0 ns before the next edge, and an input buffer took 0.13 ns of that at the slow corner
+export BUFFER_PORTS_ARGS = -outputs
+
 # clock tree
-# every Liberty pin carries a fanout limit of 8, the clock buffers' too
+# every Liberty pin carries a fanout limit of 8, the clock buffers' too, and with a buffer
+# every 100 um the root drove 16 leaf buffers
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 50
 
@@ -28,4 +33,4 @@ export CTS_BUF_DISTANCE = 50
 export MAKE_TRACKS = $(FLOW_DIR)/tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
-export NUM_CORES ?= 2
+export NUM_CORES = 2

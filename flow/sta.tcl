@@ -11,8 +11,9 @@ proc figure { name value } {
   puts "figure $name $value"
 }
 
-# constraints
-check_setup -verbose > $::env(STA_CHECKS)
+# constraints and parasitics
+check_setup -verbose > $::env(STA_PREFIX)_checks.txt
+report_parasitic_annotation -report_unannotated > $::env(STA_PREFIX)_annotation.txt
 
 # slack
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -fields {slew cap fanout}

@@ -53,7 +53,7 @@ def library_files(work, rtl):
 
 
 def route_drc_count(reports, logs):
-    """Violations left by the detailed router: its report lists each, and its log gives the total."""
+    """Violations left by the detailed router, as its last iteration counts them and its report lists them."""
     log = logs / "5_2_route.log"
     if not log.exists():
         raise FlowError(f"{log} is missing")
@@ -68,12 +68,20 @@ def route_drc_count(reports, logs):
     return total
 
 
+def unannotated(text):
+    """Driver pins that the SPEF leaves without parasitics, less the clock tree's dummy loads, whose outputs are open."""
+    if "unannotated drivers" not in text:
+        raise FlowError("the parasitic annotation report is empty")
+    pins = [line.strip() for line in text.splitlines() if line.startswith(" ")]
+    return [pin for pin in pins if not re.fullmatch(r"clkload\d+/\w+", pin)]
+
+
 def time_corner(work, results, corner, liberty, layout):
-    log = work / f"sta_{corner}.log"
-    checks = work / f"sta_{corner}_checks.txt"
+    prefix = work / f"sta_{corner}"
+    log = prefix.with_suffix(".log")
     environment = os.environ | {
         "STA_LIBERTY": " ".join(liberty), "STA_ODB": str(results / "6_final.odb"), "STA_SDC": str(SDC),
-        "STA_SPEF": str(results / "6_final.spef"), "STA_CHECKS": str(checks), "STA_LAYOUT": "1" if layout else "0"}
+        "STA_SPEF": str(results / "6_final.spef"), "STA_PREFIX": str(prefix), "STA_LAYOUT": "1" if layout else "0"}
     with open(log, "w") as output:
         result = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(STA)], cwd=work, env=environment,
                                 stdout=output, stderr=subprocess.STDOUT)
@@ -87,12 +95,19 @@ def time_corner(work, results, corner, liberty, layout):
     missing = [name for name in needed if name not in figures]
     if missing:
         raise FlowError(f"timing at {corner} printed no {', '.join(missing)}, see {log}")
+
+    reports = {}
+    for name in ("checks", "annotation"):
+        path = Path(f"{prefix}_{name}.txt")
+        if not path.exists():
+            raise FlowError(f"timing at {corner} wrote no {path.name}")
+        reports[name] = path.read_text(errors="replace").strip()
     # an unconstrained endpoint would leave its path out of the slack
-    findings = checks.read_text(errors="replace").strip() if checks.exists() else None
-    if findings is None:
-        raise FlowError(f"timing at {corner} wrote no constraint check")
-    if findings:
-        raise FlowError(f"constraint check at {corner}:\n{findings}")
+    if reports["checks"]:
+        raise FlowError(f"constraint check at {corner}:\n{reports['checks']}")
+    bare = unannotated(reports["annotation"])
+    if bare:
+        raise FlowError(f"6_final.spef leaves {len(bare)} drivers without parasitics at {corner}: {', '.join(bare[:5])}")
     for name in ("setup_slack", "hold_slack"):
         if abs(figures[name]) > 1e6:
             raise FlowError(f"timing at {corner} found no {name.split('_')[0]} path")
@@ -108,6 +123,8 @@ def main():
     # make would keep an earlier run's stages, so each run starts empty
     for folder in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / folder, ignore_errors=True)
+    for path in [*work.glob("sta_*"), work / "flow.log"]:
+        path.unlink(missing_ok=True)
     rtl = arguments.rtl.resolve()
 
     try:
@@ -128,21 +145,19 @@ def main():
         return 1
 
     layout = timing[CORNERS[0]]
-    electrical = {corner: int(sum(figures[name] for name in ("slew_violations", "capacitance_violations",
-                                                            "fanout_violations")))
-                  for corner, figures in timing.items()}
+    limits = ("slew_violations", "capacitance_violations", "fanout_violations")
+    electrical = {corner: int(sum(values[name] for name in limits)) for corner, values in timing.items()}
     figures = {
         "violations": drc + int(layout["antenna_nets"]) + sum(electrical.values()),
-        "setup_slack_ns": min(figures["setup_slack"] for figures in timing.values()),
-        "hold_slack_ns": min(figures["hold_slack"] for figures in timing.values()),
+        "setup_slack_ns": min(values["setup_slack"] for values in timing.values()),
+        "hold_slack_ns": min(values["hold_slack"] for values in timing.values()),
         "route_drc": drc,
         "antenna_nets": int(layout["antenna_nets"]),
     }
     for corner, values in timing.items():
         figures |= {f"setup_slack_{corner}_ns": values["setup_slack"], f"hold_slack_{corner}_ns": values["hold_slack"],
                     f"electrical_{corner}": electrical[corner]}
-    figures |= {"cells": int(layout["cells"]), "cell_area_um2": layout["cell_area"],
-                "core_area_um2": layout["core_area"]}
+    figures |= {"cells": int(layout["cells"]), "cell_area_um2": layout["cell_area"], "core_area_um2": layout["core_area"]}
     report(figures)
     return 0
 
