@@ -8,16 +8,21 @@
 Vvdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 
+* A read stream leaves the inner nodes about a threshold below VDD with the input pair half on, not near VDD as
+* the operating point does, so the amplifier first decides once on a 100 mV split of the other sign (dh) and then,
+* after the 3 ns with SAE low that a 250 MHz cycle leaves between decisions, on the searched difference dv.
+.param dh=-0.1
+
 * bitlines held through 2 kohm near the precharge level
-Vbl pbl 0 {vdd - cm_drop + dv/2}
-Vblb pblb 0 {vdd - cm_drop - dv/2}
+Vbl pbl 0 PWL(0 {vdd - cm_drop + dh/2} 1n {vdd - cm_drop + dh/2} 1.1n {vdd - cm_drop + dv/2})
+Vblb pblb 0 PWL(0 {vdd - cm_drop - dh/2} 1n {vdd - cm_drop - dh/2} 1.1n {vdd - cm_drop - dv/2})
 Rbl pbl bl 2k
 Rblb pblb blb 2k
 
-* precharge off, writes off, every wordline low, SAE at 1 ns
+* precharge off, writes off, every wordline low, SAE from 0.2 to 0.7 ns and again at 3.7 ns
 Vpchb ppchb 0 {vdd}
 Vlow plow 0 0
-Vsae psae 0 PWL(0 0 1n 0 {1n+te} {vdd})
+Vsae psae 0 PWL(0 0 0.2n 0 {0.2n+te} {vdd} 0.7n {vdd} {0.7n+te} 0 3.7n 0 {3.7n+te} {vdd})
 XBPCHB pchb ppchb vbench 0 sg13g2_buf_4
 XBWE we plow vbench 0 sg13g2_buf_1
 XBD d plow vbench 0 sg13g2_buf_1
@@ -36,7 +41,7 @@ while step < 12
   let middle = (low + high) / 2
   alterparam dv = $&middle
   reset
-  tran 10p 2n
+  tran 10p 4.7n
   let last = length(time) - 1
   * SOB falls when the amplifier sees BL above BLB
   if v(so)[last] > v(sob)[last]

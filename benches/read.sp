@@ -4,7 +4,7 @@
 * th and tsu are the published hold and setup times, which the setup and hold rows hold the circuit to. The clock's
 * buffer reaches its pin about tskew later than the inputs' buffers reach theirs, so each input's source crosses
 * half VDD tskew later than the times at the pins are meant to be; post prints the times found at the pins.
-.param tclk=4n t0=2n th=0.15n te=50p tskew=12p
+.param tclk=4n t0=6n th=0.15n te=50p tskew=12p
 .csparam tstop={t0+7*tclk+0.2n}
 
 .include $ROOT/spice/nutsa_timing.spice
@@ -18,8 +18,10 @@ Vvdd vdd 0 {vdd}
 Vvdda vdda 0 {vdda}
 Vbench vbench 0 {vdd}
 
-* clock, rising at t0 + k tclk
-Vclk pclk 0 PULSE(0 {vdd} {t0-te/2} {te} {te} {tclk/2-te} {tclk})
+* clock, rising at t0 + k tclk, and once before t0 for a settling read of word 0. The .ic start pumps the sense
+* amplifiers' floating inner nodes above VDD, where they stay until SAE first fires, and no read in operation starts
+* from there. The post takes no figure from the settling read.
+Vclk pclk 0 PULSE(0 {vdd} {t0-tclk-te/2} {te} {te} {tclk/2-te} {tclk})
 XBCLK clk pclk vbench 0 sg13g2_buf_4
 
 * input sequences, one value a cycle, each changed one hold time after the edge, except into cycles 1 and 3
@@ -36,8 +38,9 @@ Va03 pa03 0 PWL(0 0 {s1} 0 {s1+te} {vdd} {e1} {vdd} {e1+te} 0 {e2} 0 {e2+te} {vd
 + {e4} 0 {e4+te} {vdd})
 * A1 and A2: 0, at s1 to 1, 1 1, at s3 to 0, then 0 1 1
 Va12 pa12 0 PWL(0 0 {s1} 0 {s1+te} {vdd} {s3} {vdd} {s3+te} 0 {e4} 0 {e4+te} {vdd})
-* WEN: 0 0 0, at s3 to 1, then 1 1 1
-Vwen pwen 0 PWL(0 0 {s3} 0 {s3+te} {vdd})
+* WEN: 1 for the settling read, 0 0 0, at s3 to 1, then 1 1 1
+.param es={t0-tclk+tc}
+Vwen pwen 0 PWL(0 {vdd} {es} {vdd} {es+te} 0 {s3} 0 {s3+te} {vdd})
 * CEN: 0 0 1, at s3 to 0, then 0 0 0
 Vcen pcen 0 PWL(0 0 {e1} 0 {e1+te} {vdd} {s3} {vdd} {s3+te} 0)
 * data bits that are one in A5C3: 1, at s1 to 0, 0 1, toggled to 0, at s3 to 1, then held

@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from nutsa import measure
-from nutsa.post import READ_CYCLES
+from nutsa.post import READ_CYCLES, SETTLING, clock_rises
 from nutsa.waves import read_wrdata
 
 CORNERS = ["typical", "slow", "fast", "sf", "fs"]
@@ -82,7 +82,7 @@ def split_plot(run, out, corner="sf", temperature=85):
     waves = read_wrdata(run / "spec" / "read" / f"{corner}_temp_{temperature}" / "read.dat")
     t = waves.time
     vdd = float(np.median(waves["vdd"]))
-    rises = measure.crossings(t, waves["clk"], vdd / 2, rising=True)
+    rises = clock_rises(waves, vdd, len(READ_CYCLES), SETTLING)
     cycle = READ_CYCLES.index(("read", 15))
     start = rises[cycle]
     window = (t > start - 0.2e-9) & (t < start + 2.6e-9)
@@ -129,7 +129,7 @@ def timing_plot(run, out, corner="typical"):
     waves = read_wrdata(run / "spec" / "read" / corner / "read.dat")
     t = waves.time
     vdd = float(np.median(waves["vdd"]))
-    rises = measure.crossings(t, waves["clk"], vdd / 2, rising=True)
+    rises = clock_rises(waves, vdd, len(READ_CYCLES), SETTLING)
     window = (t > rises[0] - 0.5e-9) & (t < rises[len(READ_CYCLES) - 1] + 0.5e-9)
     time = t[window] * 1e9
     traces = [("CLK", "clk"), ("A0", "a0"), ("CEN", "cen"), ("WEN", "wen"), ("D0", "d0"), ("WL0", "xdut.wl0"),

@@ -21,8 +21,9 @@ ROW = 15
 FIRST = sum(bit % 2 << bit for bit in range(BITS))
 STORED = sum((ROW + bit) % 2 << bit for bit in range(BITS))
 
-# the offset bench's drop of both bitlines below VDD, its resistors and its search
-COMMON_DROP, SEARCH_SPAN, SEARCH_STEPS = 0.08, 0.06, 12
+# the offset bench's drop of both bitlines below VDD, the split of its first decision and its search, as in
+# benches/offset.sp
+COMMON_DROP, HISTORY, SEARCH_SPAN, SEARCH_STEPS = 0.08, 0.1, 0.06, 12
 MISMATCH_SEEDS = range(1, 9)
 # test current into a bitline for its capacitance, and how long
 TEST_CURRENT, TEST_WIDTH = 20e-6, 0.5e-9
@@ -31,8 +32,14 @@ TEST_CURRENT, TEST_WIDTH = 20e-6, 0.5e-9
 # half on, which adds its gate to the bitline. From the operating point they sit near VDD with the pair off.
 PRE_FIRE = (0.1e-9, 0.6e-9)
 LATER = 2.5e-9
-# the sense bench's wordline enable rises here
-OPEN = LATER + 1e-9
+# A read after cycles without one finds the inner nodes crept back toward VDD and decides later, so the sense bench
+# also reads IDLE after its first firing, about 12 ns between firings, as in the transistor read below.
+IDLE = 10.7e-9
+# the sense bench's wordline enable rises OPENS after the precharge's release less 0.5 ns
+OPENS = 1e-9
+OPEN = LATER + OPENS
+# the least time from the wordline's midpoint to SAE that the sense runs take
+SIGNAL_FLOOR = 0.1e-9
 # the smaller split's signal time, as a fraction of the macro's, for the regeneration time constant
 SMALL = 0.25
 # a regeneration time constant this far below zero is taken as zero, and further is a fault of the bench
@@ -275,17 +282,18 @@ def pre_fire(fire=None):
     return f"PWL({points})"
 
 
-def sense_deck(env, separator, name, fire, cut):
+def sense_deck(env, separator, name, fire, cut, later=LATER):
     """A read of row 15 in two columns, one cell holding zero and one holding one, through a wordline driver into
     14 more cells on its wordline, cut at cut. SAE is fired at fire through a copy of the macro's SAE stage (the NAND3, the SAE
     and DCLK inverters) into the load of 16 columns, so that its edge is the macro's."""
     wires = net_capacitance(env["netlist"], [f"WL{ROW}", "SAE"])
     lines = [f"* nutsa model, sense block bench ({name})", *includes(env),
              "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}",
-             f"Vpchb ppchb 0 PWL(0 0 {LATER + 0.5e-9:.4e} 0 {LATER + 0.55e-9:.4e} {{vdd}})",
+             f"Vpchb ppchb 0 PWL(0 0 {later + 0.5e-9:.4e} 0 {later + 0.55e-9:.4e} {{vdd}})",
              "XBPCHB pchb ppchb vbench 0 sg13g2_buf_4",
              "Vlow plow 0 0", "XBWE we plow vbench 0 sg13g2_buf_1", "XBD d plow vbench 0 sg13g2_buf_1",
-             f"Vwlen pwlen 0 PWL(0 0 {OPEN:.4e} 0 {OPEN + EDGE:.4e} {{vdd}} {cut:.4e} {{vdd}} {cut + EDGE:.4e} 0)",
+             f"Vwlen pwlen 0 PWL(0 0 {later + OPENS:.4e} 0 {later + OPENS + EDGE:.4e} {{vdd}} {cut:.4e} {{vdd}} "
+             f"{cut + EDGE:.4e} 0)",
              "XBWLEN wlen pwlen vbench 0 sg13g2_buf_1",
              f"XWD vdd vdd wlen wl{ROW} vdd vdda 0 nutsa_wldrv",
              *[f"XCELL{bit} vdd vdd wl{ROW} vdd 0 nutsa_bitcell" for bit in range(BITS - 2)],
@@ -308,7 +316,8 @@ def sense_deck(env, separator, name, fire, cut):
              *[f"XSA{bit} vdd low sae so{bit}x sob{bit}x vdd 0 nutsa_senseamp" for bit in range(BITS - 2)],
              f"Cwiresae sae 0 {(BITS - 2) * wires['SAE']:.4e}",
              "* DCLK opens the output latch after the first firing",
-             f"Vdclk pdclk 0 PWL(0 0 {OPEN:.4e} 0 {OPEN + EDGE:.4e} {{vdd}})", "XBDCLK dclk pdclk vbench 0 sg13g2_buf_1"]
+             f"Vdclk pdclk 0 PWL(0 0 {later + OPENS:.4e} 0 {later + OPENS + EDGE:.4e} {{vdd}})",
+             "XBDCLK dclk pdclk vbench 0 sg13g2_buf_1"]
     for value in (0, 1):
         lines += [column_instance(ROW, f"XCOL{value}", str(value)),
                   f"XQ{value} so{value} sob{value} dclk q{value} vdd 0 nutsa_outlatch",
@@ -322,7 +331,7 @@ def sense_deck(env, separator, name, fire, cut):
     return "\n".join(lines) + "\n"
 
 
-def sense_figures(waves, env):
+def sense_figures(waves, env, later=LATER):
     """Wordline midpoint and SAE, and for each stored value its split at SAE, decision time and latch delay."""
     t = waves.time
     vdd, vdda = env["vdd"], env["vdda"]
@@ -334,7 +343,8 @@ def sense_figures(waves, env):
             raise BenchError(f"sense bench: {name} does not cross {level:.3f} V after {start * 1e9:.3f} ns")
         return found[0]
 
-    figures = {"wordline": first(f"wl{ROW}", vdda / 2, True), "sae": first("sae", vdd / 2, True, LATER)}
+    figures = {"wordline": first(f"wl{ROW}", vdda / 2, True), "sae": first("sae", vdd / 2, True, later)}
+    figures["gap"] = figures["sae"] - first("sae", vdd / 2, True)
     figures["cut"] = first(f"wl{ROW}", vdda / 2, False, figures["wordline"])
     for value in (0, 1):
         # a zero pulls BL down, so SO falls and Q falls; a one the other way
@@ -345,7 +355,7 @@ def sense_figures(waves, env):
             raise BenchError(f"sense bench: the amplifier did not read the {value} that its cell holds")
         output = first(f"q{value}", vdd / 2, bool(value), decision)
         figures |= {
-            f"split{value}": measure.bitline_split(t, waves[f"bl{value}"], waves[f"blb{value}"], waves["sae"], LATER,
+            f"split{value}": measure.bitline_split(t, waves[f"bl{value}"], waves[f"blb{value}"], waves["sae"], later,
                                                    t[-1], vdd),
             f"decide{value}": decision - figures["sae"],
             f"latch{value}": output - decision,
@@ -371,14 +381,20 @@ def offset_deck(env, header, name):
     low, high = -SEARCH_SPAN, SEARCH_SPAN
     lines = [f"* nutsa model, sense offset ({name})", *includes(env, header=header),
              "Vvdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", ".param dv=0",
-             f"Vbl pbl 0 {{vdd - {COMMON_DROP} + dv/2}}", f"Vblb pblb 0 {{vdd - {COMMON_DROP} - dv/2}}",
+             "* first a decision on a split of the other sign, as in a read stream, then the searched one",
+             f".param dh={-HISTORY}",
+             f"Vbl pbl 0 PWL(0 {{vdd - {COMMON_DROP} + dh/2}} 1n {{vdd - {COMMON_DROP} + dh/2}} "
+             f"1.1n {{vdd - {COMMON_DROP} + dv/2}})",
+             f"Vblb pblb 0 PWL(0 {{vdd - {COMMON_DROP} - dh/2}} 1n {{vdd - {COMMON_DROP} - dh/2}} "
+             f"1.1n {{vdd - {COMMON_DROP} - dv/2}})",
              "Rbl pbl bl 2k", "Rblb pblb blb 2k",
-             "Vpchb ppchb 0 {vdd}", "Vlow plow 0 0", "Vsae psae 0 PWL(0 0 1n 0 1.05n {vdd})",
+             "Vpchb ppchb 0 {vdd}", "Vlow plow 0 0",
+             "Vsae psae 0 PWL(0 0 0.2n 0 0.25n {vdd} 0.7n {vdd} 0.75n 0 3.7n 0 3.75n {vdd})",
              "XBPCHB pchb ppchb vbench 0 sg13g2_buf_4", "XBWE we plow vbench 0 sg13g2_buf_1",
              "XBD d plow vbench 0 sg13g2_buf_1", "XBSAE sae psae vbench 0 sg13g2_buf_8",
              column_instance(), "XLOAD so sob 0 q vdd 0 nutsa_outlatch",
              ".control", f"let low = {low}", f"let high = {high}", "let step = 0", f"while step < {SEARCH_STEPS}",
-             "  let middle = (low + high) / 2", "  alterparam dv = $&middle", "  reset", "  tran 10p 2n",
+             "  let middle = (low + high) / 2", "  alterparam dv = $&middle", "  reset", "  tran 10p 4.7n",
              "  let last = length(time) - 1",
              "  if v(so)[last] > v(sob)[last]", "    let high = middle", "  else", "    let low = middle", "  end",
              "  let step = step + 1", "end", "let offset_mv = (low + high) / 2 * 1000", "print offset_mv", ".endc", ".end"]
@@ -407,12 +423,14 @@ def offset_of(output, name):
     return value
 
 
-# the transistor read: the whole macro reads word 0 and then word 15, every Q bit moving in the second. The first read
-# leaves the sense amplifiers' inner nodes where a read stream leaves them; after the decks' uic start they sit
-# pumped above VDD, which slowed the first decision by about 60 ps at typical.
+# the transistor read: the whole macro reads word 0, is deselected for two cycles, and reads word 15, every Q bit
+# moving. The first read takes the sense amplifiers' inner nodes from where the decks' uic start pumps them, above
+# VDD, and the gap lets them creep back toward VDD as in operation, where a read after cycles without one is the
+# slowest.
 
 
 def read_deck(env, separator):
+    """Reads word 0, two deselected cycles, and reads word 15."""
     period = env["period"]
     state = initial_state("read", separator) + (ROOT / "benches" / "ic" / "sense.ic").read_text().splitlines()
     outputs = " ".join(f"q{bit}" for bit in range(BITS))
@@ -421,15 +439,16 @@ def read_deck(env, separator):
              "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}",
              f"Vclk pclk 0 PULSE(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {period / 2 - EDGE:.4e} {period:.4e})",
              "XBCLK clk pclk vbench 0 sg13g2_buf_4",
-             f"Vaddr paddr 0 {pwl([0, 1], period)}", "Vhigh phigh 0 {vdd}", "Vlow plow 0 0",
-             "XBA addr paddr vbench 0 sg13g2_buf_1", "XBCEN cen plow vbench 0 sg13g2_buf_1",
+             f"Vaddr paddr 0 {pwl([0, 0, 0, 1], period)}", f"Vcen pcen 0 {pwl([0, 1, 1, 0], period)}",
+             "Vhigh phigh 0 {vdd}", "Vlow plow 0 0",
+             "XBA addr paddr vbench 0 sg13g2_buf_1", "XBCEN cen pcen vbench 0 sg13g2_buf_1",
              "XBWEN wen phigh vbench 0 sg13g2_buf_1", "XBD data plow vbench 0 sg13g2_buf_1",
              f"XDUT clk addr addr addr addr cen wen {' '.join('data' for _ in range(BITS))} {outputs} vdd vdda 0 nutsa_macro",
              *[f"XLQ{bit} nq{bit} q{bit} vbench 0 sg13g2_inv_1" for bit in range(BITS)],
              ".save v(clk) v(xdut.sae) v(xdut.bl0) v(xdut.blb0) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
              "* uic: Newton finds no operating point for the whole macro at sf and -40 C",
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-             f"tran 20p {FIRST_EDGE + 2 * period + 0.1e-9:.4e} uic", "wrdata read.dat all", ".endc", ".end"]
+             f"tran 20p {FIRST_EDGE + 4 * period + 0.1e-9:.4e} uic", "wrdata read.dat all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -437,15 +456,13 @@ def read_figures(waves, env):
     t = waves.time
     vdd = env["vdd"]
     rises = measure.crossings(t, waves["clk"], vdd / 2, rising=True)
-    if len(rises) < 3:
-        raise BenchError("transistor read: the clock did not rise three times")
+    if len(rises) < 5:
+        raise BenchError("transistor read: the clock did not rise five times")
     q = [waves[f"q{bit}"] for bit in range(BITS)]
     _, wrong = measure.read_q(t, q, word_bits(FIRST), rises[0], rises[1], vdd)
-    access, wrong_second = measure.read_q(t, q, word_bits(STORED), rises[1], rises[2], vdd)
-    if wrong or wrong_second:
-        raise BenchError(f"transistor read: {wrong} and {wrong_second} wrong Q bits")
-    split = measure.bitline_split(t, waves["xdut.bl0"], waves["xdut.blb0"], waves["xdut.sae"], rises[1], rises[2], vdd)
-    return {"access": access, "split": split}
+    access, wrong_second = measure.read_q(t, q, word_bits(STORED), rises[3], rises[4], vdd)
+    split = measure.bitline_split(t, waves["xdut.bl0"], waves["xdut.blb0"], waves["xdut.sae"], rises[3], rises[4], vdd)
+    return {"access": access, "split": split, "wrong": wrong + wrong_second}
 
 
 # the model in Icarus
@@ -473,9 +490,12 @@ def run_model(folder, arguments):
     if ran.returncode:
         raise BenchError(f"vvp failed (exit {ran.returncode})")
     found = dict(re.findall(r"^(\w+) = ([-+0-9.eE]+)$", ran.stdout, flags=re.M))
-    for name in ("access_ns", "split_mv", "violations"):
+    for name in ("split_mv", "violations"):
         if name not in found:
             raise BenchError(f"the model's bench printed no {name}")
+    # a model that never reads the word prints its error in place of an access time
+    if "access_ns" not in found and "error: Q never read" not in ran.stdout:
+        raise BenchError("the model's bench printed no access_ns")
     return {name: float(value) for name, value in found.items()}
 
 
@@ -496,7 +516,9 @@ def measure_parameters(folder, env):
 
     # then SAE where the macro fires it, with the macro's wordline enable window, which starts the wordline's fall
     # before SAE, so the cell current falls off before the split is sensed
-    signal = control["t_clk_sae"] - control["t_clk_wl"]
+    # an SAE at or before its wordline leaves nothing to decide on, so the sense runs keep a floor and the model
+    # itself shows that read failing
+    signal = max(control["t_clk_sae"] - control["t_clk_wl"], SIGNAL_FLOOR)
     full = sense_figures(read_wrdata_after(folder, "sense_full", sense_deck(
         env, separator, "sense_full", probe_figures["wordline"] + signal - driver, OPEN + control["t_wlen"])), env)
 
@@ -514,6 +536,11 @@ def measure_parameters(folder, env):
     if window <= 0:
         raise BenchError("sense bench: SAE fired before the cell current's start")
     current = bitline["c_bl"] * full["split"] / window
+
+    # the same read after a long gap without one
+    idle = sense_figures(read_wrdata_after(folder, "sense_idle", sense_deck(
+        env, separator, "sense_idle", probe_figures["wordline"] - OPEN + IDLE + OPENS + signal - driver,
+        IDLE + OPENS + control["t_wlen"], IDLE)), env, IDLE)
 
     slower = [small[f"decide{value}"] - full[f"decide{value}"] for value in (0, 1)]
     tau = max(slower) / math.log(full["split"] / small["split"])
@@ -536,6 +563,10 @@ def measure_parameters(folder, env):
         "t_clk_cutw": control["t_clk_cutw"],
         "t_decide0": full["decide0"],
         "t_decide1": full["decide1"],
+        "t_decide_idle0": idle["decide0"],
+        "t_decide_idle1": idle["decide1"],
+        "gap_stream": full["gap"],
+        "gap_idle": idle["gap"],
         "split_ref": full["split"],
         # at these splits the decision is set by SAE's edge, and a few tenths of a picosecond either way is noise
         "tau": max(tau, 0.0),
@@ -574,6 +605,14 @@ def main():
         model = run_model(folder, arguments)
     except (BenchError, WaveError) as error:
         print(f"error: {error}")
+        return 1
+
+    # a read that fails in the model or in the transistors has no access time to compare
+    if "access_ns" not in model or transistor["wrong"]:
+        reading = "no word" if "access_ns" not in model else f"in {model['access_ns']:.3f} ns"
+        print(f"error: the model read {reading} with {model['split_mv']:.1f} mV at SAE "
+              f"(CLK to SAE {parameters['t_clk_sae'] * 1e9:.3f} ns, to the wordline {parameters['t_clk_wl'] * 1e9:.3f} ns), "
+              f"and the transistors read {transistor['wrong']} wrong Q bits with {transistor['split'] * 1e3:.1f} mV")
         return 1
 
     access = transistor["access"] * 1e9

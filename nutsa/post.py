@@ -31,11 +31,16 @@ def rails(waves):
     return float(np.median(vector(waves, "vdd"))), float(np.median(vector(waves, "vdda")))
 
 
-def clock_rises(waves, vdd, cycles):
+# the read bench's first edge is a settling read, before the cycles of READ_CYCLES
+SETTLING = 1
+
+
+def clock_rises(waves, vdd, cycles, settling=0):
+    """The clock's rising edges from the first of cycles, after settling edges that take no figure."""
     rises = measure.crossings(waves.time, vector(waves, "clk"), vdd / 2, rising=True)
-    if len(rises) < cycles + 1:
-        raise WaveError(f"the clock rose {len(rises)} times, {cycles + 1} are needed")
-    return rises
+    if len(rises) < settling + cycles + 1:
+        raise WaveError(f"the clock rose {len(rises)} times, {settling + cycles + 1} are needed")
+    return rises[settling:]
 
 
 def pulses(waves, names, level, start, end):
@@ -186,7 +191,7 @@ def energy_windows(waves, rises, vdd, vdda):
 def read_bench(waves):
     t = waves.time
     vdd, vdda = rails(waves)
-    rises = clock_rises(waves, vdd, len(READ_CYCLES))
+    rises = clock_rises(waves, vdd, len(READ_CYCLES), SETTLING)
     q = [vector(waves, f"q{bit}") for bit in range(BITS)]
     sae = vector(waves, "xdut.sae")
     stored = {word: word_bits(READ_WORD if word == 0 else ~READ_WORD & 0xFFFF) for word in (0, 15)}

@@ -21,8 +21,12 @@ module nutsa_model (
   real t_clk_dclk = 1.25;    // CLK to DCLK at half VDD (ns)
   real t_clk_cut = 1.30;     // CLK to the read wordline's fall (ns)
   real t_clk_cutw = 1.60;    // CLK to the write wordline's fall (ns)
-  real t_decide0 = 0.18;     // SAE to decision at split_ref, reading a zero (ns)
+  real t_decide0 = 0.18;     // SAE to decision at split_ref, reading a zero, SAE gap_stream after the last (ns)
   real t_decide1 = 0.18;     // and reading a one (ns)
+  real t_decide_idle0 = 0.22;  // the same, SAE gap_idle after the last, with the inner nodes back near VDD (ns)
+  real t_decide_idle1 = 0.22;
+  real gap_stream = 3.8;     // time between the two firings of those decisions (ns)
+  real gap_idle = 12.0;
   real split_ref = 350.0;    // split of those decisions (mV)
   real tau = 0.01;           // regeneration time constant (ns)
   real t_latch0 = 0.30;      // decision to Q falling through half VDD (ns)
@@ -43,7 +47,7 @@ module nutsa_model (
   real split_mv = 0.0;
   real access_ns = 0.0;
 
-  real rise_time = -1.0e9, fall_time = -1.0e9;
+  real rise_time = -1.0e9, fall_time = -1.0e9, last_sae = -1.0e9;
   real a_time = -1.0e9, cen_time = -1.0e9, wen_time = -1.0e9, d_time = -1.0e9;
   logic a_held, cen_held, wen_held, d_held;
 
@@ -58,6 +62,10 @@ module nutsa_model (
     void'($value$plusargs("t_clk_cutw=%f", t_clk_cutw));
     void'($value$plusargs("t_decide0=%f", t_decide0));
     void'($value$plusargs("t_decide1=%f", t_decide1));
+    void'($value$plusargs("t_decide_idle0=%f", t_decide_idle0));
+    void'($value$plusargs("t_decide_idle1=%f", t_decide_idle1));
+    void'($value$plusargs("gap_stream=%f", gap_stream));
+    void'($value$plusargs("gap_idle=%f", gap_idle));
     void'($value$plusargs("split_ref=%f", split_ref));
     void'($value$plusargs("tau=%f", tau));
     void'($value$plusargs("t_latch0=%f", t_latch0));
@@ -90,9 +98,14 @@ module nutsa_model (
     return signal > 0.0 ? 1000.0 * i_cell / c_bl * signal : 0.0;
   endfunction
 
-  // a strong-arm latch regenerates from its net input, so the decision slows as ln(1/input)
-  function automatic real decision(logic value, real input_mv);
-    return (value ? t_decide1 : t_decide0) + tau * $ln(split_ref / input_mv);
+  // a strong-arm latch regenerates from its net input, so the decision slows as ln(1/input); between firings its
+  // inner nodes creep from a threshold below VDD back toward VDD, and it decides later the longer the gap
+  function automatic real decision(logic value, real input_mv, real gap);
+    real stream = value ? t_decide1 : t_decide0;
+    real idle = value ? t_decide_idle1 : t_decide_idle0;
+    real share = (gap - gap_stream) / (gap_idle - gap_stream);
+    share = share < 0.0 ? 0.0 : share > 1.0 ? 1.0 : share;
+    return stream + share * (idle - stream) + tau * $ln(split_ref / input_mv);
   endfunction
 
   task automatic broken(string rule);
@@ -152,7 +165,7 @@ module nutsa_model (
     real split = split_at_sae();
     real ready [0:BITS-1];
     real output_time [0:BITS-1];
-    real input_mv, elapsed, next;
+    real input_mv, elapsed, next, gap;
     logic late;
 
     if (!restored) begin
@@ -162,6 +175,8 @@ module nutsa_model (
 
     // each column decides on its split less its own offset, which helps or opposes the data, and its output latch
     // opens on DCLK
+    gap = start + t_clk_sae - last_sae;
+    last_sae = start + t_clk_sae;
     split_mv = split;
     access_ns = 0.0;
     for (int column = 0; column < BITS; column++) begin
@@ -169,7 +184,7 @@ module nutsa_model (
       ready[column] = t_clk_sae;
       if (!$isunknown(value[column])) begin
         if (input_mv <= 0.0) resolved[column] = 1'b0;
-        else ready[column] = t_clk_sae + decision(value[column], input_mv);
+        else ready[column] = t_clk_sae + decision(value[column], input_mv, gap);
       end
       if (ready[column] < t_clk_dclk) ready[column] = t_clk_dclk;
       output_time[column] = ready[column] + (value[column] === 1'b1 ? t_latch1 : t_latch0);

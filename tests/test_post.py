@@ -254,3 +254,20 @@ def test_split_that_never_reaches_120_mv_fails():
     columns["xdut.bl0"] = np.full(T_BENCH.size, VDD - 0.05)
     with pytest.raises(WaveError, match="no edge"):
         post.access_steps(bench(columns), start, 15, VDD, VDDA)
+
+
+def clock(times):
+    edges = np.zeros_like(T)
+    for rise in times:
+        edges = np.maximum(edges, np.where((T >= rise) & (T < rise + 2e-9), VDD, 0.0))
+    return Waves(["time", "clk"], np.column_stack([T, edges]))
+
+
+def test_settling_edges_are_dropped_from_the_front():
+    rises = post.clock_rises(clock(RISES), VDD, 3, settling=1)
+    assert rises == pytest.approx(RISES[1:], abs=1e-12)
+
+
+def test_too_few_edges_after_settling_fail():
+    with pytest.raises(WaveError, match="rose 5 times, 6 are needed"):
+        post.clock_rises(clock(RISES), VDD, 4, settling=1)

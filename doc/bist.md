@@ -52,11 +52,13 @@ together with the final pass and fail.
 ## Bench
 
 The testbench tests/bist/nutsa_bist_tb.sv runs nutsa_bist around the real-number model rtl/nutsa_model.sv in Icarus
-Verilog 13. Every BIST output reaches the model through a 0.5 ns transport delay, well inside the macro's 0.10 ns
-setup and 0.15 ns hold. The model's clock starts one cycle into reset, because the BIST's outputs are unknown until
-its first edge under reset. `python3 -m nutsa.bist [folder]` compiles the bench once and runs each case below with
-its plusargs, and `make bist` does the same in build/bist. The model's violations are added to the failures of
-every case.
+Verilog 13. Every BIST output reaches the model through a 0.5 ns transport delay, after the macro's 0.15 ns hold and
+well before the period less its 0.10 ns setup, which the flow's output delays guarantee. The model's clock starts
+one cycle into reset, because the BIST's outputs are unknown until its first edge under reset. The bench `bist`
+(`python3 -m nutsa.bist`, run by signoff at typical) first simulates the model's block benches at the typical corner
+(nutsa/model.py), then compiles the testbench once and runs each case below with the model's parameters and the
+case's own plusargs. `make bist` runs the same through `signoff sim` in build/bist. The model's violations are added
+to the failures of every case.
 
 | Case | Checks |
 |---|---|
@@ -70,9 +72,9 @@ every case.
 
 ## Results
 
-`signoff sim signoff/nutsa.toml bist --corner typical` of 2026-12-25, on the model at its typical defaults (no
-corner parameters are passed yet), gave the figures below. Logic simulation has no process corner, so the rows are
-judged at typical alone.
+`signoff sim signoff/nutsa.toml bist --corner typical` of 2026-12-25, on the model with the parameters of its block
+benches at typical (extracted column), gave the figures below. Logic simulation has no process corner, so the rows
+are judged at typical alone.
 
 | Figure | Value |
 |---|---|
@@ -89,3 +91,27 @@ two flip-flops each.
 
 The planted fault tests/faults/bist_counter_14.patch ends the address counter at word 14. Applied to a copy, the
 same command gave failures = 10 with 210 enabled cycles and 15 words tested.
+
+## Flow
+
+nutsa/flow.py (the bench `flow`, and `make flow` in build/flow) takes rtl/nutsa_bist.sv through the kit's stock
+OpenROAD flow for ihp-sg13g2 (flow/config.mk) from synthesis to the finished GDS, and then times the routed design
+in an OpenROAD session of its own for each library corner (flow/sta.tcl): one Liberty corner loaded, the parasitics
+extracted from the routed design, and the SDC flow/nutsa_bist.sdc with its 5 % derate on cell and wire delays.
+
+| Constraint | Value |
+|---|---|
+| clock on clk | 4.0 ns |
+| a, cen, wen, d (the macro's setup and hold) | output delay -max 0.10 ns, -min -0.15 ns |
+| q (the macro's access time limit and its fastest access) | input delay -max 3.0 ns, -min 1.0 ns |
+| rst_n | input delay -max 1.0 ns, -min 0.2 ns |
+| done, pass, fail, fail_address | output delay -max 1.0 ns, -min 0 ns |
+| inputs and outputs | driven by sg13g2_buf_4, loaded by 10 fF |
+| derate | 0.95 early, 1.05 late |
+
+The flow repairs both corners at once (CORNERS = slow fast, with 0.05 ns of setup and hold margin). The clock tree
+has at most 8 sinks a buffer and a buffer every 50 um, because every Liberty pin of the kit carries a fanout limit of
+8. Only the outputs get port buffers: q arrives 1.0 ns before the next edge at the slow corner and feeds a 16-bit
+compare, and an input buffer took 0.13 ns of that. The script fails if any endpoint is unconstrained, any net lacks
+parasitics or any count can't be read. flow.violations adds the router's DRC count, the antenna violations, and the
+slew, capacitance and fanout violations at both corners.

@@ -42,68 +42,42 @@ recorded below but is no breach of the specification.
 
 ## Rows of the project's own
 
-Every figure on this page comes from the circuits of commit d1656e4, before the sense timing was repaired and
-before the column was drawn. The three crossing rows, with the rows offset_fast and standby_boost that these runs
-led to, are judged on the present design by every CI run, and the README gives their figures. The table of
-`make crossings` has not been run again on the present design.
+The three crossing rows in signoff/nutsa.toml (snm_crossing, read_crossing_boost, read_crossing_write), with the rows
+offset_fast and standby_boost that the first crossing runs led to, are judged on the present design by every CI run,
+and the README and the datasheet give their figures.
 
-The three crossing rows in signoff/nutsa.toml were run once at each of their points by `signoff sim
-signoff/nutsa.toml BENCH --corner CORNER --at temp=T --at vdd=V --at vdda=VA` on 2026-12-25, with the circuits and
-benches of commit d1656e4, from the schematic.
+## Run of 2026-12-25 on the drawn column
 
-| Row | Corner | Temperature | VDD/VDDA (V) | Figure | Limit |
-|---|---|---|---|---|---|
-| snm_crossing | fast | -40 C | 1.14/1.40 | 149.4 mV | at least 20 mV |
-| snm_crossing | fast | 85 C | 1.14/1.40 | 127.4 mV | at least 20 mV |
-| snm_crossing | fs | -40 C | 1.14/1.40 | 144.1 mV | at least 20 mV |
-| snm_crossing | fs | 85 C | 1.14/1.40 | 123.7 mV | at least 20 mV |
-| read_crossing_boost | fast | 85 C | 1.14/1.40 | 0 errors | 0 |
-| read_crossing_boost | fs | 85 C | 1.14/1.40 | 0 errors | 0 |
-| read_crossing_write | sf | -40 C | 1.26/1.38 | 0 errors | 0 |
+`make crossings` was run on commit 0f3b9f9 (started 11:49 UTC), whose circuits are those of the release: the sense
+timing from the dummy wordline, the drawn column extracted in all 16 positions of the macro, and the standby deck
+started from its operating point. The offset bench of that commit still started each decision from the operating
+point; the later deck fires the amplifier once before the searched decision, as a read stream leaves it, and gave
+6.91 mV at the fast corner against 6.75 mV from the operating point. The noise margin, write margin and setup
+benches hold no column and are schematic figures; the rest come from the extracted column.
 
-The noise margin is the mean minus 3 sigma of 40 samples. The read errors count wrong Q bits, cells changed between
-the two reads of a word and misfires in the deselected cycle.
+| Bench | Figure | Limit | slow_cold | fast_hot_low | fs_hot_low | ff_wcs | fs_wcs | ss_bcs |
+|---|---|---|---|---|---|---|---|---|
+| setup | setup time (ns) | at most 0.10 | 0.033 | 0.006 | 0.026 | -0.001 | 0.015 | 0.033 |
+| setup | hold time (ns) | at most 0.15 | 0.099 | 0.065 | 0.073 | 0.058 | 0.056 | 0.099 |
+| read | access time (ns) | at most 3.0 | 1.97 | 1.39 | 1.72 | 1.19 | 1.30 | 1.97 |
+| read | bitline split at SAE (mV) | at least 50 | 280 | 289 | 339 | 250 | 316 | 277 |
+| read | errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| read | energy (pJ) | at most 3.0 at typical | 2.53 | 2.82 | 2.71 | 3.46 | 3.17 | 2.52 |
+| standby | standby current (uA) | at most 5 | 0.011 | 1.26 | 0.29 | 1.36 | 0.025 | 0.011 |
+| offset | offset sigma (mV) | at most 8 | 4.48 | 6.66 | 6.82 | 6.75 | 4.93 | 4.48 |
+| weakwrite | weak-cell errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| snm | noise margin, mean minus 3 sigma (mV) | at least 20 | 197.5 | 127.4 | 123.7 | 182.5 | 211.8 | 197.5 |
+| wm | write margin, mean minus 3 sigma (mV) | at least 0 | 494.0 | 475.2 | 507.0 | 450.4 | 524.1 | 494.0 |
 
-## Run of 2026-12-25
+Every row was met at every crossing but the energy row, which the specification states at typical and 27 C. Its
+figure rises with VDD and with the heavier wires of the wcs cap corner, to 3.46 pJ at ff_wcs and 3.17 pJ at fs_wcs,
+both at 1.26 V, and the two read runs there exited non-zero for it. The sense timing repair took the offset sigma
+at ff_wcs from 8.05 mV (the earlier run below, schematic, with the inner-node resets) to 6.75 mV, and the split at SAE
+from 494 to 939 mV down to 250 to 339 mV. The standby current at the fast crossings is that of the operating point,
+1.26 and 1.36 uA.
 
-| Run | Command | Started (UTC) | Commit |
-|---|---|---|---|
-| A | `make crossings` | 2026-12-25 06:54 | 2dbfd10 |
-| B | `python3 crossings/run.py offset` | 2026-12-25 07:23 | 4fb0153 |
+## Earlier run
 
-Run A found every offset run refused for its `--at vdda`, and run B repeated the offset bench alone after
-crossings/run.py stopped giving it. The circuits and benches are the same in both commits, and the tree of run B
-held uncommitted edits to README.md and doc/design_review.rst only. Every figure comes from the schematic, with
-estimated bitline and wordline wire loads.
-
-| Bench | Figure | Limit | slow_cold | fast_hot_low | fs_hot_low | ff_wcs | fs_wcs | ss_bcs | Run |
-|---|---|---|---|---|---|---|---|---|---|
-| setup | setup time (ns) | at most 0.10 | 0.033 | 0.010 | 0.026 | -0.001 | 0.015 | 0.033 | A |
-| setup | hold time (ns) | at most 0.15 | 0.099 | 0.065 | 0.078 | 0.058 | 0.061 | 0.099 | A |
-| read | access time (ns) | at most 3.0 | 1.91 | 1.55 | 1.84 | 1.36 | 1.31 | 1.92 | A |
-| read | bitline split at SAE (mV) | at least 50 | 494 | 911 | 939 | 865 | 721 | 544 | A |
-| read | errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | A |
-| read | energy (pJ) | at most 3.0 at typical | 2.49 | 2.74 | 2.62 | 3.45 | 3.16 | 2.43 | A |
-| standby | standby current (uA) | at most 5 | 0.036 | 1.30 | 0.33 | 1.40 | 0.049 | 0.036 | A |
-| offset | offset sigma (mV) | at most 8 | 4.70 | 7.47 | 7.13 | 8.05 | 5.78 | 4.72 | B |
-| weakwrite | weak-cell errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 | A |
-| snm | noise margin, mean minus 3 sigma (mV) | at least 20 | 197.5 | 127.4 | 123.7 | 182.5 | 211.8 | 197.5 | A |
-| wm | write margin, mean minus 3 sigma (mV) | at least 0 | 494.0 | 475.2 | 507.0 | 450.4 | 524.1 | 494.0 | A |
-
-Every row was met at every crossing but two. The offset sigma was 8.05 mV at ff_wcs, above the 8 mV of the
-offset row. The sign-off judges that row at typical only, where its 40 samples gave 6.24 mV in the CI run of
-2026-12-25. A run of the same bench at the fast corner itself (`signoff sim signoff/nutsa.toml offset -j 2 --corner
-fast`, 2026-12-25, commit e3c5194, schematic) gave 8.05 mV as well, so the miss comes with ff devices at 1.26 V and
-85 C and not with the wire loads. It is lower at the lower VDD, 7.47 mV at fast_hot_low. This case is not mended
-yet and stands as a miss.
-
-The other miss is the energy row, which the specification states at typical and 27 C. Its figure rises with VDD
-and was 3.45 pJ at ff_wcs and 3.16 pJ at fs_wcs, both at 1.26 V.
-
-The read bench applies the published setup and hold at the pins through a clock buffer allowance taken at
-typical, so at the crossings it gave up to 0.107 ns of setup (slow_cold) and 0.153 ns of hold (fs_wcs). The setup
-bench needs no more than 0.033 ns and 0.099 ns at the same crossings, so the reads did not depend on the extra
-time. The wordline fell through half VDDA 1.75 ns after the CLK edge at slow_cold and ss_bcs, well before CLK
-falls. At fs_wcs, with the earliest sense enable (0.87 ns after the edge), the split at SAE was still 721 mV.
-At slow_cold and ss_bcs the setup bench's bisection ends on the same steps, so their setup and hold are equal,
-while their wordline delays differ by 2 ps.
+The first crossing runs (commits 2dbfd10 and 4fb0153, schematic with estimated wire loads, before the sense timing
+was repaired) found the offset sigma at 8.05 mV at ff_wcs and the split at SAE between 494 and 939 mV. They led to
+the offset_fast and standby_boost rows and to the sense timing repair (design review, L1 and C1).
