@@ -26,19 +26,22 @@ class RecordError(RuntimeError):
 
 
 def corners():
+    """Each corner's name and own temperature."""
     limits = tomllib.loads((ROOT / "signoff" / "nutsa.limits.toml").read_text())
-    return [corner["name"] for corner in limits["corner"]]
+    return [(corner["name"], corner["temp"]) for corner in limits["corner"]]
 
 
-def parameters(corner):
-    """Runs the model bench at corner and returns its plusargs."""
+def parameters(corner, temperature):
+    """Runs the model bench at the corner's own temperature alone and returns its plusargs."""
     out = OUT / f"model_{corner}"
-    line = ["signoff", "sim", "signoff/nutsa.toml", "model", "-j", "1", "--corner", corner, "--out", str(out)]
+    line = ["signoff", "sim", "signoff/nutsa.toml", "model", "-j", "1", "--corner", corner,
+            "--at", f"temp={temperature:g}", "--out", str(out)]
     with open(OUT / f"model_{corner}.log", "w") as log:
         code = subprocess.run(line, cwd=ROOT, stdout=log, stderr=subprocess.STDOUT).returncode
-    found = out / "spec" / "model" / corner / "model.args"
-    if code or not found.exists():
+    found = sorted((out / "spec" / "model").glob(f"{corner}*/model.args"))
+    if code or len(found) != 1:
         raise RecordError(f"the model bench failed at {corner} (exit {code}), see {OUT / f'model_{corner}.log'}")
+    found = found[0]
     text = (OUT / f"model_{corner}.log").read_text()
     error = re.search(r"error_pct=([-+0-9.eE]+)", text)
     arguments = dict(line[1:].split("=", 1) for line in found.read_text().split())
@@ -68,8 +71,8 @@ def traffic(corner, arguments):
     return {name: int(value) for name, value in (field.split("=") for field in found[0].split())}
 
 
-def record(corner):
-    arguments, error = parameters(corner)
+def record(corner, temperature):
+    arguments, error = parameters(corner, temperature)
     return corner, arguments, error, march(corner, arguments), traffic(corner, arguments)
 
 
@@ -78,7 +81,7 @@ def main():
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     started = datetime.now(timezone.utc).strftime("%Y-%m-%d")
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        jobs = [pool.submit(record, corner) for corner in corners()]
+        jobs = [pool.submit(record, corner, temperature) for corner, temperature in corners()]
     rows, failed = [], []
     for job in jobs:
         try:
