@@ -115,17 +115,26 @@ The column is 4.30 by 65.15 um, 280.14 um2 (column.area_um2 of the same CI run, 
 
 ## Building and testing
 
-`make` netlists the leaf schematics and runs the read bench at typical, and `make kickback` runs the kickback bench at
-typical. `make bist` runs the BIST's testbench in Icarus around the model. `make test` runs the measurement code's
-pytest cases and then `signoff run` on each configuration in signoff/. `make crossings`, which CI does not run, runs
-each block's shortest bench at the crossings of the supply, temperature and corner ranges and writes
-build/crossings/summary.md. The last run is kept in doc/crossings.md. `.ci/run` installs what the tests import, prints
-the open items of signoff/pending and calls `make test`.
+`make` netlists the leaf schematics, draws the column and runs the read bench at typical. `make test` runs the pytest
+cases of the measurement code and of the model's rules, and then `signoff run` on each configuration in signoff/;
+`.ci/run` installs what the tests import, prints the open items of signoff/pending and calls `make test`. These
+targets run one bench or record outside CI:
 
-The project needs these tools on the machine: ngspice, xschem, Icarus Verilog 13, Python 3 with numpy, and `signoff`,
-the sign-off command that judges every row of the specification over its corners and mismatch samples. The last line
-of a signoff run is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an item
-of signoff/pending.
+| Target | Runs |
+|---|---|
+| `make kickback` | the sense pair's kickback bench at typical |
+| `make bist` | the BIST's testbench around the model, on the model's block benches at typical |
+| `make flow` | the BIST through the kit's OpenROAD flow, in build/flow |
+| `make records` | March C- and random traffic on the model at each corner's parameters, written to doc/records.md |
+| `make crossings` | each block's shortest bench at the crossings of the supply, temperature and corner ranges (doc/crossings.md) |
+
+`python3 doc/plots.py RUN` writes the datasheet's plots from the folder of a sign-off run (build/signoff/nutsa after
+`make test`); it imports matplotlib, which CI does not install.
+
+The project needs these tools on the machine: ngspice, xschem, Magic, Icarus Verilog 13, Yosys, the kit's
+OpenROAD-flow-scripts in $FLOW_HOME, Python 3 with numpy, and `signoff`, the sign-off command that judges every row
+of the specification over its corners and mismatch samples. The last line of a signoff run is its verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is an item of signoff/pending.
 
 | Path | Contents |
 |---|---|
@@ -133,9 +142,10 @@ of signoff/pending.
 | spice/ | the column, the row decoder, the wordline stub and the macro, hand-written SPICE above the leaves |
 | layout/ | the column drawn in Magic Tcl from the kit's device generators; `make layout` writes build/layout/ |
 | benches/ | ngspice decks, and benches/ic.py with the initial states it types out into benches/ic/ |
-| nutsa/ | measurement in Python and numpy, the post scripts and the pattern bench |
+| nutsa/ | measurement in Python and numpy, the post scripts, and the pattern, model, BIST, flow and records benches |
 | rtl/ | the BIST and the real-number model of the macro, in SystemVerilog |
-| tests/ | pytest cases of the measurement code with their inputs in tests/cases/, the BIST's testbench in tests/bist/, and the planted faults in tests/faults/ |
+| flow/ | the BIST's OpenROAD configuration, its SDC and the timing script of the flow bench |
+| tests/ | pytest cases of the measurement code and of the model's rules, their inputs in tests/cases/, the BIST's testbench in tests/bist/, the model's rule and traffic benches in tests/model/, and the planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the specification's limits and the open items |
 | crossings/ | the configuration with the mixed process and cap corners, and the script of `make crossings` |
-| doc/ | error budget, design review, notes on design failures, the drawn column (column.md) and the BIST (bist.md) |
+| doc/ | datasheet, error budget, design review, notes on design failures, the drawn column, the BIST and its flow, records and crossings, and the plot script with its plots |

@@ -164,6 +164,12 @@ read of the whole macro at the same corner.
 The regeneration constant tau measured zero within a picosecond between the full split and a quarter of it: the
 decision is set by SAE's edge at these splits. Long records on the model (`make records`) are in doc/records.md.
 
+The model follows the circuit's faults through its parameters. With the planted fault sae_early_tap (SAE taken from
+the uncut window start) applied to a copy, the model bench at typical (`signoff sim signoff/nutsa.toml model --corner
+typical`, 2026-12-25, extracted column) measured CLK to SAE at 0.781 ns against 0.961 ns, before the wordline's
+midpoint at 0.792 ns, and the model read no word, with no split at SAE. The transistors still read the word with
+0.6 mV at SAE, because their wordline stays on while the amplifier decides, and the split row catches the fault.
+
 ## BIST
 
 rtl/nutsa_bist.sv runs March C- and the checkerboard pair over the macro's pins and reports pass, fail and the
