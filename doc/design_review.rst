@@ -38,7 +38,7 @@ requirement was eased.
      - high
      - Input devices of 2 um2 at L of 0.5 um, latch NMOS of 1 um2 and latch PMOS of 0.5 um2, with the offset
        budget as a root sum of squares.
-     - offset row, 40 samples at typical: 6.24 mV in the CI run of 2026-12-25 (schematic).
+     - offset row, 40 samples at typical: 5.91 mV on the extracted column in the CI run of d6158cc.
    * - R4
      - There was no internal clock, so latches on the CLK pin would open at the falling edge while WLEN and WE
        still saw the clock high.
@@ -52,7 +52,7 @@ requirement was eased.
      - Setup and hold at every corner go in the datasheet. The benches change inputs one hold time after each edge.
        The BIST flow carries setup and hold as output delays.
      - setup and hold rows at every corner; pattern and read benches at fast and fs with inputs changed at the
-       published hold. The flow_hold row comes with the BIST (signoff/pending).
+       published hold; flow_hold row, 0.124 ns of hold slack at the slow library corner in the CI run of d6158cc.
    * - R6
      - Input and output latches start metastable after the operating point, so standby would measure crowbar
        current and the pattern bench would count false Q edges.

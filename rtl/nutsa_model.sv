@@ -12,7 +12,7 @@ module nutsa_model (
   localparam int WORDS = 16;
   localparam int BITS = 16;
 
-  // corner parameters, typical defaults, replaced by plusargs from the block benches
+  // corner parameters, given as plusargs by the block benches; the defaults are round first-cut figures
   real t_clk_wl = 0.55;      // CLK to the selected wordline at half VDDA (ns)
   real wl_start = 0.05;      // wordline midpoint to the cell current's effective start (ns)
   real i_cell = 30.0;        // read current of one cell (uA)

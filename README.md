@@ -52,65 +52,65 @@ and hold rows hold the circuit to these figures, measured on A, CEN and WEN by t
 the write drivers through the same latch, is not measured there; the read bench changes A and D one setup time before
 the edge of one write, and A, CEN, WEN and D one setup time before the edge of one read. Every bench changes its
 inputs one hold time after each edge. The read bench measures what it applied at the pins: in the CI run of
-commit 429d211 the setup was 0.100 ns at typical and 0.106 ns at slow and 85 C, the hold 0.149 ns and 0.146 ns. The bench's 12 ps allowance for the
+commit d6158cc the setup was 0.100 ns at typical and 0.106 ns at slow and 85 C, the hold 0.149 ns and 0.146 ns. The bench's 12 ps allowance for the
 later CLK buffer is a typical figure, and the gap between the buffers' delays grows at the slow corner.
 
 ## Results
 
 The figures below are from the CI run (`.ci/run`, which calls `signoff run` on signoff/nutsa.toml and
-signoff/column.toml) of 2026-12-25, in a fresh clone of commit 429d211 with an empty HOME, whose circuits and benches
-are those of this release. It took 40 minutes on 8 cores. The column is the drawn one, extracted with its capacitance and simulated in all 16 column positions of the
-macro; the rest of the macro is the schematic. The column's own run ended in SIGNOFF PASS (DRC, LVS, extraction, its
-bench and its planted fault), and the macro's in SIGNOFF OPEN: every binding row with a bench was met, both planted
-circuit faults were caught, and the rows of the model, the BIST and its flow have no bench yet and stand in
-signoff/pending.
+signoff/column.toml) of 2026-12-25 in a fresh clone of commit d6158cc with an empty HOME. The column is the drawn
+one, extracted with its capacitance and simulated in all 16 column positions of the macro; the rest of the macro is
+the schematic. Both configurations ended in SIGNOFF PASS, in 50 minutes on 8 cores. doc/datasheet.md gives the
+pins, timing, power, area and the model's parameters from the same run.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| read access time, CLK to Q | at most 3.0 ns | 2.10 ns | slow, 85 C | extracted column |
-| checkerboard and inverse at 250 MHz, errors | 0 | 0 | every corner | extracted column |
-| sense offset sigma | at most 8 mV | 5.63 mV | typical, 40 samples | extracted column |
-| bitline split at SAE | at least 50 mV | 233 mV | sf, 85 C | extracted column |
+| read access time, CLK to Q | at most 3.0 ns | 2.09 ns | slow, 85 C | extracted |
+| checkerboard and inverse at 250 MHz, errors | 0 | 0 | every corner | extracted |
+| sense offset sigma | at most 8 mV | 5.91 mV | typical, 40 samples | extracted |
+| bitline split at SAE | at least 50 mV | 233 mV | sf, 85 C | extracted |
 | read noise margin, mean minus 3 sigma | at least 20 mV | 182.5 mV | fast, 85 C, 40 samples | schematic |
-| standby current, both rails | at most 5 uA | 4.28 uA | fast, 85 C | extracted column |
-| mean energy of a read and a write | at most 3.0 pJ | 2.92 pJ | typical, 27 C | extracted column |
-| sense offset sigma at fast (own row) | at most 8 mV | 6.75 mV | fast, 40 samples | extracted column |
-| standby at the largest boost (own row) | at most 5 uA | 4.17 uA | fast, 85 C, 1.14/1.40 V | extracted column |
+| standby current, both rails | at most 5 uA | 1.36 uA | fast, 85 C | extracted |
+| mean energy of a read and a write | at most 3.0 pJ | 2.92 pJ | typical, 27 C | extracted |
+| model access time against the transistors | within 10 % | 0.80 % | sf | model against extracted |
+| BIST bench failures | 0 | 0 | Icarus, model at typical | model |
+| BIST outputs unknown after reset | 0 | 0 | Icarus | model |
+| BIST flow violations | 0 | 0 | slow and fast Liberty | flow |
+| BIST worst setup slack, 5 % derate | at least 0 ns | 0.091 ns | slow Liberty | flow |
+| BIST worst hold slack, 5 % derate | at least 0 ns | 0.124 ns | slow Liberty | flow |
+| sense offset sigma at fast (own row) | at most 8 mV | 6.91 mV | fast, 40 samples | extracted |
+| standby at the largest boost (own row) | at most 5 uA | 1.26 uA | fast, 85 C, 1.14/1.40 V | extracted |
 | read noise margin at the largest boost (own row) | at least 20 mV | 123.7 mV | fs, 85 C, 1.14/1.40 V, 40 samples | schematic |
-| read errors at the largest boost (own row) | 0 | 0 | fast and fs, 85 C, 1.14/1.40 V | extracted column |
-| read errors at the smallest boost (own row) | 0 | 0 | sf, -40 C, 1.26/1.38 V | extracted column |
+| read errors at the largest boost (own row) | 0 | 0 | fast and fs, 85 C, 1.14/1.40 V | extracted |
+| read errors at the smallest boost (own row) | 0 | 0 | sf, -40 C, 1.26/1.38 V | extracted |
 | write margin, mean minus 3 sigma (own row) | above 0 mV | 479 mV | sf, -40 C, 1.26/1.38 V, 40 samples | schematic |
-| two 3-sigma weak cells written both ways, errors (own row) | 0 | 0 | sf, -40 C, 1.26/1.38 V | extracted column |
+| two 3-sigma weak cells written both ways, errors (own row) | 0 | 0 | sf, -40 C, 1.26/1.38 V | extracted |
 | setup time of A, CEN and WEN (own row) | at most 0.10 ns | 0.033 ns | slow, -40 C | schematic |
 | hold time of A, CEN and WEN (own row) | at most 0.15 ns | 0.099 ns | slow, -40 C | schematic |
-| column write and read, errors (column's own row) | 0 | 0 | typical, slow and fast | extracted column |
-| model, BIST and flow rows | | not measured | | pending |
-| access time, stretch | at most 2.0 ns | 2.10 ns, missed | slow, 85 C | extracted column |
-| pattern at 500 MHz, stretch | 0 | 0, met | typical | extracted column |
+| model access time at both temperature ends (own row) | within 10 % | 1.23 % | slow, 85 C | model against extracted |
+| column write and read, errors (column's own row) | 0 | 0 | typical, slow and fast | extracted |
+| access time, stretch | at most 2.0 ns | 2.09 ns, missed | slow, 85 C | extracted |
+| pattern at 500 MHz, stretch | 0 | 0, met | typical | extracted |
 
-The BIST's two rows have had a bench since that run, in Icarus around the real-number model, and their figures are
-in doc/bist.md.
+The four planted faults were each caught: SAE from the uncut window start (sae_early_tap) fails the split row, the
+wordline driver's output PMOS gated from the VDD domain (wldrv_vdd_gate) the standby row at the largest boost, the
+sense pair's crossover wired straight (sense_pair_straight, column.toml) LVS, and the BIST's address counter ending
+at word 14 (bist_counter_14) the BIST bench row.
 
 The noise margin, write margin, setup and hold benches hold no column, so they are schematic figures. The setup and
-hold rows take each corner at its own temperature in the sign-off configuration: slow and fs at -40 C, fast and sf
-at 85 C, typical at 27 C.
+hold rows take each corner at its own temperature: slow and fs at -40 C, fast and sf at 85 C, typical at 27 C.
 
-The standby figure is pessimistic. The macro's decks start from their .ic states (uic), and the sense amplifiers'
-inner nodes, which have no reset, charge up through leakage for several nanoseconds, inside the bench's first
-window (4 to 6 ns). The second window (10 to 12 ns) gave 2.48 uA, and an operating point of one amplifier at the
-fast corner puts those nodes 0.07 V below VDD. Setting them by .ic as well is an open item in signoff/pending.
+The energy row is met by 0.08 pJ. A read costs 3.61 pJ and a write 2.22 pJ at typical. The sense pair's kickback
+pulls both bitlines of every column down by about half a volt once SAE fires, so the restore after a read is the
+largest part of its energy (doc/error_budget.md).
 
-The energy row is met by 0.08 pJ. A read costs 3.61 pJ and a write 2.22 pJ at typical. The wordline now falls
-0.01 to 0.04 ns after SAE and each bitline's swing at the cut stays within about 0.1 V of the split, but the sense
-pair's kickback still pulls both bitlines of every column down by about half a volt, so the restore after a read
-stays the largest part of its energy (doc/error_budget.md).
-
-The access stretch row misses by 0.10 ns at the slow corner and 85 C, where the output latch and its Q driver take
-0.48 ns after the decision. At 500 MHz every word is written and read back without error at typical.
+The access stretch row misses by 0.09 ns at the slow corner and 85 C, on the first read after three cycles without
+one, where the output latch and its Q driver take 0.48 ns after the decision to pull Q down. At 500 MHz every word
+is written and read back without error at typical.
 
 The column is 4.30 by 65.15 um, 280.14 um2 (column.area_um2 of the same CI run, extracted). Sixteen columns are
 68.8 by 65.15 um, 4,480 um2. The periphery (17 wordline drivers with the dummy, two predecoders, the timing block,
-22 input latches and 16 output latches, 792 devices) is not drawn yet. At the density of the kit's sg13g2_inv_1,
+22 input latches and 16 output latches, 792 devices) is not drawn. At the density of the kit's sg13g2_inv_1,
 2.7 um2 a device, it would take about 2,150 um2 before routing, so the macro is estimated at about 6,600 um2.
 
 ## Building and testing

@@ -50,20 +50,20 @@ Times are at the pins, from CLK rising through half VDD, with each Q loaded by o
 
 | Parameter | Min | Max | Unit | Notes |
 |---|---|---|---|---|
-| clock period | 4.0 | | ns | the specification's 250 MHz; 2.0 ns passed the pattern at typical |
-| CLK high | 2.0 | | ns | at least CLK to the read cut, and to the write's cell flip (model parameters below) |
-| CLK low | 2.0 | | ns | at least the bitline restore time (model parameter t_restore) |
-| setup of A, CEN, WEN, D | 0.10 | | ns | published; measured worst in the table below |
-| hold of A, CEN, WEN, D | 0.15 | | ns | published; measured worst in the table below |
-| CLK to Q valid (access) | 1.05 | 3.0 | ns | limit of the specification; measured 1.07 to 2.10 ns |
+| clock period | 4.0 | | ns | 250 MHz; a 2.0 ns period passed the checkerboard pattern at typical |
+| CLK high | 2.0 | | ns | 1.0 ns at typical in the 500 MHz pattern; the model needs CLK high past the read's decision and cut and the written cell's flip |
+| CLK low | 2.0 | | ns | the bitlines restore from a write in 0.18 to 0.35 ns (t_restore below) |
+| setup of A, CEN, WEN, D | 0.10 | | ns | published; measured worst per corner below |
+| hold of A, CEN, WEN, D | 0.15 | | ns | published; measured worst per corner below |
+| CLK to Q valid (access) | 1.0 | 3.0 | ns | specification's limit; measured 1.07 to 2.09 ns |
 
 | Corner | Process | VDD/VDDA (V) | Temperature | Setup (ns) | Hold (ns) | Access (ns) | Source |
 |---|---|---|---|---|---|---|---|
-| typical | tt | 1.20/1.35 | -40, 27, 85 C | 0.014 | 0.072 | 1.43 to 1.54 | setup, hold: schematic; access: extracted |
-| slow | ss | 1.14/1.30 | -40, 85 C | 0.033 | 0.099 | 1.97 to 2.10 | |
+| typical | tt | 1.20/1.35 | -40, 27, 85 C | 0.014 | 0.072 | 1.42 to 1.53 | setup, hold: schematic; access: extracted |
+| slow | ss | 1.14/1.30 | -40, 85 C | 0.033 | 0.099 | 1.96 to 2.09 | |
 | fast | ff | 1.26/1.40 | -40, 85 C | -0.001 | 0.058 | 1.07 to 1.18 | |
-| sf | sf | 1.14/1.30 | -40, 85 C | 0.010 | 0.088 | 1.61 to 1.69 | |
-| fs | fs | 1.26/1.40 | -40, 85 C | 0.015 | 0.056 | 1.30 to 1.43 | |
+| sf | sf | 1.14/1.30 | -40, 85 C | 0.010 | 0.088 | 1.60 to 1.68 | |
+| fs | fs | 1.26/1.40 | -40, 85 C | 0.015 | 0.056 | 1.29 to 1.42 | |
 
 Setup and hold are the worst pin and direction of A, CEN and WEN, at each corner's own temperature. D reaches only
 the write drivers through the same latch and is not swept on its own.
@@ -72,28 +72,28 @@ the write drivers through the same latch and is not swept on its own.
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| read access time, CLK to Q | at most 3.0 ns | 2.10 ns | slow, 85 C | extracted |
+| read access time, CLK to Q | at most 3.0 ns | 2.09 ns | slow, 85 C | extracted |
 | checkerboard and inverse at 250 MHz, errors | 0 | 0 | every corner | extracted |
-| sense offset sigma, 40 samples | at most 8 mV | 5.63 mV | typical | extracted |
+| sense offset sigma, 40 samples | at most 8 mV | 5.91 mV | typical | extracted |
 | bitline split at SAE | at least 50 mV | 233 mV | sf, 85 C | extracted |
 | read noise margin, mean minus 3 sigma, 40 samples | at least 20 mV | 182.5 mV | fast, 85 C | schematic |
-| standby current, both rails | at most 5 uA | 4.28 uA | fast, 85 C | extracted |
+| standby current, both rails | at most 5 uA | 1.36 uA | fast, 85 C | extracted |
 | mean energy of a read and a write | at most 3.0 pJ | 2.92 pJ | typical, 27 C | extracted |
-| model access time against the transistors | within 10 % | 0.73 % | sf | model against extracted |
+| model access time against the transistors | within 10 % | 0.80 % | sf | model against extracted |
 | BIST bench failures | 0 | 0 | Icarus, typical parameters | model |
 | BIST outputs unknown after reset | 0 | 0 | Icarus | model |
 | BIST flow violations | 0 | 0 | slow and fast Liberty | flow |
 | BIST setup slack, 5 % derate | at least 0 ns | 0.091 ns | slow Liberty | flow |
 | BIST hold slack, 5 % derate | at least 0 ns | 0.124 ns | slow Liberty | flow |
-| access time, stretch | at most 2.0 ns | 2.10 ns, missed | slow, 85 C | extracted |
+| access time, stretch | at most 2.0 ns | 2.09 ns, missed | slow, 85 C | extracted |
 | pattern at 500 MHz, stretch | 0 | 0, met | typical | extracted |
 
 Rows that the project adds to the specification's:
 
 | Row | Limit | Worst | Where | Source |
 |---|---|---|---|---|
-| sense offset sigma at fast | at most 8 mV | 6.75 mV | fast, 85 C | extracted |
-| standby at the largest boost | at most 5 uA | 4.17 uA | fast, 85 C, 1.14/1.40 V | extracted |
+| sense offset sigma at fast | at most 8 mV | 6.91 mV | fast, 85 C | extracted |
+| standby at the largest boost | at most 5 uA | 1.26 uA | fast, 85 C, 1.14/1.40 V | extracted |
 | read noise margin at the largest boost | at least 20 mV | 123.7 mV | fs, 85 C, 1.14/1.40 V | schematic |
 | read errors at the largest boost | 0 | 0 | fast and fs, 85 C, 1.14/1.40 V | extracted |
 | read errors at the smallest boost | 0 | 0 | sf, -40 C, 1.26/1.38 V | extracted |
@@ -101,7 +101,7 @@ Rows that the project adds to the specification's:
 | two 3-sigma weak cells written both ways | 0 errors | 0 | sf, -40 C, 1.26/1.38 V | extracted |
 | setup time of A, CEN and WEN | at most 0.10 ns | 0.033 ns | slow, -40 C | schematic |
 | hold time of A, CEN and WEN | at most 0.15 ns | 0.099 ns | slow, -40 C | schematic |
-| model access time at both temperature ends | within 10 % | 0.97 % | slow, 85 C | model against extracted |
+| model access time at both temperature ends | within 10 % | 1.23 % | slow, 85 C | model against extracted |
 | column write and read (column alone) | 0 errors | 0 | typical, slow, fast | extracted |
 
 ## Power
@@ -112,7 +112,8 @@ Rows that the project adds to the specification's:
 | energy of a write | 2.22 pJ | typical, 27 C | extracted |
 | power at 250 MHz, reads and writes alternating | 0.73 mW | typical, 27 C | extracted |
 | power at 250 MHz, reads only | 0.90 mW | typical, 27 C | extracted |
-| standby current, CEN high, clock stopped, both rails | 4.28 uA | fast, 85 C | extracted |
+| power at 250 MHz, deselected (CEN high, clock running) | 0.11 mW | typical, 27 C | extracted |
+| standby current, CEN high, clock stopped, both rails | 1.36 uA (1.7 uW) | fast, 85 C | extracted |
 
 Most of a read's energy goes into restoring the bitlines after the sense pair's kickback, which pulls both
 bitlines of every column down by half a volt once SAE fires (doc/error_budget.md).
@@ -120,7 +121,7 @@ bitlines of every column down by half a volt once SAE fires (doc/error_budget.md
 ## Area
 
 The column (16 bitcells, precharge, write driver and sense amplifier) is drawn: 4.30 by 65.15 um, 280.14 um2
-(extracted run of CI). Sixteen columns take 68.8 by 65.15 um, 4,480 um2. The periphery (17 wordline drivers, two
+(column.area_um2 of the CI run, from the drawn layout). Sixteen columns take 68.8 by 65.15 um, 4,480 um2. The periphery (17 wordline drivers, two
 predecoders, the timing block, 22 input latches and 16 output latches, 792 devices) is not drawn, and at the density
 of the kit's sg13g2_inv_1 it would take about 2,150 um2 before routing, so the macro is estimated at 6,600 um2.
 
@@ -129,37 +130,58 @@ of the kit's sg13g2_inv_1 it would take about 2,150 um2 before routing, so the m
 rtl/nutsa_model.sv is a real-number model of the macro for Icarus Verilog 13 with the macro's pins. It writes and
 reads a 16 by 16 array, and a read's Q bit moves at
 
-    t = max(t_clk_sae + t_decide(v) + tau ln(split_ref / s_net), t_clk_dclk) + t_latch(v)
+    t = max(t_clk_sae + t_decide(v, g) + tau ln(split_ref / s_net), t_clk_dclk) + t_latch(v)
 
-after CLK, where v is the bit read, the split at SAE is s = (i_cell / c_bl)(t_clk_sae - t_clk_wl - wl_start), and
-s_net is s less the column's offset, signed by the bit. A column whose s_net is not positive reads unknown. Each
-column's offset is drawn once from the offset mean and sigma with a fixed seed. Q goes unknown, and the addressed
-word (or every word) is corrupted, when an input moves inside setup or hold, when CLK falls before a read's
-decision or its wordline's cut or before a written cell flips, or rises again before the bitlines are restored.
+after CLK, where v is the bit read and the split at SAE is
+
+    s = (i_cell / c_bl) (t_clk_sae - t_clk_wl - wl_start)
+
+with s_net, s less the column's offset, signed by the bit. t_decide moves from its value in a read stream to its
+value after a gap, with the gap g since the previous read's SAE. A column whose s_net is not positive reads unknown.
+Each column's offset is drawn once from the offset mean and sigma with a fixed seed. A write stores D when its cell
+flips, t_clk_wl + t_write after CLK. Q goes unknown, and the addressed word (or every word, when A is at fault) is
+corrupted, when an input moves inside its setup or hold window, when CLK falls before a read's decision or its
+wordline's cut or before a written cell flips, or when it rises again before the bitlines are restored: two
+accesses in one clock phase.
 
 The parameters are plusargs. The model bench (`model`, nutsa/model.py) measures them at the corner in hand with
 block benches of the macro's own cells, simulated through signoff's corner: the control bench (clock buffer,
-control, delay chains and dummy wordline, input latches, row decoder, with 16 columns' periphery, one cell of each
-on the selected row and the extracted column's wire capacitance as loads), the bitline bench (one extracted column:
-a test current for c_bl, a write for t_write, the restore), the sense bench (two extracted columns reading a zero
-and a one through a wordline driver, with a copy of the macro's SAE stage into 16 columns' load), and the offset
-bench (nominal, and eight fixed-seed mismatch runs). It then holds the model's access time to a short transistor
-read of the whole macro at the same corner.
+control, delay chains and dummy wordline, input latches and row decoder, loaded by 16 columns' periphery, one cell of
+each on the selected row and the extracted column's wire capacitance), the bitline bench (one extracted column: a
+test current for c_bl, a write for t_write, the restore), the sense bench (two extracted columns reading a zero and
+a one through a wordline driver, with a copy of the macro's SAE stage into 16 columns' load, in a stream and after a
+12 ns gap), and the offset bench (nominal, and eight fixed-seed mismatch runs, each after a first decision as in a
+read stream). It then holds the model's access time to a transistor read of the whole macro at the same corner:
+word 0, two deselected cycles and word 15, every Q bit moving.
 
-| Parameter | typical | slow | fast | sf | fs | Unit |
-|---|---|---|---|---|---|---|
-| t_clk_wl | 0.794 | 1.085 | 0.613 | 0.888 | 0.707 | ns |
-| t_clk_sae | 0.961 | 1.311 | 0.745 | 1.070 | 0.860 | ns |
-| wl_start | 0.031 | 0.050 | 0.018 | 0.037 | 0.024 | ns |
-| i_cell | 56.8 | 41.0 | 62.4 | 43.2 | 68.3 | uA |
-| c_bl | 27.1 | 26.8 | 27.5 | 27.5 | 26.8 | fF |
-| t_decide (reading 0 / 1) | 0.176 / 0.174 | 0.211 / 0.208 | 0.156 / 0.155 | 0.225 / 0.222 | 0.139 / 0.138 | ns |
-| t_latch (Q falling / rising) | 0.311 / 0.219 | 0.421 / 0.301 | 0.250 / 0.180 | 0.360 / 0.261 | 0.271 / 0.188 | ns |
-| model access | 1.448 | 1.943 | 1.152 | 1.655 | 1.270 | ns |
-| transistor access | 1.440 | 1.930 | 1.146 | 1.643 | 1.264 | ns |
-| model error | 0.53 | 0.66 | 0.46 | 0.73 | 0.46 | % |
-| model split at SAE | 287 | 268 | 258 | 229 | 327 | mV |
-| transistor split at SAE | 296 | 293 | 260 | 244 | 338 | mV |
+| Parameter | typical | slow | fast | sf | fs | slow, 85 C | fast, -40 C | Unit |
+|---|---|---|---|---|---|---|---|---|
+| t_clk_wl | 0.794 | 1.085 | 0.613 | 0.888 | 0.707 | 1.106 | 0.581 | ns |
+| wl_start | 0.031 | 0.050 | 0.018 | 0.037 | 0.024 | 0.051 | 0.019 | ns |
+| i_cell | 56.8 | 41.0 | 62.4 | 43.2 | 68.3 | 39.2 | 74.5 | uA |
+| c_bl | 27.1 | 26.8 | 27.5 | 27.5 | 26.8 | 27.6 | 26.7 | fF |
+| t_clk_sae | 0.961 | 1.311 | 0.745 | 1.070 | 0.860 | 1.338 | 0.705 | ns |
+| t_clk_dclk | 0.903 | 1.234 | 0.699 | 1.007 | 0.807 | 1.257 | 0.662 | ns |
+| t_decide, stream (0 / 1) | 0.176 / 0.174 | 0.211 / 0.208 | 0.156 / 0.155 | 0.225 / 0.222 | 0.139 / 0.138 | 0.248 / 0.245 | 0.127 / 0.125 | ns |
+| t_decide, after a gap (0 / 1) | 0.184 / 0.182 | 0.218 / 0.216 | 0.165 / 0.163 | 0.237 / 0.234 | 0.144 / 0.143 | 0.263 / 0.260 | 0.131 / 0.130 | ns |
+| t_latch (Q falling / rising) | 0.311 / 0.219 | 0.421 / 0.301 | 0.250 / 0.180 | 0.359 / 0.261 | 0.271 / 0.188 | 0.476 / 0.346 | 0.215 / 0.151 | ns |
+| offset mean / sigma | -5.6 / 4.8 | -4.3 / 4.0 | -6.8 / 5.6 | -5.4 / 5.1 | -5.7 / 4.3 | -5.2 / 5.1 | -5.8 / 4.3 | mV |
+| t_clk_cut (read) | 0.976 | 1.317 | 0.747 | 1.089 | 0.865 | 1.362 | 0.706 | ns |
+| t_clk_cutw (write) | 1.724 | 2.182 | 1.430 | 1.992 | 1.468 | 2.403 | 1.248 | ns |
+| t_write | 0.075 | 0.095 | 0.059 | 0.090 | 0.062 | 0.101 | 0.054 | ns |
+| t_restore | 0.258 | 0.324 | 0.196 | 0.256 | 0.246 | 0.354 | 0.177 | ns |
+| wordline peak, read | 90.4 | 92.9 | 86.4 | 91.7 | 88.8 | 92.4 | 88.1 | % of VDDA |
+| model access | 1.456 | 1.950 | 1.160 | 1.666 | 1.275 | 2.076 | 1.051 | ns |
+| transistor access | 1.446 | 1.935 | 1.153 | 1.653 | 1.268 | 2.051 | 1.049 | ns |
+| model error | 0.67 | 0.78 | 0.60 | 0.80 | 0.51 | 1.23 | 0.28 | % |
+| model split at SAE | 287 | 268 | 258 | 229 | 327 | 257 | 295 | mV |
+| transistor split at SAE | 320 | 308 | 294 | 270 | 361 | 297 | 321 | mV |
+
+The model's split is 9 to 16 % below the transistor read's. Its bitline capacitance and cell current are those of a
+read stream, where the sense pair sits half on and adds its gate to the bitline, while the transistor read comes
+after two deselected cycles, with the pair off again. The read cut comes before the wordline reaches VDDA (86 % of VDDA at
+fast and 85 C, 93 % at slow), so a read gets only part of the boost. The smallest split, the model's 229 mV at sf,
+is still 7.5 times six sigma of the offset there (31 mV).
 
 The regeneration constant tau measured zero within a picosecond between the full split and a quarter of it: the
 decision is set by SAE's edge at these splits. Long records on the model (`make records`) are in doc/records.md.
@@ -173,9 +195,10 @@ midpoint at 0.792 ns, and the model read no word, with no split at SAE. The tran
 ## BIST
 
 rtl/nutsa_bist.sv runs March C- and the checkerboard pair over the macro's pins and reports pass, fail and the
-first failing address (doc/bist.md). It goes through the kit's OpenROAD flow at 250 MHz: 275 cells, 3,912 um2 of
-cells, no routing, antenna, slew, capacitance or fanout violation, and setup and hold slack of 0.091 and 0.124 ns at
-the slow library corner with a 5 % derate.
+first failing address (doc/bist.md). Its bench around the model, on the model's parameters at typical, passed its ten cases,
+and no output was unknown after reset. It goes through the kit's OpenROAD flow at 250 MHz: 275 cells, 3,912 um2 of
+cells, no routing, antenna, slew, capacitance or fanout violation, and a worst setup and hold slack of 0.091 and
+0.124 ns, both at the slow library corner, with a 5 % derate.
 
 ## Plots
 
@@ -189,5 +212,8 @@ The plots are written by doc/plots.py from the waveforms and figures of a sign-o
 
 ## Sign-off
 
-The figures come from the CI run of 2026-12-25 (`.ci/run`, which calls `signoff run` on signoff/nutsa.toml and
-signoff/column.toml) in a fresh clone with an empty HOME.
+The figures come from the CI run of 2026-12-25 on commit d6158cc (`.ci/run`, which calls `signoff run` on
+signoff/nutsa.toml and signoff/column.toml) in a fresh clone with an empty HOME. Both configurations ended in
+SIGNOFF PASS: the column's DRC, LVS, extraction, bench and planted layout fault, and every row of the macro, its
+three planted faults (two in circuits, one in the BIST) caught. The stretch row on access time is printed as
+missed and gates nothing. The plots were written from the same run.

@@ -7,7 +7,7 @@ amplifier's offset, its kickback and margin.
 
 Every figure here comes from the extracted column, simulated in every column position of the macro, with the
 schematic of the periphery. The read-bench figures come from the CI run of `signoff run signoff/nutsa.toml` on
-2026-12-25 in a fresh clone of commit 429d211, each from the post.log of its run. Typical is tt, 1.20/1.35 V and
+2026-12-25 in a fresh clone of commit d6158cc, each from the post.log of its run. Typical is tt, 1.20/1.35 V and
 27 C, and slow is ss, 1.14/1.30 V and 85 C, the worse of its two temperatures for access.
 
 ## Sense timing
@@ -33,7 +33,7 @@ The steps are taken on the farthest word (row 15) in column 0, on the read whose
 | margin against the array | SAE at half VDD | 0.25 | 0.08 | 0.10 |
 | sense decision | SO or SOB at half VDD | 0.15 | 0.17 | 0.24 |
 | decision to Q | Q at half VDD | 0.20 | 0.31 | 0.48 |
-| CLK to Q valid | | 1.71 | 1.48 | 2.10 |
+| CLK to Q valid | | 1.71 | 1.47 | 2.09 |
 
 WLEN waits for PCHB, so that no wordline rises while the precharge is on, and the step from CLKI to WLEN is longer
 than planned. The last step is the output latch and Q driver alone now that DCLK rises before the decision.
@@ -54,7 +54,7 @@ Every event of the high phase ends by 1.36 ns at the slow corner.
 
 | Part | Figure (mV) |
 |---|---|
-| six sigma of the sense offset | 40.5 (sigma 6.75 mV at fast, 5.63 mV at typical, 40 samples each) |
+| six sigma of the sense offset | 41.5 (sigma 6.91 mV at fast, 5.91 mV at typical, 40 samples each) |
 | kickback at a split of 120 mV, floating bitlines | 59 to 70 (kickback bench, slow, typical and fast) |
 | smallest split at SAE over the corners | 233 at sf, 85 C |
 | largest split at SAE over the corners | 312 at fs, -40 C |
@@ -79,17 +79,17 @@ through half VDDA, the largest over every read and column. Energies are of both 
 
 | Corner | Temperature | Access (ns) | Split at SAE (mV) | Swing at the cut (mV) | Read (pJ) | Write (pJ) |
 |---|---|---|---|---|---|---|
-| typical | 27 C | 1.48 | 284 | 365 | 3.61 | 2.22 |
-| typical | -40 C | 1.43 | 297 | 351 | 3.53 | 2.20 |
-| typical | 85 C | 1.54 | 262 | 357 | 3.73 | 2.24 |
-| slow | -40 C | 1.97 | 280 | 306 | 3.06 | 1.99 |
-| slow | 85 C | 2.10 | 258 | 328 | 3.19 | 2.02 |
+| typical | 27 C | 1.47 | 284 | 365 | 3.61 | 2.22 |
+| typical | -40 C | 1.42 | 297 | 351 | 3.53 | 2.20 |
+| typical | 85 C | 1.53 | 262 | 357 | 3.73 | 2.24 |
+| slow | -40 C | 1.96 | 280 | 306 | 3.06 | 1.99 |
+| slow | 85 C | 2.09 | 258 | 328 | 3.19 | 2.02 |
 | fast | -40 C | 1.07 | 289 | 373 | 4.11 | 2.44 |
 | fast | 85 C | 1.18 | 249 | 355 | 4.41 | 2.51 |
-| sf | -40 C | 1.61 | 248 | 269 | 3.18 | 2.01 |
-| sf | 85 C | 1.69 | 233 | 300 | 3.35 | 2.04 |
-| fs | -40 C | 1.30 | 312 | 396 | 3.92 | 2.41 |
-| fs | 85 C | 1.43 | 275 | 382 | 4.15 | 2.46 |
+| sf | -40 C | 1.60 | 248 | 269 | 3.18 | 2.01 |
+| sf | 85 C | 1.68 | 233 | 300 | 3.35 | 2.04 |
+| fs | -40 C | 1.29 | 312 | 396 | 3.92 | 2.41 |
+| fs | 85 C | 1.42 | 275 | 382 | 4.15 | 2.46 |
 
 The energy row is judged at typical and 27 C, where the mean of a read and a write is 2.92 pJ
 against 3.0 pJ.
@@ -137,19 +137,24 @@ may arrive after the edge.
 
 ## CPU time
 
-The CI run of 4e26250 took 44 minutes on 8 cores and 263 CPU minutes (the run of 429d211, with the same
-circuits, 40 minutes and 243 CPU minutes), one ngspice thread a run. The times below
-are wall-clock times of single runs in that CI run, taken from the files each run left, with the other runs
-sharing the machine.
+The CI run of d6158cc took 50 minutes on 8 cores and 305 CPU minutes, one ngspice thread a run (its first six
+minutes overlapped the end of another CI run). The times below are wall-clock times of single runs in that CI run,
+taken from the files each run left, with the other runs sharing the machine.
 
 | Bench | Runs | Median (s) | Longest (s) |
 |---|---|---|---|
-| pattern (two halves of 130 ns side by side, extracted column) | 6 | 1223 | 1245 |
-| setup (111 transients of 2.3 ns) | 5 | 438 | 722 |
-| read (30 ns of the whole macro, extracted column) | 14 | 170 | 357 |
-| standby | 2 | 52 | 67 |
-| offset (12 transients of the column) | 80 | 14 | 25 |
-| weakwrite | 1 | 13 | 13 |
-| snm and wm (two DC sweeps) | 280 | 1 | 2 |
+| pattern (two halves of 130 ns side by side, extracted column) | 6 | 1002 | 1033 |
+| setup (111 transients of 2.3 ns) | 5 | 395 | 640 |
+| model (block benches, 9 offset searches and 18 ns of the whole macro) | 9 | 320 | 408 |
+| bist (the model's block benches at typical and ten Icarus runs) | 1 | 300 | 300 |
+| read (34 ns of the whole macro, extracted column) | 14 | 180 | 273 |
+| standby (operating point and 12 ns) | 2 | 192 | 246 |
+| flow (the BIST from synthesis to GDS, timed at two corners) | 1 | 128 | 128 |
+| offset (12 transients of the column) | 80 | 22 | 38 |
+| weakwrite | 1 | 14 | 14 |
+| snm and wm (two DC sweeps) | 280 | 1 | 1 |
 
-The pattern bench is the critical path. The planted faults add one standby run and ten read runs after the rows.
+At sf and fs the setup bench's operating points need true gmin stepping, and under the full load of CI those runs
+take over 10 minutes, so the bench is given 20.
+
+The pattern bench is the critical path. The planted faults add one standby run, ten read runs and one bist run after the rows, 12 minutes.
