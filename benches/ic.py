@@ -29,8 +29,7 @@ def state(name, cell, q_out):
 
 def sense_nodes():
     """The bitlines and sense outputs precharged, and the sense amplifiers' inner nodes, which have no reset, at about
-    the level that they leak to with SAE low. Bitlines that rose from 0 V after the start would pump the floating
-    inner nodes 0.7 V above VDD through the input pair's gates."""
+    the level that they leak to with SAE low."""
     lines = ["* sense, typed out by benches/ic.py"]
     for bit in range(BITS):
         outer = [f"v(xdut.{node}{bit})={{vdd}}" for node in ("bl", "blb", "so", "sob")]

@@ -46,9 +46,10 @@ XLQ15 nq15 q15 vbench 0 sg13g2_inv_1
 
 .save i(vvdd) i(vvdda)
 
-* no uic here: started from its .ic states, the bitlines and control rising from 0 V pumped the sense amplifiers'
-* floating inner nodes 0.7 V above VDD, where they leaked to ground unseen by the supplies. The operating point,
-* with the .ic nodes held, converges at fast, where both standby rows are judged.
+* no uic here: the first time step of a uic start shares charge between the nodes that no .ic sets and their
+* neighbours, and it pumped the sense amplifiers' floating inner nodes 0.7 V above VDD, where they leaked to ground
+* unseen by the supplies. The operating point, with the .ic nodes held, converges at fast, where both standby rows
+* are judged.
 .control
 tran 20p 12n
 
