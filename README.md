@@ -32,6 +32,12 @@ dummy wordline fires the sense amplifiers and opens the output latches, and the 
 sense amplifiers fire, so each bitline swings only a few hundred millivolts. A write keeps a longer window, which
 also ends well before CLK falls. A cycle with CEN high does nothing and Q holds.
 
+The macro comes with a real-number model in SystemVerilog (rtl/nutsa_model.sv), whose delays, cell current, bitline
+capacitance and sense offset are measured at each corner by block benches of the macro's own cells and which is held
+to a transistor read of the whole macro, and with a BIST (rtl/nutsa_bist.sv) that runs March C- and a checkerboard
+pair through the macro's pins and goes through the kit's OpenROAD flow. doc/datasheet.md is the reference for users
+of the macro.
+
 ## Pins
 
 | Pin | Direction | Function |
