@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .pattern import EDGE, FIRST_EDGE, cell_separator, initial_state, pwl
-from .post import BITS, report, word_bits
+from .pattern import EDGE, FIRST_EDGE, cell_separator, initial_state, pwl, trouble
+from .post import BITS, edge, report, word_bits
 from .waves import WaveError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -80,15 +80,26 @@ def simulate(folder, name, text):
     with open(folder / f"{name}.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT).returncode
     output = (folder / f"{name}.log").read_text(errors="replace")
-    trouble = [line.strip() for line in output.splitlines() if any(word in line for word in ("rror", "too small", "aborted"))]
-    if code or trouble:
-        raise BenchError(f"ngspice failed on {name} (exit {code}): {'; '.join(trouble[:2])}")
+    failed_lines = trouble(output)
+    if code or failed_lines:
+        raise BenchError(f"ngspice failed on {name} (exit {code}): {'; '.join(failed_lines[:2])}")
     return output
 
 
-def control_lines(period):
+def transient(name, step, stop, uic=False):
+    """The control section of a deck that runs one transient and writes its saved vectors to name.dat."""
     return [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-            f"tran 10p {FIRST_EDGE + 2 * period + 0.2e-9:.4e}", "wrdata control.dat all", ".endc", ".end"]
+            f"tran {step} {stop:.4e}" + (" uic" if uic else ""), f"wrdata {name}.dat all", ".endc", ".end"]
+
+
+def driven_row(wires, cells, rise, fall):
+    """Row 15's wordline from a wordline driver whose enable is high from rise to fall, loaded by cells more cells
+    and their wire, as the columns outside the bench load it."""
+    return [f"Vwlen pwlen 0 PWL(0 0 {rise:.4e} 0 {rise + EDGE:.4e} {{vdd}} {fall:.4e} {{vdd}} {fall + EDGE:.4e} 0)",
+            "XBWLEN wlen pwlen vbench 0 sg13g2_buf_1",
+            f"XWD vdd vdd wlen wl{ROW} vdd vdda 0 nutsa_wldrv",
+            *[f"XCELL{bit} vdd vdd wl{ROW} vdd 0 nutsa_bitcell" for bit in range(cells)],
+            f"Cwire wl{ROW} 0 {cells * wires[f'WL{ROW}']:.4e}"]
 
 
 def net_capacitance(netlist, nets):
@@ -158,7 +169,7 @@ def control_deck(env):
     lines += [f"Cwire{net} {net.lower()} 0 {BITS * value:.4e}" for net, value in wires.items()]
     lines += [f".ic v(xq{bit}.qi)=0 v(xq{bit}.qn)={{vdd}}" for bit in range(BITS)]
     lines += [".save v(clk) v(sae) v(dclk) v(pchb) v(wlen) v(wl15)"]
-    return "\n".join(lines + control_lines(period)) + "\n"
+    return "\n".join(lines + transient("control", "10p", FIRST_EDGE + 2 * period + 0.2e-9)) + "\n"
 
 
 def control_figures(waves, env):
@@ -168,29 +179,23 @@ def control_figures(waves, env):
     if len(rises) < 2:
         raise BenchError(f"control bench: the clock rose {len(rises)} times, 2 are needed")
     write, read = rises[:2]
-    wordline = waves[f"wl{ROW}"]
-    wordline_name = f"wl{ROW}"
+    wordline = f"wl{ROW}"
 
     def after(name, start, level, rising):
-        found = measure.crossings(t, waves[name], level, rising=rising)
-        found = found[found > start]
-        if not found.size:
-            raise BenchError(f"control bench: {name} does not cross {level:.3f} V after {start * 1e9:.3f} ns")
-        return found[0] - start
+        return edge(waves, name, level, start, rising) - start
 
     # at the fast corners the read cut comes before the wordline reaches 90 %, so its rise is taken to the midpoint
-    rise_start = after(wordline_name, read, 0.1 * vdda, True)
-    middle = after(wordline_name, read, vdda / 2, True)
-    following = t >= read
+    rise_start = after(wordline, read, 0.1 * vdda, True)
+    middle = after(wordline, read, vdda / 2, True)
     return {
         "t_clk_wl": middle,
         "t_wl_rise": middle - rise_start,
-        "wl_peak": float(wordline[following].max()) / vdda,
+        "wl_peak": float(waves[wordline][t >= read].max()) / vdda,
         "t_clk_sae": after("sae", read, vdd / 2, True),
         "t_clk_dclk": after("dclk", read, vdd / 2, True),
         "t_wlen": after("wlen", after("wlen", read, vdd / 2, True) + read, vdd / 2, False),
-        "t_clk_cut": after(wordline_name, read, vdda / 2, False),
-        "t_clk_cutw": after(wordline_name, write, vdda / 2, False),
+        "t_clk_cut": after(wordline, read, vdda / 2, False),
+        "t_clk_cutw": after(wordline, write, vdda / 2, False),
     }
 
 
@@ -230,18 +235,12 @@ def bitline_deck(env, separator):
              "Vlow plow 0 0", "XBD d plow vbench 0 sg13g2_buf_1",
              f"Vsae psae 0 {pre_fire()}", "XBSAE sae psae vbench 0 sg13g2_buf_1",
              f"Itest bl 0 PULSE(0 {TEST_CURRENT:.4e} {start:.4e} 5p 5p {TEST_WIDTH:.4e} 1)",
-             f"Vwlen pwlen 0 PWL(0 0 {LATER + 2.1e-9:.4e} 0 {LATER + 2.15e-9:.4e} {{vdd}} {LATER + 2.9e-9:.4e} {{vdd}} "
-             f"{LATER + 2.95e-9:.4e} 0)",
-             "XBWLEN wlen pwlen vbench 0 sg13g2_buf_1",
-             f"XWD vdd vdd wlen wl{ROW} vdd vdda 0 nutsa_wldrv",
-             *[f"XCELL{bit} vdd vdd wl{ROW} vdd 0 nutsa_bitcell" for bit in range(BITS - 1)],
-             f"Cwire wl{ROW} 0 {(BITS - 1) * wires[f'WL{ROW}']:.4e}",
+             *driven_row(wires, BITS - 1, LATER + 2.1e-9, LATER + 2.9e-9),
              column_instance(ROW),
              "XLOAD so sob 0 q vdd 0 nutsa_outlatch",
              *cell_ic(separator),
              f".save v(bl) v(blb) v(pchb) v(wl{ROW}) v(xcol.xr{ROW}{separator}q)",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"tran 5p {LATER + 4.5e-9:.4e}",
-             "wrdata bitline.dat all", ".endc", ".end"]
+             *transient("bitline", "5p", LATER + 4.5e-9)]
     return "\n".join(lines) + "\n"
 
 
@@ -284,20 +283,15 @@ def pre_fire(fire=None):
 
 def sense_deck(env, separator, name, fire, cut, later=LATER):
     """A read of row 15 in two columns, one cell holding zero and one holding one, through a wordline driver into
-    14 more cells on its wordline, cut at cut. SAE is fired at fire through a copy of the macro's SAE stage (the NAND3, the SAE
-    and DCLK inverters) into the load of 16 columns, so that its edge is the macro's."""
+    14 more cells on its wordline, cut at cut. SAE is fired at fire through a copy of the macro's SAE stage (the
+    NAND3, the SAE and DCLK inverters) into the load of 16 columns, so that its edge is the macro's."""
     wires = net_capacitance(env["netlist"], [f"WL{ROW}", "SAE"])
     lines = [f"* nutsa model, sense block bench ({name})", *includes(env),
              "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}",
              f"Vpchb ppchb 0 PWL(0 0 {later + 0.5e-9:.4e} 0 {later + 0.55e-9:.4e} {{vdd}})",
              "XBPCHB pchb ppchb vbench 0 sg13g2_buf_4",
              "Vlow plow 0 0", "XBWE we plow vbench 0 sg13g2_buf_1", "XBD d plow vbench 0 sg13g2_buf_1",
-             f"Vwlen pwlen 0 PWL(0 0 {later + OPENS:.4e} 0 {later + OPENS + EDGE:.4e} {{vdd}} {cut:.4e} {{vdd}} "
-             f"{cut + EDGE:.4e} 0)",
-             "XBWLEN wlen pwlen vbench 0 sg13g2_buf_1",
-             f"XWD vdd vdd wlen wl{ROW} vdd vdda 0 nutsa_wldrv",
-             *[f"XCELL{bit} vdd vdd wl{ROW} vdd 0 nutsa_bitcell" for bit in range(BITS - 2)],
-             f"Cwire wl{ROW} 0 {(BITS - 2) * wires[f'WL{ROW}']:.4e}",
+             *driven_row(wires, BITS - 2, later + OPENS, cut),
              f"Vfire pfire 0 {pre_fire(fire)}",
              "XBFIRE saet pfire vbench 0 sg13g2_buf_1",
              "* the macro's SAE stage, its other NAND3 inputs held high",
@@ -326,8 +320,7 @@ def sense_deck(env, separator, name, fire, cut, later=LATER):
                   f".ic v(xq{value}.qi)={{{1 - value}*vdd}} v(xq{value}.qn)={{{value}*vdd}}"]
     lines += [f".save v(wl{ROW}) v(sae) " + " ".join(f"v({node}{value})" for value in (0, 1)
                                                     for node in ("bl", "blb", "so", "sob", "q")),
-              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7", f"tran 5p {max(fire, cut) + 1.2e-9:.4e}",
-              f"wrdata {name}.dat all", ".endc", ".end"]
+              *transient(name, "5p", max(fire, cut) + 1.2e-9)]
     return "\n".join(lines) + "\n"
 
 
@@ -337,11 +330,7 @@ def sense_figures(waves, env, later=LATER):
     vdd, vdda = env["vdd"], env["vdda"]
 
     def first(name, level, rising, start=0.0):
-        found = measure.crossings(t, waves[name], level, rising=rising)
-        found = found[found > start]
-        if not found.size:
-            raise BenchError(f"sense bench: {name} does not cross {level:.3f} V after {start * 1e9:.3f} ns")
-        return found[0]
+        return edge(waves, name, level, start, rising)
 
     figures = {"wordline": first(f"wl{ROW}", vdda / 2, True), "sae": first("sae", vdd / 2, True, later)}
     figures["gap"] = figures["sae"] - first("sae", vdd / 2, True)
@@ -447,8 +436,7 @@ def read_deck(env, separator):
              *[f"XLQ{bit} nq{bit} q{bit} vbench 0 sg13g2_inv_1" for bit in range(BITS)],
              ".save v(clk) v(xdut.sae) v(xdut.bl0) v(xdut.blb0) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
              "* uic: Newton finds no operating point for the whole macro at sf and -40 C",
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
-             f"tran 20p {FIRST_EDGE + 4 * period + 0.1e-9:.4e} uic", "wrdata read.dat all", ".endc", ".end"]
+             *transient("read", "20p", FIRST_EDGE + 4 * period + 0.1e-9, uic=True)]
     return "\n".join(lines) + "\n"
 
 

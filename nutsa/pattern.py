@@ -44,6 +44,11 @@ def pwl(levels, period):
     return "PWL(" + " ".join(points) + ")"
 
 
+def trouble(log):
+    """The lines of an ngspice log that tell of a failed run."""
+    return [line.strip() for line in log.splitlines() if any(word in line for word in ("rror", "too small", "aborted"))]
+
+
 def cell_separator(netlist):
     """'.' where the column is its schematic, '_' where it is the extracted flat netlist (x1/n becomes x1_n).
 
@@ -144,9 +149,9 @@ def main():
         process.wait()
         log.close()
         text = (folder / f"{half}.log").read_text(errors="replace")
-        trouble = [line.strip() for line in text.splitlines() if any(word in line for word in ("rror", "too small", "aborted"))]
-        if process.returncode or trouble:
-            print(f"error: ngspice failed on the {half} half (exit {process.returncode}): {'; '.join(trouble[:2])}")
+        failed_lines = trouble(text)
+        if process.returncode or failed_lines:
+            print(f"error: ngspice failed on the {half} half (exit {process.returncode}): {'; '.join(failed_lines[:2])}")
             failed = True
     if failed:
         return 1
