@@ -1,4 +1,4 @@
-LEAVES := nutsa_halfcell nutsa_bitcell nutsa_precharge nutsa_writedrv nutsa_senseamp nutsa_outlatch \
+LEAVES := nutsa_halfcell nutsa_bitcell nutsa_precharge nutsa_writedrv nutsa_senseamp nutsa_outlatch nutsa_rowrep \
 	nutsa_inlatch nutsa_predec nutsa_wldrv nutsa_delaychain nutsa_ctrl
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc

@@ -93,7 +93,7 @@ XLQ14 nq14 q14 vbench 0 sg13g2_inv_1
 XLQ15 nq15 q15 vbench 0 sg13g2_inv_1
 
 .save v(clk) v(vdd) v(vdda) i(vvdd) i(vvdda) v(a0) v(a1) v(cen) v(wen) v(d0) v(d2) v(xdut.sae) v(xdut.we) v(xdut.dclk)
-.save v(xdut.clki) v(xdut.wlen) v(xdut.so0) v(xdut.sob0) v(xdut.xtime.dwl) v(xdut.xtime.wstart) v(xdut.pchb)
+.save v(xdut.clki) v(xdut.wlen) v(xdut.so0) v(xdut.sob0) v(xdut.xtime.dwl) v(xdut.xtime.wstart) v(xdut.xtime.ry) v(xdut.xtime.xctrl.saeb) v(xdut.xtime.xctrl.cutr) v(xdut.pchb)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)
 .save v(xdut.wl8) v(xdut.wl9) v(xdut.wl10) v(xdut.wl11) v(xdut.wl12) v(xdut.wl13) v(xdut.wl14) v(xdut.wl15)

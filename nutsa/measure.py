@@ -158,6 +158,46 @@ def bitline_split(t, bl, blb, sae, t_from, t_to, vdd):
     return float(abs(np.interp(when, t, bl) - np.interp(when, t, blb)))
 
 
+def level_when(t, v, trigger, level, t_from, t_to):
+    """v in V when trigger first rises through level in [t_from, t_to]."""
+    t, v, trigger = _waveforms(t, ("v", v), ("trigger", trigger))
+    t_from, t_to = _window(t, "t_from", t_from, "t_to", t_to, inside=False)
+    level = _scalar("level", level)
+
+    times, upward = _level_crossings(t, trigger, level)
+    fired = times[upward & (times >= t_from) & (times <= t_to)]
+    if not fired.size:
+        raise WaveError(f"trigger does not rise through {level:g} V between {t_from:.9g} and {t_to:.9g} s")
+    return float(np.interp(fired[0], t, v))
+
+
+def common_mode_dip(t, bl, blb, t_at, t_to):
+    """How far in V the mean of bl and blb falls below its level at t_at, over [t_at, t_to]."""
+    t, bl, blb = _waveforms(t, ("bl", bl), ("blb", blb))
+    t_at, t_to = _window(t, "t_at", t_at, "t_to", t_to)
+    common = (bl + blb) / 2
+    grid = _grid(t, t_at, t_to)
+    return float(np.interp(t_at, t, common) - np.interp(grid, t, common).min())
+
+
+def glitches(t, q_list, t_from, t_to, vdd):
+    """How many times a trace leaves its level and comes back in [t_from, t_to]: each pair of crossings of vdd/2
+    that a change of level does not need."""
+    t, *outputs = _waveforms(t, *_listed("q_list", q_list))
+    if not outputs:
+        raise WaveError("q_list is empty")
+    t_from, t_to = _window(t, "t_from", t_from, "t_to", t_to)
+    half = _supply("vdd", vdd) / 2
+
+    count = 0
+    for output in outputs:
+        times, _ = _level_crossings(t, output, half)
+        passes = int(np.count_nonzero((times > t_from) & (times <= t_to)))
+        moved = (np.interp(t_from, t, output) > half) != (np.interp(t_to, t, output) > half)
+        count += (passes - int(moved)) // 2
+    return count
+
+
 def bitline_swing(t, bl, blb, wl, t_from, t_to, vdda):
     """How far in V the lower of bl and blb has dropped below its level at t_from when wl, having risen through
     vdda/2 in [t_from, t_to], first falls back through it."""

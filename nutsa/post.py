@@ -138,6 +138,61 @@ def bitline_swings(waves, rises, vdd, vdda):
     return {"swing_mv": max(swings) * 1e3, "lowest_bitline_v": min(lowest)}
 
 
+def read_cycle_figures(waves, rises, vdd, vdda):
+    """Per read, the selected wordline when SAE fires, the swing at the cut against the split at SAE, the common-mode
+    dip of each column's bitlines from SAE to CLK falling, and Q glitches."""
+    t = waves.time
+    lines = [(vector(waves, f"xdut.bl{bit}"), vector(waves, f"xdut.blb{bit}")) for bit in range(BITS)]
+    q = [vector(waves, f"q{bit}") for bit in range(BITS)]
+    sae = vector(waves, "xdut.sae")
+    level, excess, dips, glitches = [], [], [], 0
+    for cycle, (operation, word) in enumerate(READ_CYCLES):
+        if operation != "read":
+            continue
+        start, following = rises[cycle], rises[cycle + 1]
+        wordline = vector(waves, f"xdut.wl{word}")
+        fired = edge(waves, "xdut.sae", vdd / 2, start, rising=True)
+        fall = clock_fall(waves, start, following, vdd)
+        level.append(measure.level_when(t, wordline, sae, vdd / 2, start, following) / vdda)
+        for bl, blb in lines:
+            swing = measure.bitline_swing(t, bl, blb, wordline, start, following, vdda)
+            split = measure.bitline_split(t, bl, blb, sae, start, following, vdd)
+            excess.append(swing - split)
+            dips.append(measure.common_mode_dip(t, bl, blb, fired, fall))
+        glitches += measure.glitches(t, q, start, following, vdd)
+    return {
+        "wl_at_sae_pct": min(level) * 100,
+        "swing_excess_mv": max(excess) * 1e3,
+        "dip_mv": max(dips) * 1e3,
+        "q_glitches": glitches,
+    }
+
+
+def write_cut_margin(waves, rises, vdd, vdda):
+    """The least time in ns from a write's wordline falling through half VDDA to CLK falling."""
+    margins = []
+    for cycle, (operation, word) in enumerate(READ_CYCLES):
+        if operation != "write":
+            continue
+        rise = edge(waves, f"xdut.wl{word}", vdda / 2, rises[cycle], rising=True)
+        cut = edge(waves, f"xdut.wl{word}", vdda / 2, rise, rising=False)
+        margins.append(clock_fall(waves, rises[cycle], rises[cycle + 1], vdd) - cut)
+    return {"write_cut_margin_ns": min(margins) * 1e9}
+
+
+# the precharge counts as off once PCHB is this far below VDD
+PCHB_OFF = 0.3
+
+
+def precharge_margin(waves, rises, vdd, vdda):
+    """The least margin in mV of PCHB above VDD - PCHB_OFF when the selected wordline rises through half VDDA."""
+    t = waves.time
+    pchb = vector(waves, "xdut.pchb")
+    levels = [measure.level_when(t, pchb, vector(waves, f"xdut.wl{word}"), vdda / 2, rises[cycle], rises[cycle + 1])
+              for cycle, (operation, word) in enumerate(READ_CYCLES) if operation in ("read", "write")]
+    return {"pchb_margin_mv": (min(levels) - (vdd - PCHB_OFF)) * 1e3}
+
+
 # the low phase of a read is split this long after CLK falls
 RESTORE = 1e-9
 
@@ -226,6 +281,7 @@ def read_bench(waves):
     # the budget follows the first read of the farthest word
     farthest = READ_CYCLES.index(("read", 15))
     steps = access_steps(waves, rises[farthest], 15, vdd, vdda) if wrong == 0 else {}
+    cycles = read_cycle_figures(waves, rises, vdd, vdda)
     return steps | applied_timing(waves, rises, vdd) | {
         "access_ns": max(access) * 1e9 if wrong == 0 else float("nan"),
         "split_mv": min(split) * 1e3,
@@ -235,8 +291,9 @@ def read_bench(waves):
         "wrong_bits": wrong,
         "changed_cells": changed,
         "misfires": misfires,
-        "errors": wrong + changed + misfires,
-    } | bitline_swings(waves, rises, vdd, vdda) | energy_windows(waves, rises, vdd, vdda)
+        "errors": wrong + changed + misfires + cycles["q_glitches"],
+    } | bitline_swings(waves, rises, vdd, vdda) | cycles | write_cut_margin(waves, rises, vdd, vdda) \
+        | precharge_margin(waves, rises, vdd, vdda) | energy_windows(waves, rises, vdd, vdda)
 
 
 def report(figures):

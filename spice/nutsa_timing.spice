@@ -2,19 +2,51 @@
 
 .subckt nutsa_timing CLK CENL WENL CLKI WLEN PCHB WE SAE DCLK VDD VDDA VSS
 
-XCTRL CLK CENL WENL SAET CUTRT CUTWT CLKI WSTART WLEN PCHB WE SAE DCLK VDD VSS nutsa_ctrl
-XCHAIN WSTART DWL SAET CUTRT CUTWT VDD VSS nutsa_delaychain
+XCTRL CLK CENL WENL RY DWL CUTWB CLKI WSTART WLEN PCHB WE SAE DCLK VDD VSS nutsa_ctrl
+XCHAIN DWL CUTWB VDD VSS nutsa_delaychain
 
-* dummy wordline: a driver that is always selected, fed by the uncut window, into the load of a real row, so the
-* sense enable tracks the decoder, the level shifter and VDDA. The load is the 32 access gates alone, because a
-* row of real cells with their bitlines held at VDD would draw read current all through the window.
-XDWD VDD VDD WSTART DWL VDD VDDA VSS nutsa_wldrv
-* the access devices of the cells holding zero on their side, channel on
-XDAXON VSS DWL VSS VSS sg13_lv_nmos w=2.4u l=0.13u
-* and of those holding one, channel off
-XDAXOFF VDD DWL VDD VSS sg13_lv_nmos w=2.4u l=0.13u
-* its wire, 7 fF against the 35 fF of a drawn row, which two stages on SAET make up for
-XCDWA DWL VSS cparasitic c=3.5f
-XCDWB DWL VSS cparasitic c=3.5f
+* replica row: a row driver, always selected and never cut, into the load of a real row, so SAE and the read cut
+* follow the decoder's last gate, the level shifter, VDDA and the row's RC. Its cells are tied off, because real
+* cells with their bitlines held at VDD would draw read current through the whole window.
+XRWD VDD VDD WSTART DWL RY VDD VDDA VSS nutsa_rowrep
+
+* access gates of the cells, one holding zero on its side (channel on), one holding one (channel off)
+XRAX0 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX1 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX2 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX3 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX4 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX5 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX6 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX7 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX8 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX9 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX10 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX11 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX12 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX13 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX14 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX15 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX16 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX17 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX18 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX19 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX20 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX21 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX22 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX23 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX24 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX25 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX26 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX27 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX28 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX29 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX30 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+XRAX31 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
+
+* the row's wire, 16 columns of 2.5 fF (extracted, 2.2 to 2.8 fF a column) and the driver's stub, less the 3 fF
+* of the gates of SAE and of the write cut on this row, in two halves
+XCRA DWL VSS cparasitic c=18.5f
+XCRB DWL VSS cparasitic c=18.5f
 
 .ends nutsa_timing

@@ -7,6 +7,9 @@ from nutsa.measure import (
     bitline_split,
     bitline_swing,
     bits,
+    common_mode_dip,
+    glitches,
+    level_when,
     butterfly_snm,
     crossings,
     early_q_edges,
@@ -742,3 +745,87 @@ def test_window_energies_need_edges_in_order():
         window_energies(T_POWER, I_VDD, I_VDDA, 1.0, 2.0, [1.0, math.nan])
     with pytest.raises(WaveError, match="i_vdda"):
         window_energies(T_POWER, I_VDD, I_VDDA[:-1], 1.0, 2.0, [1.0, 2.0])
+
+
+# level when another trace fires
+
+def test_level_when_the_trigger_rises():
+    t = np.linspace(0, 4 * NS, 4001)
+    wordline = ramp(t, 1 * NS, 2 * NS, 0.0, 1.35)
+    sae = pulse(t, 1.6 * NS, 3 * NS, 0.05 * NS, 1.2)
+    # sae crosses 0.6 V at 1.575 ns, where the wordline stands at 0.575 of 1.35 V
+    assert level_when(t, wordline, sae, 0.6, 0, 4 * NS) == pytest.approx(0.575 * 1.35, abs=2e-3)
+
+
+def test_level_when_takes_the_first_rise_in_the_window():
+    t = np.linspace(0, 8 * NS, 8001)
+    wordline = ramp(t, 0, 8 * NS, 0.0, 8.0)
+    sae = pulse(t, 2 * NS, 3 * NS, 0.1 * NS) + pulse(t, 6 * NS, 7 * NS, 0.1 * NS)
+    assert level_when(t, wordline, sae, 0.5, 0, 8 * NS) == pytest.approx(1.95, abs=2e-3)
+    assert level_when(t, wordline, sae, 0.5, 4 * NS, 8 * NS) == pytest.approx(5.95, abs=2e-3)
+
+
+def test_level_when_without_a_rise_fails():
+    t = np.linspace(0, 4 * NS, 401)
+    with pytest.raises(WaveError, match="does not rise"):
+        level_when(t, t, np.zeros_like(t), 0.6, 0, 4 * NS)
+    with pytest.raises(WaveError, match="points"):
+        level_when(t, t[:-1], t, 0.6, 0, 4 * NS)
+
+
+# common-mode dip
+
+def test_dip_of_the_mean_from_its_level_at_the_start():
+    t = np.linspace(0, 4 * NS, 4001)
+    bl = np.interp(t, [0, 1 * NS, 1.5 * NS, 3 * NS], [1.2, 1.1, 0.5, 0.9])
+    blb = np.interp(t, [0, 1 * NS, 1.5 * NS, 3 * NS], [1.2, 1.2, 0.7, 1.0])
+    # mean 1.15 V at 1 ns, lowest 0.6 V at 1.5 ns
+    assert common_mode_dip(t, bl, blb, 1 * NS, 3 * NS) == pytest.approx(0.55, abs=1e-3)
+    assert common_mode_dip(t, blb, bl, 1 * NS, 3 * NS) == pytest.approx(0.55, abs=1e-3)
+
+
+def test_dip_ignores_what_comes_after_the_window():
+    t = np.linspace(0, 4 * NS, 4001)
+    line = np.interp(t, [0, 1 * NS, 2 * NS, 3 * NS], [1.2, 1.2, 1.0, 0.2])
+    assert common_mode_dip(t, line, line, 1 * NS, 2 * NS) == pytest.approx(0.2, abs=1e-3)
+
+
+def test_dip_window_is_checked():
+    t = np.linspace(0, 4 * NS, 401)
+    with pytest.raises(WaveError, match="not before"):
+        common_mode_dip(t, t, t, 2 * NS, 1 * NS)
+    with pytest.raises(WaveError, match="outside the record"):
+        common_mode_dip(t, t, t, 1 * NS, 5 * NS)
+
+
+# glitches
+
+def test_a_bit_that_leaves_and_returns_is_one_glitch():
+    t = np.linspace(0, 4 * NS, 4001)
+    kept = 1.2 - pulse(t, 1 * NS, 1.2 * NS, 0.05 * NS, 1.0)
+    moved = ramp(t, 1 * NS, 1.1 * NS, 0.0, 1.2)
+    quiet = np.full_like(t, 1.2)
+    assert glitches(t, [kept, moved, quiet], 0, 4 * NS, 1.2) == 1
+    assert glitches(t, [quiet, moved, kept], 0, 4 * NS, 1.2) == 1
+
+
+def test_a_change_with_a_bounce_is_one_glitch():
+    t = np.linspace(0, 4 * NS, 4001)
+    bounced = np.interp(t, [0, 1 * NS, 1.1 * NS, 1.3 * NS, 1.4 * NS, 1.6 * NS], [0, 0, 1.2, 1.2, 0, 1.2])
+    assert glitches(t, [bounced], 0, 4 * NS, 1.2) == 1
+    assert glitches(t, [bounced], 1.5 * NS, 4 * NS, 1.2) == 0
+
+
+def test_a_dip_short_of_midrail_is_no_glitch():
+    t = np.linspace(0, 4 * NS, 4001)
+    dipped = 1.2 - pulse(t, 1 * NS, 1.2 * NS, 0.05 * NS, 0.5)
+    assert glitches(t, [dipped], 0, 4 * NS, 1.2) == 0
+    assert glitches(t, [dipped], 0, 4 * NS, 2.0) == 1
+
+
+def test_glitch_inputs_are_checked():
+    t = np.linspace(0, 4 * NS, 401)
+    with pytest.raises(WaveError, match="empty"):
+        glitches(t, [], 0, 4 * NS, 1.2)
+    with pytest.raises(WaveError, match="positive"):
+        glitches(t, [t], 0, 4 * NS, 0)

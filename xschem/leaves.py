@@ -83,28 +83,28 @@ LEAVES = {
     "nutsa_wldrv": ("PL PH WLEN WL VDD VDDA VSS", [
         ("MPA", "p", "NB PL VDD VDD", 0.40, 0.13, "NAND3 pull-up"),
         ("MPB", "p", "NB PH VDD VDD", 0.40, 0.13, "NAND3 pull-up"),
-        ("MPC", "p", "NB WLEN VDD VDD", 1.00, 0.13, "NAND3 pull-up, raises NB fast at the cut"),
-        ("MNA", "n", "NB WLEN NA VSS", 0.90, 0.13, "stack of three, WLEN nearest the output"),
-        ("MNB", "n", "NA PH NC VSS", 0.90, 0.13, "stack of three"),
-        ("MNC", "n", "NC PL VSS VSS", 0.90, 0.13, "stack of three"),
-        ("MPI", "p", "SEL NB VDD VDD", 0.40, 0.13, "complement for the level shifter"),
-        ("MNI", "n", "SEL NB VSS VSS", 0.20, 0.13, "complement for the level shifter"),
-        ("MNX", "n", "X NB VSS VSS", 0.80, 0.13, "shifter pull-down, twice its PMOS"),
-        ("MNY", "n", "Y SEL VSS VSS", 0.80, 0.13, "shifter pull-down, twice its PMOS"),
-        ("MPX", "p", "X Y VDDA VDDA", 0.40, 0.13, "cross-coupled on VDDA, gate on a VDDA node"),
-        ("MPY", "p", "Y X VDDA VDDA", 0.40, 0.13, "cross-coupled on VDDA, gate on a VDDA node"),
-        ("MPD", "p", "WL Y VDDA VDDA", 2.00, 0.13, "raises 32 access gates and 69 um of wire"),
-        ("MND", "n", "WL Y VSS VSS", 1.00, 0.13, "pulls the wordline down at the cut"),
+        ("MPC", "p", "NB WLEN VDD VDD", 1.50, 0.13, "NAND3 pull-up, raises NB fast at the cut"),
+        ("MNA", "n", "NB WLEN NA VSS", 1.20, 0.13, "stack of three, WLEN nearest the output"),
+        ("MNB", "n", "NA PH NC VSS", 1.20, 0.13, "stack of three"),
+        ("MNC", "n", "NC PL VSS VSS", 1.20, 0.13, "stack of three"),
+        ("MPI", "p", "SEL NB VDD VDD", 0.80, 0.13, "complement for the level shifter, drives MNY"),
+        ("MNI", "n", "SEL NB VSS VSS", 0.40, 0.13, "complement for the level shifter"),
+        ("MNX", "n", "X NB VSS VSS", 1.60, 0.13, "shifter pull-down, beats MPX at the cut"),
+        ("MNY", "n", "Y SEL VSS VSS", 2.00, 0.13, "shifter pull-down, beats MPY as the row is selected"),
+        ("MPX", "p", "X Y VDDA VDDA", 0.60, 0.13, "cross-coupled on VDDA, gate on a VDDA node"),
+        ("MPY", "p", "Y X VDDA VDDA", 1.00, 0.13, "cross-coupled on VDDA, raises Y fast at the cut"),
+        ("MPD", "p", "WL Y VDDA VDDA", 4.00, 0.13, "row at VDDA before SAE, 32 access gates and 40 fF"),
+        ("MND", "n", "WL Y VSS VSS", 3.00, 0.13, "drops the row fast at the cut"),
     ]),
-    "nutsa_delaychain": ("WSTART DWL SAET CUTRT CUTWT VDD VSS", []),
-    "nutsa_ctrl": ("CLK CENL WENL SAET CUTRT CUTWT CLKI WSTART WLEN PCHB WE SAE DCLK VDD VSS", []),
+    "nutsa_delaychain": ("DWL CUTWB VDD VSS", []),
+    "nutsa_ctrl": ("CLK CENL WENL RY DWL CUTWB CLKI WSTART WLEN PCHB WE SAE DCLK VDD VSS", []),
 }
 
 
 OUTPUTS = {
     "nutsa_halfcell": "", "nutsa_bitcell": "", "nutsa_precharge": "", "nutsa_writedrv": "", "nutsa_senseamp": "SO SOB",
-    "nutsa_outlatch": "Q", "nutsa_inlatch": "Q QB", "nutsa_predec": "P0 P1 P2 P3", "nutsa_wldrv": "WL",
-    "nutsa_delaychain": "SAET CUTRT CUTWT", "nutsa_ctrl": "CLKI WSTART WLEN PCHB WE SAE DCLK",
+    "nutsa_outlatch": "Q", "nutsa_inlatch": "Q QB", "nutsa_predec": "P0 P1 P2 P3", "nutsa_wldrv": "WL", "nutsa_rowrep": "WL Y",
+    "nutsa_delaychain": "CUTWB", "nutsa_ctrl": "CLKI WSTART WLEN PCHB WE SAE DCLK",
 }
 
 
@@ -141,14 +141,10 @@ def aoi21(name, out, first, second, alone, wp, wn, reason):
             (f"MN{name}C", "n", f"{out} {alone} VSS VSS", wn / 2, 0.13, reason)]
 
 
-# delay chains, each an even count of inverters: (source, stages, L, wp, wn)
-# SAE follows the dummy wordline, whose wire is lighter than a drawn row's, so two stages make up the difference;
-# the read cut starts with the window, so the wordline falls just after SAE; the write cut keeps the long window
-# that a weak cell needs
+# the write cut, an odd count of long inverters from the replica row: (source, stages, L, wp, wn). It keeps the
+# longer window that a weak cell needs and still ends before CLK falls.
 CHAINS = {
-    "SAET": ("DWL", 2, 0.13, 1.00, 0.50),
-    "CUTRT": ("WSTART", 2, 0.13, 0.30, 0.15),
-    "CUTWT": ("DWL", 6, 0.40, 0.30, 0.15),
+    "CUTWB": ("DWL", 3, 0.30, 0.30, 0.15),
 }
 
 
@@ -165,23 +161,31 @@ def _chain_nets():
 
 LEAVES["nutsa_delaychain"] = (LEAVES["nutsa_delaychain"][0], _chain_nets())
 
+# the replica row's driver is the row driver's own table, with its output stage's gate brought out for the read cut
+LEAVES["nutsa_rowrep"] = ("PL PH WLEN WL Y VDD VDDA VSS", LEAVES["nutsa_wldrv"][1])
+
+
+
 LEAVES["nutsa_ctrl"] = (LEAVES["nutsa_ctrl"][0], [
     *inverter("CB", "CLKB", "CLK", 1.00, 0.50, "first clock stage"),
     *inverter("CI", "CLKI", "CLKB", 4.00, 2.00, "22 latch clocks"),
-    *nor("EN", "EN", ["CLKB", "CENL"], 1.60, 0.60, "enabled high phase, six gate loads"),
+    *nor("EN", "EN", ["CLKB", "CENL"], 1.60, 0.60, "enabled high phase, light on CLKB for the input hold"),
     *inverter("WB", "WENB", "WENL", 0.30, 0.15, "write select"),
-    *aoi21("CT", "CUTB", "CUTRT", "WENL", "CUTWT", 1.20, 0.60, "read cut or write cut"),
-    *nand("WL", "WLENB", ["CUTB", "EN", "PCHB"], 1.20, 1.20, "wordline window after the precharge is off, fast cut"),
-    *inverter("WL", "WLEN", "WLENB", 4.00, 2.00, "16 NAND3 inputs"),
-    *nand("WS", "WSTARTB", ["EN", "PCHB"], 0.60, 0.80, "twin of the wordline window, never cut"),
-    *inverter("WS", "WSTART", "WSTARTB", 0.60, 0.30, "dummy driver and read cut chain"),
+    *inverter("CR", "CUTR", "RY", 2.00, 1.00, "read cut from the replica's driver gate, a stage ahead of its row"),
+    *nand("WL", "WLENB", ["CUTWB", "EN"], 2.40, 2.40, "wordline window from the enable, write cut"),
+    *aoi21("WL", "WLEN", "CUTR", "WENL", "WLENB", 8.00, 8.00, "16 NAND3 inputs, read cut in one stage"),
+    *nand("WS", "WSTARTB", ["VDD", "EN"], 0.30, 0.30, "twin of the window's gate, never cut"),
+    *inverter("WS", "WSTART", "WSTARTB", 0.30, 0.15, "the replica's NAND3, near the fan-out of WLEN's stage"),
     *nand("WE", "WEB", ["EN", "WENB", "PCHB"], 0.60, 1.20, "write drivers only while the precharge is off"),
     *inverter("WE", "WE", "WEB", 4.00, 2.00, "32 write driver gates"),
     *nor("PC", "PCB", ["EN", "WE", "WLEN"], 2.00, 1.00, "precharge ends last"),
     *inverter("PC", "PCHB", "PCB", 8.00, 4.00, "48 precharge and equalize gates"),
-    *nand("SA", "SAEB", ["SAET", "EN", "WENL"], 2.00, 4.00, "reads only, after the dummy wordline, ends with CLKI"),
-    *inverter("SE", "SAE", "SAEB", 20.00, 10.00, "16 tails and 32 reset gates, 40 ps edge"),
-    *inverter("DC", "DCLK", "SAEB", 4.00, 2.00, "32 latch gates, rises with SAE"),
+    *nand("RD", "RDB", ["EN", "WENL"], 0.60, 0.60, "read enable, settled before the replica row rises"),
+    *inverter("SA", "DWLB", "DWL", 1.00, 0.50, "light on the replica row"),
+    *nor("SA", "SAE1", ["DWLB", "RDB"], 4.00, 1.00, "reads only, on the replica row, ends with CLKI"),
+    *inverter("SB", "SAEB", "SAE1", 8.00, 4.00, "taper into the SAE line"),
+    *inverter("SE", "SAE", "SAEB", 30.00, 15.00, "16 tails and 32 reset gates, 40 ps edge"),
+    *inverter("DC", "DCLK", "SAEB", 6.00, 3.00, "64 latch gates, rises with SAE"),
 ])
 
 
