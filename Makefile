@@ -8,7 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout schematics ic read kickback bist records crossings flow test pytest signoff clean
+.PHONY: all netlists layout schematics ic read kickback boostoff bist records crossings flow test pytest signoff clean
 
 all: netlists layout read
 
@@ -37,6 +37,13 @@ read: netlists layout
 
 kickback: netlists layout
 	signoff sim signoff/nutsa.toml kickback --corner typical
+
+# outside CI: the read bench with VDDA tied to VDD at each corner's own supply and both temperature ends
+BOOSTOFF := typical:1.20 slow:1.14 fast:1.26 sf:1.14 fs:1.26
+boostoff: netlists layout
+	@for pair in $(BOOSTOFF); do corner=$${pair%%:*}; vdd=$${pair##*:}; \
+		signoff sim signoff/nutsa.toml read --corner $$corner --at temp=-40,85 --at vdd=$$vdd --at vdda=$$vdd \
+			--out build/boostoff/$$corner || exit 1; done
 
 # the BIST's benches in Icarus around the model, on the model's block benches at typical
 bist: netlists layout

@@ -3,12 +3,12 @@
 .subckt nutsa_timing CLK CENL WENL CLKI WLEN PCHB WE SAE DCLK VDD VDDA VSS
 
 XCTRL CLK CENL WENL RY DWL CUTWB CLKI WSTART WLEN PCHB WE SAE DCLK VDD VSS nutsa_ctrl
-XCHAIN DWL CUTWB VDD VSS nutsa_delaychain
+XCHAIN WSTART CUTWB VDD VSS nutsa_delaychain
 
-* replica row: a row driver, always selected and never cut, into the load of a real row, so SAE and the read cut
-* follow the decoder's last gate, the level shifter, VDDA and the row's RC. Its cells are tied off, because real
+* replica row: a row driver, selected on every read and never cut, into the load of a real row, so SAE and the read
+* cut follow the decoder's last gate, the level shifter, VDDA and the row's RC. Its cells are tied off, because real
 * cells with their bitlines held at VDD would draw read current through the whole window.
-XRWD VDD VDD WSTART DWL RY VDD VDDA VSS nutsa_rowrep
+XRWD WENL VDD WSTART DWL RY VDD VDDA VSS nutsa_rowrep
 
 * access gates of the cells, one holding zero on its side (channel on), one holding one (channel off)
 XRAX0 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
@@ -44,9 +44,9 @@ XRAX29 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 XRAX30 VSS DWL VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 XRAX31 VDD DWL VDD VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* the row's wire, 16 columns of 2.5 fF (extracted, 2.2 to 2.8 fF a column) and the driver's stub, less the 3 fF
-* of the gates of SAE and of the write cut on this row, in two halves
-XCRA DWL VSS cparasitic c=18.5f
-XCRB DWL VSS cparasitic c=18.5f
+* the row's wire, 16 columns of 2.5 fF (extracted, 2.2 to 2.8 fF a column) and the driver's stub, less the 11 fF
+* of SAE's gate on this row, in two halves
+XCRA DWL VSS cparasitic c=14.5f
+XCRB DWL VSS cparasitic c=14.5f
 
 .ends nutsa_timing

@@ -50,14 +50,12 @@ LEAVES = {
         ("MNR", "n", "RST SO VSS VSS", 0.60, 0.13, "as MNS"),
         ("MPSA", "p", "SETB SET VDD VDD", 0.15, 0.13, "set gate, holds SETB high while SET is low"),
         ("MPSB", "p", "SETB DCLK VDD VDD", 0.15, 0.13, "set gate, restores SETB when DCLK falls"),
-        ("MNSA", "n", "SETB SET NSB VSS", 0.15, 0.13, "set gate, minimum to keep SET light"),
-        ("MNSB", "n", "NSB DCLK VSS VSS", 1.00, 0.13, "foot, wide so MNSA alone sets the delay"),
+        ("MNSA", "n", "SETB SET NS VSS", 0.15, 0.13, "set gate, minimum to keep SET light, on the set stack's foot"),
         ("MPRA", "p", "RSTB RST VDD VDD", 0.15, 0.13, "as MPSA"),
         ("MPRB", "p", "RSTB DCLK VDD VDD", 0.15, 0.13, "as MPSB"),
-        ("MNRA", "n", "RSTB RST NRB VSS", 0.15, 0.13, "as MNSA"),
-        ("MNRB", "n", "NRB DCLK VSS VSS", 1.00, 0.13, "as MNSB"),
+        ("MNRA", "n", "RSTB RST NR VSS", 0.15, 0.13, "as MNSA"),
         ("MNSC", "n", "QN SET NS VSS", 0.15, 0.13, "set stack, SET nearest QN, light on SET"),
-        ("MNSD", "n", "NS DCLK VSS VSS", 1.00, 0.13, "set stack foot"),
+        ("MNSD", "n", "NS DCLK VSS VSS", 1.00, 0.13, "foot of the set stack and gate, wide so the SET devices set the delay; one a side keeps DCLK light"),
         ("MNRC", "n", "QI RST NR VSS", 0.15, 0.13, "as MNSC"),
         ("MNRD", "n", "NR DCLK VSS VSS", 1.00, 0.13, "as MNSD"),
         ("MPUI", "p", "QI SETB VDD VDD", 0.80, 0.13, "raises QI on a set, which turns MPKN off"),
@@ -95,20 +93,20 @@ LEAVES = {
     "nutsa_wldrv": ("PL PH WLEN WL VDD VDDA VSS", [
         ("MPA", "p", "NB PL VDD VDD", 0.40, 0.13, "NAND3 pull-up"),
         ("MPB", "p", "NB PH VDD VDD", 0.40, 0.13, "NAND3 pull-up"),
-        ("MPC", "p", "NB WLEN VDD VDD", 1.50, 0.13, "NAND3 pull-up, raises NB fast at the cut"),
-        ("MNA", "n", "NB WLEN NA VSS", 1.20, 0.13, "stack of three, WLEN nearest the output"),
-        ("MNB", "n", "NA PH NC VSS", 1.20, 0.13, "stack of three"),
-        ("MNC", "n", "NC PL VSS VSS", 1.20, 0.13, "stack of three"),
-        ("MPI", "p", "SEL NB VDD VDD", 0.80, 0.13, "complement for the level shifter, drives MNY"),
-        ("MNI", "n", "SEL NB VSS VSS", 0.40, 0.13, "complement for the level shifter"),
-        ("MNX", "n", "X NB VSS VSS", 1.60, 0.13, "shifter pull-down, beats MPX at the cut"),
-        ("MNY", "n", "Y SEL VSS VSS", 2.00, 0.13, "shifter pull-down, beats MPY as the row is selected"),
-        ("MPX", "p", "X Y VDDA VDDA", 0.60, 0.13, "cross-coupled on VDDA, gate on a VDDA node"),
-        ("MPY", "p", "Y X VDDA VDDA", 1.00, 0.13, "cross-coupled on VDDA, raises Y fast at the cut"),
-        ("MPD", "p", "WL Y VDDA VDDA", 4.00, 0.13, "row at VDDA before SAE, 32 access gates and 40 fF"),
-        ("MND", "n", "WL Y VSS VSS", 3.00, 0.13, "drops the row fast at the cut"),
+        ("MPC", "p", "NB WLEN VDD VDD", 1.00, 0.13, "NAND3 pull-up, raises NB fast at the cut"),
+        ("MNA", "n", "NB WLEN NA VSS", 0.90, 0.13, "stack of three, WLEN nearest the output"),
+        ("MNB", "n", "NA PH NC VSS", 0.90, 0.13, "stack of three"),
+        ("MNC", "n", "NC PL VSS VSS", 0.90, 0.13, "stack of three"),
+        ("MPI", "p", "SEL NB VDD VDD", 0.40, 0.13, "complement for the level shifter"),
+        ("MNI", "n", "SEL NB VSS VSS", 0.20, 0.13, "complement for the level shifter"),
+        ("MNX", "n", "X NB VSS VSS", 1.00, 0.13, "shifter pull-down, twice its PMOS"),
+        ("MNY", "n", "Y SEL VSS VSS", 1.60, 0.13, "shifter pull-down, twice its PMOS"),
+        ("MPX", "p", "X Y VDDA VDDA", 0.50, 0.13, "cross-coupled on VDDA, gate on a VDDA node"),
+        ("MPY", "p", "Y X VDDA VDDA", 0.80, 0.13, "cross-coupled on VDDA, turns MPD off fast at the cut"),
+        ("MPD", "p", "WL Y VDDA VDDA", 2.50, 0.13, "row at VDDA before SAE: 32 access gates and 40 fF in 0.1 ns at typical"),
+        ("MND", "n", "WL Y VSS VSS", 1.20, 0.13, "pulls the row down at the cut"),
     ]),
-    "nutsa_delaychain": ("DWL CUTWB VDD VSS", []),
+    "nutsa_delaychain": ("WSTART CUTWB VDD VSS", []),
     "nutsa_ctrl": ("CLK CENL WENL RY DWL CUTWB CLKI WSTART WLEN PCHB WE SAE DCLK VDD VSS", []),
 }
 
@@ -153,10 +151,10 @@ def aoi21(name, out, first, second, alone, wp, wn, reason):
             (f"MN{name}C", "n", f"{out} {alone} VSS VSS", wn / 2, 0.13, reason)]
 
 
-# the write cut, an odd count of long inverters from the replica row: (source, stages, L, wp, wn). It keeps the
-# longer window that a weak cell needs and still ends before CLK falls.
+# the write cut, an odd count of long inverters from the window's start: (source, stages, L, wp, wn). It keeps the
+# longer window that a weak cell needs and still ends before CLK falls. The replica row fires on reads only.
 CHAINS = {
-    "CUTWB": ("DWL", 3, 0.30, 0.30, 0.15),
+    "CUTWB": ("WSTART", 5, 0.30, 0.30, 0.15),
 }
 
 
@@ -183,20 +181,19 @@ LEAVES["nutsa_ctrl"] = (LEAVES["nutsa_ctrl"][0], [
     *inverter("CI", "CLKI", "CLKB", 4.00, 2.00, "22 latch clocks"),
     *nor("EN", "EN", ["CLKB", "CENL"], 1.60, 0.60, "enabled high phase, light on CLKB for the input hold"),
     *inverter("WB", "WENB", "WENL", 0.30, 0.15, "write select"),
-    *inverter("CR", "CUTR", "RY", 2.00, 1.00, "read cut from the replica's driver gate, a stage ahead of its row"),
+    *inverter("CR", "CUTR", "RY", 2.50, 1.25, "read cut from the replica's driver gate, a stage ahead of its row"),
     *nand("WL", "WLENB", ["CUTWB", "EN"], 2.40, 2.40, "wordline window from the enable, write cut"),
-    *aoi21("WL", "WLEN", "CUTR", "WENL", "WLENB", 8.00, 8.00, "16 NAND3 inputs, read cut in one stage"),
+    *aoi21("WL", "WLEN", "CUTR", "WENL", "WLENB", 6.00, 5.00, "16 NAND3 inputs, read cut in one stage"),
     *nand("WS", "WSTARTB", ["VDD", "EN"], 0.30, 0.30, "twin of the window's gate, never cut"),
     *inverter("WS", "WSTART", "WSTARTB", 0.30, 0.15, "the replica's NAND3, near the fan-out of WLEN's stage"),
     *nand("WE", "WEB", ["EN", "WENB", "PCHB"], 0.60, 1.20, "write drivers only while the precharge is off"),
     *inverter("WE", "WE", "WEB", 4.00, 2.00, "32 write driver gates"),
-    *nor("PC", "PCB", ["EN", "WE", "WLEN"], 2.00, 1.00, "precharge ends last"),
+    *nor("PC", "PCB", ["SAE", "EN", "WE", "WLEN"], 3.00, 1.00, "precharge ends last, and starts again only once the sense amplifiers have reset"),
     *inverter("PC", "PCHB", "PCB", 8.00, 4.00, "48 precharge and equalize gates"),
     *nand("RD", "RDB", ["EN", "WENL"], 0.60, 0.60, "read enable, settled before the replica row rises"),
-    *inverter("SA", "DWLB", "DWL", 1.00, 0.50, "light on the replica row"),
-    *nor("SA", "SAE1", ["DWLB", "RDB"], 4.00, 1.00, "reads only, on the replica row, ends with CLKI"),
-    *inverter("SB", "SAEB", "SAE1", 8.00, 4.00, "taper into the SAE line"),
-    *inverter("SE", "SAE", "SAEB", 30.00, 15.00, "16 tails and 32 reset gates, 40 ps edge"),
+    *inverter("RD", "RD", "RDB", 0.60, 0.30, "read enable"),
+    *nand("SA", "SAEB", ["DWL", "RD"], 4.00, 6.00, "reads only, on the replica row, ends with CLKI"),
+    *inverter("SE", "SAE", "SAEB", 20.00, 10.00, "16 tails and 32 reset gates, 60 ps edge"),
     *inverter("DC", "DCLK", "SAEB", 6.00, 3.00, "64 latch gates, rises with SAE"),
 ])
 

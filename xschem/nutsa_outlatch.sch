@@ -50,120 +50,108 @@ T {set gate, restores SETB when DCLK falls} 1160 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1440 0 0 0 {name=MNSA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l6_0 lab=SETB}
 C {lab_pin.sym} 1420 0 0 0 {name=l6_1 lab=SET}
-C {lab_pin.sym} 1460 30 0 1 {name=l6_2 lab=NSB}
+C {lab_pin.sym} 1460 30 0 1 {name=l6_2 lab=NS}
 C {lab_pin.sym} 1460 0 0 1 {name=l6_3 lab=VSS}
-T {set gate, minimum to keep SET light} 1400 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MNSB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 1 {name=l7_0 lab=NSB}
-C {lab_pin.sym} 1660 0 0 0 {name=l7_1 lab=DCLK}
-C {lab_pin.sym} 1700 30 0 1 {name=l7_2 lab=VSS}
-C {lab_pin.sym} 1700 0 0 1 {name=l7_3 lab=VSS}
-T {foot, wide so MNSA alone sets the delay} 1640 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPRA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {set gate, minimum to keep SET light, on the set stack's foot} 1400 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MPRA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 30 0 1 {name=l7_0 lab=RSTB}
+C {lab_pin.sym} 1660 0 0 0 {name=l7_1 lab=RST}
+C {lab_pin.sym} 1700 -30 0 1 {name=l7_2 lab=VDD}
+C {lab_pin.sym} 1700 0 0 1 {name=l7_3 lab=VDD}
+T {as MPSA} 1640 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPRB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l8_0 lab=RSTB}
-C {lab_pin.sym} -20 260 0 0 {name=l8_1 lab=RST}
+C {lab_pin.sym} -20 260 0 0 {name=l8_1 lab=DCLK}
 C {lab_pin.sym} 20 230 0 1 {name=l8_2 lab=VDD}
 C {lab_pin.sym} 20 260 0 1 {name=l8_3 lab=VDD}
-T {as MPSA} -40 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 260 0 0 {name=MPRB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 290 0 1 {name=l9_0 lab=RSTB}
-C {lab_pin.sym} 220 260 0 0 {name=l9_1 lab=DCLK}
-C {lab_pin.sym} 260 230 0 1 {name=l9_2 lab=VDD}
-C {lab_pin.sym} 260 260 0 1 {name=l9_3 lab=VDD}
-T {as MPSB} 200 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 260 0 0 {name=MNRA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 230 0 1 {name=l10_0 lab=RSTB}
-C {lab_pin.sym} 460 260 0 0 {name=l10_1 lab=RST}
-C {lab_pin.sym} 500 290 0 1 {name=l10_2 lab=NRB}
+T {as MPSB} -40 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 260 0 0 {name=MNRA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 230 0 1 {name=l9_0 lab=RSTB}
+C {lab_pin.sym} 220 260 0 0 {name=l9_1 lab=RST}
+C {lab_pin.sym} 260 290 0 1 {name=l9_2 lab=NR}
+C {lab_pin.sym} 260 260 0 1 {name=l9_3 lab=VSS}
+T {as MNSA} 200 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 260 0 0 {name=MNSC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 230 0 1 {name=l10_0 lab=QN}
+C {lab_pin.sym} 460 260 0 0 {name=l10_1 lab=SET}
+C {lab_pin.sym} 500 290 0 1 {name=l10_2 lab=NS}
 C {lab_pin.sym} 500 260 0 1 {name=l10_3 lab=VSS}
-T {as MNSA} 440 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=MNRB l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 230 0 1 {name=l11_0 lab=NRB}
+T {set stack, SET nearest QN, light on SET} 440 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=MNSD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 230 0 1 {name=l11_0 lab=NS}
 C {lab_pin.sym} 700 260 0 0 {name=l11_1 lab=DCLK}
 C {lab_pin.sym} 740 290 0 1 {name=l11_2 lab=VSS}
 C {lab_pin.sym} 740 260 0 1 {name=l11_3 lab=VSS}
-T {as MNSB} 680 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=MNSC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 230 0 1 {name=l12_0 lab=QN}
-C {lab_pin.sym} 940 260 0 0 {name=l12_1 lab=SET}
-C {lab_pin.sym} 980 290 0 1 {name=l12_2 lab=NS}
+T {foot of the set stack and gate, wide so the SET devices set the delay; one a side keeps DCLK light} 680 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=MNRC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 230 0 1 {name=l12_0 lab=QI}
+C {lab_pin.sym} 940 260 0 0 {name=l12_1 lab=RST}
+C {lab_pin.sym} 980 290 0 1 {name=l12_2 lab=NR}
 C {lab_pin.sym} 980 260 0 1 {name=l12_3 lab=VSS}
-T {set stack, SET nearest QN, light on SET} 920 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MNSD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 230 0 1 {name=l13_0 lab=NS}
+T {as MNSC} 920 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MNRD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 230 0 1 {name=l13_0 lab=NR}
 C {lab_pin.sym} 1180 260 0 0 {name=l13_1 lab=DCLK}
 C {lab_pin.sym} 1220 290 0 1 {name=l13_2 lab=VSS}
 C {lab_pin.sym} 1220 260 0 1 {name=l13_3 lab=VSS}
-T {set stack foot} 1160 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 260 0 0 {name=MNRC l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 230 0 1 {name=l14_0 lab=QI}
-C {lab_pin.sym} 1420 260 0 0 {name=l14_1 lab=RST}
-C {lab_pin.sym} 1460 290 0 1 {name=l14_2 lab=NR}
-C {lab_pin.sym} 1460 260 0 1 {name=l14_3 lab=VSS}
-T {as MNSC} 1400 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 260 0 0 {name=MNRD l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 230 0 1 {name=l15_0 lab=NR}
-C {lab_pin.sym} 1660 260 0 0 {name=l15_1 lab=DCLK}
-C {lab_pin.sym} 1700 290 0 1 {name=l15_2 lab=VSS}
-C {lab_pin.sym} 1700 260 0 1 {name=l15_3 lab=VSS}
-T {as MNSD} 1640 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPUI l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {as MNSD} 1160 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 260 0 0 {name=MPUI l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 290 0 1 {name=l14_0 lab=QI}
+C {lab_pin.sym} 1420 260 0 0 {name=l14_1 lab=SETB}
+C {lab_pin.sym} 1460 230 0 1 {name=l14_2 lab=VDD}
+C {lab_pin.sym} 1460 260 0 1 {name=l14_3 lab=VDD}
+T {raises QI on a set, which turns MPKN off} 1400 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 260 0 0 {name=MPUN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1700 290 0 1 {name=l15_0 lab=QN}
+C {lab_pin.sym} 1660 260 0 0 {name=l15_1 lab=RSTB}
+C {lab_pin.sym} 1700 230 0 1 {name=l15_2 lab=VDD}
+C {lab_pin.sym} 1700 260 0 1 {name=l15_3 lab=VDD}
+T {raises QN on a reset, the path that pulls Q down} 1640 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPKI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=l16_0 lab=QI}
-C {lab_pin.sym} -20 520 0 0 {name=l16_1 lab=SETB}
+C {lab_pin.sym} -20 520 0 0 {name=l16_1 lab=QN}
 C {lab_pin.sym} 20 490 0 1 {name=l16_2 lab=VDD}
 C {lab_pin.sym} 20 520 0 1 {name=l16_3 lab=VDD}
-T {raises QI on a set, which turns MPKN off} -40 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 520 0 0 {name=MPUN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 260 550 0 1 {name=l17_0 lab=QN}
-C {lab_pin.sym} 220 520 0 0 {name=l17_1 lab=RSTB}
-C {lab_pin.sym} 260 490 0 1 {name=l17_2 lab=VDD}
-C {lab_pin.sym} 260 520 0 1 {name=l17_3 lab=VDD}
-T {raises QN on a reset, the path that pulls Q down} 200 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 520 0 0 {name=MPKI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 500 550 0 1 {name=l18_0 lab=QI}
-C {lab_pin.sym} 460 520 0 0 {name=l18_1 lab=QN}
+T {keeper, minimum so the writes win at once} -40 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 520 0 0 {name=MNKI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 490 0 1 {name=l17_0 lab=QI}
+C {lab_pin.sym} 220 520 0 0 {name=l17_1 lab=QN}
+C {lab_pin.sym} 260 550 0 1 {name=l17_2 lab=VSS}
+C {lab_pin.sym} 260 520 0 1 {name=l17_3 lab=VSS}
+T {keeper} 200 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 520 0 0 {name=MPKN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 500 550 0 1 {name=l18_0 lab=QN}
+C {lab_pin.sym} 460 520 0 0 {name=l18_1 lab=QI}
 C {lab_pin.sym} 500 490 0 1 {name=l18_2 lab=VDD}
 C {lab_pin.sym} 500 520 0 1 {name=l18_3 lab=VDD}
-T {keeper, minimum so the writes win at once} 440 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=MNKI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 490 0 1 {name=l19_0 lab=QI}
-C {lab_pin.sym} 700 520 0 0 {name=l19_1 lab=QN}
+T {keeper} 440 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=MNKN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 490 0 1 {name=l19_0 lab=QN}
+C {lab_pin.sym} 700 520 0 0 {name=l19_1 lab=QI}
 C {lab_pin.sym} 740 550 0 1 {name=l19_2 lab=VSS}
 C {lab_pin.sym} 740 520 0 1 {name=l19_3 lab=VSS}
 T {keeper} 680 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=MPKN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 550 0 1 {name=l20_0 lab=QN}
-C {lab_pin.sym} 940 520 0 0 {name=l20_1 lab=QI}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 520 0 0 {name=MPQ l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 550 0 1 {name=l20_0 lab=Q}
+C {lab_pin.sym} 940 520 0 0 {name=l20_1 lab=QN}
 C {lab_pin.sym} 980 490 0 1 {name=l20_2 lab=VDD}
 C {lab_pin.sym} 980 520 0 1 {name=l20_3 lab=VDD}
-T {keeper} 920 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=MNKN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 490 0 1 {name=l21_0 lab=QN}
-C {lab_pin.sym} 1180 520 0 0 {name=l21_1 lab=QI}
+T {drives the user's gate and wire} 920 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=MNQ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 490 0 1 {name=l21_0 lab=Q}
+C {lab_pin.sym} 1180 520 0 0 {name=l21_1 lab=QN}
 C {lab_pin.sym} 1220 550 0 1 {name=l21_2 lab=VSS}
 C {lab_pin.sym} 1220 520 0 1 {name=l21_3 lab=VSS}
-T {keeper} 1160 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 520 0 0 {name=MPQ l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 550 0 1 {name=l22_0 lab=Q}
-C {lab_pin.sym} 1420 520 0 0 {name=l22_1 lab=QN}
+T {drives the user's gate and wire} 1160 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 520 0 0 {name=MPQD l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 550 0 1 {name=l22_0 lab=QD}
+C {lab_pin.sym} 1420 520 0 0 {name=l22_1 lab=QI}
 C {lab_pin.sym} 1460 490 0 1 {name=l22_2 lab=VDD}
 C {lab_pin.sym} 1460 520 0 1 {name=l22_3 lab=VDD}
-T {drives the user's gate and wire} 1400 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 520 0 0 {name=MNQ l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 490 0 1 {name=l23_0 lab=Q}
-C {lab_pin.sym} 1660 520 0 0 {name=l23_1 lab=QN}
+T {dummy of MPQ, so QI carries QN's load} 1400 570 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 520 0 0 {name=MNQD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1700 490 0 1 {name=l23_0 lab=QD}
+C {lab_pin.sym} 1660 520 0 0 {name=l23_1 lab=QI}
 C {lab_pin.sym} 1700 550 0 1 {name=l23_2 lab=VSS}
 C {lab_pin.sym} 1700 520 0 1 {name=l23_3 lab=VSS}
-T {drives the user's gate and wire} 1640 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 780 0 0 {name=MPQD l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 810 0 1 {name=l24_0 lab=QD}
-C {lab_pin.sym} -20 780 0 0 {name=l24_1 lab=QI}
-C {lab_pin.sym} 20 750 0 1 {name=l24_2 lab=VDD}
-C {lab_pin.sym} 20 780 0 1 {name=l24_3 lab=VDD}
-T {dummy of MPQ, so QI carries QN's load} -40 830 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 780 0 0 {name=MNQD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 750 0 1 {name=l25_0 lab=QD}
-C {lab_pin.sym} 220 780 0 0 {name=l25_1 lab=QI}
-C {lab_pin.sym} 260 810 0 1 {name=l25_2 lab=VSS}
-C {lab_pin.sym} 260 780 0 1 {name=l25_3 lab=VSS}
-T {dummy of MNQ} 200 830 0 0 0.15 0.15 {}
+T {dummy of MNQ} 1640 570 0 0 0.15 0.15 {}
