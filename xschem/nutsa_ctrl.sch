@@ -80,73 +80,73 @@ C {lab_pin.sym} 220 260 0 0 {name=l9_1 lab=WENL}
 C {lab_pin.sym} 260 290 0 1 {name=l9_2 lab=VSS}
 C {lab_pin.sym} 260 260 0 1 {name=l9_3 lab=VSS}
 T {write select} 200 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 260 0 0 {name=MPCR l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 260 0 0 {name=MPCR l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 290 0 1 {name=l10_0 lab=CUTR}
 C {lab_pin.sym} 460 260 0 0 {name=l10_1 lab=RY}
 C {lab_pin.sym} 500 230 0 1 {name=l10_2 lab=VDD}
 C {lab_pin.sym} 500 260 0 1 {name=l10_3 lab=VDD}
 T {read cut from the replica's driver gate, a stage ahead of its row} 440 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=MNCR l=0.13u w=1.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 260 0 0 {name=MNCR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 230 0 1 {name=l11_0 lab=CUTR}
 C {lab_pin.sym} 700 260 0 0 {name=l11_1 lab=RY}
 C {lab_pin.sym} 740 290 0 1 {name=l11_2 lab=VSS}
 C {lab_pin.sym} 740 260 0 1 {name=l11_3 lab=VSS}
 T {read cut from the replica's driver gate, a stage ahead of its row} 680 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=MPWL0 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=MPWL0 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 290 0 1 {name=l12_0 lab=WLENB}
 C {lab_pin.sym} 940 260 0 0 {name=l12_1 lab=CUTWB}
 C {lab_pin.sym} 980 230 0 1 {name=l12_2 lab=VDD}
 C {lab_pin.sym} 980 260 0 1 {name=l12_3 lab=VDD}
 T {wordline window from the enable, write cut} 920 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=MPWL1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 260 0 0 {name=MPWL1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 1 {name=l13_0 lab=WLENB}
 C {lab_pin.sym} 1180 260 0 0 {name=l13_1 lab=EN}
 C {lab_pin.sym} 1220 230 0 1 {name=l13_2 lab=VDD}
 C {lab_pin.sym} 1220 260 0 1 {name=l13_3 lab=VDD}
 T {wordline window from the enable, write cut} 1160 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 260 0 0 {name=MNWL0 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 260 0 0 {name=MNWL0 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 230 0 1 {name=l14_0 lab=WLENB}
 C {lab_pin.sym} 1420 260 0 0 {name=l14_1 lab=CUTWB}
 C {lab_pin.sym} 1460 290 0 1 {name=l14_2 lab=WLS1}
 C {lab_pin.sym} 1460 260 0 1 {name=l14_3 lab=VSS}
 T {wordline window from the enable, write cut} 1400 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 260 0 0 {name=MNWL1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 260 0 0 {name=MNWL1 l=0.13u w=1.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1700 230 0 1 {name=l15_0 lab=WLS1}
 C {lab_pin.sym} 1660 260 0 0 {name=l15_1 lab=EN}
 C {lab_pin.sym} 1700 290 0 1 {name=l15_2 lab=VSS}
 C {lab_pin.sym} 1700 260 0 1 {name=l15_3 lab=VSS}
 T {wordline window from the enable, write cut} 1640 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPWLA l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPWLA l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=l16_0 lab=WLS}
 C {lab_pin.sym} -20 520 0 0 {name=l16_1 lab=CUTR}
 C {lab_pin.sym} 20 490 0 1 {name=l16_2 lab=VDD}
 C {lab_pin.sym} 20 520 0 1 {name=l16_3 lab=VDD}
 T {16 NAND3 inputs, read cut in one stage} -40 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 240 520 0 0 {name=MPWLB l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 520 0 0 {name=MPWLB l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 260 550 0 1 {name=l17_0 lab=WLS}
 C {lab_pin.sym} 220 520 0 0 {name=l17_1 lab=WENL}
 C {lab_pin.sym} 260 490 0 1 {name=l17_2 lab=VDD}
 C {lab_pin.sym} 260 520 0 1 {name=l17_3 lab=VDD}
 T {16 NAND3 inputs, read cut in one stage} 200 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 520 0 0 {name=MPWLC l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 520 0 0 {name=MPWLC l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 550 0 1 {name=l18_0 lab=WLEN}
 C {lab_pin.sym} 460 520 0 0 {name=l18_1 lab=WLENB}
 C {lab_pin.sym} 500 490 0 1 {name=l18_2 lab=WLS}
 C {lab_pin.sym} 500 520 0 1 {name=l18_3 lab=VDD}
 T {16 NAND3 inputs, read cut in one stage} 440 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=MNWLA l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=MNWLA l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 490 0 1 {name=l19_0 lab=WLEN}
 C {lab_pin.sym} 700 520 0 0 {name=l19_1 lab=CUTR}
 C {lab_pin.sym} 740 550 0 1 {name=l19_2 lab=WLN}
 C {lab_pin.sym} 740 520 0 1 {name=l19_3 lab=VSS}
 T {16 NAND3 inputs, read cut in one stage} 680 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=MNWLB l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 520 0 0 {name=MNWLB l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 490 0 1 {name=l20_0 lab=WLN}
 C {lab_pin.sym} 940 520 0 0 {name=l20_1 lab=WENL}
 C {lab_pin.sym} 980 550 0 1 {name=l20_2 lab=VSS}
 C {lab_pin.sym} 980 520 0 1 {name=l20_3 lab=VSS}
 T {16 NAND3 inputs, read cut in one stage} 920 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=MNWLC l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 520 0 0 {name=MNWLC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 490 0 1 {name=l21_0 lab=WLEN}
 C {lab_pin.sym} 1180 520 0 0 {name=l21_1 lab=WLENB}
 C {lab_pin.sym} 1220 550 0 1 {name=l21_2 lab=VSS}
@@ -236,49 +236,49 @@ C {lab_pin.sym} 700 1040 0 0 {name=l35_1 lab=WEB}
 C {lab_pin.sym} 740 1070 0 1 {name=l35_2 lab=VSS}
 C {lab_pin.sym} 740 1040 0 1 {name=l35_3 lab=VSS}
 T {32 write driver gates} 680 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1040 0 0 {name=MPPC0 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1040 0 0 {name=MPPC0 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 1070 0 1 {name=l36_0 lab=PCB}
 C {lab_pin.sym} 940 1040 0 0 {name=l36_1 lab=SAE}
 C {lab_pin.sym} 980 1010 0 1 {name=l36_2 lab=PCS1}
 C {lab_pin.sym} 980 1040 0 1 {name=l36_3 lab=VDD}
 T {precharge ends last, and starts again only once the sense amplifiers have reset} 920 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1040 0 0 {name=MPPC1 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1040 0 0 {name=MPPC1 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1070 0 1 {name=l37_0 lab=PCS1}
 C {lab_pin.sym} 1180 1040 0 0 {name=l37_1 lab=EN}
 C {lab_pin.sym} 1220 1010 0 1 {name=l37_2 lab=PCS2}
 C {lab_pin.sym} 1220 1040 0 1 {name=l37_3 lab=VDD}
 T {precharge ends last, and starts again only once the sense amplifiers have reset} 1160 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1040 0 0 {name=MPPC2 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1040 0 0 {name=MPPC2 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 1070 0 1 {name=l38_0 lab=PCS2}
 C {lab_pin.sym} 1420 1040 0 0 {name=l38_1 lab=WE}
 C {lab_pin.sym} 1460 1010 0 1 {name=l38_2 lab=PCS3}
 C {lab_pin.sym} 1460 1040 0 1 {name=l38_3 lab=VDD}
 T {precharge ends last, and starts again only once the sense amplifiers have reset} 1400 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1040 0 0 {name=MPPC3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 1040 0 0 {name=MPPC3 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 1070 0 1 {name=l39_0 lab=PCS3}
 C {lab_pin.sym} 1660 1040 0 0 {name=l39_1 lab=WLEN}
 C {lab_pin.sym} 1700 1010 0 1 {name=l39_2 lab=VDD}
 C {lab_pin.sym} 1700 1040 0 1 {name=l39_3 lab=VDD}
 T {precharge ends last, and starts again only once the sense amplifiers have reset} 1640 1090 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MNPC0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MNPC0 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l40_0 lab=PCB}
 C {lab_pin.sym} -20 1300 0 0 {name=l40_1 lab=SAE}
 C {lab_pin.sym} 20 1330 0 1 {name=l40_2 lab=VSS}
 C {lab_pin.sym} 20 1300 0 1 {name=l40_3 lab=VSS}
 T {precharge ends last, and starts again only once the sense amplifiers have reset} -40 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1300 0 0 {name=MNPC1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1300 0 0 {name=MNPC1 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 1270 0 1 {name=l41_0 lab=PCB}
 C {lab_pin.sym} 220 1300 0 0 {name=l41_1 lab=EN}
 C {lab_pin.sym} 260 1330 0 1 {name=l41_2 lab=VSS}
 C {lab_pin.sym} 260 1300 0 1 {name=l41_3 lab=VSS}
 T {precharge ends last, and starts again only once the sense amplifiers have reset} 200 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 1300 0 0 {name=MNPC2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 1300 0 0 {name=MNPC2 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 1270 0 1 {name=l42_0 lab=PCB}
 C {lab_pin.sym} 460 1300 0 0 {name=l42_1 lab=WE}
 C {lab_pin.sym} 500 1330 0 1 {name=l42_2 lab=VSS}
 C {lab_pin.sym} 500 1300 0 1 {name=l42_3 lab=VSS}
 T {precharge ends last, and starts again only once the sense amplifiers have reset} 440 1350 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1300 0 0 {name=MNPC3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1300 0 0 {name=MNPC3 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1270 0 1 {name=l43_0 lab=PCB}
 C {lab_pin.sym} 700 1300 0 0 {name=l43_1 lab=WLEN}
 C {lab_pin.sym} 740 1330 0 1 {name=l43_2 lab=VSS}
@@ -356,27 +356,27 @@ C {lab_pin.sym} 1660 1560 0 0 {name=l55_1 lab=RD}
 C {lab_pin.sym} 1700 1590 0 1 {name=l55_2 lab=VSS}
 C {lab_pin.sym} 1700 1560 0 1 {name=l55_3 lab=VSS}
 T {reads only, on the replica row, ends with CLKI} 1640 1610 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MPSE l=0.13u w=20u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1820 0 0 {name=MPSE l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1850 0 1 {name=l56_0 lab=SAE}
 C {lab_pin.sym} -20 1820 0 0 {name=l56_1 lab=SAEB}
 C {lab_pin.sym} 20 1790 0 1 {name=l56_2 lab=VDD}
 C {lab_pin.sym} 20 1820 0 1 {name=l56_3 lab=VDD}
-T {16 tails and 32 reset gates, 60 ps edge} -40 1870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 1820 0 0 {name=MNSE l=0.13u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 tails and 32 reset gates, 70 ps edge} -40 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 1820 0 0 {name=MNSE l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 1790 0 1 {name=l57_0 lab=SAE}
 C {lab_pin.sym} 220 1820 0 0 {name=l57_1 lab=SAEB}
 C {lab_pin.sym} 260 1850 0 1 {name=l57_2 lab=VSS}
 C {lab_pin.sym} 260 1820 0 1 {name=l57_3 lab=VSS}
-T {16 tails and 32 reset gates, 60 ps edge} 200 1870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 1820 0 0 {name=MPDC l=0.13u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16 tails and 32 reset gates, 70 ps edge} 200 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 1820 0 0 {name=MPDC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 1850 0 1 {name=l58_0 lab=DCLK}
 C {lab_pin.sym} 460 1820 0 0 {name=l58_1 lab=SAEB}
 C {lab_pin.sym} 500 1790 0 1 {name=l58_2 lab=VDD}
 C {lab_pin.sym} 500 1820 0 1 {name=l58_3 lab=VDD}
-T {64 latch gates, rises with SAE} 440 1870 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1820 0 0 {name=MNDC l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 output latches, rises with SAE} 440 1870 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1820 0 0 {name=MNDC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1790 0 1 {name=l59_0 lab=DCLK}
 C {lab_pin.sym} 700 1820 0 0 {name=l59_1 lab=SAEB}
 C {lab_pin.sym} 740 1850 0 1 {name=l59_2 lab=VSS}
 C {lab_pin.sym} 740 1820 0 1 {name=l59_3 lab=VSS}
-T {64 latch gates, rises with SAE} 680 1870 0 0 0.15 0.15 {}
+T {16 output latches, rises with SAE} 680 1870 0 0 0.15 0.15 {}
