@@ -30,8 +30,12 @@ XBSAE sae psae vbench 0 sg13g2_buf_8
 
 XDUT 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb we d sae so sob bl blb vdd 0 nutsa_column
 
-* its own output latch as the load
+* its own output latch as the load, placed below the column
 XLOAD so sob 0 q vdd 0 nutsa_outlatch
+* about 10 um of minimum-width Metal2 from the column's edge to the latch: 2 um2 at 18.18 aF/um2 and 20.4 um of
+* edge at 34.80 aF/um, the kit's Metal2 extraction coefficients; equal on both sides as the routes are mirrored
+XCSO so 0 cparasitic c=0.75f
+XCSOB sob 0 cparasitic c=0.75f
 
 .control
 let low = -0.06

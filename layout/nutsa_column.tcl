@@ -24,6 +24,9 @@ proc via {kind x y {dir horz}} {
     if {$dir eq "horz"} {
         rect $lower [expr {$x1 - 0.05}] [expr {$y1 - 0.005}] [expr {$x2 + 0.05}] [expr {$y2 + 0.005}]
         rect $upper $x1 [expr {$y1 - 0.045}] $x2 [expr {$y2 + 0.045}]
+    } elseif {$dir eq "tall"} {
+        rect $lower [expr {$x1 - 0.005}] [expr {$y1 - 0.05}] [expr {$x2 + 0.005}] [expr {$y2 + 0.05}]
+        rect $upper $x1 [expr {$y1 - 0.045}] $x2 [expr {$y2 + 0.045}]
     } else {
         rect $lower [expr {$x1 - 0.005}] [expr {$y1 - 0.05}] [expr {$x2 + 0.005}] [expr {$y2 + 0.05}]
         rect $upper [expr {$x1 - 0.045}] $y1 [expr {$x2 + 0.045}] $y2
@@ -42,13 +45,17 @@ proc polycontact {x y {dir vert}} {
 }
 
 # one device cell for each size, centred on its gate, without vias or labels
-proc device {cell kind w l {extra {}}} {
+proc device {cell kind w l {extra {}} {well 1}} {
     load $cell -silent
     box values 0 0 0 0
     set defaults [sg13g2::sg13_lv_${kind}_defaults]
     set params [dict merge $defaults {guard 0 viasrc 0 viadrn 0 viagate 0 doports 0 topc 0 botc 0 nf 1 m 1} \
         [list w $w l $l] $extra]
     sg13g2::sg13_lv_${kind}_draw $params
+    if {!$well} {
+        box values -5um -5um 5um 5um
+        erase nwell
+    }
     save $cell
 }
 
@@ -61,11 +68,12 @@ proc place {cell x y {orient 0}} {
 device dev_n015 nmos 0.15 0.13
 device dev_n060 nmos 0.60 0.13
 device dev_p015 pmos 0.15 0.13
-device dev_n200l050 nmos 2.00 0.50
+device dev_n150l050 nmos 1.50 0.50
+device dev_n800l050 nmos 8.00 0.50
 device dev_n200l013 nmos 2.00 0.13
-device dev_n300l050 nmos 3.00 0.50
-device dev_p200l050 pmos 2.00 0.50
-device dev_p200l026 pmos 2.00 0.26
+# the sense amplifier's p devices share one well drawn across the column, so that none reaches past its sides
+device dev_p200l050 pmos 2.00 0.50 {} 0
+device dev_p200l026 pmos 2.00 0.26 {} 0
 
 # bitcell pitch and the x of its four device columns
 set W 4.30
@@ -168,16 +176,10 @@ proc track {x y1 y2} {
     rect m2 [expr {$x - 0.1}] $y1 [expr {$x + 0.1}] $y2
 }
 
-# Metal1 under a gate contact's via grown to the minimum area
+# via onto a track, Metal1 grown to the minimum area, Metal2 no wider than the track
 proc landing {x y} {
-    via 1 $x $y vert
+    via 1 $x $y tall
     rect m1 [expr {$x - 0.105}] [expr {$y - 0.225}] [expr {$x + 0.105}] [expr {$y + 0.225}]
-}
-
-# gate contact dropped onto an M2 stub to track x
-proc stub {xpc y x} {
-    landing $xpc $y
-    rect m2 [expr {min($xpc, $x) - 0.1}] [expr {$y - 0.1}] [expr {max($xpc, $x) + 0.1}] [expr {$y + 0.1}]
 }
 
 # supply rail: tap strip and Metal1, and unless stack is none a Metal3 twin that meets its strap
@@ -197,115 +199,125 @@ proc rail {net y {x1 0.25} {x2 4.05} {stack 2.15}} {
 }
 # Metal4 straps join every rail of the column
 set vss_strap 1.50
-set vdd_strap 2.90
+set vdd_strap 2.80
+
+# sense amplifier: the left half is drawn once and placed again mirrored about the centre line, which swaps BL and
+# BLB, XL and XR, SO and SOB; the tail, SAE, the supply contacts and D lie on that line
+set track_xl 0.39
+set track_xr 0.81
+set track_sob 1.27
+set track_so 1.71
+
+# two nets change sides in a crossover, one on Metal1 and one on Metal3; each crossover is placed again mirrored,
+# so that each net takes each layer once
+proc crossover {cell low high} {
+    load $cell -silent
+    set far_low [expr {$::W - $high}]
+    set far_high [expr {$::W - $low}]
+    via 1 $high 0 horz
+    via 1 $far_high 0 horz
+    rect m1 [expr {$high - 0.15}] -0.08 [expr {$far_high + 0.15}] 0.08
+    via 2 $low 0 vert
+    via 2 $far_low 0 vert
+    rect m3 [expr {$low - 0.145}] -0.1 [expr {$far_low + 0.145}] 0.1
+    save $cell
+}
+crossover cross_latch $track_sob $track_so
+crossover cross_inner $track_xl $track_xr
+
+load sense_half -silent
+
+# latch pull-up MPL with the reset MRSOB outside it, one strip with MPR and MRSO, ending on supply contacts
+place dev_p200l050 1.71 0
+place dev_p200l026 0.95 0
+landing $track_sob 0
+polycontact 1.71 -1.30
+landing $track_so -1.30
+rect m1 0.50 -1.95 0.76 0
+rect m1 2.02 -1.95 2.28 0
+
+# both resets' gates joined over the strip and taken to SAE on the centre line
+rect poly 0.82 0.90 1.08 1.80
+rect poly 0.82 1.50 2.15 1.80
+polycontact 2.15 1.65
+rect m1 2.00 1.50 2.30 1.80
+via 1 2.15 1.65 horz
+
+# supply tie of the ground rail below the latch
+via 1 0.39 3.20 horz
+rect m2 0.285 3.055 0.495 3.80
+via 2 0.39 3.65 vert
+
+# latch pull-downs as a cross-quad, MNR below MNL here and MNL below MNR in the mirror
+place dev_n150l050 0.83 5.15
+rect poly 0.58 3.95 1.08 4.40
+polycontact 0.83 3.95 horz
+rect m1 0.70 3.87 1.375 4.03
+landing $track_sob 3.95
+rect m1 1.14 5.05 1.815 5.25
+landing $track_so 5.15
+rect m1 0.26 5.05 0.915 5.25
+landing $track_xr 5.15
+place dev_n150l050 0.83 7.25
+landing $track_xl 7.25
+landing $track_sob 7.25
+rect poly 0.58 8.00 1.08 8.45
+polycontact 0.83 8.45 horz
+rect m1 0.70 8.37 1.815 8.53
+landing $track_so 8.45
+
+# tracks, the latch's down to the outputs at the column's edge
+track $track_sob -2.90 7.35
+track $track_so -2.90 8.60
+track $track_xr 5.10 10.70
+track $track_xl 7.20 11.40
+rect m2 0.29 11.20 1.37 11.40
+track 1.27 11.20 12.45
+track 2.15 1.50 20.90
+
+# input device MINL, one 8 um finger, its drain XL outside and the tail node on the centre line
+place dev_n800l050 1.71 16.00
+landing 1.27 12.30
+rect poly 0.28 20.15 1.96 20.45
+polycontact 0.43 20.30
+landing 0.43 20.30
+rect m1 2.02 19.90 2.28 21.10
+
+# tail gate taken out to SAE on this side
+gate 0.90 21.30 2.0 0.13
+landing 0.90 21.30
+rect m2 0.795 20.60 1.005 21.445
+via 2 0.90 20.75 vert
+save sense_half
 
 load sense -silent
+place sense_half 0 0
+place sense_half $W 0 h
+place cross_latch 0 2.65
+place cross_latch $W -2.50 h
+place cross_inner 0 9.65
+place cross_inner $W 10.55 h
+rect nwell 0 -2.90 $W 1.60
 
-# reset, latch and tail rows, bottom up, with their rails
-rail VDD -2.46
-rect nwell 0 -2.90 $W 8.10
+# supply rails, each Metal3 twin on its strap
+rail VDD -1.95 0.25 4.05 none
+via 1 2.15 -1.95 horz
+rect m2 2.045 -2.095 2.255 -1.35
+via 2 2.15 -1.50 vert
+rect m3 0 -1.65 $W -1.35
+via 3 $vdd_strap -1.50 horz
+rail VSS 3.20 0.25 4.05 none
+rect m3 0 3.50 $W 3.80
+via 3 $vss_strap 3.65 horz
 
-# latch pull-ups, same orientation, a dummy at each end of the row
-# every dummy has all its terminals on one net, so the comparison drops it, and none loads SO, SOB, XL or XR
-row dev_p200l050 -1.86 0.50 2
-row dev_p200l050 0.41 0.50 1
-row dev_p200l050 1.80 0.50 1
-foreach y {-1.86 -0.98 0.41 1.80 2.68} {tap 2.15 $y 2.0}
-tap 3.35 -0.10 2.0
-tap 0.95 1.29 2.0
-gate $left -1.42 2.0 0.5
-rect m1 0.35 -2.46 0.51 -1.42
-gate $left -0.54 2.0 0.5
-stub $left -0.54 0.95
-gate $right 0.85 2.0 0.5
-stub $right 0.85 3.35
-gate $left 2.24 2.0 0.5
-rect m1 0.35 2.24 0.51 3.28
-rail VDD 3.28
-
-# output resets on SAE, sized for matching as they are still on as SAE rises
-# each takes SAE from its own side, so that SAE couples to SO and SOB alike
-row dev_p200l026 3.88 0.26 2
-tap 0.95 3.88 2.0
-tap 2.15 4.52 2.0
-tap 3.35 5.16 2.0
-gate $left 4.20 2.0 0.26
-landing $left 4.20
-gate $right 4.84 2.0 0.26
-landing $right 4.84
-
-# the right track runs on past its landing, as long as the left one, so that SAE loads SO and SOB alike
-track $left 4.20 6.80
-track $right 4.84 7.44
-rail VDD 5.76 0.25 4.05 none
-via 1 2.15 5.76 horz
-rect m3 0 5.61 $W 5.91
-via 2 $left 5.76 horz
-via 2 $right 5.76 horz
-via 3 2.15 5.76 horz
-rect m4 2.05 5.61 2.25 16.885
-track 2.15 -2.46 5.76
-# SO and SOB, and XL and XR, as long as each other
-track 0.95 -2.90 13.10
-track 3.35 -2.90 13.10
-track 1.45 7.24 23.58
-track 2.85 7.24 23.58
-
-# latch pull-downs, same orientation, a dummy at each end of the row, a rail between them
-rail VSS 8.49
-row dev_n300l050 9.09 0.50 1
-row dev_n300l050 10.48 0.50 1
-rail VSS 11.96
-row dev_n300l050 12.56 0.50 1
-row dev_n300l050 13.95 0.50 1
-tap 0.95 10.48 3.0
-tap 2.85 11.36 3.0
-tap 3.35 12.56 3.0
-tap 1.45 13.44 3.0
-gate $left 9.53 3.0 0.5
-rect m1 0.35 8.49 0.51 9.53
-rect m1 2.0 8.49 2.3 9.97
-gate $right 10.92 3.0 0.5
-stub $right 10.92 3.35
-gate $left 13.00 3.0 0.5
-stub $left 13.00 0.95
-gate $left 14.39 3.0 0.5
-rect m1 0.35 14.39 0.51 15.43
-rect m1 2.0 13.95 2.3 15.43
-rail VSS 15.43
-
-# tail, 2 um for a 0.21 ns decision at typical
-row dev_n200l013 16.03 0.13 1
-rect m1 2.0 15.43 2.3 16.03
-gate $right 16.285 2.0 0.13
-landing $right 16.285
-rect m2 3.765 16.185 3.975 16.885
-via 2 $right 16.735 vert
-rect m3 2.05 16.60 3.975 16.87
-via 3 2.15 16.735 horz
-
-# input pair as a common centroid, ABBA with each letter two 2 um fingers that share a drain, a dummy at each end
-# A fingers (MINL) take BL from the left, B fingers (MINR) BLB from the right; XL and XR drains have two contacts each
-row dev_n200l050 16.54 0.50 10
-foreach k {0 1 3 5 7 9 10} {tap 2.15 [expr {16.54 + $k * 0.88}] 2.0}
-foreach k {2 8} {tap 1.45 [expr {16.54 + $k * 0.88}] 2.0}
-foreach k {4 6} {tap 2.85 [expr {16.54 + $k * 0.88}] 2.0}
-foreach k {2 3 8 9} {
-    gate $left [expr {16.54 + ($k - 0.5) * 0.88}] 2.0 0.5
-    landing $left [expr {16.54 + ($k - 0.5) * 0.88}]
-}
-foreach k {4 5 6 7} {
-    gate $right [expr {16.54 + ($k - 0.5) * 0.88}] 2.0 0.5
-    landing $right [expr {16.54 + ($k - 0.5) * 0.88}]
-}
-# end dummies with every terminal on TAIL
-gate 0.75 16.98 2.0 0.5
-rect m1 0.67 16.54 0.83 16.98
-rect m1 0.67 16.44 1.30 16.64
-gate 0.75 24.90 2.0 0.5
-rect m1 0.67 24.90 0.83 25.34
-rect m1 0.67 25.24 1.30 25.44
-track 2.15 16.54 25.34
+# tail, its gate contacted from both sides, SAE's Metal3 line over its contacts
+place dev_n200l013 2.15 21.30 90
+# BLB's track reaches 2.2 um further down than BL's, which makes up the load that BL has more from the array's
+# end rows and the write driver; its length was set on the offset bench
+track $right 17.95 20.30
+rect m3 0 20.60 $W 20.90
+via 2 2.15 20.75 vert
+rect m1 2.02 21.50 2.28 25.90
 rail VSS 25.94
 save sense
 
@@ -365,9 +377,9 @@ rect m2 2.3 27.205 3.05 27.405
 via 1 0.95 30.2 horz
 rect m2 0.845 29.55 1.055 30.35
 via 2 0.95 29.7 horz
-rect m3 0.5 29.58 1.12 29.82
-via 3 0.65 29.7 horz
-rect m4 0.55 -2.90 0.75 29.82
+rect m3 0.85 29.58 2.30 29.82
+via 3 2.15 29.7 horz
+rect m4 2.05 -2.90 2.25 29.82
 
 # precharge and equalize on PCHB, the well tied by the rail above
 # MEQ has contacts of its own, as its narrow gate between the wide contacts of a shared stack would break Gat.d
@@ -393,8 +405,8 @@ rect m1 1.82 33.27 2.48 33.87
 rail VDD 33.87
 
 # bitlines from the array's tracks to the periphery's
-track $left 17.86 33.97
-track $right 19.62 33.97
+track $left 20.15 33.97
+track $right 20.15 33.97
 rect m2 0.33 33.77 0.85 33.97
 rect m2 3.45 33.77 3.97 33.97
 rect m2 0.65 33.77 0.85 35.25
@@ -458,7 +470,7 @@ for {set row 0} {$row < 16} {incr row} {
 rect m2 2.05 [expr {$top + 0.6}] 2.25 [expr {$top + 1.35}]
 via 2 2.15 [expr {$top + 1.2}] vert
 rect m3 2.045 [expr {$top + 1.05}] 3.005 [expr {$top + 1.35}]
-via 3 2.9 [expr {$top + 1.2}] vert
+via 3 $vdd_strap [expr {$top + 1.2}] vert
 
 # straps
 rect m4 [expr {$vss_strap - 0.1}] -2.90 [expr {$vss_strap + 0.1}] [expr {$top + 1.4}]
@@ -466,12 +478,12 @@ rect m4 [expr {$vdd_strap - 0.1}] -2.90 [expr {$vdd_strap + 0.1}] [expr {$top + 
 
 pin PCHB m3 0.1 30.6
 pin WE m3 0.1 26.45
-pin SAE m3 0.1 5.76
-pin D m4 0.65 -2.8
-pin SO m2 0.95 -2.8
-pin SOB m2 3.35 -2.8
-pin BL m2 $left 20
-pin BLB m2 $right 20
+pin SAE m3 0.1 20.75
+pin D m4 2.15 -2.8
+pin SO m2 $track_so -2.8
+pin SOB m2 [expr {$W - $track_so}] -2.8
+pin BL m2 $left 24
+pin BLB m2 $right 24
 pin VDD m4 $vdd_strap 20
 pin VSS m4 $vss_strap 20
 save nutsa_column
