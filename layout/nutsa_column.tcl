@@ -201,15 +201,14 @@ proc rail {net y {x1 0.25} {x2 4.05} {stack 2.15}} {
 set vss_strap 1.50
 set vdd_strap 2.80
 
-# sense amplifier: the left half is drawn once and placed again mirrored about the centre line, which swaps BL and
-# BLB, XL and XR, SO and SOB; the tail, SAE, the supply contacts and D lie on that line
+# sense amplifier, the left half and its mirror about the centre line, which swaps BL and BLB, XL and XR, SO and SOB
 set track_xl 0.39
 set track_xr 0.81
 set track_sob 1.27
 set track_so 1.71
 
-# two nets change sides in a crossover, one on Metal1 and one on Metal3; each crossover is placed again mirrored,
-# so that each net takes each layer once
+# two nets change sides, one on Metal1 and the other on Metal3. Each crossover is placed again mirrored, so that
+# each net takes each layer once.
 proc crossover {cell low high} {
     load $cell -silent
     set far_low [expr {$::W - $high}]
@@ -312,11 +311,13 @@ via 3 $vss_strap 3.65 horz
 
 # tail, its gate contacted from both sides, SAE's Metal3 line over its contacts
 place dev_n200l013 2.15 21.30 90
-# BLB's track reaches 2.2 um further down than BL's, which makes up the load that BL has more from the array's
-# end rows and the write driver; its length was set on the offset bench
-track $right 17.95 20.30
 rect m3 0 20.60 $W 20.90
 via 2 2.15 20.75 vert
+
+# BLB's track reaches 2.2 um further down than BL's, to make up the load that the array's end rows and the write
+# driver put on BL alone. The length was set on the offset bench.
+track $right 17.95 20.30
+
 rect m1 2.02 21.50 2.28 25.90
 rail VSS 25.94
 save sense

@@ -3,8 +3,8 @@
 One column of Nutsa is 4.30 um wide and 65.15 um tall, 280 um2, drawn by layout/nutsa_column.tcl from the kit's
 Magic device generators. Sixteen columns abut side by side, and each wordline, PCHB, WE and SAE line runs across
 the column's full width on Metal3. The column passes the kit's KLayout deck with no error and matches
-spice/nutsa_column.spice in the run of 2026-12-25 at commit 0fa5670 (`signoff run signoff/column.toml`), which gives
-its area as 280.14 um2.
+spice/nutsa_column.spice in the run of 2026-12-25 at commit 1c3bd20 (`signoff run -j 2 signoff/column.toml`, SIGNOFF
+PASS), which gives its area as 280.14 um2. The outline is unchanged from version 1.
 
 ![column](column.png)
 
@@ -14,7 +14,7 @@ diffusion, poly, contacts and Metal1 to Metal3.*
 
 | Rows, bottom up | Height (um) | Contents |
 |---|---|---|
-| sense amplifier | 29.0 | latch pull-ups, output resets, latch pull-downs, tail, input pair, each group between tap rails |
+| sense amplifier | 28.8 | latch pull-ups and output resets in one strip, latch pull-downs, input pair, tail, between tap rails |
 | write driver | 3.2 | two stacks sharing the ground contact, the local data inverter |
 | precharge | 4.7 | MPBLB, MEQ and MPBL stacked, the supply rail with the well's taps |
 | array | 28.2 | 16 bitcells of 4.30 by 1.60 um, 25.6 um in all, between two tie strips |
@@ -26,21 +26,49 @@ joined at both ends and dropped to each access gate, because the cross-coupled n
 The tie strips at the array's two ends keep every n device within 14 um of a substrate tie, inside the 20 um of
 LU.b, so the array has no middle strip. Metal4 straps join every supply rail of the column.
 
-The input pair is a common centroid, ABBA with each letter two 2 um fingers that share a drain, with a dummy at
-each end of the row. The latch pull-downs and the latch pull-ups are drawn in the same orientation with dummies at
-the row ends, and every dummy has all its terminals on one net, so the comparison drops it. The output resets MRSO
-and MRSOB share their supply contact, and each takes SAE from its own side of the column.
+## Sense amplifier
 
-The inner nodes XL and XR have no reset device. Their row, first drawn with 2.00/0.26 um resets and then with weak
-0.15/0.50 um ones, is left empty, so the column keeps its outline.
+The sense amplifier is drawn as its left half, which is placed once as drawn and once mirrored about the column's
+vertical centre line. The mirror exchanges BL and BLB, XL and XR, and SO and SOB, so each device and wire of one
+side has its image on the other. The tail, the SAE connection, the shared supply contacts and D lie on the centre
+line. SAE arrives on its Metal3 line over the tail and reaches the tail's gate from both sides, and a Metal2 track
+on the centre line takes it down to the resets.
 
-The extraction of 2026-12-25 (`signoff extract signoff/column.toml nutsa_column`, extracted column at commit
-4e26250) gives each bitline 11.8 fF of wire and each wordline 2.2 fF a column. The sense nodes carry the following
-wire capacitance, summed over every coupling.
-
-| Node | Wire (fF) |
+| Group | Drawn as |
 |---|---|
-| SO | 5.58 |
-| SOB | 5.37 |
-| XL | 4.58 |
-| XR | 4.46 |
+| latch pull-ups and output resets | one strip, MRSOB, MPL, MPR, MRSO, with MPL and MPR sharing the supply contact on the centre line and the strip ending on supply contacts |
+| latch pull-downs | a cross-quad of 1.5 um fingers, MNR below MNL on the left and MNL below MNR on the right |
+| input pair | one 8 um finger each side, sharing the tail node's contact on the centre line |
+| tail | one 2 um device on the centre line, its gate contacted at both ends |
+
+The cross-quad and the latch's cross-coupling put SO, SOB, XL and XR on both sides, so each pair changes sides in
+two crossovers. In each crossover one net runs on Metal1 and the other on Metal3, and the second crossover is the
+mirror image of the first, so each net takes each layer once. SO leaves the column at x = 1.71 um and SOB at
+x = 2.59 um, mirror images of each other. The Metal4 straps are at x = 1.50 um (VSS) and 2.80 um (VDD), also
+mirror images, and D runs down the centre line on Metal4.
+
+The latch pull-up strip has no dummies. The resets at its ends keep the length of diffusion alike for MPL and
+MPR. Dummies with every terminal on SO or SOB were tried first, and the extraction then gave SOB 0.30 um2 more
+junction than SO (doc/notes/mirrored-sense-amplifier.md).
+
+The array loads BL more than BLB, because the bitcell's 180 degree half puts the unshared contacts of the end
+rows on BL, and the write driver's data inverter sits beside BL. BLB's track therefore reaches 2.2 um further down
+into the sense amplifier than BL's, a length set so that the offset bench's nominal offset came to zero.
+
+## Wire capacitance
+
+The extraction of 2026-12-25 (`signoff extract signoff/column.toml nutsa_column`, commit 1c3bd20) gives the following wire capacitance on the bitlines and the sense nodes, each summed over every capacitor
+that touches the node.
+
+| Node | Wire (fF) | Node | Wire (fF) | Difference |
+|---|---|---|---|---|
+| BL | 11.12 | BLB | 11.16 | 0.4 % |
+| SO | 10.00 | SOB | 10.01 | 0.1 % |
+| XL | 5.06 | XR | 5.11 | 0.9 % |
+
+SO and SOB carry 4.96 fF of coupling to each other, most of it from the crossovers and the tracks that run side by
+side on each half, against 5.6 fF of total wire on each in version 1.
+
+The offset bench on the extracted column with no mismatch (`signoff sim -j 2 signoff/nutsa.toml offset --corner
+typical,fast --samples 0`, same commit) gives 0.015 mV at typical and -0.015 mV at fast. The review of version 1
+found -5.64 mV on that column.
