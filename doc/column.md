@@ -69,6 +69,19 @@ that touches the node.
 SO and SOB carry 4.96 fF of coupling to each other, most of it from the crossovers and the tracks that run side by
 side on each half, against 5.6 fF of total wire on each in version 1.
 
-The offset bench on the extracted column with no mismatch (`signoff sim -j 2 signoff/nutsa.toml offset --corner
-typical,fast --samples 0`, same commit) gives 0.015 mV at typical and -0.015 mV at fast. The review of version 1
-found -5.64 mV on that column.
+## Offset
+
+The offset bench loads SO and SOB with the output latch and 0.75 fF each for its route (benches/offset.sp). All
+figures below are from the extracted column at commit 1c3bd20, run on 2026-12-25.
+
+| Command | Corner | Offset (mV) | Sigma (mV) | Limit |
+|---|---|---|---|---|
+| `signoff sim -j 2 signoff/nutsa.toml offset --corner typical,fast --samples 0` | typical | 0.015 | | within 1 mV |
+| same run | fast | -0.015 | | within 1 mV |
+| `signoff sim -j 1 signoff/nutsa.toml offset --corner typical --samples 40` | typical | -16.92 to 16.57 | 7.65 | at most 8 mV |
+| `signoff sim -j 2 signoff/nutsa.toml offset --corner fast --samples 40` | fast | -19.67 to 20.76 | 8.92, missed | at most 8 mV |
+| the same with `--seed 2` | fast | -18.91 to 21.34 | 8.55, missed | at most 8 mV |
+
+The review of version 1 found a nominal offset of -5.64 mV on that column, and its CI run gave sigmas of 5.91 mV
+at typical and 6.91 mV at fast. The mirrored column has lost that margin, and the fast row is missed with both
+seeds. The cause is open (doc/notes/mirrored-sense-amplifier.md).

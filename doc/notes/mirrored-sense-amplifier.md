@@ -30,3 +30,22 @@ BLB's track was lengthened by 2.2 um into the sense amplifier, and the offset ca
 change to the array, the write driver or the bitline tracks must be checked on the offset_nominal row. Note that
 equal totals alone do not settle it: placing the latch crossover where its surroundings match its mirror's took SO
 and SOB to within 0.08 % and moved the offset from -1.10 to -1.48 mV, before the bitlines were balanced.
+
+## Offset sigma at fast
+The offset row at fast is missed on the mirrored column: a sigma of 8.92 mV over 40 samples (`signoff sim -j 2
+signoff/nutsa.toml offset --corner fast --samples 40`) and 8.55 mV with `--seed 2`, against 6.91 mV for version
+1's column in its CI run. At typical it is 7.65 mV, inside the limit of 8 mV, against 5.91 mV.
+
+The cause is not found. Hand runs of five samples of the first fast run, each with its own draws kept and one load
+taken out of the extracted netlist, changed the offset by small amounts only.
+
+| Taken out | Change of the offset's magnitude |
+|---|---|
+| coupling between SO and SOB (4.96 fF) | 2 to 10 % smaller |
+| every wire capacitor on SO and SOB | 3 to 9 % smaller |
+| coupling between XL and XR (2.07 fF) | up to 3 % smaller |
+| input devices' drain area cut to that of version 1's four fingers | 1 to 2 % larger |
+
+Not tried yet: the kit's mismatch library draws a width error of 4 nm and a length error of 2 nm for each device,
+not scaled by its area, so the cross-quad's 1.5 um fingers and the single 8 um input finger weigh those terms
+differently from version 1's devices.
