@@ -72,7 +72,8 @@ side on each half, against 5.6 fF of total wire on each in version 1.
 ## Offset
 
 The offset bench loads SO and SOB with the output latch and 0.75 fF each for its route (benches/offset.sp). All
-figures below are from the extracted column at commit 1c3bd20, run on 2026-12-25.
+figures below are from the extracted column at commit 1c3bd20, run on 2026-12-25, except the last row, which is
+the schematic.
 
 | Command | Corner | Offset (mV) | Sigma (mV) | Limit |
 |---|---|---|---|---|
@@ -81,6 +82,7 @@ figures below are from the extracted column at commit 1c3bd20, run on 2026-12-25
 | `signoff sim -j 1 signoff/nutsa.toml offset --corner typical --samples 40` | typical | -16.92 to 16.57 | 7.65 | at most 8 mV |
 | `signoff sim -j 2 signoff/nutsa.toml offset --corner fast --samples 40` | fast | -19.67 to 20.76 | 8.92, missed | at most 8 mV |
 | the same with `--seed 2` | fast | -18.91 to 21.34 | 8.55, missed | at most 8 mV |
+| the same with `--schematic` | fast, schematic | -10.85 to 14.66 | 6.29 | at most 8 mV |
 
 The review of version 1 found a nominal offset of -5.64 mV on that column, and its CI run gave sigmas of 5.91 mV
 at typical and 6.91 mV at fast. The mirrored column has lost that margin, and the fast row is missed with both

@@ -34,7 +34,8 @@ and SOB to within 0.08 % and moved the offset from -1.10 to -1.48 mV, before the
 ## Offset sigma at fast
 The offset row at fast is missed on the mirrored column: a sigma of 8.92 mV over 40 samples (`signoff sim -j 2
 signoff/nutsa.toml offset --corner fast --samples 40`) and 8.55 mV with `--seed 2`, against 6.91 mV for version
-1's column in its CI run. At typical it is 7.65 mV, inside the limit of 8 mV, against 5.91 mV.
+1's column in its CI run and 6.29 mV for the schematic with the same command and `--schematic`. At typical it is
+7.65 mV, inside the limit of 8 mV, against 5.91 mV.
 
 The cause is not found. Hand runs of five samples of the first fast run, each with its own draws kept and one load
 taken out of the extracted netlist, changed the offset by small amounts only.
@@ -46,6 +47,9 @@ taken out of the extracted netlist, changed the offset by small amounts only.
 | coupling between XL and XR (2.07 fF) | up to 3 % smaller |
 | input devices' drain area cut to that of version 1's four fingers | 1 to 2 % larger |
 
-Not tried yet: the kit's mismatch library draws a width error of 4 nm and a length error of 2 nm for each device,
-not scaled by its area, so the cross-quad's 1.5 um fingers and the single 8 um input finger weigh those terms
-differently from version 1's devices.
+The kit's mismatch library draws a width error of 4 nm and a length error of 2 nm for each device, not scaled by
+its area, so the cross-quad's 1.5 um fingers and the single 8 um input finger weigh those terms differently from
+version 1's devices. Setting both errors to zero for every device in three of the five samples took their offsets
+from -14.2, 20.8 and -19.7 mV to -1.6, 4.2 and -9.7 mV. That run may not keep the other draws, so it shows only
+that these terms are large. The next trial is the input devices split into fingers again and the cross-quad's
+fingers made wider, each judged with 40 samples at fast.
