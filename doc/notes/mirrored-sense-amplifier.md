@@ -51,5 +51,5 @@ The kit's mismatch library draws a width error of 4 nm and a length error of 2 n
 its area, so the cross-quad's 1.5 um fingers and the single 8 um input finger weigh those terms differently from
 version 1's devices. Setting both errors to zero for every device in three of the five samples took their offsets
 from -14.2, 20.8 and -19.7 mV to -1.6, 4.2 and -9.7 mV. That run may not keep the other draws, so it shows only
-that these terms are large. The next trial is the input devices split into fingers again and the cross-quad's
-fingers made wider, each judged with 40 samples at fast.
+that these terms are large. The next trial is the input devices split into fingers again, as in version 1, judged with
+40 samples at fast.
