@@ -68,7 +68,7 @@ proc place {cell x y {orient 0}} {
 device dev_n015 nmos 0.15 0.13
 device dev_n060 nmos 0.60 0.13
 device dev_p015 pmos 0.15 0.13
-device dev_n150l050 nmos 1.50 0.50
+device dev_n300l050 nmos 3.00 0.50
 device dev_n800l050 nmos 8.00 0.50
 device dev_n200l013 nmos 2.00 0.13
 # the sense amplifier's p devices share one well drawn across the column, so that none reaches past its sides
@@ -203,7 +203,6 @@ set vdd_strap 2.80
 
 # sense amplifier, the left half and its mirror about the centre line, which swaps BL and BLB, XL and XR, SO and SOB
 set track_xl 0.39
-set track_xr 0.81
 set track_sob 1.27
 set track_so 1.71
 
@@ -222,7 +221,6 @@ proc crossover {cell low high} {
     save $cell
 }
 crossover cross_latch $track_sob $track_so
-crossover cross_inner $track_xl $track_xr
 
 load sense_half -silent
 
@@ -247,29 +245,19 @@ via 1 0.39 3.20 horz
 rect m2 0.285 3.055 0.495 3.80
 via 2 0.39 3.65 vert
 
-# latch pull-downs as a cross-quad, MNR below MNL here and MNL below MNR in the mirror
-place dev_n150l050 0.83 5.15
+# latch pull-down MNL, one 3 um finger, its gate contacted below so that SO's track stops short of SOB's drain
+place dev_n300l050 0.83 5.90
 rect poly 0.58 3.95 1.08 4.40
 polycontact 0.83 3.95 horz
-rect m1 0.70 3.87 1.375 4.03
-landing $track_sob 3.95
-rect m1 1.14 5.05 1.815 5.25
-landing $track_so 5.15
-rect m1 0.26 5.05 0.915 5.25
-landing $track_xr 5.15
-place dev_n150l050 0.83 7.25
-landing $track_xl 7.25
-landing $track_sob 7.25
-rect poly 0.58 8.00 1.08 8.45
-polycontact 0.83 8.45 horz
-rect m1 0.70 8.37 1.815 8.53
-landing $track_so 8.45
+rect m1 0.70 3.87 1.815 4.03
+landing $track_so 3.95
+landing $track_xl 5.90
+landing $track_sob 5.90
 
 # tracks, the latch's down to the outputs at the column's edge
-track $track_sob -2.90 7.35
-track $track_so -2.90 8.60
-track $track_xr 5.10 10.70
-track $track_xl 7.20 11.40
+track $track_sob -2.90 6.05
+track $track_so -2.90 4.10
+track $track_xl 5.75 11.40
 rect m2 0.29 11.20 1.37 11.40
 track 1.27 11.20 12.45
 track 2.15 1.50 20.90
@@ -294,8 +282,6 @@ place sense_half 0 0
 place sense_half $W 0 h
 place cross_latch 0 2.65
 place cross_latch $W -2.50 h
-place cross_inner 0 9.65
-place cross_inner $W 10.55 h
 rect nwell 0 -2.90 $W 1.60
 
 # supply rails, each Metal3 twin on its strap
