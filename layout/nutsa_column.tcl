@@ -69,7 +69,7 @@ device dev_n015 nmos 0.15 0.13
 device dev_n060 nmos 0.60 0.13
 device dev_p015 pmos 0.15 0.13
 device dev_n300l050 nmos 3.00 0.50
-device dev_n800l050 nmos 8.00 0.50
+device dev_n200l050 nmos 2.00 0.50
 device dev_n200l013 nmos 2.00 0.13
 # the sense amplifier's p devices share one well drawn across the column, so that none reaches past its sides
 device dev_p200l050 pmos 2.00 0.50 {} 0
@@ -257,14 +257,21 @@ landing $track_sob 5.90
 # tracks, the latch's down to the outputs at the column's edge
 track $track_sob -2.90 6.05
 track $track_so -2.90 4.10
-track $track_xl 5.75 11.40
-rect m2 0.29 11.20 1.37 11.40
-track 1.27 11.20 12.45
+track $track_xl 5.75 10.00
+rect m2 0.29 9.80 1.37 10.00
+track 1.27 9.80 11.05
 track 2.15 1.50 20.90
 
-# input device MINL, one 8 um finger, its drain XL outside and the tail node on the centre line
-place dev_n800l050 1.71 16.00
-landing 1.27 12.30
+# input device MINL, four 2 um fingers stacked along the centre line, drains XL outside and the tail node inside
+# Each finger takes its own length error, which sets as much of the offset as the threshold error of one 8 um
+# finger, so the device is not drawn as fewer fingers.
+foreach y {11.50 14.00 16.50 19.00} {place dev_n200l050 1.71 $y}
+foreach y {12.50 15.00 17.50} {
+    rect poly 1.46 $y 1.96 [expr {$y + 0.50}]
+    rect m1 1.14 [expr {$y - 0.10}] 1.40 [expr {$y + 0.60}]
+    rect m1 2.02 [expr {$y - 0.10}] 2.28 [expr {$y + 0.60}]
+}
+landing 1.27 10.90
 rect poly 0.28 20.15 1.96 20.45
 polycontact 0.43 20.30
 landing 0.43 20.30
