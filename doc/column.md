@@ -3,7 +3,7 @@
 One column of Nutsa is 4.30 um wide and 65.15 um tall, 280 um2, drawn by layout/nutsa_column.tcl from the kit's
 Magic device generators. Sixteen columns abut side by side, and each wordline, PCHB, WE and SAE line runs across
 the column's full width on Metal3. The column passes the kit's KLayout deck with no error and matches
-spice/nutsa_column.spice in the run of 2026-12-25 at commit 1c3bd20 (`signoff run -j 2 signoff/column.toml`, SIGNOFF
+spice/nutsa_column.spice in the run of 2026-12-25 at commit 88b005c (`signoff run -j 2 signoff/column.toml`, SIGNOFF
 PASS), which gives its area as 280.14 um2. The outline is unchanged from version 1.
 
 ![column](column.png)
@@ -37,13 +37,14 @@ on the centre line takes it down to the resets.
 | Group | Drawn as |
 |---|---|
 | latch pull-ups and output resets | one strip, MRSOB, MPL, MPR, MRSO, with MPL and MPR sharing the supply contact on the centre line and the strip ending on supply contacts |
-| latch pull-downs | a cross-quad of 1.5 um fingers, MNR below MNL on the left and MNL below MNR on the right |
-| input pair | one 8 um finger each side, sharing the tail node's contact on the centre line |
+| latch pull-downs | one 3 um finger each side, MNL on the left and MNR on the right, gate contacted below |
+| input pair | four 2 um fingers each side, stacked along the centre line, sharing the tail node's contacts there |
 | tail | one 2 um device on the centre line, its gate contacted at both ends |
 
-The cross-quad and the latch's cross-coupling put SO, SOB, XL and XR on both sides, so each pair changes sides in
-two crossovers. In each crossover one net runs on Metal1 and the other on Metal3, and the second crossover is the
-mirror image of the first, so each net takes each layer once. SO leaves the column at x = 1.71 um and SOB at
+The latch's cross-coupling puts SO and SOB on both sides, so the pair changes sides in two crossovers. In each
+crossover one net runs on Metal1 and the other on Metal3, and the second crossover is the mirror image of the
+first, so each net takes each layer once. XL and XR stay on their own sides. The pull-down's gate is contacted
+below its finger, so the gate track ends there and runs beside the drain track for 6.6 um only. SO leaves the column at x = 1.71 um and SOB at
 x = 2.59 um, mirror images of each other. The Metal4 straps are at x = 1.50 um (VSS) and 2.80 um (VDD), also
 mirror images, and D runs down the centre line on Metal4.
 
@@ -57,33 +58,34 @@ into the sense amplifier than BL's, a length set so that the offset bench's nomi
 
 ## Wire capacitance
 
-The extraction of 2026-12-25 (`signoff extract signoff/column.toml nutsa_column`, commit 1c3bd20) gives the following wire capacitance on the bitlines and the sense nodes, each summed over every capacitor
-that touches the node.
+The extraction of 2026-12-25 (`signoff extract signoff/column.toml nutsa_column`, commit 88b005c) gives the
+following wire capacitance on the bitlines and the sense nodes, each summed over every capacitor that touches the
+node.
 
 | Node | Wire (fF) | Node | Wire (fF) | Difference |
 |---|---|---|---|---|
-| BL | 11.12 | BLB | 11.16 | 0.4 % |
-| SO | 10.00 | SOB | 10.01 | 0.1 % |
-| XL | 5.06 | XR | 5.11 | 0.9 % |
+| BL | 11.40 | BLB | 11.44 | 0.4 % |
+| SO | 6.94 | SOB | 6.95 | 0.1 % |
+| XL | 2.08 | XR | 2.10 | 0.9 % |
 
-SO and SOB carry 4.96 fF of coupling to each other, most of it from the crossovers and the tracks that run side by
-side on each half, against 5.6 fF of total wire on each in version 1.
+SO and SOB carry 3.48 fF of coupling to each other, most of it from the tracks that run side by side on each
+half. Version 1 had 5.6 fF of wire on each, and the cross-quad drawing of commit 1c3bd20 had 10.0 fF with 4.96 fF
+of coupling.
 
 ## Offset
 
 The offset bench loads SO and SOB with the output latch and 0.75 fF each for its route (benches/offset.sp). All
-figures below are from the extracted column at commit 1c3bd20, run on 2026-12-25, except the last row, which is
-the schematic.
+figures below are from the extracted column at commit 88b005c, run on 2026-12-25.
 
 | Command | Corner | Offset (mV) | Sigma (mV) | Limit |
 |---|---|---|---|---|
-| `signoff sim -j 2 signoff/nutsa.toml offset --corner typical,fast --samples 0` | typical | 0.015 | | within 1 mV |
-| same run | fast | -0.015 | | within 1 mV |
-| `signoff sim -j 1 signoff/nutsa.toml offset --corner typical --samples 40` | typical | -16.92 to 16.57 | 7.65 | at most 8 mV |
-| `signoff sim -j 2 signoff/nutsa.toml offset --corner fast --samples 40` | fast | -19.67 to 20.76 | 8.92, missed | at most 8 mV |
-| the same with `--seed 2` | fast | -18.91 to 21.34 | 8.55, missed | at most 8 mV |
-| the same with `--schematic` | fast, schematic | -10.85 to 14.66 | 6.29 | at most 8 mV |
+| `signoff sim -j 2 signoff/nutsa.toml offset --corner typical,fast --samples 0` | typical | 0.19 | | within 1 mV |
+| same run | fast | 0.25 | | within 1 mV |
+| `signoff sim -j 1 signoff/nutsa.toml offset --corner typical --samples 40` | typical | -14.28 to 13.52 | 6.48 | at most 8 mV |
+| `signoff sim -j 1 signoff/nutsa.toml offset --corner fast --samples 40` | fast | -16.68 to 16.36 | 7.58 | at most 8 mV |
+| the same with `--seed 2` (`-j 2`) | fast | -14.96 to 16.66 | 7.58 | at most 8 mV |
 
-The review of version 1 found a nominal offset of -5.64 mV on that column, and its CI run gave sigmas of 5.91 mV
-at typical and 6.91 mV at fast. The mirrored column has lost that margin, and the fast row is missed with both
-seeds. The cause is open (doc/notes/mirrored-sense-amplifier.md).
+Version 1's column gave sigmas of 5.91 mV at typical and 6.91 mV at fast in its CI run, with a nominal offset of
+-5.64 mV, and the schematic gives 6.29 mV at fast. Each device instance takes its own length error, so the input
+devices are drawn as four fingers, and the latch pull-downs as one 3 um finger each, no narrower than version 1's
+(doc/notes/mirrored-sense-amplifier.md).

@@ -32,13 +32,13 @@ equal totals alone do not settle it: placing the latch crossover where its surro
 and SOB to within 0.08 % and moved the offset from -1.10 to -1.48 mV, before the bitlines were balanced.
 
 ## Offset sigma at fast
-The offset row at fast is missed on the mirrored column: a sigma of 8.92 mV over 40 samples (`signoff sim -j 2
+The first mirrored drawing (commit 1c3bd20) missed the offset row at fast, with a sigma of 8.92 mV over 40 samples (`signoff sim -j 2
 signoff/nutsa.toml offset --corner fast --samples 40`) and 8.55 mV with `--seed 2`, against 6.91 mV for version
-1's column in its CI run and 6.29 mV for the schematic with the same command and `--schematic`. At typical it is
+1's column in its CI run and 6.29 mV for the schematic with the same command and `--schematic`. At typical it was
 7.65 mV, inside the limit of 8 mV, against 5.91 mV.
 
-The cause is not found. Hand runs of five samples of the first fast run, each with its own draws kept and one load
-taken out of the extracted netlist, changed the offset by small amounts only.
+The first hand runs looked at the loads. Five samples of the first fast run, each with its own draws kept and one
+load taken out of the extracted netlist, changed the offset by small amounts only.
 
 | Taken out | Change of the offset's magnitude |
 |---|---|
@@ -51,5 +51,48 @@ The kit's mismatch library draws a width error of 4 nm and a length error of 2 n
 its area, so the cross-quad's 1.5 um fingers and the single 8 um input finger weigh those terms differently from
 version 1's devices. Setting both errors to zero for every device in three of the five samples took their offsets
 from -14.2, 20.8 and -19.7 mV to -1.6, 4.2 and -9.7 mV. That run may not keep the other draws, so it shows only
-that these terms are large. The next trial is the input devices split into fingers again, as in version 1, judged with
-40 samples at fast.
+that these terms are large.
+
+## Length errors and the fingering
+The kit's mismatch library gives every device instance a length error of 2 nm and a width error of 4 nm, neither
+scaled by area. The width error of a device drawn as n fingers grows with the square root of n relative to its
+total width, but its length error shrinks by the same factor, because the fingers' errors average. At L = 0.5 um
+the length term is the larger one, so fewer and wider fingers make the offset worse.
+
+The weight of each error was measured at fast without mismatch on the extracted column of commit 43dab80, with a
+10 mV source in series with one gate or with one instance's L or W changed by one sigma, and on the schematic for
+the threshold. The extracted column then had one instance of every device.
+
+| Device | Threshold, extracted (mV per mV) | Threshold, schematic | Threshold sigma (mV) | L + 2 nm (mV) | W + 4 nm (mV) |
+|---|---|---|---|---|---|
+| MINL, 8 um finger | 1.00 | 1.00 | 1.95 | 2.02 | 0.06 |
+| MNL, 3 um finger | 1.36 | 1.17 | 3.18 | 1.70 | 0.29 |
+| MPL | 0.13 | 0.08 | 2.20 | 0.91 | |
+| MRSOB | 0.01 | 0.04 | 3.05 | 1.26 | |
+
+The latch pull-downs set most of the offset. After a decision XL and XR are charged through MNL and MNR to a
+threshold below SO and SOB, so a pull-down's threshold error also shifts the state that the next decision starts
+from. The one 8 um input finger carries a length term as large as its threshold term. From these weights the sigma
+at fast is about 8.0 mV with one 8 um input finger, the figure that the 40-sample runs gave, and about 7.6 mV with
+four 2 um fingers. The mobility term was not measured. MNL's threshold weight is 1.36 on the extracted column against 1.17 on the schematic, and only
+0.06 of that goes with the wire (1.30 with every extracted wire capacitor removed), so the rest is not traced.
+
+Wire does not explain the sigma. With every extracted wire capacitor removed, eight samples of the fast run of
+commit 43dab80 (2, 4, 8, 16, 32, 33, 39, 40) moved by 0.1 to 1.0 mV, and with the SO to SOB coupling alone removed
+their offsets shrank by 5 to 17 %. These are hand runs of the signoff deck on copies of that run's netlists.
+
+## Trials
+Every figure is from the extracted column, with the commands of doc/column.md.
+
+| Commit | Drawing | Nominal, typical and fast (mV) | Sigma, typical (mV) | Sigma, fast (mV) |
+|---|---|---|---|---|
+| 1c3bd20 | cross-quad of 1.5 um pull-down fingers, one 8 um input finger | 0.015, -0.015 | 7.65 | 8.92, 8.55 with `--seed 2` |
+| 43dab80 | one 3 um pull-down finger, one 8 um input finger | 0.25, 0.25 | 7.09 | 8.47, 7.27 with `--seed 2` |
+| 88b005c | one 3 um pull-down finger, four 2 um input fingers | 0.19, 0.25 | 6.48 | 7.58, 7.58 with `--seed 2` |
+
+The two seeds of commit 43dab80 differ by 1.2 mV, which is about what 40 samples allow (a standard error of 11 %
+of the sigma), so a change of less than 1 mV between two drawings is not resolved by one run each.
+
+Commit 88b005c meets both rows, with 6.48 mV at typical and 7.58 mV at fast, and keeps the nominal offset within
+0.25 mV. The fast figure is above the aim of 7 mV. The remaining levers are the pull-downs and resets, whose
+length terms could only shrink with narrower fingers than version 1's.
