@@ -73,9 +73,10 @@ the threshold. The extracted column then had one instance of every device.
 The latch pull-downs set most of the offset. After a decision XL and XR are charged through MNL and MNR to a
 threshold below SO and SOB, so a pull-down's threshold error also shifts the state that the next decision starts
 from. The one 8 um input finger carries a length term as large as its threshold term. From these weights the sigma
-at fast is about 8.0 mV with one 8 um input finger, the figure that the 40-sample runs gave, and about 7.6 mV with
-four 2 um fingers. The mobility term was not measured. MNL's threshold weight is 1.36 on the extracted column against 1.17 on the schematic, and only
-0.06 of that goes with the wire (1.30 with every extracted wire capacitor removed), so the rest is not traced.
+at fast is about 8.0 mV with one 8 um input finger, between the 7.27 and 8.47 mV of its two 40-sample runs, and
+about 7.6 mV with four 2 um fingers. The mobility term was not measured. MNL's threshold weight is 1.36 on the
+extracted column against 1.17 on the schematic, and only 0.06 of that goes with the wire (1.30 with every
+extracted wire capacitor removed), so the rest is not traced.
 
 Wire does not explain the sigma. With every extracted wire capacitor removed, eight samples of the fast run of
 commit 43dab80 (2, 4, 8, 16, 32, 33, 39, 40) moved by 0.1 to 1.0 mV, and with the SO to SOB coupling alone removed
