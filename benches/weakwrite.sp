@@ -14,6 +14,8 @@
 .csparam tstop={t0+2*tclk+0.1n}
 .csparam tcheck0={t0+tclk-0.1n}
 .csparam tcheck1={t0+2*tclk-0.1n}
+* the uic start lifts wordline 0 for a few ps before the first edge, so edges are counted from the first one
+.csparam tfirst={t0-te}
 
 * threshold sigma of each cell device, from the kit's 3.9 mV um (sg13_lv_nmos) and 2.2 mV um (sg13_lv_pmos)
 * over the square root of the gate area: access 0.15 x 0.13, pull-down 0.60 x 0.13, pull-up 0.15 x 0.13
@@ -116,10 +118,10 @@ meas tran qr1 find v(xcol.xr0.q) at=$&tcheck1
 let errors = (qa0 gt half) + (qb0 lt half) + (qr0 gt half) + (qa1 lt half) + (qb1 gt half) + (qr1 lt half)
 print errors
 * how long before the wordline fell half way each weak cell's hard write had crossed half the supply
-meas tran tflipa when v(xwa.q)=$&half fall=1
-meas tran tcuta when v(wl0)=$&half fall=1
-meas tran tflipb when v(xwb.q)=$&half fall=1
-meas tran tcutb when v(wl0)=$&half fall=2
+meas tran tflipa when v(xwa.q)=$&half fall=1 td=$&tfirst
+meas tran tcuta when v(wl0)=$&half fall=1 td=$&tfirst
+meas tran tflipb when v(xwb.q)=$&half fall=1 td=$&tfirst
+meas tran tcutb when v(wl0)=$&half fall=2 td=$&tfirst
 let slack_a = tcuta - tflipa
 let slack_b = tcutb - tflipb
 let write_slack_ns = (slack_a + (slack_b - slack_a) * (slack_b lt slack_a)) * 1e9

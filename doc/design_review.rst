@@ -292,3 +292,108 @@ case with numbers or a cycle-by-cycle sequence. All were taken into the design.
      - low
      - Word w holds bit b = (w + b) mod 2, as in the pattern bench.
      - bist bench scoreboard.
+
+Review of version 1
+-------------------
+
+The landed macro was read as a designer would, from its netlists, its drawn column and extraction, and the read
+bench's waveforms at typical and at slow and 85 C. Every row passed; these findings are what no row measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The boost was nearly idle: the read wordline stood above VDD for 37 to 86 ps and was 0.22 to 0.29 V below
+       VDD when SAE fired, because the read cut was two small inverters after the window's start.
+     - high
+     - SAE and the read cut come from a replica row. The cut is launched from the replica driver's output-stage
+       gate, once its shifter has turned, and the row stands at VDDA when SAE fires.
+     - wordline_at_sae row (read bench, every corner, both temperature ends); swing_at_cut row, missed and listed in
+       signoff/pending; boost-off rows access_boost_off and read_boost_off; the boost's gain in the error budget.
+   * - V2
+     - The dummy wordline carried 7 fF against a real row's 35 to 45 fF, and two fixed inverters made up the
+       difference.
+     - medium
+     - The replica row is the row driver's own device table (nutsa_rowrep) into 32 access gates on tied-off cells
+       and a real row's wire, less the SAE gate that it drives. It fires on reads only.
+     - split, split_window and wordline_at_sae rows at every corner.
+   * - V3
+     - CLKI to WLEN took 0.44 and 0.61 ns because the window waited for PCHB's full swing.
+     - medium
+     - WLEN starts from the enable through one AOI gate that also takes the read cut. PCHB is off before the row
+       reaches half VDDA, and still falls only after WLEN, WE and now SAE are low.
+     - access, access_stretch and access_budget rows; pchb_margin_mv printed by the read bench.
+   * - V4
+     - Q fell 0.48 ns after the decision at slow and 85 C, so the access missed the 2.0 ns stretch row.
+     - medium
+     - QN and QI are pulled up by PMOS from DCLK-gated NANDs after the skewed SET and RST stages, with minimum
+       keepers and a dummy of Q's driver on QI.
+     - access_stretch row at every corner; Q glitches counted in read.errors; planted fault outlatch_pullup_swapped.
+   * - V5
+     - The kickback took both floating bitlines down by 0.48 to 0.64 V, and the energy row held by 0.08 pJ.
+     - high
+     - Energy budgeted term by term. The precharge now waits for SAE to fall, so the amplifiers reset before the
+       bitlines are restored, which saved 0.24 pJ a read. The pair and latch were kept after the sizing
+       calculation in the error budget.
+     - energy row; energy_budget row (2.7 pJ), missed and listed in signoff/pending; dip_mv printed at every corner.
+   * - V6
+     - The drawn amplifier had a nominal offset of -5.64 mV from uneven wire capacitance.
+     - high
+     - The amplifier is drawn as a half and its mirror about the centre line, with the tail, SAE, D and the supplies
+       on that line; the input pair keeps four 2 um fingers a side, the latch pull-downs one 3 um finger a side.
+     - offset_nominal row (typical and fast); planted layout fault bl_trim_swapped; offset and offset_fast rows.
+   * - V7
+     - A write's wordline fell after CLK had fallen at the slow corner.
+     - high
+     - The write cut is five long-channel stages from PCHB, and a write's row waits for PCHB as WE does; a read's
+       window no longer waits for PCHB.
+     - write_cut row at every corner; weak_write and weak_write_boost_off rows.
+
+Review of the version 2 plan
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Version 1 took 305 CPU minutes, which a 2-core machine cannot finish in 120 minutes, and version 2 adds runs.
+     - high
+     - KLU for every simulation; boost off judged in CI only where it is weakest, its other corners in
+       `make boostoff`; each bench's CPU time recorded.
+     - CPU table of the error budget, from the CI run.
+   * - P2
+     - Isolation devices at the pair's gates starve the pair, and a pair small enough for a 0.15 V dip gives about
+       8.5 mV of offset at fast.
+     - high
+     - No isolation devices. Pair, latch, dip, offset and decision time are weighed in one calculation, and the split
+       floor covers the kickback's loss and six sigma of the offset.
+     - split and split_window rows; offset and offset_fast rows; dip_mv printed.
+   * - P3
+     - A read cut started from SAE comes about 0.3 ns late and costs about 0.3 pJ a read.
+     - high
+     - The read cut is launched from the replica driver, ahead of SAE.
+     - wordline_at_sae and swing_at_cut rows; energy row.
+   * - P4
+     - The access budget had no margin, left out 60 ps between the measuring points, and budgeted Q's two edges as
+       one.
+     - medium
+     - The budget is 1.69 ns at slow and 85 C with Q's edges apart and 0.10 ns of named margin.
+     - access_budget row.
+   * - P5
+     - Pull-ups on QN and QI gated straight from SO and SOB turn on when the losing side dips, so Q glitches.
+     - medium
+     - The pull-ups are driven from the skewed SET and RST stages through DCLK-gated NANDs, with equal loads on QN
+       and QI.
+     - Q glitches counted in read.errors; planted fault outlatch_pullup_swapped.

@@ -1,3 +1,4 @@
+import math
 import os
 import sys
 from pathlib import Path
@@ -131,11 +132,22 @@ def bitline_swings(waves, rises, vdd, vdda):
         if operation != "read":
             continue
         wordline = vector(waves, f"xdut.wl{word}")
-        swings += [measure.bitline_swing(t, bl, blb, wordline, rises[cycle], rises[cycle + 1], vdda)
-                   for bl, blb in lines]
+        if wordline_rose(waves, word, rises[cycle], rises[cycle + 1], vdda):
+            swings += [measure.bitline_swing(t, bl, blb, wordline, rises[cycle], rises[cycle + 1], vdda)
+                       for bl, blb in lines]
+        else:
+            swings.append(math.nan)
         fall = clock_fall(waves, rises[cycle], rises[cycle + 1], vdd)
         lowest.append(measure.lowest_level(t, [line for pair in lines for line in pair], rises[cycle], fall))
-    return {"swing_mv": max(swings) * 1e3, "lowest_bitline_v": min(lowest)}
+    swing = max(swings) * 1e3 if all(map(math.isfinite, swings)) else math.nan
+    return {"swing_mv": swing, "lowest_bitline_v": min(lowest)}
+
+
+def wordline_rose(waves, word, start, following, vdda):
+    """Whether the word's wordline rose through half VDDA in [start, following). A planted early cut can leave it
+    below, and then the read's swing has no cut to be taken at."""
+    times = measure.crossings(waves.time, vector(waves, f"xdut.wl{word}"), vdda / 2, rising=True)
+    return bool(np.count_nonzero((times >= start) & (times < following)))
 
 
 def read_cycle_figures(waves, rises, vdd, vdda):
@@ -154,15 +166,16 @@ def read_cycle_figures(waves, rises, vdd, vdda):
         fired = edge(waves, "xdut.sae", vdd / 2, start, rising=True)
         fall = clock_fall(waves, start, following, vdd)
         level.append(measure.level_when(t, wordline, sae, vdd / 2, start, following) / vdda)
+        rose = wordline_rose(waves, word, start, following, vdda)
         for bl, blb in lines:
-            swing = measure.bitline_swing(t, bl, blb, wordline, start, following, vdda)
             split = measure.bitline_split(t, bl, blb, sae, start, following, vdd)
+            swing = measure.bitline_swing(t, bl, blb, wordline, start, following, vdda) if rose else math.nan
             excess.append(swing - split)
             dips.append(measure.common_mode_dip(t, bl, blb, fired, fall))
         glitches += measure.glitches(t, q, start, following, vdd)
     return {
         "wl_at_sae_pct": min(level) * 100,
-        "swing_excess_mv": max(excess) * 1e3,
+        "swing_excess_mv": max(excess) * 1e3 if all(map(math.isfinite, excess)) else math.nan,
         "dip_mv": max(dips) * 1e3,
         "q_glitches": glitches,
     }
@@ -189,7 +202,10 @@ def precharge_margin(waves, rises, vdd, vdda):
     t = waves.time
     pchb = vector(waves, "xdut.pchb")
     levels = [measure.level_when(t, pchb, vector(waves, f"xdut.wl{word}"), vdda / 2, rises[cycle], rises[cycle + 1])
+              if wordline_rose(waves, word, rises[cycle], rises[cycle + 1], vdda) else math.nan
               for cycle, (operation, word) in enumerate(READ_CYCLES) if operation in ("read", "write")]
+    if not all(map(math.isfinite, levels)):
+        return {"pchb_margin_mv": math.nan}
     return {"pchb_margin_mv": (min(levels) - (vdd - PCHB_OFF)) * 1e3}
 
 
@@ -215,7 +231,9 @@ def energy_windows(waves, rises, vdd, vdda):
     # read, split at its own events
     start, following = rises[farthest], rises[farthest + 1]
     fall = clock_fall(waves, start, following, vdd)
-    wordline = edge(waves, "xdut.wl15", vdda / 2, start, rising=True)
+    # a row that never rose leaves the high phase whole, as an early SAE does
+    rose = wordline_rose(waves, 15, start, following, vdda)
+    wordline = edge(waves, "xdut.wl15", vdda / 2, start, rising=True) if rose else following
     sae = edge(waves, "xdut.sae", vdd / 2, start, rising=True)
     high, restore, leakage = measure.window_energies(
         t, i_vdd, i_vdda, vdd, vdda, [start, fall, fall + RESTORE, following])

@@ -3,7 +3,7 @@
 .subckt nutsa_timing CLK CENL WENL CLKI WLEN PCHB WE SAE DCLK VDD VDDA VSS
 
 XCTRL CLK CENL WENL RY DWL CUTWB CLKI WSTART WLEN PCHB WE SAE DCLK VDD VSS nutsa_ctrl
-XCHAIN WSTART CUTWB VDD VSS nutsa_delaychain
+XCHAIN PCHB CUTWB VDD VSS nutsa_delaychain
 
 * replica row: a row driver, selected on every read and never cut, into the load of a real row, so SAE and the read
 * cut follow the decoder's last gate, the level shifter, VDDA and the row's RC. Its cells are tied off, because real

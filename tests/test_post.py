@@ -271,3 +271,17 @@ def test_settling_edges_are_dropped_from_the_front():
 def test_too_few_edges_after_settling_fail():
     with pytest.raises(WaveError, match="rose 5 times, 6 are needed"):
         post.clock_rises(clock(RISES), VDD, 4, settling=1)
+
+
+def test_a_read_whose_wordline_never_rose_has_no_swing():
+    columns = bitlines({"xdut.bl2": (3, 0.15)})
+    # the second read of word 15 is cut before its wordline gets to half VDDA
+    late = read_rises(15)
+    columns["xdut.wl15"] = np.maximum(high_phases(late[:1], 0.5e-9, 1.5e-9, VDDA),
+                                      high_phases(late[1:], 0.5e-9, 0.52e-9, VDDA / 3))
+    waves = bench(columns)
+    assert not post.wordline_rose(waves, 15, late[1], late[1] + 4e-9, VDDA)
+    assert post.wordline_rose(waves, 15, late[0], late[0] + 4e-9, VDDA)
+    figures = post.bitline_swings(waves, BENCH_RISES, VDD, VDDA)
+    assert np.isnan(figures["swing_mv"])
+    assert figures["lowest_bitline_v"] == pytest.approx(0.975, abs=1e-3)

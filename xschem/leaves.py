@@ -106,7 +106,7 @@ LEAVES = {
         ("MPD", "p", "WL Y VDDA VDDA", 2.50, 0.13, "row at VDDA before SAE: 32 access gates and 40 fF in 0.1 ns at typical"),
         ("MND", "n", "WL Y VSS VSS", 1.20, 0.13, "pulls the row down at the cut"),
     ]),
-    "nutsa_delaychain": ("WSTART CUTWB VDD VSS", []),
+    "nutsa_delaychain": ("PCHB CUTWB VDD VSS", []),
     "nutsa_ctrl": ("CLK CENL WENL RY DWL CUTWB CLKI WSTART WLEN PCHB WE SAE DCLK VDD VSS", []),
 }
 
@@ -151,10 +151,10 @@ def aoi21(name, out, first, second, alone, wp, wn, reason):
             (f"MN{name}C", "n", f"{out} {alone} VSS VSS", wn / 2, 0.13, reason)]
 
 
-# the write cut, an odd count of long inverters from the window's start: (source, stages, L, wp, wn). It keeps the
-# longer window that a weak cell needs and still ends before CLK falls. The replica row fires on reads only.
+# the write cut, an odd count of long inverters from PCHB: (source, stages, L, wp, wn). It keeps the longer window
+# that a weak cell needs and still ends before CLK falls. The replica row fires on reads only.
 CHAINS = {
-    "CUTWB": ("WSTART", 5, 0.30, 0.30, 0.15),
+    "CUTWB": ("PCHB", 5, 0.30, 0.30, 0.15),
 }
 
 
@@ -182,9 +182,18 @@ LEAVES["nutsa_ctrl"] = (LEAVES["nutsa_ctrl"][0], [
     *nor("EN", "EN", ["CLKB", "CENL"], 1.60, 0.60, "enabled high phase, light on CLKB for the input hold"),
     *inverter("WB", "WENB", "WENL", 0.30, 0.15, "write select"),
     *inverter("CR", "CUTR", "RY", 2.00, 1.00, "read cut from the replica's driver gate, a stage ahead of its row"),
-    *nand("WL", "WLENB", ["CUTWB", "EN"], 1.60, 1.60, "wordline window from the enable, write cut"),
+    # window from the enable on reads; a write's row waits for the precharge to be off, as WE does, so the drivers
+    # lead it, and ends at the write cut
+    ("MPWL0", "p", "WLENB EN VDD VDD", 2.40, 0.13, "window gate, EN last on a read"),
+    ("MPWL1", "p", "WLENB CUTWB VDD VDD", 2.40, 0.13, "window gate, write cut"),
+    ("MPWL2", "p", "WLENB WENL WLP VDD", 2.40, 0.13, "window gate, read or precharge off"),
+    ("MPWL3", "p", "WLP PCHB VDD VDD", 2.40, 0.13, "window gate, read or precharge off"),
+    ("MNWL0", "n", "WLENB EN WLS1 VSS", 2.40, 0.13, "window gate, EN nearest the output"),
+    ("MNWL1", "n", "WLS1 CUTWB WLS2 VSS", 2.40, 0.13, "window gate, write cut"),
+    ("MNWL2", "n", "WLS2 WENL VSS VSS", 2.40, 0.13, "window gate, a read needs no WE"),
+    ("MNWL3", "n", "WLS2 PCHB VSS VSS", 2.40, 0.13, "window gate, a write waits for the precharge to be off"),
     *aoi21("WL", "WLEN", "CUTR", "WENL", "WLENB", 5.00, 4.00, "16 NAND3 inputs, read cut in one stage"),
-    *nand("WS", "WSTARTB", ["VDD", "EN"], 0.30, 0.30, "twin of the window's gate, never cut"),
+    *nand("WS", "WSTARTB", ["EN", "VDD", "VDD"], 0.30, 0.30, "twin of the window's gate, never cut"),
     *inverter("WS", "WSTART", "WSTARTB", 0.30, 0.15, "the replica's NAND3, near the fan-out of WLEN's stage"),
     *nand("WE", "WEB", ["EN", "WENB", "PCHB"], 0.60, 1.20, "write drivers only while the precharge is off"),
     *inverter("WE", "WE", "WEB", 4.00, 2.00, "32 write driver gates"),

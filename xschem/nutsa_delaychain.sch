@@ -5,19 +5,19 @@ V {}
 S {}
 E {}
 T {typed out by xschem/leaves.py, edit the table there} -360 -300 0 0 0.3 0.3 {}
-C {ipin.sym} -340 -240 0 0 {name=p0 lab=WSTART}
+C {ipin.sym} -340 -240 0 0 {name=p0 lab=PCHB}
 C {opin.sym} -340 -210 0 0 {name=p1 lab=CUTWB}
 C {iopin.sym} -340 -180 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -340 -150 0 0 {name=p3 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPCUTWB1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l0_0 lab=CUTWB1}
-C {lab_pin.sym} -20 0 0 0 {name=l0_1 lab=WSTART}
+C {lab_pin.sym} -20 0 0 0 {name=l0_1 lab=PCHB}
 C {lab_pin.sym} 20 -30 0 1 {name=l0_2 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l0_3 lab=VDD}
 T {long channel sets the stage delay} -40 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MNCUTWB1 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l1_0 lab=CUTWB1}
-C {lab_pin.sym} 220 0 0 0 {name=l1_1 lab=WSTART}
+C {lab_pin.sym} 220 0 0 0 {name=l1_1 lab=PCHB}
 C {lab_pin.sym} 260 30 0 1 {name=l1_2 lab=VSS}
 C {lab_pin.sym} 260 0 0 1 {name=l1_3 lab=VSS}
 T {long channel sets the stage delay} 200 50 0 0 0.15 0.15 {}
