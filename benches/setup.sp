@@ -117,6 +117,7 @@ let steps = 8
 * settled delays from CLK to word 0, word 15 and WE; large until the reference runs have set them
 let ref0 = 1
 let ref15 = 1
+let ref15w = 1
 let refwe = 1
 let setup = vector(6)
 let hold = vector(6)
@@ -219,7 +220,7 @@ while job < 12
     let clean0 = (d0 le ref0 + tol) & quiet & (pk15 lt vlow) & (pkwe lt vlow)
     let clean1 = (d15 le ref15 + tol) & quiet & (pk0 lt vlow) & (pkwe lt vlow)
     let clean2 = quiet & (pk0 lt vlow) & (pk15 lt vlow) & (pkwe lt vlow)
-    let clean3 = (d15 le ref15 + tol) & (dwe le refwe + tol) & quiet & (pk0 lt vlow)
+    let clean3 = (d15 le ref15w + tol) & (dwe le refwe + tol) & quiet & (pk0 lt vlow)
     let clean = vector(4)
     let clean[0] = clean0
     let clean[1] = clean1
@@ -233,8 +234,10 @@ while job < 12
       if k = 1
         let ref15 = d15
       end
+      * a write's row waits for the precharge to be off, so it is held to its own settled timing
       if k = 2
         let refwe = dwe
+        let ref15w = d15
       end
     else
       * setup wants V acting, hold wants U acting

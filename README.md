@@ -9,9 +9,9 @@ by the sense amplifiers arrives earlier.
             A[3:0] CEN WEN D[15:0]       CLK
                  |                        |
           +------v------+          +------v------+     +--------------+
-          | input       |<--CLKI---| nutsa_ctrl  |<----| dummy        |
-          | latches x22 |          |             |---->| wordline and |
-          +--+-------+--+          +--+--+--+--+-+     | delay chains |
+          | input       |<--CLKI---| nutsa_ctrl  |<----| replica row  |
+          | latches x22 |          |             |---->| and write    |
+          +--+-------+--+          +--+--+--+--+-+     | cut chain    |
              |       |     WLEN       |  |  |  |       +--------------+
       A,AB   |       | D      +-------+  |  |  | SAE, DCLK
    +---------v---+   |        |    PCHB, WE |  |
@@ -27,10 +27,13 @@ by the sense amplifiers arrives earlier.
 ```
 
 While CLK is low the bitlines precharge. At the rising edge the input latches close, the precharge turns off, and
-the addressed wordline rises to VDDA together with a dummy wordline that is loaded like a real row. On a read the
-dummy wordline fires the sense amplifiers and opens the output latches, and the wordline is cut just after the
-sense amplifiers fire, so each bitline swings only a few hundred millivolts. A write keeps a longer window, which
-also ends well before CLK falls. A cycle with CEN high does nothing and Q holds.
+on a read the addressed wordline rises to VDDA together with a replica row, a row driver of the same cell into a
+real row's load. The replica row fires the sense amplifiers and opens the output latches when it stands near VDDA,
+and its driver launches the cut of the selected row, which falls 60 to 130 ps after the sense amplifiers fire. A
+write's row rises once the precharge is off, after its write drivers, and is cut five long-channel stages later, at
+least 0.3 ns before CLK falls. The precharge starts again only after the sense amplifiers have reset. A cycle with
+CEN high does nothing and Q holds. A user without a second rail ties VDDA to VDD; the macro then reads and writes
+at every corner, a little slower.
 
 The macro comes with a real-number model in SystemVerilog (rtl/nutsa_model.sv), whose delays, cell current, bitline
 capacitance and sense offset are measured at each corner by block benches of the macro's own cells and which is held
@@ -49,7 +52,7 @@ of the macro.
 | D[15:0] | input | write data, captured at the rising edge |
 | Q[15:0] | output | read data, changes only after sense enable of a read |
 | VDD | supply | core, 1.14 V to 1.26 V |
-| VDDA | supply | wordline, 1.30 V to 1.40 V, at least 0.12 V above VDD |
+| VDDA | supply | wordline, 1.30 V to 1.40 V, at least 0.12 V above VDD, or tied to VDD with the boost off |
 | VSS | supply | ground |
 
 A, CEN, WEN and D are captured by latches that close shortly after CLK rises. They must be stable from the setup
