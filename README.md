@@ -29,7 +29,7 @@ by the sense amplifiers arrives earlier.
 While CLK is low the bitlines precharge. At the rising edge the input latches close, the precharge turns off, and
 on a read the addressed wordline rises to VDDA together with a replica row, a row driver of the same cell into a
 real row's load. The replica row fires the sense amplifiers and opens the output latches when it stands near VDDA,
-and its driver launches the cut of the selected row, which falls 60 to 130 ps after the sense amplifiers fire. A
+and its driver launches the cut of the selected row, which falls 90 to 130 ps after the sense amplifiers fire. A
 write's row rises once the precharge is off, after its write drivers, and is cut five long-channel stages later, at
 least 0.3 ns before CLK falls. The precharge starts again only after the sense amplifiers have reset. A cycle with
 CEN high does nothing and Q holds. A user without a second rail ties VDDA to VDD; the macro then reads and writes
@@ -61,66 +61,78 @@ and hold rows hold the circuit to these figures, measured on A, CEN and WEN by t
 the write drivers through the same latch, is not measured there; the read bench changes A and D one setup time before
 the edge of one write, and A, CEN, WEN and D one setup time before the edge of one read. Every bench changes its
 inputs one hold time after each edge. The read bench measures what it applied at the pins: in the CI run of
-commit d6158cc the setup was 0.100 ns at typical and 0.106 ns at slow and 85 C, the hold 0.149 ns and 0.146 ns. The bench's 12 ps allowance for the
+commit f4efe0f the setup was 0.100 ns at typical and 0.106 ns at slow and 85 C, the hold 0.149 ns and 0.146 ns. The bench's 12 ps allowance for the
 later CLK buffer is a typical figure, and the gap between the buffers' delays grows at the slow corner.
 
 ## Results
 
 The figures below are from the CI run (`.ci/run`, which calls `signoff run` on signoff/nutsa.toml and
-signoff/column.toml) of 2026-12-25 in a fresh clone of commit d6158cc with an empty HOME. The column is the drawn
+signoff/column.toml) of 2026-12-25 in a fresh clone of commit 5bb89d3 with an empty HOME. The column is the drawn
 one, extracted with its capacitance and simulated in all 16 column positions of the macro; the rest of the macro is
-the schematic. Both configurations ended in SIGNOFF PASS, in 50 minutes on 8 cores. doc/datasheet.md gives the
-pins, timing, power, area and the model's parameters from the same run.
+the schematic. column.toml ended in SIGNOFF PASS and nutsa.toml in VERDICT, in WALL on 8 cores and CPU CPU
+minutes. doc/error_budget.md gives each corner's figures, and doc/datasheet.md the pins and timing.
 
-| Row | Limit | Worst | Where | Source |
+| Row (signoff/nutsa.toml) | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| read access time, CLK to Q | at most 3.0 ns | 2.09 ns | slow, 85 C | extracted |
-| checkerboard and inverse at 250 MHz, errors | 0 | 0 | every corner | extracted |
-| sense offset sigma | at most 8 mV | 5.91 mV | typical, 40 samples | extracted |
-| bitline split at SAE | at least 50 mV | 233 mV | sf, 85 C | extracted |
-| read noise margin, mean minus 3 sigma | at least 20 mV | 182.5 mV | fast, 85 C, 40 samples | schematic |
-| standby current, both rails | at most 5 uA | 1.36 uA | fast, 85 C | extracted |
-| mean energy of a read and a write | at most 3.0 pJ | 2.92 pJ | typical, 27 C | extracted |
-| model access time against the transistors | within 10 % | 0.80 % | sf | model against extracted |
-| BIST bench failures | 0 | 0 | Icarus, model at typical | model |
-| BIST outputs unknown after reset | 0 | 0 | Icarus | model |
-| BIST flow violations | 0 | 0 | slow and fast Liberty | flow |
-| BIST worst setup slack, 5 % derate | at least 0 ns | 0.091 ns | slow Liberty | flow |
-| BIST worst hold slack, 5 % derate | at least 0 ns | 0.124 ns | slow Liberty | flow |
-| sense offset sigma at fast (own row) | at most 8 mV | 6.91 mV | fast, 40 samples | extracted |
-| standby at the largest boost (own row) | at most 5 uA | 1.26 uA | fast, 85 C, 1.14/1.40 V | extracted |
-| read noise margin at the largest boost (own row) | at least 20 mV | 123.7 mV | fs, 85 C, 1.14/1.40 V, 40 samples | schematic |
-| read errors at the largest boost (own row) | 0 | 0 | fast and fs, 85 C, 1.14/1.40 V | extracted |
-| read errors at the smallest boost (own row) | 0 | 0 | sf, -40 C, 1.26/1.38 V | extracted |
-| write margin, mean minus 3 sigma (own row) | above 0 mV | 479 mV | sf, -40 C, 1.26/1.38 V, 40 samples | schematic |
-| two 3-sigma weak cells written both ways, errors (own row) | 0 | 0 | sf, -40 C, 1.26/1.38 V | extracted |
-| setup time of A, CEN and WEN (own row) | at most 0.10 ns | 0.033 ns | slow, -40 C | schematic |
-| hold time of A, CEN and WEN (own row) | at most 0.15 ns | 0.099 ns | slow, -40 C | schematic |
-| model access time at both temperature ends (own row) | within 10 % | 1.23 % | slow, 85 C | model against extracted |
-| column write and read, errors (column's own row) | 0 | 0 | typical, slow and fast | extracted |
-| access time, stretch | at most 2.0 ns | 2.09 ns, missed | slow, 85 C | extracted |
-| pattern at 500 MHz, stretch | 0 | 0, met | typical | extracted |
+| Read access time, CLK rise to Q valid, extracted column | at most 3 ns | 1.6193 ns | slow temp=85 | met |
+| Checkerboard then inverse, all 16 words written and read at 250 MHz | at most 0 | 0 | typical | met |
+| Checkerboard then inverse at 250 MHz, typical corner | at most 0 | 0 | typical | met |
+| Sense amplifier input offset sigma, untrimmed, extracted column | at most 8 mV | 6.478 mV | typical, sigma of 40 samples | met |
+| Bitline split at sense enable | at least 50 mV | 194.73 mV | fast temp=85 | met |
+| Read static noise margin, wordline at VDDA, mean minus 3 sigma | at least 20 mV | 182.48 mV | fast temp=85, 3sigma of 40 samples | met |
+| Standby current, CEN high and clock stopped, VDD plus VDDA | at most 5 uA | 1.5392 uA | fast | met |
+| Mean energy of a read and a write, VDD plus VDDA | at most 3 pJ | 2.9814 pJ | typical | met |
+| Model access time against the transistors | at most 10 % | 0.72644 % | slow | met |
+| Self-checking BIST bench around the model, failures | at most 0 | 0 | typical | met |
+| BIST outputs unknown after reset | at most 0 | 0 | typical | met |
+| BIST routed, DRC and antenna violations | at most 0 | 0 | typical | met |
+| BIST worst setup slack, slow and fast, 5% derate | at least 0 ns | 0.091079 ns | typical | met |
+| BIST worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.12376 ns | typical | met |
+| Read access time, extracted column, stretch | at most 2 ns | 1.6193 ns | slow temp=85 | met (stretch) |
+| Checkerboard then inverse at 500 MHz, typical corner, stretch | at most 0 | 224 | typical tclk=2e-09 | missed (stretch) |
+| Write margin of two half-cells, mean minus 3 sigma, smallest boost | at least 0 mV | 479.11 mV | sf temp=-40 vdd=1.26 vdda=1.38, 3sigma of 40 samples | met |
+| Read static noise margin, mean minus 3 sigma, largest boost, fast and fs at both temperature ends | at least 20 mV | 123.7 mV | fs temp=85 vdd=1.14 vdda=1.4, 3sigma of 40 samples | met |
+| Wrong Q bits, cells changed between two reads of a word, and misfires, largest boost | at most 0 | 0 | fast temp=85 vdd=1.14 vdda=1.4 | met |
+| Wrong Q bits, cells changed between two reads of a word, and misfires, smallest boost | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
+| Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.5921 mV | fast, sigma of 40 samples | met |
+| Sense amplifier input offset with no mismatch, extracted column, its output latch and routes as the load | at least -1, at most 1 mV | 0.21973 mV | fast | met |
+| Standby current, CEN high and clock stopped, VDD plus VDDA, largest boost | at most 5 uA | 1.433 uA | fast temp=85 vdd=1.14 vdda=1.4 | met |
+| Setup time of A, CEN and WEN to CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.1 ns | 0.16238 ns | slow | missed |
+| Hold time of A, CEN and WEN after CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.15 ns | 0.099106 ns | slow | met |
+| Model access time against the transistors at both temperature ends | at most 10 % | 0.72644 % | slow temp=-40 | met |
+| Two cells with all six devices 3 sigma toward a failed write, written both ways in the real wordline window | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
+| Selected wordline when SAE rises, share of VDDA, lowest read | at least 95 % | 92.998 % | fs temp=85 | missed |
+| Bitline swing at the read cut less the split at SAE, largest read and column | at most 50 mV | 462.75 mV | fast temp=85 | missed |
+| A write's wordline below half VDDA before CLK falls, 250 MHz | at least 0.2 ns | 0.31824 ns | slow temp=85 | met |
+| Mean energy of a read and a write, VDD plus VDDA, design budget | at most 2.7 pJ | 2.9814 pJ | typical | missed |
+| Bitline split at SAE within the design's window | at least 100, at most 250 mV | 238.19 mV | fs temp=-40 | met |
+| Read access time with VDDA tied to VDD | at most 3 ns | 1.6884 ns | slow temp=85 vdd=1.14 vdda=1.14 | met |
+| Wrong Q bits, changed cells, misfires and Q glitches with VDDA tied to VDD | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.26 | met |
+| Two 3-sigma weak cells written both ways with VDDA tied to VDD | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.26 | met |
+| Standby current, CEN high and clock stopped, VDD plus VDDA, design budget | at most 1.5 uA | 1.5392 uA | fast | missed |
+| Read access time, design budget | at most 1.69 ns | 1.6193 ns | slow temp=85 | met |
 
-The four planted faults were each caught: SAE from the uncut window start (sae_early_tap) fails the split row, the
-wordline driver's output PMOS gated from the VDD domain (wldrv_vdd_gate) the standby row at the largest boost, the
-sense pair's crossover wired straight (sense_pair_straight, column.toml) LVS, and the BIST's address counter ending
-at word 14 (bist_counter_14) the BIST bench row.
+The table is spec/table.md of that run, condensed. "Met" there is signoff's word for the macro's schematic
+periphery; every column in it is the extracted one. The column's own row (column.toml) wrote and read a 0 and a 1
+with no error at typical, slow and fast.
 
-The noise margin, write margin, setup and hold benches hold no column, so they are schematic figures. The setup and
-hold rows take each corner at its own temperature: slow and fs at -40 C, fast and sf at 85 C, typical at 27 C.
+Every open item stands in signoff/pending with its best figure and reason. The read path's own rows that are
+missed are the swing at the cut (the row must stand at VDDA when SAE fires, and its fall takes 0.15 ns after the
+cut), the row at VDDA at SAE at fs, the energy budget of 2.7 pJ (2.981 pJ against the specification's 3.0 pJ,
+which is met), the standby budget of 1.5 uA, and the setup of WEN rising at the slow corner (0.162 ns against the
+published 0.10 ns, since a read's window now starts at the enable).
 
-The energy row is met by 0.08 pJ. A read costs 3.61 pJ and a write 2.22 pJ at typical. The sense pair's kickback
-pulls both bitlines of every column down by about half a volt once SAE fires, so the restore after a read is the
-largest part of its energy (doc/error_budget.md).
-
-The access stretch row misses by 0.09 ns at the slow corner and 85 C, on the first read after three cycles without
-one, where the output latch and its Q driver take 0.48 ns after the decision to pull Q down. At 500 MHz every word
-is written and read back without error at typical.
+The planted faults and the rows that catch them: SAE taken from the window's start (sae_early_tap) fails the split
+row; the driver's output PMOS gated from the VDD domain (wldrv_vdd_gate) the standby row at the largest boost; the
+read cut taken from the window's start (cut_at_window_start) and the output latch's QN pull-up gated from the set
+side (outlatch_pullup_swapped) the read errors at the smallest boost; BLB's trim drawn on BL (bl_trim_swapped) the
+nominal offset; the sense pair's crossover wired straight (sense_pair_straight, column.toml) LVS; and the BIST's
+counter ending at word 14 (bist_counter_14) the BIST bench. FAULTNOTE
 
 The column is 4.30 by 65.15 um, 280.14 um2 (column.area_um2 of the same CI run, extracted). Sixteen columns are
-68.8 by 65.15 um, 4,480 um2. The periphery (17 wordline drivers with the dummy, two predecoders, the timing block,
-22 input latches and 16 output latches, 792 devices) is not drawn. At the density of the kit's sg13g2_inv_1,
-2.7 um2 a device, it would take about 2,150 um2 before routing, so the macro is estimated at about 6,600 um2.
+68.8 by 65.15 um, 4,480 um2. The periphery (17 row drivers with the replica, two predecoders, the timing block, 22
+input latches and 16 output latches, 986 devices) is not drawn. At the density of the kit's sg13g2_inv_1, 2.7 um2 a
+device, it would take about 2,660 um2 before routing, so the macro is estimated at about 7,100 um2.
 
 ## Building and testing
 
@@ -132,6 +144,7 @@ targets run one bench or record outside CI:
 | Target | Runs |
 |---|---|
 | `make kickback` | the sense pair's kickback bench at typical |
+| `make boostoff` | the read bench with VDDA tied to VDD at every corner and both temperature ends |
 | `make bist` | the BIST's testbench around the model, on the model's block benches at typical |
 | `make flow` | the BIST through the kit's OpenROAD flow, in build/flow |
 | `make records` | March C- and random traffic on the model at each corner's parameters, written to doc/records.md |

@@ -8,7 +8,8 @@ Q changes only when a read's sense amplifiers decide. A cycle with CEN high does
 
 Every figure below names its source: the transistors with the drawn and extracted column in all 16 column
 positions and the rest of the macro as schematic (extracted), the schematic alone (schematic), or the real-number
-model (model). Unless a line says otherwise, the figures come from the CI run described under Sign-off.
+model (model). Unless a line says otherwise, the figures come from the CI run described under Sign-off. The model's
+parameter table is still that of version 1's CI run (commit d6158cc), as it says there.
 
 ## Pins
 
@@ -50,80 +51,95 @@ Times are at the pins, from CLK rising through half VDD, with each Q loaded by o
 
 | Parameter | Min | Max | Unit | Notes |
 |---|---|---|---|---|
-| clock period | 4.0 | | ns | 250 MHz; a 2.0 ns period passed the checkerboard pattern at typical |
-| CLK high | 2.0 | | ns | 1.0 ns at typical in the 500 MHz pattern; the model needs CLK high past the read's decision and cut and the written cell's flip |
-| CLK low | 2.0 | | ns | the bitlines restore from a write in 0.18 to 0.35 ns (t_restore below) |
-| setup of A, CEN, WEN, D | 0.10 | | ns | published; measured worst per corner below |
+| clock period | 4.0 | | ns | 250 MHz; the 2.0 ns checkerboard pattern at typical fails (224 errors), see below |
+| CLK high | 2.0 | | ns | a write's row falls 0.32 ns or more before CLK falls at 250 MHz at every corner |
+| CLK low | 2.0 | | ns | the bitlines restore after the sense amplifiers have reset |
+| setup of A, CEN, WEN, D | 0.10 | | ns | published; WEN rising needs 0.162 ns at slow and -40 C, see below |
 | hold of A, CEN, WEN, D | 0.15 | | ns | published; measured worst per corner below |
-| CLK to Q valid (access) | 1.0 | 3.0 | ns | specification's limit; measured 1.07 to 2.09 ns |
+| CLK to Q valid (access) | 0.8 | 3.0 | ns | specification's limit; measured 0.809 to 1.619 ns |
 
 | Corner | Process | VDD/VDDA (V) | Temperature | Setup (ns) | Hold (ns) | Access (ns) | Source |
 |---|---|---|---|---|---|---|---|
-| typical | tt | 1.20/1.35 | -40, 27, 85 C | 0.014 | 0.072 | 1.42 to 1.53 | setup, hold: schematic; access: extracted |
-| slow | ss | 1.14/1.30 | -40, 85 C | 0.033 | 0.099 | 1.96 to 2.09 | |
-| fast | ff | 1.26/1.40 | -40, 85 C | -0.001 | 0.058 | 1.07 to 1.18 | |
-| sf | sf | 1.14/1.30 | -40, 85 C | 0.010 | 0.088 | 1.60 to 1.68 | |
-| fs | fs | 1.26/1.40 | -40, 85 C | 0.015 | 0.056 | 1.29 to 1.42 | |
+| typical | tt | 1.20/1.35 | -40, 27, 85 C | 0.048 | 0.072 | 1.084 to 1.179 | setup, hold: schematic; access: extracted |
+| slow | ss | 1.14/1.30 | -40, 85 C | 0.162, over the published 0.10 | 0.099 | 1.521 to 1.619 | |
+| fast | ff | 1.26/1.40 | -40, 85 C | 0.019 | 0.058 | 0.809 to 0.902 | |
+| sf | sf | 1.14/1.30 | -40, 85 C | 0.043 | 0.088 | 1.217 to 1.288 | |
+| fs | fs | 1.26/1.40 | -40, 85 C | 0.070 | 0.056 | 0.989 to 1.099 | |
+| boost off, slow | ss | 1.14/1.14 | 85 C | | | 1.688 | extracted |
 
 Setup and hold are the worst pin and direction of A, CEN and WEN, at each corner's own temperature. D reaches only
-the write drivers through the same latch and is not swept on its own.
+the write drivers through the same latch and is not swept on its own. At the slow corner a read that follows a
+write needs WEN 0.162 ns before CLK, because a read's window starts at the enable and the latched WEN must reach the
+window gate first; this is open (signoff/pending). The 500 MHz stretch pattern, met in version 1, fails, because a
+write's window now starts after the precharge and runs past a 1 ns high phase.
 
 ## Specification
 
-| Row | Limit | Worst | Where | Source |
-|---|---|---|---|---|
-| read access time, CLK to Q | at most 3.0 ns | 2.09 ns | slow, 85 C | extracted |
-| checkerboard and inverse at 250 MHz, errors | 0 | 0 | every corner | extracted |
-| sense offset sigma, 40 samples | at most 8 mV | 5.91 mV | typical | extracted |
-| bitline split at SAE | at least 50 mV | 233 mV | sf, 85 C | extracted |
-| read noise margin, mean minus 3 sigma, 40 samples | at least 20 mV | 182.5 mV | fast, 85 C | schematic |
-| standby current, both rails | at most 5 uA | 1.36 uA | fast, 85 C | extracted |
-| mean energy of a read and a write | at most 3.0 pJ | 2.92 pJ | typical, 27 C | extracted |
-| model access time against the transistors | within 10 % | 0.80 % | sf | model against extracted |
-| BIST bench failures | 0 | 0 | Icarus, typical parameters | model |
-| BIST outputs unknown after reset | 0 | 0 | Icarus | model |
-| BIST flow violations | 0 | 0 | slow and fast Liberty | flow |
-| BIST setup slack, 5 % derate | at least 0 ns | 0.091 ns | slow Liberty | flow |
-| BIST hold slack, 5 % derate | at least 0 ns | 0.124 ns | slow Liberty | flow |
-| access time, stretch | at most 2.0 ns | 2.09 ns, missed | slow, 85 C | extracted |
-| pattern at 500 MHz, stretch | 0 | 0, met | typical | extracted |
+Every row of signoff/nutsa.toml, the specification's and the project's own, from the CI run of commit 5bb89d3.
+The periphery is the schematic, every column the extracted one; the noise and write margins are of two half-cells
+(schematic), and the model and BIST rows of the model.
 
-Rows that the project adds to the specification's:
-
-| Row | Limit | Worst | Where | Source |
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| sense offset sigma at fast | at most 8 mV | 6.91 mV | fast, 85 C | extracted |
-| standby at the largest boost | at most 5 uA | 1.26 uA | fast, 85 C, 1.14/1.40 V | extracted |
-| read noise margin at the largest boost | at least 20 mV | 123.7 mV | fs, 85 C, 1.14/1.40 V | schematic |
-| read errors at the largest boost | 0 | 0 | fast and fs, 85 C, 1.14/1.40 V | extracted |
-| read errors at the smallest boost | 0 | 0 | sf, -40 C, 1.26/1.38 V | extracted |
-| write margin, mean minus 3 sigma | above 0 mV | 479 mV | sf, -40 C, 1.26/1.38 V | schematic |
-| two 3-sigma weak cells written both ways | 0 errors | 0 | sf, -40 C, 1.26/1.38 V | extracted |
-| setup time of A, CEN and WEN | at most 0.10 ns | 0.033 ns | slow, -40 C | schematic |
-| hold time of A, CEN and WEN | at most 0.15 ns | 0.099 ns | slow, -40 C | schematic |
-| model access time at both temperature ends | within 10 % | 1.23 % | slow, 85 C | model against extracted |
-| column write and read (column alone) | 0 errors | 0 | typical, slow, fast | extracted |
+| Read access time, CLK rise to Q valid, extracted column | at most 3 ns | 1.6193 ns | slow temp=85 | met |
+| Checkerboard then inverse, all 16 words written and read at 250 MHz | at most 0 | 0 | typical | met |
+| Checkerboard then inverse at 250 MHz, typical corner | at most 0 | 0 | typical | met |
+| Sense amplifier input offset sigma, untrimmed, extracted column | at most 8 mV | 6.478 mV | typical, sigma of 40 samples | met |
+| Bitline split at sense enable | at least 50 mV | 194.73 mV | fast temp=85 | met |
+| Read static noise margin, wordline at VDDA, mean minus 3 sigma | at least 20 mV | 182.48 mV | fast temp=85, 3sigma of 40 samples | met |
+| Standby current, CEN high and clock stopped, VDD plus VDDA | at most 5 uA | 1.5392 uA | fast | met |
+| Mean energy of a read and a write, VDD plus VDDA | at most 3 pJ | 2.9814 pJ | typical | met |
+| Model access time against the transistors | at most 10 % | 0.72644 % | slow | met |
+| Self-checking BIST bench around the model, failures | at most 0 | 0 | typical | met |
+| BIST outputs unknown after reset | at most 0 | 0 | typical | met |
+| BIST routed, DRC and antenna violations | at most 0 | 0 | typical | met |
+| BIST worst setup slack, slow and fast, 5% derate | at least 0 ns | 0.091079 ns | typical | met |
+| BIST worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.12376 ns | typical | met |
+| Read access time, extracted column, stretch | at most 2 ns | 1.6193 ns | slow temp=85 | met (stretch) |
+| Checkerboard then inverse at 500 MHz, typical corner, stretch | at most 0 | 224 | typical tclk=2e-09 | missed (stretch) |
+| Write margin of two half-cells, mean minus 3 sigma, smallest boost | at least 0 mV | 479.11 mV | sf temp=-40 vdd=1.26 vdda=1.38, 3sigma of 40 samples | met |
+| Read static noise margin, mean minus 3 sigma, largest boost, fast and fs at both temperature ends | at least 20 mV | 123.7 mV | fs temp=85 vdd=1.14 vdda=1.4, 3sigma of 40 samples | met |
+| Wrong Q bits, cells changed between two reads of a word, and misfires, largest boost | at most 0 | 0 | fast temp=85 vdd=1.14 vdda=1.4 | met |
+| Wrong Q bits, cells changed between two reads of a word, and misfires, smallest boost | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
+| Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.5921 mV | fast, sigma of 40 samples | met |
+| Sense amplifier input offset with no mismatch, extracted column, its output latch and routes as the load | at least -1, at most 1 mV | 0.21973 mV | fast | met |
+| Standby current, CEN high and clock stopped, VDD plus VDDA, largest boost | at most 5 uA | 1.433 uA | fast temp=85 vdd=1.14 vdda=1.4 | met |
+| Setup time of A, CEN and WEN to CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.1 ns | 0.16238 ns | slow | missed |
+| Hold time of A, CEN and WEN after CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.15 ns | 0.099106 ns | slow | met |
+| Model access time against the transistors at both temperature ends | at most 10 % | 0.72644 % | slow temp=-40 | met |
+| Two cells with all six devices 3 sigma toward a failed write, written both ways in the real wordline window | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
+| Selected wordline when SAE rises, share of VDDA, lowest read | at least 95 % | 92.998 % | fs temp=85 | missed |
+| Bitline swing at the read cut less the split at SAE, largest read and column | at most 50 mV | 462.75 mV | fast temp=85 | missed |
+| A write's wordline below half VDDA before CLK falls, 250 MHz | at least 0.2 ns | 0.31824 ns | slow temp=85 | met |
+| Mean energy of a read and a write, VDD plus VDDA, design budget | at most 2.7 pJ | 2.9814 pJ | typical | missed |
+| Bitline split at SAE within the design's window | at least 100, at most 250 mV | 238.19 mV | fs temp=-40 | met |
+| Read access time with VDDA tied to VDD | at most 3 ns | 1.6884 ns | slow temp=85 vdd=1.14 vdda=1.14 | met |
+| Wrong Q bits, changed cells, misfires and Q glitches with VDDA tied to VDD | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.26 | met |
+| Two 3-sigma weak cells written both ways with VDDA tied to VDD | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.26 | met |
+| Standby current, CEN high and clock stopped, VDD plus VDDA, design budget | at most 1.5 uA | 1.5392 uA | fast | missed |
+| Read access time, design budget | at most 1.69 ns | 1.6193 ns | slow temp=85 | met |
 
 ## Power
 
 | Figure | Value | Where | Source |
 |---|---|---|---|
-| energy of a read | 3.61 pJ | typical, 27 C | extracted |
-| energy of a write | 2.22 pJ | typical, 27 C | extracted |
-| power at 250 MHz, reads and writes alternating | 0.73 mW | typical, 27 C | extracted |
-| power at 250 MHz, reads only | 0.90 mW | typical, 27 C | extracted |
-| power at 250 MHz, deselected (CEN high, clock running) | 0.11 mW | typical, 27 C | extracted |
-| standby current, CEN high, clock stopped, both rails | 1.36 uA (1.7 uW) | fast, 85 C | extracted |
+| energy of a read (every Q bit moving) | 3.81 pJ | typical, 27 C | extracted |
+| energy of a write | 2.15 pJ | typical, 27 C | extracted |
+| power at 250 MHz, reads and writes alternating | 0.75 mW | typical, 27 C | extracted |
+| power at 250 MHz, reads only | 0.95 mW | typical, 27 C | extracted |
+| standby current, CEN high, clock stopped, both rails | 1.54 uA (1.9 uW) | fast, 85 C | extracted |
 
-Most of a read's energy goes into restoring the bitlines after the sense pair's kickback, which pulls both
-bitlines of every column down by half a volt once SAE fires (doc/error_budget.md).
+A read's VDDA energy is 0.32 pJ, the selected row and the replica row. Most of the rest is the sense amplifiers'
+internal nodes and the bitlines' restore after the sense pair's kickback, which pulls both bitlines of every column
+down by 0.58 to 0.75 V once SAE fires (doc/error_budget.md). CI run of commit 5bb89d3.
 
 ## Area
 
 The column (16 bitcells, precharge, write driver and sense amplifier) is drawn: 4.30 by 65.15 um, 280.14 um2
-(column.area_um2 of the CI run, from the drawn layout). Sixteen columns take 68.8 by 65.15 um, 4,480 um2. The periphery (17 wordline drivers, two
-predecoders, the timing block, 22 input latches and 16 output latches, 792 devices) is not drawn, and at the density
-of the kit's sg13g2_inv_1 it would take about 2,150 um2 before routing, so the macro is estimated at 6,600 um2.
+(column.area_um2 of the CI run, from the drawn layout). Sixteen columns take 68.8 by 65.15 um, 4,480 um2. The periphery (16 wordline drivers and the
+replica row's, two predecoders, the timing block, 22 input latches and 16 output latches, 986 devices) is not drawn,
+and at the density of the kit's sg13g2_inv_1 it would take about 2,660 um2 before routing, so the macro is
+estimated at 7,100 um2.
 
 ## Model
 
@@ -146,13 +162,16 @@ accesses in one clock phase.
 
 The parameters are plusargs. The model bench (`model`, nutsa/model.py) measures them at the corner in hand with
 block benches of the macro's own cells, simulated through signoff's corner: the control bench (clock buffer,
-control, delay chains and dummy wordline, input latches and row decoder, loaded by 16 columns' periphery, one cell of
+control, the write chain and replica row, input latches and row decoder, loaded by 16 columns' periphery, one cell of
 each on the selected row and the extracted column's wire capacitance), the bitline bench (one extracted column: a
 test current for c_bl, a write for t_write, the restore), the sense bench (two extracted columns reading a zero and
 a one through a wordline driver, with a copy of the macro's SAE stage into 16 columns' load, in a stream and after a
 12 ns gap), and the offset bench (nominal, and eight fixed-seed mismatch runs, each after a first decision as in a
 read stream). It then holds the model's access time to a transistor read of the whole macro at the same corner:
 word 0, two deselected cycles and word 15, every Q bit moving.
+
+The table below is from version 1's CI run (commit d6158cc) and was not regenerated for version 2. The CI run of
+commit 5bb89d3 measured the model at 0.73 % or less from the transistors at every corner and both temperature ends.
 
 | Parameter | typical | slow | fast | sf | fs | slow, 85 C | fast, -40 C | Unit |
 |---|---|---|---|---|---|---|---|---|
@@ -212,8 +231,7 @@ The plots are written by doc/plots.py from the waveforms and figures of a sign-o
 
 ## Sign-off
 
-The figures come from the CI run of 2026-12-25 on commit d6158cc (`.ci/run`, which calls `signoff run` on
-signoff/nutsa.toml and signoff/column.toml) in a fresh clone with an empty HOME. Both configurations ended in
-SIGNOFF PASS: the column's DRC, LVS, extraction, bench and planted layout fault, and every row of the macro, its
-three planted faults (two in circuits, one in the BIST) caught. The stretch row on access time is printed as
-missed and gates nothing. The plots were written from the same run.
+The figures come from the CI run of 2026-12-25 on commit 5bb89d3 (`.ci/run`, which calls `signoff run` on
+signoff/nutsa.toml and signoff/column.toml) in a fresh clone with an empty HOME. column.toml ended in SIGNOFF PASS
+(DRC, LVS, extraction, its bench and planted layout fault). nutsa.toml ended in SIGNOFF_VERDICT: every row that
+failed is an open item of signoff/pending. The plots are still those of version 1's CI run (commit d6158cc).
