@@ -69,8 +69,9 @@ later CLK buffer is a typical figure, and the gap between the buffers' delays gr
 The figures below are from the CI run (`.ci/run`, which calls `signoff run` on signoff/nutsa.toml and
 signoff/column.toml) of 2026-12-25 in a fresh clone of commit 5bb89d3 with an empty HOME. The column is the drawn
 one, extracted with its capacitance and simulated in all 16 column positions of the macro; the rest of the macro is
-the schematic. column.toml ended in SIGNOFF PASS and nutsa.toml in VERDICT, in WALL on 8 cores and CPU CPU
-minutes. doc/error_budget.md gives each corner's figures, and doc/datasheet.md the pins and timing.
+the schematic. column.toml ended in SIGNOFF PASS. nutsa.toml's rows ended OPEN after 29 minutes on 8 cores: 30 of 35 met, and
+the other five are open items of signoff/pending. Its planted faults were still running when this page was
+written, 47 minutes into the run, so their result and the run's CPU time are not recorded here. doc/error_budget.md gives each corner's figures, and doc/datasheet.md the pins and timing.
 
 | Row (signoff/nutsa.toml) | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -127,7 +128,10 @@ row; the driver's output PMOS gated from the VDD domain (wldrv_vdd_gate) the sta
 read cut taken from the window's start (cut_at_window_start) and the output latch's QN pull-up gated from the set
 side (outlatch_pullup_swapped) the read errors at the smallest boost; BLB's trim drawn on BL (bl_trim_swapped) the
 nominal offset; the sense pair's crossover wired straight (sense_pair_straight, column.toml) LVS; and the BIST's
-counter ending at word 14 (bist_counter_14) the BIST bench. FAULTNOTE
+counter ending at word 14 (bist_counter_14) the BIST bench.
+Each was checked on a patched copy with `signoff sim` at the row's own corner before the run: the cut fault gave 40
+read errors and the latch fault 20 Q glitches at sf, -40 C and 1.26/1.38 V, and the trim fault a nominal offset of
+-2.83 mV at typical.
 
 The column is 4.30 by 65.15 um, 280.14 um2 (column.area_um2 of the same CI run, extracted). Sixteen columns are
 68.8 by 65.15 um, 4,480 um2. The periphery (17 row drivers with the replica, two predecoders, the timing block, 22

@@ -172,4 +172,8 @@ stands in signoff/pending with its fix.
 
 ## CPU time
 
-CPU_TABLE
+The CI run of commit 5bb89d3 on 8 cores spent 29 minutes on the rows of nutsa.toml (1738 s, as signoff printed), after
+under a minute for column.toml. Its planted faults were still running 47 minutes into the run, when this page was
+written, so the whole run's wall and CPU time are not recorded. Version 1's run took 50 minutes and 305 CPU minutes;
+the plan's ceiling is 300 CPU minutes and its aim 220. Every simulation now uses KLU. The figure stays open in
+signoff/pending.
