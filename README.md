@@ -69,9 +69,11 @@ later CLK buffer is a typical figure, and the gap between the buffers' delays gr
 The figures below are from the CI run (`.ci/run`, which calls `signoff run` on signoff/nutsa.toml and
 signoff/column.toml) of 2026-12-25 in a fresh clone of commit 5bb89d3 with an empty HOME. The column is the drawn
 one, extracted with its capacitance and simulated in all 16 column positions of the macro; the rest of the macro is
-the schematic. column.toml ended in SIGNOFF PASS. nutsa.toml's rows ended OPEN after 29 minutes on 8 cores: 30 of 35 met, and
-the other five are open items of signoff/pending. Its planted faults were still running when this page was
-written, 47 minutes into the run, so their result and the run's CPU time are not recorded here. doc/error_budget.md gives each corner's figures, and doc/datasheet.md the pins and timing.
+the schematic. column.toml ended in SIGNOFF PASS. nutsa.toml's rows ended OPEN: 30 of 35 met, and the other five are open items
+of signoff/pending. Its planted faults ended FAIL, 4 of 6 caught: the read cut's patch no longer applied after the
+window gate had changed, and the early-SAE fault, taken from WSTART, no longer moved the split. Both patches were
+refreshed in commit 971b7df (SAE now taken from the enable), whose whole CI run was not made in this session. The
+run took 48 min 50 s on 8 cores and 246 CPU minutes (/usr/bin/time over .ci/run). doc/error_budget.md gives each corner's figures, and doc/datasheet.md the pins and timing.
 
 | Row (signoff/nutsa.toml) | Limit | Worst | Where | Status |
 |---|---|---|---|---|

@@ -234,4 +234,5 @@ The plots are written by doc/plots.py from the waveforms and figures of a sign-o
 The figures come from the CI run of 2026-12-25 on commit 5bb89d3 (`.ci/run`, which calls `signoff run` on
 signoff/nutsa.toml and signoff/column.toml) in a fresh clone with an empty HOME. column.toml ended in SIGNOFF PASS
 (DRC, LVS, extraction, its bench and planted layout fault). nutsa.toml's rows ended OPEN: every row that
-failed is an open item of signoff/pending. The planted faults' result of that run is not recorded here. The plots are still those of version 1's CI run (commit d6158cc).
+failed is an open item of signoff/pending. Its planted faults caught 4 of 6; the other two patches were refreshed afterwards
+(commit 971b7df) and not run again whole in this session. The plots are still those of version 1's CI run (commit d6158cc).

@@ -172,8 +172,7 @@ stands in signoff/pending with its fix.
 
 ## CPU time
 
-The CI run of commit 5bb89d3 on 8 cores spent 29 minutes on the rows of nutsa.toml (1738 s, as signoff printed), after
-under a minute for column.toml. Its planted faults were still running 47 minutes into the run, when this page was
-written, so the whole run's wall and CPU time are not recorded. Version 1's run took 50 minutes and 305 CPU minutes;
-the plan's ceiling is 300 CPU minutes and its aim 220. Every simulation now uses KLU. The figure stays open in
-signoff/pending.
+The CI run of commit 5bb89d3 took 48 min 50 s on 8 cores and 246 CPU minutes (14,742 s of user and system time,
+/usr/bin/time over .ci/run): 29 minutes of rows in nutsa.toml (1738 s as signoff printed), under a minute for
+column.toml, and 20 minutes of planted faults (1180 s). Version 1's run took 50 minutes and 305 CPU minutes. The
+plan's ceiling of 300 CPU minutes is met, its aim of 220 is not. Every simulation now uses KLU.
