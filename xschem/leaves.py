@@ -205,7 +205,7 @@ LEAVES["nutsa_ctrl"] = (LEAVES["nutsa_ctrl"][0], [
     *nand("RD", "RDB", ["EN", "WENL"], 0.60, 0.60, "read enable, settled before the replica row rises"),
     *inverter("RD", "RD", "RDB", 0.60, 0.30, "read enable"),
     *nand("SA", "SAEB", ["DWL", "RD"], 4.00, 6.00, "reads only, on the replica row, ends with CLKI"),
-    *inverter("SE", "SAE", "SAEB", 16.00, 8.00, "16 tails and 32 reset gates, 70 ps edge"),
+    *inverter("SE", "SAE", "SAEB", 16.00, 8.00, "16 tails and 32 reset gates"),
     *inverter("DC", "DCLK", "SAEB", 4.00, 2.00, "16 output latches, rises with SAE"),
 ])
 
