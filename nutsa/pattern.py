@@ -95,7 +95,7 @@ def deck(half, period, separator):
     saved += [f"v(xdut.wl{row})" for row in range(WORDS)]
     saved += [f"v({cell_node(bit, word, 'q', separator)})" for bit in range(BITS) for word in range(WORDS)]
     lines += [".save " + " ".join(saved[start:start + 8]) for start in range(0, len(saved), 8)]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 20p {stop:.4e} uic", f"wrdata {half}.dat all",
+    lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 50p {stop:.4e} uic", f"wrdata {half}.dat all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
