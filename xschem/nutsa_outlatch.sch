@@ -17,19 +17,19 @@ C {lab_pin.sym} -20 0 0 0 {name=l0_1 lab=SOB}
 C {lab_pin.sym} 20 -30 0 1 {name=l0_2 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l0_3 lab=VDD}
 T {low threshold ignores the common-mode dip} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MNS l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MNS l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l1_0 lab=SET}
 C {lab_pin.sym} 220 0 0 0 {name=l1_1 lab=SOB}
 C {lab_pin.sym} 260 30 0 1 {name=l1_2 lab=VSS}
 C {lab_pin.sym} 260 0 0 1 {name=l1_3 lab=VSS}
-T {low threshold ignores the common-mode dip} 200 50 0 0 0.15 0.15 {}
+T {trips at 0.64 V at sf and -40 C, below the loser's 0.80 V dip; lighter is faster} 200 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MPR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 30 0 1 {name=l2_0 lab=RST}
 C {lab_pin.sym} 460 0 0 0 {name=l2_1 lab=SO}
 C {lab_pin.sym} 500 -30 0 1 {name=l2_2 lab=VDD}
 C {lab_pin.sym} 500 0 0 1 {name=l2_3 lab=VDD}
 T {as MPS} 440 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNR l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNR l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l3_0 lab=RST}
 C {lab_pin.sym} 700 0 0 0 {name=l3_1 lab=SO}
 C {lab_pin.sym} 740 30 0 1 {name=l3_2 lab=VSS}
@@ -95,36 +95,36 @@ C {lab_pin.sym} 1180 260 0 0 {name=l13_1 lab=DCLK}
 C {lab_pin.sym} 1220 290 0 1 {name=l13_2 lab=VSS}
 C {lab_pin.sym} 1220 260 0 1 {name=l13_3 lab=VSS}
 T {as MNSD} 1160 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 260 0 0 {name=MPUI l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 260 0 0 {name=MPUI l=0.15u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 290 0 1 {name=l14_0 lab=QI}
 C {lab_pin.sym} 1420 260 0 0 {name=l14_1 lab=SETB}
 C {lab_pin.sym} 1460 230 0 1 {name=l14_2 lab=VDD}
 C {lab_pin.sym} 1460 260 0 1 {name=l14_3 lab=VDD}
-T {raises QI on a set, which turns MPKN off} 1400 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 260 0 0 {name=MPUN l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {raises QI on a set, which turns MPKN off; 0.15 um halves its standby leakage} 1400 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 260 0 0 {name=MPUN l=0.15u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 290 0 1 {name=l15_0 lab=QN}
 C {lab_pin.sym} 1660 260 0 0 {name=l15_1 lab=RSTB}
 C {lab_pin.sym} 1700 230 0 1 {name=l15_2 lab=VDD}
 C {lab_pin.sym} 1700 260 0 1 {name=l15_3 lab=VDD}
-T {raises QN on a reset, the path that pulls Q down} 1640 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPKI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {raises QN on a reset, the path that pulls Q down; as MPUI} 1640 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPKI l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=l16_0 lab=QI}
 C {lab_pin.sym} -20 520 0 0 {name=l16_1 lab=QN}
 C {lab_pin.sym} 20 490 0 1 {name=l16_2 lab=VDD}
 C {lab_pin.sym} 20 520 0 1 {name=l16_3 lab=VDD}
-T {keeper, minimum so the writes win at once} -40 570 0 0 0.15 0.15 {}
+T {keeper, long so the writes win at once and it leaks less} -40 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 240 520 0 0 {name=MNKI l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 490 0 1 {name=l17_0 lab=QI}
 C {lab_pin.sym} 220 520 0 0 {name=l17_1 lab=QN}
 C {lab_pin.sym} 260 550 0 1 {name=l17_2 lab=VSS}
 C {lab_pin.sym} 260 520 0 1 {name=l17_3 lab=VSS}
 T {keeper} 200 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 520 0 0 {name=MPKN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 520 0 0 {name=MPKN l=0.2u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 550 0 1 {name=l18_0 lab=QN}
 C {lab_pin.sym} 460 520 0 0 {name=l18_1 lab=QI}
 C {lab_pin.sym} 500 490 0 1 {name=l18_2 lab=VDD}
 C {lab_pin.sym} 500 520 0 1 {name=l18_3 lab=VDD}
-T {keeper} 440 570 0 0 0.15 0.15 {}
+T {as MPKI} 440 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 520 0 0 {name=MNKN l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 490 0 1 {name=l19_0 lab=QN}
 C {lab_pin.sym} 700 520 0 0 {name=l19_1 lab=QI}
@@ -144,14 +144,14 @@ C {lab_pin.sym} 1220 550 0 1 {name=l21_2 lab=VSS}
 C {lab_pin.sym} 1220 520 0 1 {name=l21_3 lab=VSS}
 T {drives the user's gate and wire} 1160 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 520 0 0 {name=MPQD l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 550 0 1 {name=l22_0 lab=QD}
+C {lab_pin.sym} 1460 550 0 1 {name=l22_0 lab=VDD}
 C {lab_pin.sym} 1420 520 0 0 {name=l22_1 lab=QI}
 C {lab_pin.sym} 1460 490 0 1 {name=l22_2 lab=VDD}
 C {lab_pin.sym} 1460 520 0 1 {name=l22_3 lab=VDD}
-T {dummy of MPQ, so QI carries QN's load} 1400 570 0 0 0.15 0.15 {}
+T {gate of MPQ's size on QI, so QI carries QN's load with no leakage path} 1400 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1680 520 0 0 {name=MNQD l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 490 0 1 {name=l23_0 lab=QD}
+C {lab_pin.sym} 1700 490 0 1 {name=l23_0 lab=VSS}
 C {lab_pin.sym} 1660 520 0 0 {name=l23_1 lab=QI}
 C {lab_pin.sym} 1700 550 0 1 {name=l23_2 lab=VSS}
 C {lab_pin.sym} 1700 520 0 1 {name=l23_3 lab=VSS}
-T {dummy of MNQ} 1640 570 0 0 0.15 0.15 {}
+T {as MPQD, for MNQ} 1640 570 0 0 0.15 0.15 {}
