@@ -45,9 +45,9 @@ LEAVES = {
     ]),
     "nutsa_outlatch": ("SO SOB DCLK Q VDD VSS", [
         ("MPS", "p", "SET SOB VDD VDD", 0.15, 0.13, "low threshold ignores the common-mode dip"),
-        ("MNS", "n", "SET SOB VSS VSS", 0.40, 0.13, "trips at 0.64 V at sf and -40 C, below the loser's 0.80 V dip; lighter is faster"),
+        ("MNS", "n", "SET SOB VSS VSS", 0.35, 0.13, "skewed low: the loser's dip moves SET by 26 mV at sf and 85 C, and a lighter NMOS is faster"),
         ("MPR", "p", "RST SO VDD VDD", 0.15, 0.13, "as MPS"),
-        ("MNR", "n", "RST SO VSS VSS", 0.40, 0.13, "as MNS"),
+        ("MNR", "n", "RST SO VSS VSS", 0.35, 0.13, "as MNS"),
         ("MPSA", "p", "SETB SET VDD VDD", 0.15, 0.13, "set gate, holds SETB high while SET is low"),
         ("MPSB", "p", "SETB DCLK VDD VDD", 0.15, 0.13, "set gate, restores SETB when DCLK falls"),
         ("MNSA", "n", "SETB SET NS VSS", 0.15, 0.13, "set gate, minimum to keep SET light, on the set stack's foot"),

@@ -17,19 +17,19 @@ C {lab_pin.sym} -20 0 0 0 {name=l0_1 lab=SOB}
 C {lab_pin.sym} 20 -30 0 1 {name=l0_2 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l0_3 lab=VDD}
 T {low threshold ignores the common-mode dip} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MNS l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MNS l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l1_0 lab=SET}
 C {lab_pin.sym} 220 0 0 0 {name=l1_1 lab=SOB}
 C {lab_pin.sym} 260 30 0 1 {name=l1_2 lab=VSS}
 C {lab_pin.sym} 260 0 0 1 {name=l1_3 lab=VSS}
-T {trips at 0.64 V at sf and -40 C, below the loser's 0.80 V dip; lighter is faster} 200 50 0 0 0.15 0.15 {}
+T {skewed low: the loser's dip moves SET by 26 mV at sf and 85 C, and a lighter NMOS is faster} 200 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MPR l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 30 0 1 {name=l2_0 lab=RST}
 C {lab_pin.sym} 460 0 0 0 {name=l2_1 lab=SO}
 C {lab_pin.sym} 500 -30 0 1 {name=l2_2 lab=VDD}
 C {lab_pin.sym} 500 0 0 1 {name=l2_3 lab=VDD}
 T {as MPS} 440 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNR l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNR l=0.13u w=0.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l3_0 lab=RST}
 C {lab_pin.sym} 700 0 0 0 {name=l3_1 lab=SO}
 C {lab_pin.sym} 740 30 0 1 {name=l3_2 lab=VSS}
