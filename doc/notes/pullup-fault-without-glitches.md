@@ -16,5 +16,5 @@ to fall, so Q arrives late rather than wrong.
 ## Fix
 The fault still fails a row, but a different one. On a patched copy at slow, 85 C and 1.14/1.30 V the access is 1.865 ns
 against access_budget's 1.69 ns (step_q 0.561 ns, `signoff sim -j 1 signoff/nutsa.toml read --corner slow --at
-temp=85 --at vdd=1.14 --at vdda=1.3`). The fault entry should name spec:access_budget. That row is judged at slow and
+temp=85 --at vdd=1.14 --at vdda=1.3`). The fault entry names spec:access_budget now. That row is judged at slow and
 85 C alone, and one read there took 2.2 CPU minutes. The patch's context was refreshed to the new table.
