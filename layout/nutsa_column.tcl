@@ -69,11 +69,11 @@ device dev_n015 nmos 0.15 0.13
 device dev_n060 nmos 0.60 0.13
 device dev_p015 pmos 0.15 0.13
 device dev_n300l050 nmos 3.00 0.50
-device dev_n200l050 nmos 2.00 0.50
-device dev_n200l013 nmos 2.00 0.13
+device dev_n100l050 nmos 1.00 0.50
+device dev_n070l013 nmos 0.70 0.13
 # the sense amplifier's p devices share one well drawn across the column, so that none reaches past its sides
-device dev_p200l050 pmos 2.00 0.50 {} 0
-device dev_p200l026 pmos 2.00 0.26 {} 0
+device dev_p100l050 pmos 1.00 0.50 {} 0
+device dev_p100l026 pmos 1.00 0.26 {} 0
 
 # bitcell pitch and the x of its four device columns
 set W 4.30
@@ -225,16 +225,17 @@ crossover cross_latch $track_sob $track_so
 load sense_half -silent
 
 # latch pull-up MPL with the reset MRSOB outside it, one strip with MPR and MRSO, ending on supply contacts
-place dev_p200l050 1.71 0
-place dev_p200l026 0.95 0
+place dev_p100l050 1.71 0
+place dev_p100l026 0.95 0
 landing $track_sob 0
+rect poly 1.46 -1.20 1.96 -0.50
 polycontact 1.71 -1.30
 landing $track_so -1.30
 rect m1 0.50 -1.95 0.76 0
 rect m1 2.02 -1.95 2.28 0
 
 # both resets' gates joined over the strip and taken to SAE on the centre line
-rect poly 0.82 0.90 1.08 1.80
+rect poly 0.82 0.50 1.08 1.80
 rect poly 0.82 1.50 2.15 1.80
 polycontact 2.15 1.65
 rect m1 2.00 1.50 2.30 1.80
@@ -262,23 +263,25 @@ rect m2 0.29 9.80 1.37 10.00
 track 1.27 9.80 11.05
 track 2.15 1.50 20.90
 
-# input device MINL, four 2 um fingers stacked along the centre line, drains XL outside and the tail node inside
-# Each finger takes its own length error, which sets as much of the offset as the threshold error of one 8 um
+# input device MINL, four 1 um fingers stacked along the centre line, drains XL outside and the tail node inside
+# Each finger takes its own length error, which sets as much of the offset as the threshold error of one 4 um
 # finger, so the device is not drawn as fewer fingers.
-foreach y {11.50 14.00 16.50 19.00} {place dev_n200l050 1.71 $y}
-foreach y {12.50 15.00 17.50} {
-    rect poly 1.46 $y 1.96 [expr {$y + 0.50}]
-    rect m1 1.14 [expr {$y - 0.10}] 1.40 [expr {$y + 0.60}]
-    rect m1 2.02 [expr {$y - 0.10}] 2.28 [expr {$y + 0.60}]
+foreach y {11.50 14.00 16.50 19.00} {place dev_n100l050 1.71 $y}
+foreach y {12.00 14.50 17.00} {
+    rect poly 1.46 $y 1.96 [expr {$y + 1.50}]
+    rect m1 1.14 [expr {$y - 0.10}] 1.40 [expr {$y + 1.60}]
+    rect m1 2.02 [expr {$y - 0.10}] 2.28 [expr {$y + 1.60}]
 }
+rect m1 1.14 10.70 1.40 11.10
 landing 1.27 10.90
+rect poly 1.46 19.50 1.96 20.20
 rect poly 0.28 20.15 1.96 20.45
 polycontact 0.43 20.30
 landing 0.43 20.30
-rect m1 2.02 19.90 2.28 21.10
+rect m1 2.02 19.40 2.28 21.10
 
 # tail gate taken out to SAE on this side
-gate 0.90 21.30 2.0 0.13
+gate 0.90 21.30 0.7 0.13
 landing 0.90 21.30
 rect m2 0.795 20.60 1.005 21.445
 via 2 0.90 20.75 vert
@@ -303,7 +306,7 @@ rect m3 0 3.50 $W 3.80
 via 3 $vss_strap 3.65 horz
 
 # tail, its gate contacted from both sides, SAE's Metal3 line over its contacts
-place dev_n200l013 2.15 21.30 90
+place dev_n070l013 2.15 21.30 90
 rect m3 0 20.60 $W 20.90
 via 2 2.15 20.75 vert
 

@@ -12,55 +12,55 @@ C {opin.sym} -340 -150 0 0 {name=p3 lab=SO}
 C {opin.sym} -340 -120 0 0 {name=p4 lab=SOB}
 C {iopin.sym} -340 -90 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -340 -60 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MTAIL l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MTAIL l=0.13u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l0_0 lab=TAIL}
 C {lab_pin.sym} -20 0 0 0 {name=l0_1 lab=SAE}
 C {lab_pin.sym} 20 30 0 1 {name=l0_2 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l0_3 lab=VSS}
-T {tail, decides in 0.21 ns at typical} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MINL l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {narrow, so the pair stays saturated and gains before the latch turns} -40 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MINL l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l1_0 lab=XL}
 C {lab_pin.sym} 220 0 0 0 {name=l1_1 lab=BL}
 C {lab_pin.sym} 260 30 0 1 {name=l1_2 lab=TAIL}
 C {lab_pin.sym} 260 0 0 1 {name=l1_3 lab=VSS}
-T {input pair, 4 um2 for offset} 200 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MINR l=0.5u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {input pair, 2 um2, its gate charge is the bitlines' dip} 200 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MINR l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 500 -30 0 1 {name=l2_0 lab=XR}
 C {lab_pin.sym} 460 0 0 0 {name=l2_1 lab=BLB}
 C {lab_pin.sym} 500 30 0 1 {name=l2_2 lab=TAIL}
 C {lab_pin.sym} 500 0 0 1 {name=l2_3 lab=VSS}
-T {input pair, 4 um2 for offset} 440 50 0 0 0.15 0.15 {}
+T {input pair, 2 um2} 440 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNL l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l3_0 lab=SOB}
 C {lab_pin.sym} 700 0 0 0 {name=l3_1 lab=SO}
 C {lab_pin.sym} 740 30 0 1 {name=l3_2 lab=XL}
 C {lab_pin.sym} 740 0 0 1 {name=l3_3 lab=VSS}
-T {latch NMOS, 1.5 um2 for offset} 680 50 0 0 0.15 0.15 {}
+T {latch NMOS, 1.5 um2, the largest offset term} 680 50 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MNR l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l4_0 lab=SO}
 C {lab_pin.sym} 940 0 0 0 {name=l4_1 lab=SOB}
 C {lab_pin.sym} 980 30 0 1 {name=l4_2 lab=XR}
 C {lab_pin.sym} 980 0 0 1 {name=l4_3 lab=VSS}
-T {latch NMOS, 1.5 um2 for offset} 920 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPL l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch NMOS, 1.5 um2} 920 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MPL l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l5_0 lab=SOB}
 C {lab_pin.sym} 1180 0 0 0 {name=l5_1 lab=SO}
 C {lab_pin.sym} 1220 -30 0 1 {name=l5_2 lab=VDD}
 C {lab_pin.sym} 1220 0 0 1 {name=l5_3 lab=VDD}
-T {latch PMOS, 1 um2 for offset} 1160 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=MPR l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch PMOS, small offset weight, light on SO} 1160 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=MPR l=0.5u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 30 0 1 {name=l6_0 lab=SO}
 C {lab_pin.sym} 1420 0 0 0 {name=l6_1 lab=SOB}
 C {lab_pin.sym} 1460 -30 0 1 {name=l6_2 lab=VDD}
 C {lab_pin.sym} 1460 0 0 1 {name=l6_3 lab=VDD}
-T {latch PMOS, 1 um2 for offset} 1400 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MRSO l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {latch PMOS, light on SOB} 1400 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1680 0 0 0 {name=MRSO l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1700 30 0 1 {name=l7_0 lab=SO}
 C {lab_pin.sym} 1660 0 0 0 {name=l7_1 lab=SAE}
 C {lab_pin.sym} 1700 -30 0 1 {name=l7_2 lab=VDD}
 C {lab_pin.sym} 1700 0 0 1 {name=l7_3 lab=VDD}
-T {reset, still on as SAE rises, so sized for matching} 1640 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MRSOB l=0.26u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {reset, 32 of them load SAE, long for matching} 1640 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MRSOB l=0.26u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l8_0 lab=SOB}
 C {lab_pin.sym} -20 260 0 0 {name=l8_1 lab=SAE}
 C {lab_pin.sym} 20 230 0 1 {name=l8_2 lab=VDD}
