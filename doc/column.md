@@ -3,7 +3,7 @@
 One column of Nutsa is 4.30 um wide and 65.15 um tall, 280 um2, drawn by layout/nutsa_column.tcl from the kit's
 Magic device generators. Sixteen columns abut side by side, and each wordline, PCHB, WE and SAE line runs across
 the column's full width on Metal3. The column passes the kit's KLayout deck with no error and matches
-spice/nutsa_column.spice in the run of 2026-12-25 at commit 88b005c (`signoff run -j 2 signoff/column.toml`, SIGNOFF
+spice/nutsa_column.spice in the run of 2026-12-26 at commit 31b2bed (`signoff run -j 2 signoff/column.toml`, SIGNOFF
 PASS), which gives its area as 280.14 um2. The outline is unchanged from version 1.
 
 ![column](column.png)
@@ -36,10 +36,10 @@ on the centre line takes it down to the resets.
 
 | Group | Drawn as |
 |---|---|
-| latch pull-ups and output resets | one strip, MRSOB, MPL, MPR, MRSO, with MPL and MPR sharing the supply contact on the centre line and the strip ending on supply contacts |
+| latch pull-ups and output resets | one 1 um wide strip, MRSOB, MPL, MPR, MRSO, with MPL and MPR sharing the supply contact on the centre line and the strip ending on supply contacts |
 | latch pull-downs | one 3 um finger each side, MNL on the left and MNR on the right, gate contacted below |
-| input pair | four 2 um fingers each side, stacked along the centre line, sharing the tail node's contacts there |
-| tail | one 2 um device on the centre line, its gate contacted at both ends |
+| input pair | four 1 um fingers each side, stacked along the centre line on a 2.5 um pitch, sharing the tail node's contacts there |
+| tail | one 0.7 um device on the centre line, its gate contacted at both ends |
 
 The latch's cross-coupling puts SO and SOB on both sides, so the pair changes sides in two crossovers. In each
 crossover one net runs on Metal1 and the other on Metal3, and the second crossover is the mirror image of the
@@ -58,34 +58,35 @@ into the sense amplifier than BL's, a length set so that the offset bench's nomi
 
 ## Wire capacitance
 
-The extraction of 2026-12-25 (`signoff extract signoff/column.toml nutsa_column`, commit 88b005c) gives the
+The extraction of 2026-12-26 (`signoff extract signoff/column.toml nutsa_column`, commit 024ea43) gives the
 following wire capacitance on the bitlines and the sense nodes, each summed over every capacitor that touches the
 node.
 
 | Node | Wire (fF) | Node | Wire (fF) | Difference |
 |---|---|---|---|---|
-| BL | 11.40 | BLB | 11.44 | 0.4 % |
-| SO | 6.94 | SOB | 6.95 | 0.1 % |
-| XL | 2.08 | XR | 2.10 | 0.9 % |
+| BL | 11.70 | BLB | 11.74 | 0.3 % |
+| SO | 6.75 | SOB | 6.75 | 0.1 % |
+| XL | 2.03 | XR | 2.05 | 0.6 % |
 
-SO and SOB carry 3.48 fF of coupling to each other, most of it from the tracks that run side by side on each
+SO and SOB carry 3.44 fF of coupling to each other, most of it from the tracks that run side by side on each
 half. Version 1 had 5.6 fF of wire on each, and the cross-quad drawing of commit 1c3bd20 had 10.0 fF with 4.96 fF
-of coupling.
+of coupling. The input pair's 1 um fingers keep the 2 um fingers' places, so the poly between them is longer and
+each bitline carries 0.30 fF more wire than with the 2 um fingers of commit 88b005c (11.40 and 11.44 fF).
 
 ## Offset
 
 The offset bench loads SO and SOB with the output latch and 0.75 fF each for its route (benches/offset.sp). All
-figures below are from the extracted column at commit 88b005c, run on 2026-12-25.
+figures below are from the extracted column at commit 024ea43, run on 2026-12-26.
 
 | Command | Corner | Offset (mV) | Sigma (mV) | Limit |
 |---|---|---|---|---|
-| `signoff sim -j 2 signoff/nutsa.toml offset --corner typical,fast --samples 0` | typical | 0.19 | | within 1 mV |
-| same run | fast | 0.25 | | within 1 mV |
-| `signoff sim -j 1 signoff/nutsa.toml offset --corner typical --samples 40` | typical | -14.28 to 13.52 | 6.48 | at most 8 mV |
-| `signoff sim -j 1 signoff/nutsa.toml offset --corner fast --samples 40` | fast | -16.68 to 16.36 | 7.58 | at most 8 mV |
-| the same with `--seed 2` (`-j 2`) | fast | -14.96 to 16.66 | 7.58 | at most 8 mV |
+| `signoff sim -j 1 signoff/nutsa.toml offset --corner typical,fast --samples 0` | typical | 0.015 | | within 1 mV |
+| same run | fast | 0.19 | | within 1 mV |
+| `signoff sim -j 2 signoff/nutsa.toml offset --corner typical --samples 40` | typical | -12.47 to 18.88 | 6.59 | at most 8 mV |
+| `signoff sim -j 1 signoff/nutsa.toml offset --corner fast --samples 40` | fast | -15.37 to 21.05 | 7.44 | at most 8 mV |
 
-Version 1's column gave sigmas of 5.91 mV at typical and 6.91 mV at fast in its CI run, with a nominal offset of
--5.64 mV, and the schematic gives 6.29 mV at fast. Each device instance takes its own length error, so the input
+The column of commit 88b005c, with an input pair of 8/0.5 um and a 2 um tail, gave 6.48 mV at typical and 7.58 mV
+at fast (7.58 mV again with `--seed 2`). Version 1's column gave sigmas of 5.91 mV at typical and 6.91 mV at fast
+in its CI run, with a nominal offset of -5.64 mV. Each device instance takes its own length error, so the input
 devices are drawn as four fingers, and the latch pull-downs as one 3 um finger each, no narrower than version 1's
-(doc/notes/mirrored-sense-amplifier.md).
+(doc/notes/mirrored-sense-amplifier.md). The sizes are set in doc/notes/smaller-sense-pair.md.
