@@ -84,6 +84,7 @@ figures below are from the extracted column at commit 024ea43, run on 2026-12-26
 | same run | fast | 0.19 | | within 1 mV |
 | `signoff sim -j 2 signoff/nutsa.toml offset --corner typical --samples 40` | typical | -12.47 to 18.88 | 6.59 | at most 8 mV |
 | `signoff sim -j 1 signoff/nutsa.toml offset --corner fast --samples 40` | fast | -15.37 to 21.05 | 7.44 | at most 8 mV |
+| the same with `--seed 2` (`-j 2`) | fast | -16.07 to 14.63 | 7.26 | at most 8 mV |
 
 The column of commit 88b005c, with an input pair of 8/0.5 um and a 2 um tail, gave 6.48 mV at typical and 7.58 mV
 at fast (7.58 mV again with `--seed 2`). Version 1's column gave sigmas of 5.91 mV at typical and 6.91 mV at fast

@@ -19,7 +19,7 @@ takes their gates and drains off SO and SOB and their gates off SAE. The pull-do
 | latch pull-ups, resets (um) | 2/0.5, 2/0.26 | 2/0.5, 2/0.26 | 1/0.5, 1/0.26 |
 | gate area on SAE, one column (um2) | 1.30 | 1.13 | 0.61 |
 | offset sigma at fast, schematic (mV) | 6.29 | 6.58 | 6.90 |
-| offset sigma at fast, extracted (mV) | 7.58 | 7.22 | 7.44 |
+| offset sigma at fast, extracted (mV) | 7.58 | 7.22 | 7.44, 7.26 with `--seed 2` |
 | offset sigma at typical, extracted (mV) | 6.48 | | 6.59 |
 | kickback bench at typical: common-mode dip, split lost, decision | 553 mV, 63.5 mV, 0.166 ns | | 401 mV, 46.9 mV, 0.233 ns |
 | read bench at typical: dip, SAE to decision, access | 667 mV, 0.165 ns, 1.130 ns | 576 mV, 1.205 ns access | 605 mV, 0.201 ns, 1.147 ns |
