@@ -29,36 +29,36 @@ takes their gates and drains off SO and SOB and their gates off SAE. The pull-do
 Every figure of commit 024ea43 is from the extracted column: `signoff sim -j 1 signoff/nutsa.toml offset --corner
 fast --samples 40` (and `--schematic`), `signoff sim -j 2 ... offset --corner typical --samples 40`, `signoff sim -j
 1 ... kickback --corner typical`, and `signoff sim -j 1 ... read --corner typical --at temp=27 --at vdd=1.2 --at
-vdda=1.35` and `--corner slow --at temp=85 --at vdd=1.14 --at vdda=1.30`, run on 2026-12-26. Those of commit
-f429c63 at typical are from `read --corner typical --at temp=27` and the same kickback command on that commit. Its
-offsets are those of the column of commit 88b005c (doc/column.md), whose sense amplifier it shares. At slow and
-85 C its access is from the review's CI run of that commit and its decision time from the error budget's CI run of
-commit f4efe0f. The trial's
-figures are from the design review. A tail of 1.0 um with the same pair, pull-ups and resets gave 8.93 mV at fast
-on the schematic after 12 of 40 samples, and that run was stopped.
+vdda=1.35` and `--corner slow --at temp=85 --at vdd=1.14 --at vdda=1.30`, run on 2026-12-26. Those of commit f429c63
+at typical are from `read --corner typical --at temp=27` and the same kickback command on that commit. Its offsets
+are those of the column of commit 88b005c (doc/column.md), whose sense amplifier it shares. At slow and 85 C its
+access is from the review's CI run of that commit and its decision time from the error budget's CI run of commit
+f4efe0f. The trial's figures are from the design review. A tail of 1.0 um with the same pair, pull-ups and resets
+gave 8.93 mV at fast on the schematic after 12 of 40 samples, and that run was stopped.
 
-A read saves 0.47 pJ at typical: 0.24 pJ of restore in the low phase, 0.18 pJ from SAE to CLK falling (SAE line,
-SO and SOB) and 0.06 pJ from the wordline to SAE. A write saves 0.13 pJ, as its bitlines no longer carry the larger
+A read saves 0.47 pJ at typical: 0.24 pJ of restore in the low phase, 0.18 pJ from SAE to CLK falling (SAE line, SO
+and SOB) and 0.06 pJ from the wordline to SAE. A write saves 0.13 pJ, as its bitlines no longer carry the larger
 pair's gates. The nominal offset is 0.015 mV at typical and 0.19 mV at fast.
 
 ## SAE fires before the row reaches VDDA
 ### Symptom
 With commit 024ea43 the selected row stands at 92.2 % of VDDA at typical, 93.4 % at slow and 85 C and 90.3 % at fs
 and -40 C when SAE fires, against 96.3 %, 97.0 % and 94.5 % before and the design's 95 % row. The split at SAE is
-187, 170 and 202 mV (224, 204 and 232 mV before), inside its window of 100 to 250 mV. The figures before are from
-the typical run of commit f429c63 above and, at slow and fs, from the error budget's CI run of commit f4efe0f. Read bench, extracted
-column, `--corner fs --at temp=-40 --at vdd=1.26 --at vdda=1.40` for fs.
+187, 170 and 202 mV (224, 204 and 232 mV before), inside its window of 100 to 250 mV. These are read bench runs on
+the extracted column, at fs with `--corner fs --at temp=-40 --at vdd=1.26 --at vdda=1.40`. The figures before are
+from the typical run of commit f429c63 above and, at slow and fs, from the error budget's CI run of commit f4efe0f.
 
 ### Cause
-The SAE line carries half the gate area it did, and the SAE driver is unchanged, so SAE rises 24 ps earlier after
-the row at typical (0.089 against 0.112 ns from the row's midpoint). The row's timing is unchanged.
+The SAE line carries half the gate area it did and the SAE driver is unchanged, so SAE rises sooner after the row:
+0.089 ns after the row's midpoint at typical, against 0.112 ns. The row's own timing is unchanged.
 
 A copy of commit 024ea43 with the removed gates added back on SAE (two 1/0.26 um PMOS and one 1.3/0.13 um NMOS a
-column, gates only, in its nutsa_macro.spice; the same read commands) put the row at 96.6 % at typical and 97.6 % at slow and 85 C, but the
-split at SAE rose to 295 and 271 mV, over the 250 mV window, because the lighter pair lets the bitlines part faster.
-The access at slow and 85 C was then 1.717 ns, over the design's 1.69 ns, and a read cost 3.54 pJ at typical.
+column, gates only, in its nutsa_macro.spice; the same read commands) put the row at 96.6 % at typical and 97.6 % at
+slow and 85 C. The split at SAE then rose to 295 and 271 mV, over the 250 mV window, because the lighter pair lets
+the bitlines part faster. The access at slow and 85 C was 1.717 ns, over the design's 1.69 ns, and a read cost 3.54
+pJ at typical.
 
 ### Fix
-None in the sense amplifier. SAE's place belongs to the timing block: the split window needs SAE earlier than
-before, and the 95 % row needs the row at VDDA by then, so the row must rise faster or the row must be redefined
-against the earlier SAE. A smaller SAE driver would return SAE's edge and save the driver's own charge.
+None in the sense amplifier. SAE's place belongs to the timing block. The split window now needs SAE earlier than
+before, so the 95 % row can only hold if the row reaches VDDA sooner. A smaller SAE driver would save its own
+charge, but putting SAE back in its old place would take the split out of its window.
