@@ -103,7 +103,7 @@ LEAVES = {
         ("MNY", "n", "Y SEL VSS VSS", 1.60, 0.13, "shifter pull-down, twice its PMOS"),
         ("MPX", "p", "X Y VDDA VDDA", 0.50, 0.13, "cross-coupled on VDDA, gate on a VDDA node"),
         ("MPY", "p", "Y X VDDA VDDA", 0.80, 0.13, "cross-coupled on VDDA, turns MPD off fast at the cut"),
-        ("MPD", "p", "WL Y VDDA VDDA", 2.50, 0.13, "row at VDDA before SAE: 32 access gates and 40 fF in 0.1 ns at typical"),
+        ("MPD", "p", "WL Y VDDA VDDA", 4.50, 0.13, "row within 5 % of VDDA when SAE fires, the slow PMOS of fs included"),
         ("MND", "n", "WL Y VSS VSS", 1.20, 0.13, "pulls the row down at the cut"),
     ]),
     "nutsa_delaychain": ("PCHB CUTWB VDD VSS", []),
@@ -205,7 +205,7 @@ LEAVES["nutsa_ctrl"] = (LEAVES["nutsa_ctrl"][0], [
     *nand("RD", "RDB", ["EN", "WENL"], 0.60, 0.60, "read enable, settled before the replica row rises"),
     *inverter("RD", "RD", "RDB", 0.60, 0.30, "read enable"),
     *nand("SA", "SAEB", ["DWL", "RD"], 4.00, 6.00, "reads only, on the replica row, ends with CLKI"),
-    *inverter("SE", "SAE", "SAEB", 16.00, 8.00, "16 tails and 32 reset gates"),
+    *inverter("SE", "SAE", "SAEB", 10.00, 5.00, "16 narrow tails and 32 small resets; slower than before, so the row stands at VDDA when SAE fires"),
     *inverter("DC", "DCLK", "SAEB", 4.00, 2.00, "16 output latches, rises with SAE"),
 ])
 

@@ -416,18 +416,18 @@ C {lab_pin.sym} 220 2080 0 0 {name=l65_1 lab=RD}
 C {lab_pin.sym} 260 2110 0 1 {name=l65_2 lab=VSS}
 C {lab_pin.sym} 260 2080 0 1 {name=l65_3 lab=VSS}
 T {reads only, on the replica row, ends with CLKI} 200 2130 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 2080 0 0 {name=MPSE l=0.13u w=16u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 2080 0 0 {name=MPSE l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 2110 0 1 {name=l66_0 lab=SAE}
 C {lab_pin.sym} 460 2080 0 0 {name=l66_1 lab=SAEB}
 C {lab_pin.sym} 500 2050 0 1 {name=l66_2 lab=VDD}
 C {lab_pin.sym} 500 2080 0 1 {name=l66_3 lab=VDD}
-T {16 tails and 32 reset gates} 440 2130 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 2080 0 0 {name=MNSE l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 narrow tails and 32 small resets; slower than before, so the row stands at VDDA when SAE fires} 440 2130 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2080 0 0 {name=MNSE l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 2050 0 1 {name=l67_0 lab=SAE}
 C {lab_pin.sym} 700 2080 0 0 {name=l67_1 lab=SAEB}
 C {lab_pin.sym} 740 2110 0 1 {name=l67_2 lab=VSS}
 C {lab_pin.sym} 740 2080 0 1 {name=l67_3 lab=VSS}
-T {16 tails and 32 reset gates} 680 2130 0 0 0.15 0.15 {}
+T {16 narrow tails and 32 small resets; slower than before, so the row stands at VDDA when SAE fires} 680 2130 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 960 2080 0 0 {name=MPDC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 2110 0 1 {name=l68_0 lab=DCLK}
 C {lab_pin.sym} 940 2080 0 0 {name=l68_1 lab=SAEB}
