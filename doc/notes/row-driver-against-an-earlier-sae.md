@@ -13,7 +13,9 @@ had further to go when SAE fired.
 ## Trials
 Read bench on the extracted column, `signoff sim -j 1 signoff/nutsa.toml read --corner C --at temp=T --at vdd=V --at
 vdda=VA` at each corner's own supplies, 2026-12-26, on the merge of the smaller sense pair (commit 82bea14) with the
-changes named. The wordline figure is the lowest read's, the energy the mean of a read and a write at typical.
+changes named. The first line's figures are those of the sense pair's own branch (commit 024ea43) and, for the
+standby, of the output latch's (commit 4489a67, `signoff sim -j 2 signoff/nutsa.toml standby --corner fast`). The
+wordline figure is the lowest read's, the energy the mean of a read and a write at typical.
 
 | Output PMOS MPD (um) | SAE driver (um) | Typical (%) | Slow, 85 C (%) | fs, -40 C (%) | fs, 85 C (%) | Split, typ. / fs -40 C (mV) | Energy (pJ) | Standby, fast 85 C (uA) |
 |---|---|---|---|---|---|---|---|---|
