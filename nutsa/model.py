@@ -150,7 +150,7 @@ def control_deck(env):
              f"Vwen pwen 0 {pwl([wen for _, wen, _ in sequence], period)}", "XBWEN wen pwen vbench 0 sg13g2_buf_1",
              "Vaddr paddr 0 {vdd}", "XBA addr paddr vbench 0 sg13g2_buf_1",
              "Vdata pdata 0 0", "XBD data pdata vbench 0 sg13g2_buf_1",
-             "XTIME clk cenl wenl clki wlen pchb we sae dclk vdd vdda 0 nutsa_timing",
+             "XTIME clk cenl wenl wenlb clki wlen pchb we sae dclk vdd vdda 0 nutsa_timing",
              *[f"XLA{bit} addr clki al{bit} alb{bit} vdd 0 nutsa_inlatch" for bit in range(4)],
              "XLCEN cen clki cenl cenlb vdd 0 nutsa_inlatch", "XLWEN wen clki wenl wenlb vdd 0 nutsa_inlatch",
              *[f"XLD{bit} data clki dl{bit} dlb{bit} vdd 0 nutsa_inlatch" for bit in range(BITS)],

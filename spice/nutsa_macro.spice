@@ -5,7 +5,7 @@
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VDDA VSS
 
 * control and timing
-XTIME CLK CENL WENL CLKI WLEN PCHB WE SAE DCLK VDD VDDA VSS nutsa_timing
+XTIME CLK CENL WENL WENLB CLKI WLEN PCHB WE SAE DCLK VDD VDDA VSS nutsa_timing
 
 * input latches
 XLA0 A0 CLKI AL0 AL0B VDD VSS nutsa_inlatch

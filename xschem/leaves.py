@@ -107,7 +107,7 @@ LEAVES = {
         ("MND", "n", "WL Y VSS VSS", 1.20, 0.13, "pulls the row down at the cut"),
     ]),
     "nutsa_delaychain": ("PCHB CUTWB VDD VSS", []),
-    "nutsa_ctrl": ("CLK CENL WENL RY DWL CUTWB CLKI WSTART WLEN PCHB WE SAE DCLK VDD VSS", []),
+    "nutsa_ctrl": ("CLK CENL WENL WENLB RY DWL CUTWB CLKI WSTART WLEN PCHB WE SAE DCLK VDD VSS", []),
 }
 
 
@@ -141,30 +141,39 @@ def nor(name, out, inputs, wp, wn, reason):
     return devices
 
 
-def aoi21(name, out, first, second, alone, wp, wn, reason):
+def aoi21(name, out, first, second, alone, wp, wn, reason, alone_wn=None):
     """out = not (first and second, or alone)."""
     return [(f"MP{name}A", "p", f"{name}S {first} VDD VDD", wp, 0.13, reason),
             (f"MP{name}B", "p", f"{name}S {second} VDD VDD", wp, 0.13, reason),
             (f"MP{name}C", "p", f"{out} {alone} {name}S VDD", wp, 0.13, reason),
             (f"MN{name}A", "n", f"{out} {first} {name}N VSS", wn, 0.13, reason),
             (f"MN{name}B", "n", f"{name}N {second} VSS VSS", wn, 0.13, reason),
-            (f"MN{name}C", "n", f"{out} {alone} VSS VSS", wn / 2, 0.13, reason)]
+            (f"MN{name}C", "n", f"{out} {alone} VSS VSS", alone_wn or wn / 2, 0.13, reason)]
 
 
-# the write cut, an odd count of long inverters from PCHB: (source, stages, L, wp, wn). It keeps the longer window
-# that a weak cell needs and still ends before CLK falls. The replica row fires on reads only.
+# the write cut, an odd count of inverters from PCHB: (source, stages, L, wp, wn, fast wp, fast wn). Each stage is
+# slow on the edge that carries the cut and fast on the one that resets it, so the chain is ready again within a
+# 1 ns low phase. It sets the write's window, which ends within a 1 ns high phase at typical.
 CHAINS = {
-    "CUTWB": ("PCHB", 5, 0.30, 0.30, 0.15),
+    "CUTWB": ("PCHB", 3, 0.35, 0.30, 0.15, 0.30, 0.15),
 }
 
 
 def _chain_nets():
     devices = []
-    for tap, (source, stages, length, wp, wn) in CHAINS.items():
+    for tap, (source, stages, length, wp, wn, fast_wp, fast_wn) in CHAINS.items():
         for stage in range(1, stages + 1):
             target = tap if stage == stages else f"{tap}{stage}"
-            reason = "long channel sets the stage delay" if length > 0.13 else "short stage, tracks the gates around it"
-            devices += inverter(f"{tap}{stage}", target, source, wp, wn, reason, length=length)
+            # odd stages fall on the cut through the long NMOS, even stages rise through the long PMOS
+            slow_n = stage % 2 == 1
+            devices += [
+                (f"MP{tap}{stage}", "p", f"{target} {source} VDD VDD", wp if not slow_n else fast_wp,
+                 length if not slow_n else 0.13,
+                 "long channel sets the cut's delay" if not slow_n else "short, resets the chain"),
+                (f"MN{tap}{stage}", "n", f"{target} {source} VSS VSS", wn if slow_n else fast_wn,
+                 length if slow_n else 0.13,
+                 "long channel sets the cut's delay" if slow_n else "short, resets the chain"),
+            ]
             source = target
     return devices
 
@@ -177,34 +186,49 @@ LEAVES["nutsa_rowrep"] = ("PL PH WLEN WL Y VDD VDDA VSS", LEAVES["nutsa_wldrv"][
 
 
 LEAVES["nutsa_ctrl"] = (LEAVES["nutsa_ctrl"][0], [
-    *inverter("CB", "CLKB", "CLK", 1.00, 0.50, "first clock stage"),
+    *inverter("CB", "CLKB", "CLK", 2.00, 1.00, "first clock stage, drives the enable NOR"),
     *inverter("CI", "CLKI", "CLKB", 4.00, 2.00, "22 latch clocks"),
-    *nor("EN", "EN", ["CLKB", "CENL"], 1.60, 0.60, "enabled high phase, light on CLKB for the input hold"),
-    *inverter("WB", "WENB", "WENL", 0.30, 0.15, "write select"),
-    # the latch's output drives two gates' worth; a read's window starts at the enable and must see WEN by then
-    *inverter("WF", "WENLG", "WENL", 1.20, 0.60, "buffer for the window gates, light on the latch"),
-    *inverter("WG", "WENLF", "WENLG", 4.00, 2.00, "WEN into the window and cut gates, 11 um of gate"),
+    # CENL nearest the output, so a late CENL still raises EN promptly
+    *nor("EN", "EN", ["CENL", "CLKB"], 3.20, 1.20, "enabled high phase, 15 um of gate; CLKB sized for it"),
+    *inverter("WB", "WENB", "WENL", 0.60, 0.30, "write select, settled before the precharge is off"),
+    # a read's window starts at the enable and must see WEN by then, so WEN comes from the latch's complement, one
+    # stage ahead of WENL
+    *inverter("WF", "WENLF", "WENLB", 2.40, 1.20, "WEN into the window and cut gates, 11 um of gate"),
     *inverter("CR", "CUTR", "RY", 2.00, 1.00, "read cut from the replica's driver gate, a stage ahead of its row"),
     # window from the enable on reads; a write's row waits for the precharge to be off, as WE does, so the drivers
-    # lead it, and ends at the write cut
+    # lead it, and ends at the write cut, which reaches the gate on writes only
     ("MPWL0", "p", "WLENB EN VDD VDD", 2.40, 0.13, "window gate, EN last on a read"),
-    ("MPWL1", "p", "WLENB CUTWB VDD VDD", 2.40, 0.13, "window gate, write cut"),
-    ("MPWL2", "p", "WLENB WENLF WLP VDD", 2.40, 0.13, "window gate, read or precharge off"),
-    ("MPWL3", "p", "WLP PCHB VDD VDD", 2.40, 0.13, "window gate, read or precharge off"),
+    ("MPWL2", "p", "WLENB WENLF WLP VDD", 2.40, 0.13, "window gate, a write's end"),
+    ("MPWL1", "p", "WLP CUTWB VDD VDD", 2.40, 0.13, "window gate, write cut"),
+    ("MPWL3", "p", "WLP PCHB VDD VDD", 2.40, 0.13, "window gate, precharge on again"),
     ("MNWL0", "n", "WLENB EN WLS1 VSS", 2.40, 0.13, "window gate, EN nearest the output"),
-    ("MNWL1", "n", "WLS1 CUTWB WLS2 VSS", 2.40, 0.13, "window gate, write cut"),
-    ("MNWL2", "n", "WLS2 WENLF VSS VSS", 2.40, 0.13, "window gate, a read needs no precharge"),
-    ("MNWL3", "n", "WLS2 PCHB VSS VSS", 2.40, 0.13, "window gate, a write waits for the precharge to be off"),
+    ("MNWL2", "n", "WLS1 WENLF VSS VSS", 2.00, 0.13, "window gate, a read, as fast as version 1's stack of three"),
+    ("MNWL3", "n", "WLS1 PCHB WLS2 VSS", 2.40, 0.13, "window gate, a write waits for the precharge to be off"),
+    ("MNWL1", "n", "WLS2 CUTWB VSS VSS", 2.40, 0.13, "window gate, write cut, settled high before PCHB rises"),
     *aoi21("WL", "WLEN", "CUTR", "WENLF", "WLENB", 5.00, 4.00, "16 NAND3 inputs, read cut in one stage"),
-    *nand("WS", "WSTARTB", ["EN", "VDD", "VDD"], 0.30, 0.30, "twin of the window's gate, never cut"),
-    *inverter("WS", "WSTART", "WSTARTB", 0.30, 0.15, "the replica's NAND3, near the fan-out of WLEN's stage"),
-    *nand("WE", "WEB", ["EN", "WENB", "PCHB"], 0.60, 1.20, "write drivers only while the precharge is off"),
-    *inverter("WE", "WE", "WEB", 4.00, 2.00, "32 write driver gates"),
-    *nor("PC", "PCB", ["SAE", "EN", "WE", "WLEN"], 2.40, 0.80, "precharge ends last, and starts again only once the sense amplifiers have reset"),
+    *nand("WS", "WSTARTB", ["EN", "VDD", "VDD"], 0.40, 0.45, "twin of the window's gate, never cut, as fast from EN as WLENB"),
+    *inverter("WS", "WSTART", "WSTARTB", 0.45, 0.22, "the replica's NAND3, near the fan-out of WLEN's stage"),
+    ("MPWE0", "p", "WEB PCHB VDD VDD", 0.60, 0.13, "write drivers only while the precharge is off"),
+    ("MPWE1", "p", "WEB WENB VDD VDD", 0.60, 0.13, "write select"),
+    ("MPWE2", "p", "WEB EN VDD VDD", 1.00, 0.13, "ends WE soon after CLK falls, so the precharge starts early"),
+    ("MNWE0", "n", "WEB PCHB WES1 VSS", 2.00, 0.13, "PCHB last, nearest the output, so WE leads the row"),
+    ("MNWE1", "n", "WES1 WENB WES2 VSS", 2.00, 0.13, "write select"),
+    ("MNWE2", "n", "WES2 EN VSS VSS", 1.20, 0.13, "EN settled long before"),
+    *inverter("WE", "WE", "WEB", 5.00, 2.50, "32 write driver gates, ahead of the row"),
+    # EN nearest the output, so the rest of the stack is cut off from PCB as the high phase starts
+    ("MPPC0", "p", "PCB EN PCS1 VDD", 2.40, 0.13, "precharge starts with the low phase"),
+    ("MPPC1", "p", "PCS1 SAE PCS2 VDD", 2.40, 0.13, "once the sense amplifiers have reset"),
+    ("MPPC2", "p", "PCS2 WE PCS3 VDD", 2.40, 0.13, "and WE is low"),
+    ("MPPC3", "p", "PCS3 WLEN VDD VDD", 2.40, 0.13, "and the window is closed"),
+    ("MNPC0", "n", "PCB EN VSS VSS", 1.60, 0.13, "precharge off early, so WE leads a write's row"),
+    ("MNPC1", "n", "PCB SAE VSS VSS", 0.80, 0.13, "precharge ends last"),
+    ("MNPC2", "n", "PCB WE VSS VSS", 0.80, 0.13, "precharge ends last"),
+    ("MNPC3", "n", "PCB WLEN VSS VSS", 0.80, 0.13, "precharge ends last"),
     *inverter("PC", "PCHB", "PCB", 8.00, 4.00, "48 precharge and equalize gates"),
-    *nand("RD", "RDB", ["EN", "WENL"], 0.60, 0.60, "read enable, settled before the replica row rises"),
-    *inverter("RD", "RD", "RDB", 0.60, 0.30, "read enable"),
-    *nand("SA", "SAEB", ["DWL", "RD"], 4.00, 6.00, "reads only, on the replica row, ends with CLKI"),
+    # SAE and DCLK end with the enable as CLK falls, not with the replica row, which falls late through its driver
+    *nand("RD", "RDB", ["EN", "WENL"], 1.20, 1.20, "read enable, ends with the enable"),
+    *inverter("RD", "RD", "RDB", 0.60, 1.20, "read enable, falls fast into SAE's gate"),
+    *nand("SA", "SAEB", ["DWL", "RD"], 4.00, 6.00, "reads only, on the replica row, ends with the enable"),
     *inverter("SE", "SAE", "SAEB", 16.00, 8.00, "16 tails and 32 reset gates"),
     *inverter("DC", "DCLK", "SAEB", 4.00, 2.00, "16 output latches, rises with SAE"),
 ])

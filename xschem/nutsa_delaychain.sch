@@ -9,63 +9,39 @@ C {ipin.sym} -340 -240 0 0 {name=p0 lab=PCHB}
 C {opin.sym} -340 -210 0 0 {name=p1 lab=CUTWB}
 C {iopin.sym} -340 -180 0 0 {name=p2 lab=VDD}
 C {iopin.sym} -340 -150 0 0 {name=p3 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPCUTWB1 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPCUTWB1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l0_0 lab=CUTWB1}
 C {lab_pin.sym} -20 0 0 0 {name=l0_1 lab=PCHB}
 C {lab_pin.sym} 20 -30 0 1 {name=l0_2 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l0_3 lab=VDD}
-T {long channel sets the stage delay} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MNCUTWB1 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {short, resets the chain} -40 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MNCUTWB1 l=0.35u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l1_0 lab=CUTWB1}
 C {lab_pin.sym} 220 0 0 0 {name=l1_1 lab=PCHB}
 C {lab_pin.sym} 260 30 0 1 {name=l1_2 lab=VSS}
 C {lab_pin.sym} 260 0 0 1 {name=l1_3 lab=VSS}
-T {long channel sets the stage delay} 200 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MPCUTWB2 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {long channel sets the cut's delay} 200 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 480 0 0 0 {name=MPCUTWB2 l=0.35u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 500 30 0 1 {name=l2_0 lab=CUTWB2}
 C {lab_pin.sym} 460 0 0 0 {name=l2_1 lab=CUTWB1}
 C {lab_pin.sym} 500 -30 0 1 {name=l2_2 lab=VDD}
 C {lab_pin.sym} 500 0 0 1 {name=l2_3 lab=VDD}
-T {long channel sets the stage delay} 440 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNCUTWB2 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {long channel sets the cut's delay} 440 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNCUTWB2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 -30 0 1 {name=l3_0 lab=CUTWB2}
 C {lab_pin.sym} 700 0 0 0 {name=l3_1 lab=CUTWB1}
 C {lab_pin.sym} 740 30 0 1 {name=l3_2 lab=VSS}
 C {lab_pin.sym} 740 0 0 1 {name=l3_3 lab=VSS}
-T {long channel sets the stage delay} 680 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MPCUTWB3 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 30 0 1 {name=l4_0 lab=CUTWB3}
+T {short, resets the chain} 680 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=MPCUTWB3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 30 0 1 {name=l4_0 lab=CUTWB}
 C {lab_pin.sym} 940 0 0 0 {name=l4_1 lab=CUTWB2}
 C {lab_pin.sym} 980 -30 0 1 {name=l4_2 lab=VDD}
 C {lab_pin.sym} 980 0 0 1 {name=l4_3 lab=VDD}
-T {long channel sets the stage delay} 920 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNCUTWB3 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l5_0 lab=CUTWB3}
+T {short, resets the chain} 920 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNCUTWB3 l=0.35u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l5_0 lab=CUTWB}
 C {lab_pin.sym} 1180 0 0 0 {name=l5_1 lab=CUTWB2}
 C {lab_pin.sym} 1220 30 0 1 {name=l5_2 lab=VSS}
 C {lab_pin.sym} 1220 0 0 1 {name=l5_3 lab=VSS}
-T {long channel sets the stage delay} 1160 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 0 0 0 {name=MPCUTWB4 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 30 0 1 {name=l6_0 lab=CUTWB4}
-C {lab_pin.sym} 1420 0 0 0 {name=l6_1 lab=CUTWB3}
-C {lab_pin.sym} 1460 -30 0 1 {name=l6_2 lab=VDD}
-C {lab_pin.sym} 1460 0 0 1 {name=l6_3 lab=VDD}
-T {long channel sets the stage delay} 1400 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 0 0 0 {name=MNCUTWB4 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1700 -30 0 1 {name=l7_0 lab=CUTWB4}
-C {lab_pin.sym} 1660 0 0 0 {name=l7_1 lab=CUTWB3}
-C {lab_pin.sym} 1700 30 0 1 {name=l7_2 lab=VSS}
-C {lab_pin.sym} 1700 0 0 1 {name=l7_3 lab=VSS}
-T {long channel sets the stage delay} 1640 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 260 0 0 {name=MPCUTWB5 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 290 0 1 {name=l8_0 lab=CUTWB}
-C {lab_pin.sym} -20 260 0 0 {name=l8_1 lab=CUTWB4}
-C {lab_pin.sym} 20 230 0 1 {name=l8_2 lab=VDD}
-C {lab_pin.sym} 20 260 0 1 {name=l8_3 lab=VDD}
-T {long channel sets the stage delay} -40 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 260 0 0 {name=MNCUTWB5 l=0.3u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 230 0 1 {name=l9_0 lab=CUTWB}
-C {lab_pin.sym} 220 260 0 0 {name=l9_1 lab=CUTWB4}
-C {lab_pin.sym} 260 290 0 1 {name=l9_2 lab=VSS}
-C {lab_pin.sym} 260 260 0 1 {name=l9_3 lab=VSS}
-T {long channel sets the stage delay} 200 310 0 0 0.15 0.15 {}
+T {long channel sets the cut's delay} 1160 50 0 0 0.15 0.15 {}
