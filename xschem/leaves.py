@@ -141,14 +141,14 @@ def nor(name, out, inputs, wp, wn, reason):
     return devices
 
 
-def aoi21(name, out, first, second, alone, wp, wn, reason, alone_wn=None):
+def aoi21(name, out, first, second, alone, wp, wn, reason):
     """out = not (first and second, or alone)."""
     return [(f"MP{name}A", "p", f"{name}S {first} VDD VDD", wp, 0.13, reason),
             (f"MP{name}B", "p", f"{name}S {second} VDD VDD", wp, 0.13, reason),
             (f"MP{name}C", "p", f"{out} {alone} {name}S VDD", wp, 0.13, reason),
             (f"MN{name}A", "n", f"{out} {first} {name}N VSS", wn, 0.13, reason),
             (f"MN{name}B", "n", f"{name}N {second} VSS VSS", wn, 0.13, reason),
-            (f"MN{name}C", "n", f"{out} {alone} VSS VSS", alone_wn or wn / 2, 0.13, reason)]
+            (f"MN{name}C", "n", f"{out} {alone} VSS VSS", wn / 2, 0.13, reason)]
 
 
 # the write cut, an odd count of inverters from PCHB: (source, stages, L, wp, wn, fast wp, fast wn). Each stage is
