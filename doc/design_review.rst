@@ -397,3 +397,56 @@ Review of the version 2 plan
      - The pull-ups are driven from the skewed SET and RST stages through DCLK-gated NANDs, with equal loads on QN
        and QI.
      - Q glitches counted in read.errors; planted fault outlatch_pullup_swapped.
+
+Review of the read path in progress
+-----------------------------------
+
+The read path of version 2 at commit f429c63 was read from the read bench's waveforms at typical and at slow and
+85 C, its figures at every corner, the timing netlist, the device tables, the open items and the error budget. The
+boost worked and the access at slow and 85 C was 1.62 ns. These findings stood between it and the mask and the
+drawing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The mean energy was 2.981 pJ against 3.0 pJ at typical and 27 C. The sense pair's inversion charge pulled
+       both bitlines of every column down by 0.58 to 0.75 V on each read, and their restore was 1.58 pJ of a
+       3.81 pJ read. The pair was 4 um2 a side because the latch pull-downs' threshold weighed 1.36 against the
+       pair's 1.00 in the offset.
+     - high
+     - The tail is 0.7 um, so the pair stays saturated and gains before the latch turns, and the pair is 2 um2 a
+       side in four 1 um fingers. The latch pull-ups and the resets are 1 um. The row driver's output PMOS is
+       5.0/0.15 um and the SAE driver 10/5 um, so the row still stands at VDDA when the earlier SAE fires.
+     - energy and energy_budget rows at typical; dip_mv printed by the read bench at every corner; offset,
+       offset_fast and offset_nominal rows on the new extraction; wordline_at_sae and split_window rows.
+   * - W2
+     - The published setup of 0.10 ns was false at slow and -40 C, where WEN rising needed 0.162 ns, because a
+       read's window starts at the enable and the latched WEN reached the window gate two stages after the latch.
+     - high
+     - The window gate takes WEN from the latch's complement output through one inverter, and the enable NOR takes
+       CENL nearest its output.
+     - setup and hold rows at the five corners.
+   * - W3
+     - The checkerboard at 500 MHz failed with 224 errors at typical. SAE fell 0.5 ns after CLK fell, waiting for
+       the replica row, and the write cut's chain of five long stages was still low when the next enable rose.
+     - medium
+     - SAE, DCLK and WE end with the enable as CLK falls. The write cut is three stages that are slow only on the
+       cutting edge, reaches the window on writes only, and a write's row falls within a 1 ns high phase at
+       typical.
+     - function_500 stretch row at typical; the 500 MHz pattern at slow and fast, run outside CI and recorded in
+       the error budget.
+   * - W4
+     - CI took 246 CPU minutes, so a 2-core machine could not finish it in 120 minutes. The early-SAE fault reran
+       the split row at ten corner and temperature points.
+     - high
+     - The pattern bench steps at 50 ps, which counted the same errors as 20 ps on a planted failure. The early-SAE
+       fault is judged on a split row at typical alone and the output latch's fault on the access budget at slow
+       and 85 C, each one read. .ci/run prints its own CPU time.
+     - CPU table of the error budget, from the CI run.
