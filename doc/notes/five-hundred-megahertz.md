@@ -37,8 +37,11 @@ Runs of commit 1522dd9 (extracted column):
 | Run | Figure |
 |---|---|
 | pattern, typical, tclk=2e-9 | 0 errors (9.2 CPU min) |
+| pattern, slow (-40 C) and fast (85 C), tclk=2e-9 | 0 errors each (9.0 and 9.6 CPU min); neither runs in CI |
+| pattern, typical, 250 MHz | 0 errors |
 | read, typical, 27 C | access 1.053 ns (was 1.130), split 224 mV (was 224), row at SAE 97.0 %, write cut 0.995 ns before CLK falls, mean energy 2.997 pJ (was 2.981) |
 | read, slow, 85 C | access 1.507 ns (was 1.619), CLKI to WLEN 0.288 ns (was 0.351), write cut 0.574 ns (was 0.318) |
+| read, slow, -40 C, and sf, 85 C | access 1.409 and 1.196 ns, split 234 and 200 mV, write cut 0.696 and 0.839 ns |
 | read, fs, -40 C / 85 C | split 242 mV / 222 mV, row at SAE 95.7 % / 94.3 % (was 93.0 %) |
 | read, sf at -40 C and 1.26/1.38 V, fast and fs at 85 C and 1.14/1.40 V | 0 errors |
 | weakwrite, sf, -40 C, VDDA 1.38 V and 1.26 V | 0 errors, write slack 0.196 ns at 1.38 V |
