@@ -103,7 +103,7 @@ LEAVES = {
         ("MNY", "n", "Y SEL VSS VSS", 1.60, 0.13, "shifter pull-down, twice its PMOS"),
         ("MPX", "p", "X Y VDDA VDDA", 0.50, 0.13, "cross-coupled on VDDA, gate on a VDDA node"),
         ("MPY", "p", "Y X VDDA VDDA", 0.80, 0.13, "cross-coupled on VDDA, turns MPD off fast at the cut"),
-        ("MPD", "p", "WL Y VDDA VDDA", 5.00, 0.15, "row within 5 % of VDDA when SAE fires at fs too; long, so 17 drivers leak no more than at 2.5/0.13 um"),
+        ("MPD", "p", "WL Y VDDA VDDA", 4.00, 0.15, "row within 5 % of VDDA when SAE fires at fs too; long, so 17 drivers leak less than at 2.5/0.13 um"),
         ("MND", "n", "WL Y VSS VSS", 1.20, 0.13, "pulls the row down at the cut"),
     ]),
     "nutsa_delaychain": ("PCHB CUTWB VDD VSS", []),

@@ -84,12 +84,12 @@ C {lab_pin.sym} 700 260 0 0 {name=l11_1 lab=X}
 C {lab_pin.sym} 740 230 0 1 {name=l11_2 lab=VDDA}
 C {lab_pin.sym} 740 260 0 1 {name=l11_3 lab=VDDA}
 T {cross-coupled on VDDA, turns MPD off fast at the cut} 680 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=MPD l=0.15u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=MPD l=0.15u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 290 0 1 {name=l12_0 lab=WL}
 C {lab_pin.sym} 940 260 0 0 {name=l12_1 lab=Y}
 C {lab_pin.sym} 980 230 0 1 {name=l12_2 lab=VDDA}
 C {lab_pin.sym} 980 260 0 1 {name=l12_3 lab=VDDA}
-T {row within 5 % of VDDA when SAE fires at fs too; long, so 17 drivers leak no more than at 2.5/0.13 um} 920 310 0 0 0.15 0.15 {}
+T {row within 5 % of VDDA when SAE fires at fs too; long, so 17 drivers leak less than at 2.5/0.13 um} 920 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MND l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 1 {name=l13_0 lab=WL}
 C {lab_pin.sym} 1180 260 0 0 {name=l13_1 lab=Y}
