@@ -38,7 +38,7 @@ Runs of commit 1522dd9 (extracted column):
 |---|---|
 | pattern, typical, tclk=2e-9 | 0 errors (9.2 CPU min) |
 | pattern, slow (-40 C) and fast (85 C), tclk=2e-9 | 0 errors each (9.0 and 9.6 CPU min); neither runs in CI |
-| pattern, typical, 250 MHz | 0 errors |
+| pattern, typical and slow, 250 MHz | 0 errors each; fast, sf and fs were not run |
 | read, typical, 27 C | access 1.053 ns (was 1.130), split 224 mV (was 224), row at SAE 97.0 %, write cut 0.995 ns before CLK falls, mean energy 2.997 pJ (was 2.981) |
 | read, slow, 85 C | access 1.507 ns (was 1.619), CLKI to WLEN 0.288 ns (was 0.351), write cut 0.574 ns (was 0.318) |
 | read, slow, -40 C, and sf, 85 C | access 1.409 and 1.196 ns, split 234 and 200 mV, write cut 0.696 and 0.839 ns |
