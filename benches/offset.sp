@@ -41,7 +41,7 @@ XCSOB sob 0 cparasitic c=0.75f
 let low = -0.06
 let high = 0.06
 let step = 0
-while step < 12
+while step < 10
   let middle = (low + high) / 2
   alterparam dv = $&middle
   reset

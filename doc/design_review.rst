@@ -274,9 +274,9 @@ case with numbers or a cycle-by-cycle sequence. All were taken into the design.
      - The model row runs each corner at its own temperature, so the fastest (fast, -40 C) and slowest (slow,
        85 C) reads are never compared.
      - low
-     - A row of the project's own, model_temps, holds the model to the transistors at slow and fast at both
-       temperature ends.
-     - model_temps row.
+     - Rows of the project's own, model_slow_hot and model_fast_cold, hold the model to the transistors at slow and
+       85 C and at fast and -40 C, the temperature ends that the model row's own corners leave out.
+     - model_slow_hot and model_fast_cold rows.
    * - M14
      - A model that reads A at the decision would give the next word in a read-only pass.
      - low
@@ -438,8 +438,8 @@ drawing.
        the replica row, and the write cut's chain of five long stages was still low when the next enable rose.
      - medium
      - SAE, DCLK and WE end with the enable as CLK falls. The write cut is three stages that are slow only on the
-       cutting edge, reaches the window on writes only, and a write's row falls within a 1 ns high phase at
-       typical.
+       cutting edge, so the chain is ready again within a 1 ns low phase, and it reaches the window on writes only.
+       At 500 MHz the enable ends a write's window as CLK falls.
      - function_500 stretch row at typical; the 500 MHz pattern at slow and fast, run outside CI and recorded in
        the error budget.
    * - W4

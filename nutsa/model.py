@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import os
 import re
@@ -23,7 +24,7 @@ STORED = sum((ROW + bit) % 2 << bit for bit in range(BITS))
 
 # the offset bench's drop of both bitlines below VDD, the split of its first decision and its search, as in
 # benches/offset.sp
-COMMON_DROP, HISTORY, SEARCH_SPAN, SEARCH_STEPS = 0.08, 0.1, 0.06, 12
+COMMON_DROP, HISTORY, SEARCH_SPAN, SEARCH_STEPS = 0.08, 0.1, 0.06, 10
 MISMATCH_SEEDS = range(1, 9)
 # test current into a bitline for its capacitance, and how long
 TEST_CURRENT, TEST_WIDTH = 20e-6, 0.5e-9
@@ -281,6 +282,26 @@ def pre_fire(fire=None):
     return f"PWL({points})"
 
 
+# the SAE NAND, SAE driver and DCLK driver of the control block, wired for the sense bench: (device, nets)
+SAE_STAGE = [("MPSA0", "saeb saet vdd vdd"), ("MPSA1", "saeb vdd vdd vdd"), ("MNSA0", "saeb saet sas1 0"),
+             ("MNSA1", "sas1 vdd 0 0"), ("MPSE", "sae saeb vdd vdd"), ("MNSE", "sae saeb 0 0"),
+             ("MPDC", "dclkx saeb vdd vdd"), ("MNDC", "dclkx saeb 0 0")]
+
+
+def sae_stage():
+    """The SAE stage's devices, sized from the control block's own device table so that the copy cannot drift."""
+    spec = importlib.util.spec_from_file_location("leaves", ROOT / "xschem" / "leaves.py")
+    leaves = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(leaves)
+    table = {name: (kind, width, length) for name, kind, _, width, length, _ in leaves.LEAVES["nutsa_ctrl"][1]}
+    lines = []
+    for name, nets in SAE_STAGE:
+        kind, width, length = table[name]
+        model = "sg13_lv_pmos" if kind == "p" else "sg13_lv_nmos"
+        lines.append(f"X{name} {nets} {model} w={width:g}u l={length:g}u")
+    return lines
+
+
 def sense_deck(env, separator, name, fire, cut, later=LATER):
     """A read of row 15 in two columns, one cell holding zero and one holding one, through a wordline driver into
     14 more cells on its wordline, cut at cut. SAE is fired at fire through a copy of the macro's SAE stage (the
@@ -295,14 +316,7 @@ def sense_deck(env, separator, name, fire, cut, later=LATER):
              f"Vfire pfire 0 {pre_fire(fire)}",
              "XBFIRE saet pfire vbench 0 sg13g2_buf_1",
              "* the macro's SAE stage, its read enable held high",
-             "XMPSA0 saeb saet vdd vdd sg13_lv_pmos w=4u l=0.13u",
-             "XMPSA1 saeb vdd vdd vdd sg13_lv_pmos w=4u l=0.13u",
-             "XMNSA0 saeb saet sas1 0 sg13_lv_nmos w=6u l=0.13u",
-             "XMNSA1 sas1 vdd 0 0 sg13_lv_nmos w=6u l=0.13u",
-             "XMPSE sae saeb vdd vdd sg13_lv_pmos w=16u l=0.13u",
-             "XMNSE sae saeb 0 0 sg13_lv_nmos w=8u l=0.13u",
-             "XMPDC dclkx saeb vdd vdd sg13_lv_pmos w=4u l=0.13u",
-             "XMNDC dclkx saeb 0 0 sg13_lv_nmos w=2u l=0.13u",
+             *sae_stage(),
              "* the other 14 columns' sense amplifiers and SAE wire",
              "Vsplit low 0 {vdd-0.1}",
              *[f"XSA{bit} vdd low sae so{bit}x sob{bit}x vdd 0 nutsa_senseamp" for bit in range(BITS - 2)],

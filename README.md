@@ -29,11 +29,12 @@ by the sense amplifiers arrives earlier.
 While CLK is low the bitlines precharge. At the rising edge the input latches close, the precharge turns off, and
 on a read the addressed wordline rises to VDDA together with a replica row, a row driver of the same cell into a
 real row's load. The replica row fires the sense amplifiers and opens the output latches when it stands near VDDA,
-and its driver launches the cut of the selected row, which falls 90 to 130 ps after the sense amplifiers fire. A
-write's row rises once the precharge is off, after its write drivers, and is cut five long-channel stages later, at
-least 0.3 ns before CLK falls. The precharge starts again only after the sense amplifiers have reset. A cycle with
-CEN high does nothing and Q holds. A user without a second rail ties VDDA to VDD; the macro then reads and writes
-at every corner, a little slower.
+and its driver launches the cut of the selected row, which falls back through half VDDA 0.12 to 0.20 ns after the
+sense amplifiers fire. A write's row rises once the precharge is off, after its write drivers, and is cut by a
+chain of three stages from the precharge, 0.55 ns or more before CLK falls at 250 MHz. The sense amplifiers reset
+as CLK falls, and the precharge starts again once they have, so the macro also runs at 500 MHz. A cycle with CEN
+high does nothing and Q holds. A user without a second rail ties VDDA to VDD; the macro then reads and writes at
+every corner, a little slower.
 
 The macro comes with a real-number model in SystemVerilog (rtl/nutsa_model.sv), whose delays, cell current, bitline
 capacitance and sense offset are measured at each corner by block benches of the macro's own cells and which is held
@@ -60,9 +61,10 @@ time before CLK rises to the hold time after it, both at the pins: 0.10 ns and 0
 and hold rows hold the circuit to these figures, measured on A, CEN and WEN by the setup bench. D, which feeds only
 the write drivers through the same latch, is not measured there; the read bench changes A and D one setup time before
 the edge of one write, and A, CEN, WEN and D one setup time before the edge of one read. Every bench changes its
-inputs one hold time after each edge. The read bench measures what it applied at the pins: in the CI run of
-commit f4efe0f the setup was 0.100 ns at typical and 0.106 ns at slow and 85 C, the hold 0.149 ns and 0.146 ns. The bench's 12 ps allowance for the
-later CLK buffer is a typical figure, and the gap between the buffers' delays grows at the slow corner.
+inputs one hold time after each edge. The read bench measures what it applied at the pins: in the CI run named
+under Results the setup was 0.102 ns at typical and 0.109 ns at slow and 85 C, the hold 0.146 ns and 0.142 ns. The
+bench's 12 ps allowance for the later CLK buffer is a typical figure, and the gap between the buffers' delays grows
+at the slow corner.
 
 ## Results
 
