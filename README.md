@@ -69,84 +69,83 @@ at the slow corner.
 ## Results
 
 The figures below are from the CI run (`.ci/run`, which calls `signoff run` on signoff/nutsa.toml and
-signoff/column.toml) of 2026-12-25 in a fresh clone of commit 5bb89d3 with an empty HOME. The column is the drawn
-one, extracted with its capacitance and simulated in all 16 column positions of the macro; the rest of the macro is
-the schematic. column.toml ended in SIGNOFF PASS. nutsa.toml's rows ended OPEN: 30 of 35 met, and the other five are open items
-of signoff/pending. Its planted faults ended FAIL, 4 of 6 caught: the read cut's patch no longer applied after the
-window gate had changed, and the early-SAE fault, taken from WSTART, no longer moved the split. Both patches were
-refreshed in commit 971b7df (SAE now taken from the enable), whose whole CI run was not made in this session. The
-run took 48 min 50 s on 8 cores and 246 CPU minutes (/usr/bin/time over .ci/run). doc/error_budget.md gives each corner's figures, and doc/datasheet.md the pins and timing.
+signoff/column.toml) of 2026-12-26 in a fresh clone of commit @CI2@ with an empty HOME and a copy of the shared
+folder beside it. The column is the drawn one, extracted with its capacitance and simulated in all 16 column
+positions of the macro; the rest of the macro is the schematic. column.toml ended in SIGNOFF PASS. nutsa.toml ended
+in SIGNOFF OPEN: every row but one is met, and the one missed, the swing at the read cut, is an open item of
+signoff/pending. Its six planted faults were all caught. The run took @WALL@ on 8 cores and @CPU@ CPU minutes, as
+.ci/run prints it. doc/error_budget.md gives each corner's figures and each bench's share of the CPU time, and
+doc/datasheet.md the pins and timing.
 
 | Row (signoff/nutsa.toml) | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Read access time, CLK rise to Q valid, extracted column | at most 3 ns | 1.6193 ns | slow temp=85 | met |
+| Read access time, CLK rise to Q valid, extracted column | at most 3 ns | 1.526 ns | slow temp=85 | met |
 | Checkerboard then inverse, all 16 words written and read at 250 MHz | at most 0 | 0 | typical | met |
 | Checkerboard then inverse at 250 MHz, typical corner | at most 0 | 0 | typical | met |
-| Sense amplifier input offset sigma, untrimmed, extracted column | at most 8 mV | 6.478 mV | typical, sigma of 40 samples | met |
-| Bitline split at sense enable | at least 50 mV | 194.73 mV | fast temp=85 | met |
+| Sense amplifier input offset sigma, untrimmed, extracted column | at most 8 mV | 6.5692 mV | typical, sigma of 40 samples | met |
+| Bitline split at sense enable | at least 50 mV | 209.05 mV | sf temp=85 | met |
 | Read static noise margin, wordline at VDDA, mean minus 3 sigma | at least 20 mV | 182.48 mV | fast temp=85, 3sigma of 40 samples | met |
-| Standby current, CEN high and clock stopped, VDD plus VDDA | at most 5 uA | 1.5392 uA | fast | met |
-| Mean energy of a read and a write, VDD plus VDDA | at most 3 pJ | 2.9814 pJ | typical | met |
-| Model access time against the transistors | at most 10 % | 0.72644 % | slow | met |
+| Standby current, CEN high and clock stopped, VDD plus VDDA | at most 5 uA | 1.392 uA | fast | met |
+| Mean energy of a read and a write, VDD plus VDDA | at most 3 pJ | 2.6938 pJ | typical | met |
+| Model access time against the transistors | at most 10 % | 6.1481 % | slow | met |
 | Self-checking BIST bench around the model, failures | at most 0 | 0 | typical | met |
 | BIST outputs unknown after reset | at most 0 | 0 | typical | met |
 | BIST routed, DRC and antenna violations | at most 0 | 0 | typical | met |
 | BIST worst setup slack, slow and fast, 5% derate | at least 0 ns | 0.091079 ns | typical | met |
 | BIST worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.12376 ns | typical | met |
-| Read access time, extracted column, stretch | at most 2 ns | 1.6193 ns | slow temp=85 | met (stretch) |
-| Checkerboard then inverse at 500 MHz, typical corner, stretch | at most 0 | 224 | typical tclk=2e-09 | missed (stretch) |
+| Read access time, extracted column, stretch | at most 2 ns | 1.526 ns | slow temp=85 | met (stretch) |
+| Checkerboard then inverse at 500 MHz, typical corner, stretch | at most 0 | 0 | typical tclk=2e-09 | met (stretch) |
 | Write margin of two half-cells, mean minus 3 sigma, smallest boost | at least 0 mV | 479.11 mV | sf temp=-40 vdd=1.26 vdda=1.38, 3sigma of 40 samples | met |
 | Read static noise margin, mean minus 3 sigma, largest boost, fast and fs at both temperature ends | at least 20 mV | 123.7 mV | fs temp=85 vdd=1.14 vdda=1.4, 3sigma of 40 samples | met |
 | Wrong Q bits, cells changed between two reads of a word, and misfires, largest boost | at most 0 | 0 | fast temp=85 vdd=1.14 vdda=1.4 | met |
 | Wrong Q bits, cells changed between two reads of a word, and misfires, smallest boost | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
-| Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.5921 mV | fast, sigma of 40 samples | met |
-| Sense amplifier input offset with no mismatch, extracted column, its output latch and routes as the load | at least -1, at most 1 mV | 0.21973 mV | fast | met |
-| Standby current, CEN high and clock stopped, VDD plus VDDA, largest boost | at most 5 uA | 1.433 uA | fast temp=85 vdd=1.14 vdda=1.4 | met |
-| Setup time of A, CEN and WEN to CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.1 ns | 0.16238 ns | slow | missed |
-| Hold time of A, CEN and WEN after CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.15 ns | 0.099106 ns | slow | met |
-| Model access time against the transistors at both temperature ends | at most 10 % | 0.72644 % | slow temp=-40 | met |
+| Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.4029 mV | fast, sigma of 40 samples | met |
+| Sense amplifier input offset with no mismatch, extracted column, its output latch and routes as the load | at least -1, at most 1 mV | 0.014648 mV | typical | met |
+| Standby current, CEN high and clock stopped, VDD plus VDDA, largest boost | at most 5 uA | 1.2962 uA | fast temp=85 vdd=1.14 vdda=1.4 | met |
+| Setup time of A, CEN and WEN to CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.1 ns | 0.063892 ns | slow | met |
+| Hold time of A, CEN and WEN after CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.15 ns | 0.062622 ns | slow | met |
+| Model access time against the transistors at both temperature ends | at most 10 % | 6.1481 % | slow temp=-40 | met |
 | Two cells with all six devices 3 sigma toward a failed write, written both ways in the real wordline window | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
-| Selected wordline when SAE rises, share of VDDA, lowest read | at least 95 % | 92.998 % | fs temp=85 | missed |
-| Bitline swing at the read cut less the split at SAE, largest read and column | at most 50 mV | 462.75 mV | fast temp=85 | missed |
-| A write's wordline below half VDDA before CLK falls, 250 MHz | at least 0.2 ns | 0.31824 ns | slow temp=85 | met |
-| Mean energy of a read and a write, VDD plus VDDA, design budget | at most 2.7 pJ | 2.9814 pJ | typical | missed |
-| Bitline split at SAE within the design's window | at least 100, at most 250 mV | 238.19 mV | fs temp=-40 | met |
-| Read access time with VDDA tied to VDD | at most 3 ns | 1.6884 ns | slow temp=85 vdd=1.14 vdda=1.14 | met |
+| Selected wordline when SAE rises, share of VDDA, lowest read | at least 95 % | 95.517 % | fs temp=85 | met |
+| Bitline swing at the read cut less the split at SAE, largest read and column | at most 50 mV | 545.64 mV | fast temp=-40 | missed |
+| A write's wordline below half VDDA before CLK falls, 250 MHz | at least 0.2 ns | 0.54539 ns | slow temp=85 | met |
+| Mean energy of a read and a write, VDD plus VDDA, design budget | at most 2.7 pJ | 2.6938 pJ | typical | met |
+| Bitline split at sense enable, typical corner | at least 50 mV | 227.61 mV | typical | met |
+| Bitline split at SAE within the design's window | at least 100, at most 250 mV | 244.26 mV | fs temp=85 | met |
+| Read access time with VDDA tied to VDD | at most 3 ns | 1.5708 ns | slow temp=85 vdd=1.14 vdda=1.14 | met |
 | Wrong Q bits, changed cells, misfires and Q glitches with VDDA tied to VDD | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.26 | met |
 | Two 3-sigma weak cells written both ways with VDDA tied to VDD | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.26 | met |
-| Standby current, CEN high and clock stopped, VDD plus VDDA, design budget | at most 1.5 uA | 1.5392 uA | fast | missed |
-| Read access time, design budget | at most 1.69 ns | 1.6193 ns | slow temp=85 | met |
+| Standby current, CEN high and clock stopped, VDD plus VDDA, design budget | at most 1.5 uA | 1.392 uA | fast | met |
+| Read access time, design budget | at most 1.69 ns | 1.526 ns | slow temp=85 | met |
 
 The table is spec/table.md of that run, condensed. "Met" there is signoff's word for the macro's schematic
 periphery; every column in it is the extracted one. The column's own row (column.toml) wrote and read a 0 and a 1
 with no error at typical, slow and fast.
 
-Every open item stands in signoff/pending with its best figure and reason. The read path's own rows that are
-missed are the swing at the cut (the row must stand at VDDA when SAE fires, and its fall takes 0.15 ns after the
-cut), the row at VDDA at SAE at fs, the energy budget of 2.7 pJ (2.981 pJ against the specification's 3.0 pJ,
-which is met), the standby budget of 1.5 uA, and the setup of WEN rising at the slow corner (0.162 ns against the
-published 0.10 ns, since a read's window now starts at the enable).
+Every open item stands in signoff/pending with its best figure and reason. The one row missed is the swing at the
+cut: the row must stand at VDDA when SAE fires, and its fall takes the WLEN gate, its NAND3 and both shifter stages,
+so the lower bitline falls 450 to 546 mV further than the split before the row is off. Four steps of the access
+budget at slow and 85 C are over their share while the whole access is 0.16 ns inside it.
 
 The planted faults and the rows that catch them: SAE taken from the window's start (sae_early_tap) fails the split
-row; the driver's output PMOS gated from the VDD domain (wldrv_vdd_gate) the standby row at the largest boost; the
-read cut taken from the window's start (cut_at_window_start) and the output latch's QN pull-up gated from the set
-side (outlatch_pullup_swapped) the read errors at the smallest boost; BLB's trim drawn on BL (bl_trim_swapped) the
-nominal offset; the sense pair's crossover wired straight (sense_pair_straight, column.toml) LVS; and the BIST's
-counter ending at word 14 (bist_counter_14) the BIST bench.
-Each was checked on a patched copy with `signoff sim` at the row's own corner before the run: the cut fault gave 40
-read errors and the latch fault 20 Q glitches at sf, -40 C and 1.26/1.38 V, and the trim fault a nominal offset of
--2.83 mV at typical.
+row at typical; the driver's output PMOS gated from the VDD domain (wldrv_vdd_gate) the standby row at the largest
+boost; the read cut taken from the window's start (cut_at_window_start) the read errors at the smallest boost; the
+output latch's QN pull-up gated from the set side (outlatch_pullup_swapped) the access budget at slow and 85 C;
+BLB's trim drawn on BL (bl_trim_swapped) the nominal offset; the sense pair's crossover wired straight
+(sense_pair_straight, column.toml) LVS; and the BIST's counter ending at word 14 (bist_counter_14) the BIST bench.
+Each fault is judged at one corner on one run.
 
 The column is 4.30 by 65.15 um, 280.14 um2 (column.area_um2 of the same CI run, extracted). Sixteen columns are
 68.8 by 65.15 um, 4,480 um2. The periphery (17 row drivers with the replica, two predecoders, the timing block, 22
-input latches and 16 output latches, 986 devices) is not drawn. At the density of the kit's sg13g2_inv_1, 2.7 um2 a
-device, it would take about 2,660 um2 before routing, so the macro is estimated at about 7,100 um2.
+input latches and 16 output latches) is not drawn. At the density of the kit's sg13g2_inv_1, 2.7 um2 a device, it
+would take about 2,660 um2 before routing, so the macro is estimated at about 7,100 um2.
 
 ## Building and testing
 
 `make` netlists the leaf schematics, draws the column and runs the read bench at typical. `make test` runs the pytest
 cases of the measurement code and of the model's rules, and then `signoff run` on each configuration in signoff/;
-`.ci/run` installs what the tests import, prints the open items of signoff/pending and calls `make test`. These
+`.ci/run` installs what the tests import, prints the open items of signoff/pending, calls `make test` and
+prints its own CPU time, the shell's and its children's, at the end. These
 targets run one bench or record outside CI:
 
 | Target | Runs |

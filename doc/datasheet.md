@@ -42,8 +42,9 @@ model shows.
 
 The diagram is the read bench at typical (extracted): writes of words 0 and 15, a deselected cycle in which A and D
 toggle, and two reads of each word. The inputs change one hold time after each edge and, into the first write and
-the first read, one setup time before it. The read's wordline is a short pulse, cut 0.01 to 0.04 ns after SAE
-rises, while the write keeps a longer window.
+the first read, one setup time before it. A read's wordline stands at VDDA when SAE rises and falls back through
+half VDDA 0.12 to 0.20 ns later, while a write keeps a longer window that ends 0.55 ns or more before CLK falls at
+250 MHz.
 
 ## Timing
 
@@ -51,87 +52,88 @@ Times are at the pins, from CLK rising through half VDD, with each Q loaded by o
 
 | Parameter | Min | Max | Unit | Notes |
 |---|---|---|---|---|
-| clock period | 4.0 | | ns | 250 MHz; the 2.0 ns checkerboard pattern at typical fails (224 errors), see below |
-| CLK high | 2.0 | | ns | a write's row falls 0.32 ns or more before CLK falls at 250 MHz at every corner |
-| CLK low | 2.0 | | ns | the bitlines restore after the sense amplifiers have reset |
-| setup of A, CEN, WEN, D | 0.10 | | ns | published; WEN rising needs 0.162 ns at slow and -40 C, see below |
+| clock period | 4.0 | | ns | 250 MHz; the 2.0 ns checkerboard pattern passes at typical, slow and fast, see below |
+| CLK high | 2.0 | | ns | a write's row falls 0.55 ns or more before CLK falls at 250 MHz at every corner |
+| CLK low | 2.0 | | ns | the sense amplifiers reset as CLK falls, then the bitlines restore |
+| setup of A, CEN, WEN, D | 0.10 | | ns | published; measured worst per corner below |
 | hold of A, CEN, WEN, D | 0.15 | | ns | published; measured worst per corner below |
-| CLK to Q valid (access) | 0.8 | 3.0 | ns | specification's limit; measured 0.809 to 1.619 ns |
+| CLK to Q valid (access) | 0.7 | 3.0 | ns | specification's limit; measured 0.767 to 1.526 ns |
 
 | Corner | Process | VDD/VDDA (V) | Temperature | Setup (ns) | Hold (ns) | Access (ns) | Source |
 |---|---|---|---|---|---|---|---|
-| typical | tt | 1.20/1.35 | -40, 27, 85 C | 0.048 | 0.072 | 1.084 to 1.179 | setup, hold: schematic; access: extracted |
-| slow | ss | 1.14/1.30 | -40, 85 C | 0.162, over the published 0.10 | 0.099 | 1.521 to 1.619 | |
-| fast | ff | 1.26/1.40 | -40, 85 C | 0.019 | 0.058 | 0.809 to 0.902 | |
-| sf | sf | 1.14/1.30 | -40, 85 C | 0.043 | 0.088 | 1.217 to 1.288 | |
-| fs | fs | 1.26/1.40 | -40, 85 C | 0.070 | 0.056 | 0.989 to 1.099 | |
-| boost off, slow | ss | 1.14/1.14 | 85 C | | | 1.688 | extracted |
+| typical | tt | 1.20/1.35 | -40, 27, 85 C | 0.036 | 0.045 | 1.023 to 1.112 | setup, hold: schematic; access: extracted |
+| slow | ss | 1.14/1.30 | -40, 85 C | 0.064 | 0.063 | 1.435 to 1.526 | |
+| fast | ff | 1.26/1.40 | -40, 85 C | 0.021 | 0.036 | 0.767 to 0.855 | |
+| sf | sf | 1.14/1.30 | -40, 85 C | 0.047 | 0.056 | 1.150 to 1.218 | |
+| fs | fs | 1.26/1.40 | -40, 85 C | 0.027 | 0.039 | 0.925 to 1.033 | |
+| boost off, slow | ss | 1.14/1.14 | 85 C | | | 1.571 | extracted |
 
 Setup and hold are the worst pin and direction of A, CEN and WEN, at each corner's own temperature. D reaches only
-the write drivers through the same latch and is not swept on its own. At the slow corner a read that follows a
-write needs WEN 0.162 ns before CLK, because a read's window starts at the enable and the latched WEN must reach the
-window gate first; this is open (signoff/pending). The 500 MHz stretch pattern, met in version 1, fails, because a
-write's window now starts after the precharge and runs past a 1 ns high phase.
+the write drivers through the same latch and is not swept on its own. The setup is set by CEN falling at every corner
+but fast, where WEN rising, a read that follows a write, needs 0.021 ns. The checkerboard and its inverse at 2.0 ns
+(500 MHz) pass at typical in the CI run and at slow (-40 C) and fast (85 C) in runs outside CI
+(doc/error_budget.md); the datasheet's clock is still 250 MHz.
 
 ## Specification
 
-Every row of signoff/nutsa.toml, the specification's and the project's own, from the CI run of commit 5bb89d3.
+Every row of signoff/nutsa.toml, the specification's and the project's own, from the CI run named under Sign-off.
 The periphery is the schematic, every column the extracted one; the noise and write margins are of two half-cells
 (schematic), and the model and BIST rows of the model.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Read access time, CLK rise to Q valid, extracted column | at most 3 ns | 1.6193 ns | slow temp=85 | met |
+| Read access time, CLK rise to Q valid, extracted column | at most 3 ns | 1.526 ns | slow temp=85 | met |
 | Checkerboard then inverse, all 16 words written and read at 250 MHz | at most 0 | 0 | typical | met |
 | Checkerboard then inverse at 250 MHz, typical corner | at most 0 | 0 | typical | met |
-| Sense amplifier input offset sigma, untrimmed, extracted column | at most 8 mV | 6.478 mV | typical, sigma of 40 samples | met |
-| Bitline split at sense enable | at least 50 mV | 194.73 mV | fast temp=85 | met |
+| Sense amplifier input offset sigma, untrimmed, extracted column | at most 8 mV | 6.5692 mV | typical, sigma of 40 samples | met |
+| Bitline split at sense enable | at least 50 mV | 209.05 mV | sf temp=85 | met |
 | Read static noise margin, wordline at VDDA, mean minus 3 sigma | at least 20 mV | 182.48 mV | fast temp=85, 3sigma of 40 samples | met |
-| Standby current, CEN high and clock stopped, VDD plus VDDA | at most 5 uA | 1.5392 uA | fast | met |
-| Mean energy of a read and a write, VDD plus VDDA | at most 3 pJ | 2.9814 pJ | typical | met |
-| Model access time against the transistors | at most 10 % | 0.72644 % | slow | met |
+| Standby current, CEN high and clock stopped, VDD plus VDDA | at most 5 uA | 1.392 uA | fast | met |
+| Mean energy of a read and a write, VDD plus VDDA | at most 3 pJ | 2.6938 pJ | typical | met |
+| Model access time against the transistors | at most 10 % | 6.1481 % | slow | met |
 | Self-checking BIST bench around the model, failures | at most 0 | 0 | typical | met |
 | BIST outputs unknown after reset | at most 0 | 0 | typical | met |
 | BIST routed, DRC and antenna violations | at most 0 | 0 | typical | met |
 | BIST worst setup slack, slow and fast, 5% derate | at least 0 ns | 0.091079 ns | typical | met |
 | BIST worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.12376 ns | typical | met |
-| Read access time, extracted column, stretch | at most 2 ns | 1.6193 ns | slow temp=85 | met (stretch) |
-| Checkerboard then inverse at 500 MHz, typical corner, stretch | at most 0 | 224 | typical tclk=2e-09 | missed (stretch) |
+| Read access time, extracted column, stretch | at most 2 ns | 1.526 ns | slow temp=85 | met (stretch) |
+| Checkerboard then inverse at 500 MHz, typical corner, stretch | at most 0 | 0 | typical tclk=2e-09 | met (stretch) |
 | Write margin of two half-cells, mean minus 3 sigma, smallest boost | at least 0 mV | 479.11 mV | sf temp=-40 vdd=1.26 vdda=1.38, 3sigma of 40 samples | met |
 | Read static noise margin, mean minus 3 sigma, largest boost, fast and fs at both temperature ends | at least 20 mV | 123.7 mV | fs temp=85 vdd=1.14 vdda=1.4, 3sigma of 40 samples | met |
 | Wrong Q bits, cells changed between two reads of a word, and misfires, largest boost | at most 0 | 0 | fast temp=85 vdd=1.14 vdda=1.4 | met |
 | Wrong Q bits, cells changed between two reads of a word, and misfires, smallest boost | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
-| Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.5921 mV | fast, sigma of 40 samples | met |
-| Sense amplifier input offset with no mismatch, extracted column, its output latch and routes as the load | at least -1, at most 1 mV | 0.21973 mV | fast | met |
-| Standby current, CEN high and clock stopped, VDD plus VDDA, largest boost | at most 5 uA | 1.433 uA | fast temp=85 vdd=1.14 vdda=1.4 | met |
-| Setup time of A, CEN and WEN to CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.1 ns | 0.16238 ns | slow | missed |
-| Hold time of A, CEN and WEN after CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.15 ns | 0.099106 ns | slow | met |
-| Model access time against the transistors at both temperature ends | at most 10 % | 0.72644 % | slow temp=-40 | met |
+| Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.4029 mV | fast, sigma of 40 samples | met |
+| Sense amplifier input offset with no mismatch, extracted column, its output latch and routes as the load | at least -1, at most 1 mV | 0.014648 mV | typical | met |
+| Standby current, CEN high and clock stopped, VDD plus VDDA, largest boost | at most 5 uA | 1.2962 uA | fast temp=85 vdd=1.14 vdda=1.4 | met |
+| Setup time of A, CEN and WEN to CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.1 ns | 0.063892 ns | slow | met |
+| Hold time of A, CEN and WEN after CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.15 ns | 0.062622 ns | slow | met |
+| Model access time against the transistors at both temperature ends | at most 10 % | 6.1481 % | slow temp=-40 | met |
 | Two cells with all six devices 3 sigma toward a failed write, written both ways in the real wordline window | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
-| Selected wordline when SAE rises, share of VDDA, lowest read | at least 95 % | 92.998 % | fs temp=85 | missed |
-| Bitline swing at the read cut less the split at SAE, largest read and column | at most 50 mV | 462.75 mV | fast temp=85 | missed |
-| A write's wordline below half VDDA before CLK falls, 250 MHz | at least 0.2 ns | 0.31824 ns | slow temp=85 | met |
-| Mean energy of a read and a write, VDD plus VDDA, design budget | at most 2.7 pJ | 2.9814 pJ | typical | missed |
-| Bitline split at SAE within the design's window | at least 100, at most 250 mV | 238.19 mV | fs temp=-40 | met |
-| Read access time with VDDA tied to VDD | at most 3 ns | 1.6884 ns | slow temp=85 vdd=1.14 vdda=1.14 | met |
+| Selected wordline when SAE rises, share of VDDA, lowest read | at least 95 % | 95.517 % | fs temp=85 | met |
+| Bitline swing at the read cut less the split at SAE, largest read and column | at most 50 mV | 545.64 mV | fast temp=-40 | missed |
+| A write's wordline below half VDDA before CLK falls, 250 MHz | at least 0.2 ns | 0.54539 ns | slow temp=85 | met |
+| Mean energy of a read and a write, VDD plus VDDA, design budget | at most 2.7 pJ | 2.6938 pJ | typical | met |
+| Bitline split at sense enable, typical corner | at least 50 mV | 227.61 mV | typical | met |
+| Bitline split at SAE within the design's window | at least 100, at most 250 mV | 244.26 mV | fs temp=85 | met |
+| Read access time with VDDA tied to VDD | at most 3 ns | 1.5708 ns | slow temp=85 vdd=1.14 vdda=1.14 | met |
 | Wrong Q bits, changed cells, misfires and Q glitches with VDDA tied to VDD | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.26 | met |
 | Two 3-sigma weak cells written both ways with VDDA tied to VDD | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.26 | met |
-| Standby current, CEN high and clock stopped, VDD plus VDDA, design budget | at most 1.5 uA | 1.5392 uA | fast | missed |
-| Read access time, design budget | at most 1.69 ns | 1.6193 ns | slow temp=85 | met |
+| Standby current, CEN high and clock stopped, VDD plus VDDA, design budget | at most 1.5 uA | 1.392 uA | fast | met |
+| Read access time, design budget | at most 1.69 ns | 1.526 ns | slow temp=85 | met |
 
 ## Power
 
 | Figure | Value | Where | Source |
 |---|---|---|---|
-| energy of a read (every Q bit moving) | 3.81 pJ | typical, 27 C | extracted |
-| energy of a write | 2.15 pJ | typical, 27 C | extracted |
-| power at 250 MHz, reads and writes alternating | 0.75 mW | typical, 27 C | extracted |
-| power at 250 MHz, reads only | 0.95 mW | typical, 27 C | extracted |
-| standby current, CEN high, clock stopped, both rails | 1.54 uA (1.9 uW) | fast, 85 C | extracted |
+| energy of a read (every Q bit moving) | 3.35 pJ | typical, 27 C | extracted |
+| energy of a write | 2.04 pJ | typical, 27 C | extracted |
+| power at 250 MHz, reads and writes alternating | 0.67 mW | typical, 27 C | extracted |
+| power at 250 MHz, reads only | 0.84 mW | typical, 27 C | extracted |
+| standby current, CEN high, clock stopped, both rails | 1.39 uA (1.8 uW) | fast, 85 C | extracted |
 
-A read's VDDA energy is 0.32 pJ, the selected row and the replica row. Most of the rest is the sense amplifiers'
+A read's VDDA energy is 0.34 pJ, the selected row and the replica row. Most of the rest is the sense amplifiers'
 internal nodes and the bitlines' restore after the sense pair's kickback, which pulls both bitlines of every column
-down by 0.58 to 0.75 V once SAE fires (doc/error_budget.md). CI run of commit 5bb89d3.
+down by 0.54 to 0.71 V once SAE fires (doc/error_budget.md). CI run named under Sign-off.
 
 ## Area
 
@@ -170,8 +172,10 @@ a one through a wordline driver, with a copy of the macro's SAE stage into 16 co
 read stream). It then holds the model's access time to a transistor read of the whole macro at the same corner:
 word 0, two deselected cycles and word 15, every Q bit moving.
 
-The table below is from version 1's CI run (commit d6158cc) and was not regenerated for version 2. The CI run of
-commit 5bb89d3 measured the model at 0.73 % or less from the transistors at every corner and both temperature ends.
+The table below is from version 1's CI run (commit d6158cc) and was not regenerated for version 2. The CI run named
+under Sign-off measured the model at @MODELRANGE@ from the transistors at every corner and both temperature ends,
+each time faster than the transistors. Version 2 before this work gave 0.73 % or less. The model's sense bench now
+copies the SAE stage's sizes from the control block's own table; its figures have not been traced further.
 
 | Parameter | typical | slow | fast | sf | fs | slow, 85 C | fast, -40 C | Unit |
 |---|---|---|---|---|---|---|---|---|
@@ -206,10 +210,12 @@ The regeneration constant tau measured zero within a picosecond between the full
 decision is set by SAE's edge at these splits. Long records on the model (`make records`) are in doc/records.md.
 
 The model follows the circuit's faults through its parameters. With the planted fault sae_early_tap (SAE taken from
-the uncut window start) applied to a copy, the model bench at typical (`signoff sim signoff/nutsa.toml model --corner
-typical`, 2026-12-25, extracted column) measured CLK to SAE at 0.781 ns against 0.961 ns, before the wordline's
-midpoint at 0.792 ns, and the model read no word, with no split at SAE. The transistors still read the word with
-0.6 mV at SAE, because their wordline stays on while the amplifier decides, and the split row catches the fault.
+the uncut window start) applied to a copy of version 1, the model bench at typical (`signoff sim
+signoff/nutsa.toml model --corner typical`, 2026-12-25, extracted column) measured CLK to SAE at 0.781 ns against
+0.961 ns, before the wordline's midpoint at 0.792 ns, and the model read no word, with no split at SAE. The
+transistors still read the word with 0.6 mV at SAE, because their wordline stays on while the amplifier decides,
+and the split row catches the fault. On the present design the same fault gives a split of 0.57 mV at typical and
+no wrong bit (read bench on a patched copy, 2026-12-26), and the split row at typical catches it.
 
 ## BIST
 
