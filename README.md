@@ -69,11 +69,11 @@ at the slow corner.
 ## Results
 
 The figures below are from the CI run (`.ci/run`, which calls `signoff run` on signoff/nutsa.toml and
-signoff/column.toml) of 2026-12-26 in a fresh clone of commit @CI2@ with an empty HOME and a copy of the shared
+signoff/column.toml) of 2026-12-26 in a fresh clone of commit eb16ddd with an empty HOME and a copy of the shared
 folder beside it. The column is the drawn one, extracted with its capacitance and simulated in all 16 column
 positions of the macro; the rest of the macro is the schematic. column.toml ended in SIGNOFF PASS. nutsa.toml ended
 in SIGNOFF OPEN: every row but one is met, and the one missed, the swing at the read cut, is an open item of
-signoff/pending. Its six planted faults were all caught. The run took @WALL@ on 8 cores and @CPU@ CPU minutes, as
+signoff/pending. Its six planted faults were all caught. The run took 27 min 43 s on 8 cores and 193 CPU minutes, as
 .ci/run prints it. doc/error_budget.md gives each corner's figures and each bench's share of the CPU time, and
 doc/datasheet.md the pins and timing.
 
@@ -82,12 +82,12 @@ doc/datasheet.md the pins and timing.
 | Read access time, CLK rise to Q valid, extracted column | at most 3 ns | 1.526 ns | slow temp=85 | met |
 | Checkerboard then inverse, all 16 words written and read at 250 MHz | at most 0 | 0 | typical | met |
 | Checkerboard then inverse at 250 MHz, typical corner | at most 0 | 0 | typical | met |
-| Sense amplifier input offset sigma, untrimmed, extracted column | at most 8 mV | 6.5692 mV | typical, sigma of 40 samples | met |
+| Sense amplifier input offset sigma, untrimmed, extracted column | at most 8 mV | 6.5758 mV | typical, sigma of 40 samples | met |
 | Bitline split at sense enable | at least 50 mV | 209.05 mV | sf temp=85 | met |
 | Read static noise margin, wordline at VDDA, mean minus 3 sigma | at least 20 mV | 182.48 mV | fast temp=85, 3sigma of 40 samples | met |
 | Standby current, CEN high and clock stopped, VDD plus VDDA | at most 5 uA | 1.392 uA | fast | met |
 | Mean energy of a read and a write, VDD plus VDDA | at most 3 pJ | 2.6938 pJ | typical | met |
-| Model access time against the transistors | at most 10 % | 6.1481 % | slow | met |
+| Model access time against the transistors | at most 10 % | 4.5858 % | slow | met |
 | Self-checking BIST bench around the model, failures | at most 0 | 0 | typical | met |
 | BIST outputs unknown after reset | at most 0 | 0 | typical | met |
 | BIST routed, DRC and antenna violations | at most 0 | 0 | typical | met |
@@ -99,12 +99,13 @@ doc/datasheet.md the pins and timing.
 | Read static noise margin, mean minus 3 sigma, largest boost, fast and fs at both temperature ends | at least 20 mV | 123.7 mV | fs temp=85 vdd=1.14 vdda=1.4, 3sigma of 40 samples | met |
 | Wrong Q bits, cells changed between two reads of a word, and misfires, largest boost | at most 0 | 0 | fast temp=85 vdd=1.14 vdda=1.4 | met |
 | Wrong Q bits, cells changed between two reads of a word, and misfires, smallest boost | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
-| Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.4029 mV | fast, sigma of 40 samples | met |
-| Sense amplifier input offset with no mismatch, extracted column, its output latch and routes as the load | at least -1, at most 1 mV | 0.014648 mV | typical | met |
+| Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.4048 mV | fast, sigma of 40 samples | met |
+| Sense amplifier input offset with no mismatch, extracted column, its output latch and routes as the load | at least -1, at most 1 mV | 0.058594 mV | typical | met |
 | Standby current, CEN high and clock stopped, VDD plus VDDA, largest boost | at most 5 uA | 1.2962 uA | fast temp=85 vdd=1.14 vdda=1.4 | met |
 | Setup time of A, CEN and WEN to CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.1 ns | 0.063892 ns | slow | met |
 | Hold time of A, CEN and WEN after CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.15 ns | 0.062622 ns | slow | met |
-| Model access time against the transistors at both temperature ends | at most 10 % | 6.1481 % | slow temp=-40 | met |
+| Model access time against the transistors, slow corner at 85 C | at most 10 % | 0.23098 % | slow temp=85 | met |
+| Model access time against the transistors, fast corner at -40 C | at most 10 % | 0.82772 % | fast temp=-40 | met |
 | Two cells with all six devices 3 sigma toward a failed write, written both ways in the real wordline window | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
 | Selected wordline when SAE rises, share of VDDA, lowest read | at least 95 % | 95.517 % | fs temp=85 | met |
 | Bitline swing at the read cut less the split at SAE, largest read and column | at most 50 mV | 545.64 mV | fast temp=-40 | missed |
@@ -125,7 +126,8 @@ with no error at typical, slow and fast.
 Every open item stands in signoff/pending with its best figure and reason. The one row missed is the swing at the
 cut: the row must stand at VDDA when SAE fires, and its fall takes the WLEN gate, its NAND3 and both shifter stages,
 so the lower bitline falls 450 to 546 mV further than the split before the row is off. Four steps of the access
-budget at slow and 85 C are over their share while the whole access is 0.16 ns inside it.
+budget at slow and 85 C are over their share while the whole access is 0.16 ns inside it, and the offset sigma at
+fast, 7.40 mV, is over the design's 7 mV while inside the specification's 8 mV.
 
 The planted faults and the rows that catch them: SAE taken from the window's start (sae_early_tap) fails the split
 row at typical; the driver's output PMOS gated from the VDD domain (wldrv_vdd_gate) the standby row at the largest
@@ -133,7 +135,8 @@ boost; the read cut taken from the window's start (cut_at_window_start) the read
 output latch's QN pull-up gated from the set side (outlatch_pullup_swapped) the access budget at slow and 85 C;
 BLB's trim drawn on BL (bl_trim_swapped) the nominal offset; the sense pair's crossover wired straight
 (sense_pair_straight, column.toml) LVS; and the BIST's counter ending at word 14 (bist_counter_14) the BIST bench.
-Each fault is judged at one corner on one run.
+Each is judged on the runs of one row, at one corner for all but the nominal offset's two, so the six faults of
+nutsa.toml took 220 s of the run.
 
 The column is 4.30 by 65.15 um, 280.14 um2 (column.area_um2 of the same CI run, extracted). Sixteen columns are
 68.8 by 65.15 um, 4,480 um2. The periphery (17 row drivers with the replica, two predecoders, the timing block, 22

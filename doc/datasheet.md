@@ -85,12 +85,12 @@ The periphery is the schematic, every column the extracted one; the noise and wr
 | Read access time, CLK rise to Q valid, extracted column | at most 3 ns | 1.526 ns | slow temp=85 | met |
 | Checkerboard then inverse, all 16 words written and read at 250 MHz | at most 0 | 0 | typical | met |
 | Checkerboard then inverse at 250 MHz, typical corner | at most 0 | 0 | typical | met |
-| Sense amplifier input offset sigma, untrimmed, extracted column | at most 8 mV | 6.5692 mV | typical, sigma of 40 samples | met |
+| Sense amplifier input offset sigma, untrimmed, extracted column | at most 8 mV | 6.5758 mV | typical, sigma of 40 samples | met |
 | Bitline split at sense enable | at least 50 mV | 209.05 mV | sf temp=85 | met |
 | Read static noise margin, wordline at VDDA, mean minus 3 sigma | at least 20 mV | 182.48 mV | fast temp=85, 3sigma of 40 samples | met |
 | Standby current, CEN high and clock stopped, VDD plus VDDA | at most 5 uA | 1.392 uA | fast | met |
 | Mean energy of a read and a write, VDD plus VDDA | at most 3 pJ | 2.6938 pJ | typical | met |
-| Model access time against the transistors | at most 10 % | 6.1481 % | slow | met |
+| Model access time against the transistors | at most 10 % | 4.5858 % | slow | met |
 | Self-checking BIST bench around the model, failures | at most 0 | 0 | typical | met |
 | BIST outputs unknown after reset | at most 0 | 0 | typical | met |
 | BIST routed, DRC and antenna violations | at most 0 | 0 | typical | met |
@@ -102,12 +102,13 @@ The periphery is the schematic, every column the extracted one; the noise and wr
 | Read static noise margin, mean minus 3 sigma, largest boost, fast and fs at both temperature ends | at least 20 mV | 123.7 mV | fs temp=85 vdd=1.14 vdda=1.4, 3sigma of 40 samples | met |
 | Wrong Q bits, cells changed between two reads of a word, and misfires, largest boost | at most 0 | 0 | fast temp=85 vdd=1.14 vdda=1.4 | met |
 | Wrong Q bits, cells changed between two reads of a word, and misfires, smallest boost | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
-| Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.4029 mV | fast, sigma of 40 samples | met |
-| Sense amplifier input offset with no mismatch, extracted column, its output latch and routes as the load | at least -1, at most 1 mV | 0.014648 mV | typical | met |
+| Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.4048 mV | fast, sigma of 40 samples | met |
+| Sense amplifier input offset with no mismatch, extracted column, its output latch and routes as the load | at least -1, at most 1 mV | 0.058594 mV | typical | met |
 | Standby current, CEN high and clock stopped, VDD plus VDDA, largest boost | at most 5 uA | 1.2962 uA | fast temp=85 vdd=1.14 vdda=1.4 | met |
 | Setup time of A, CEN and WEN to CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.1 ns | 0.063892 ns | slow | met |
 | Hold time of A, CEN and WEN after CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.15 ns | 0.062622 ns | slow | met |
-| Model access time against the transistors at both temperature ends | at most 10 % | 6.1481 % | slow temp=-40 | met |
+| Model access time against the transistors, slow corner at 85 C | at most 10 % | 0.23098 % | slow temp=85 | met |
+| Model access time against the transistors, fast corner at -40 C | at most 10 % | 0.82772 % | fast temp=-40 | met |
 | Two cells with all six devices 3 sigma toward a failed write, written both ways in the real wordline window | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
 | Selected wordline when SAE rises, share of VDDA, lowest read | at least 95 % | 95.517 % | fs temp=85 | met |
 | Bitline swing at the read cut less the split at SAE, largest read and column | at most 50 mV | 545.64 mV | fast temp=-40 | missed |
@@ -173,9 +174,11 @@ read stream). It then holds the model's access time to a transistor read of the 
 word 0, two deselected cycles and word 15, every Q bit moving.
 
 The table below is from version 1's CI run (commit d6158cc) and was not regenerated for version 2. The CI run named
-under Sign-off measured the model at @MODELRANGE@ from the transistors at every corner and both temperature ends,
-each time faster than the transistors. Version 2 before this work gave 0.73 % or less. The model's sense bench now
-copies the SAE stage's sizes from the control block's own table; its figures have not been traced further.
+under Sign-off measured the model's access within 0.23 to 0.88 % of the transistors' at every corner and
+temperature end but slow at -40 C, where the model reads 1.404 ns against 1.472 ns, 4.59 %. Version 2 before this
+work gave 0.73 % or less. The model's steps at slow and -40 C sum to within 5 ps of the read bench's column 0, and
+the model has no delay that differs from one column to the next; the rest of the difference was not traced
+(doc/notes/model-sae-stage-copy.md).
 
 | Parameter | typical | slow | fast | sf | fs | slow, 85 C | fast, -40 C | Unit |
 |---|---|---|---|---|---|---|---|---|
@@ -237,8 +240,9 @@ The plots are written by doc/plots.py from the waveforms and figures of a sign-o
 
 ## Sign-off
 
-The figures come from the CI run of 2026-12-25 on commit 5bb89d3 (`.ci/run`, which calls `signoff run` on
-signoff/nutsa.toml and signoff/column.toml) in a fresh clone with an empty HOME. column.toml ended in SIGNOFF PASS
-(DRC, LVS, extraction, its bench and planted layout fault). nutsa.toml's rows ended OPEN: every row that
-failed is an open item of signoff/pending. Its planted faults caught 4 of 6; the other two patches were refreshed afterwards
-(commit 971b7df) and not run again whole in this session. The plots are still those of version 1's CI run (commit d6158cc).
+The figures come from the CI run of 2026-12-26 on commit eb16ddd (`.ci/run`, which calls `signoff run` on
+signoff/nutsa.toml and signoff/column.toml) in a fresh clone with an empty HOME and a copy of the shared folder
+beside it. column.toml ended in SIGNOFF PASS (lock, DRC, LVS, extraction, its bench and planted layout fault).
+nutsa.toml ended in SIGNOFF OPEN: 36 of its 37 rows were met, the one missed (the swing at the read cut) is an open
+item of signoff/pending, and its six planted faults were all caught. The plots are drawn by doc/plots.py from the
+CI run of commit 44943d9, whose read, snm and pattern benches and circuits are those of commit eb16ddd.

@@ -6,27 +6,34 @@ latch clock and the wordline cut in the high phase, splits the bitline signal at
 amplifier's offset, its kickback and margin, and sets the energy of a read and a write term by term.
 
 Every figure here comes from the extracted column, simulated in every column position of the macro, with the
-schematic of the periphery, unless it says otherwise. The figures of the tables come from the CI run of commit f4efe0f (`.ci/run` in a fresh clone with an empty HOME, 2026-12-25), whose nutsa.toml part was stopped after its rows to rerun it on commit 5bb89d3, each from the
-post.log of its run. Typical is tt, 1.20/1.35 V and 27 C, and slow is ss, 1.14/1.30 V and 85 C, the worse of its
-two temperatures for access.
+schematic of the periphery, unless it says otherwise. The figures of the tables come from the CI run of commit
+eb16ddd (`.ci/run` in a fresh clone with an empty HOME, 2026-12-26), each from the post.log of its run. Typical is
+tt, 1.20/1.35 V and 27 C, and slow is ss, 1.14/1.30 V and 85 C, the worse of its two temperatures for access.
+Version 2 before this work means commit f429c63, whose figures come from its own CI run and, at typical, from
+`signoff sim signoff/nutsa.toml read --corner typical` on that commit.
 
 ## Sense timing
 
 The selected row and a replica row rise together. WLEN starts from the enable, through one AOI gate that also takes
 the read cut, and goes to the 16 row drivers. WSTART, the twin of the window's gate that is never cut, drives the
 replica row: a row driver of the same device table (nutsa_rowrep, which brings out its output stage's gate Y) into
-32 access gates on tied-off cells and 40 fF of row wire, less the SAE gate that it drives. It is selected on reads
+32 access gates on tied-off cells and a real row's wire, less the SAE gate that it drives. It is selected on reads
 only.
 
 SAE is the replica row's wordline DWL through a NAND with the read enable and the SAE driver, so it follows the
-decoder's last gate, the level shifter, VDDA and the row's load at every corner. The read cut is launched from the
-replica driver's Y, which falls only once the replica's shifter has turned, so the selected row, whose shifter
-turns with it, always rises whole. The cut then runs through the WLEN gate, the row's NAND3 and both shifter stages,
-and reaches the row 90 to 130 ps after SAE at typical and slow. DCLK rises with SAE from the same NAND.
+decoder's last gate, the level shifter, VDDA and the row's load at every corner. The row driver's output PMOS is
+4.0/0.15 um, so the row stands at 95.5 % of VDDA or more when SAE fires at every corner. The read cut is launched
+from the replica driver's Y, which falls only once the replica's shifter has turned, so the selected row always
+rises whole, and it takes the row back through half VDDA 0.12 to 0.20 ns after SAE. DCLK rises with SAE from the
+same NAND.
 
-A write's window waits for the precharge to be off, as WE does, so the write drivers lead the row by about 0.2 ns,
-and its cut comes five long-channel stages after PCHB. The precharge starts again only once WLEN, WE and SAE are
-low, so the sense amplifiers reset before the bitlines are restored.
+SAE, DCLK and the read enable end with the enable when CLK falls, no longer with the replica row's fall, so the
+sense amplifiers reset and the precharge starts about 0.3 ns after CLK falls at typical. A write's window waits for
+the precharge to be off, as WE does, so WE leads the row by about 0.25 ns. Its cut comes from a chain of three
+stages from PCHB, each slow (0.35 um channel) only on the edge that carries the cut and fast on the edge that resets
+it, so the chain is ready again within a 1 ns low phase, and the cut reaches the window gate on writes only. The
+precharge starts again only once WLEN, WE and SAE are low. The window gate takes WEN from the input latch's
+complement output through one inverter, so a read that follows a write sees the new WEN before the enable rises.
 
 ## Access time
 
@@ -35,119 +42,126 @@ that of the version 2 plan at the slow corner and 85 C.
 
 | Step | Event that ends it | Budget (ns) | Typical (ns) | Slow, 85 C (ns) |
 |---|---|---|---|---|
-| CLK pin to CLKI | CLKI at half VDD | 0.20 | 0.125 | 0.175 |
-| CLKI to WLEN | WLEN at half VDD | 0.25 | 0.253 | 0.351 |
-| WLEN to wordline | WL at half VDDA | 0.30 | 0.237 | 0.334 |
-| wordline to SAE | SAE at half VDD | 0.22 | 0.112 | 0.163 |
-| sense decision | SO or SOB at half VDD | 0.26 | 0.165 | 0.231 |
-| decision to Q | Q at half VDD | 0.30 | 0.193 | 0.302 |
-| between the measuring points | | 0.06 | 0.048 | 0.060 |
+| CLK pin to CLKI | CLKI at half VDD | 0.20 | 0.103 | 0.141 |
+| CLKI to WLEN | WLEN at half VDD | 0.25 | 0.208 | 0.288 |
+| WLEN to wordline | WL at half VDDA | 0.30 | 0.234 | 0.329 |
+| wordline to SAE | SAE at half VDD | 0.22 | 0.089 | 0.127 |
+| sense decision | SO or SOB at half VDD | 0.26 | 0.211 | 0.298 |
+| decision to Q | Q at half VDD | 0.30 | 0.194 | 0.300 |
+| between the measuring points | | 0.06 | 0.026 | 0.044 |
 | named margin | | 0.10 | | |
-| CLK to Q valid | | 1.69 | 1.134 | 1.623 |
+| CLK to Q valid | | 1.69 | 1.065 | 1.526 |
 
-CLKI to WLEN is over its budget at slow by 0.10 ns. WLEN no longer waits for PCHB, but the enable NOR stays light
-because it shares CLKB with the clock inverter that closes the input latches (doc/notes/enable-gate-and-the-data-
-hold.md). The shorter wordline-to-SAE step pays for it, and the whole is within the design's aim of 1.60 ns by 23
-ps. Q follows the decision by 0.302 ns at slow and 85 C, 2 ps over its 0.30 ns budget (version 1: 0.48 ns).
+The whole access at slow and 85 C is 1.526 ns, within the design's aim of 1.60 ns, against 1.623 ns before. Four
+steps are over their budget there and stand in signoff/pending. CLKI to WLEN is 0.288 ns against 0.25 ns, because
+the enable NOR shares CLKB with the clock inverter that closes the input latches (doc/notes/enable-gate-and-the-
+data-hold.md). The wordline step is 0.329 ns against 0.30 ns with the row driver's output PMOS at 0.15 um. The
+narrow tail takes the decision to 0.298 ns against 0.26 ns, and Q follows it by 0.3001 ns, 0.1 ps over its 0.30 ns
+budget. The wordline-to-SAE step, at 0.127 ns against 0.22 ns, pays for all four.
 
 ## Events in the high phase
 
 | Event, from the CLK edge (ns) | Typical | Slow, 85 C |
 |---|---|---|
-| split of 120 mV | 0.686 | 0.967 |
-| DCLK rises | 0.703 | 0.985 |
-| SAE rises | 0.728 | 1.023 |
-| read wordline falls through half VDDA | 0.821 | 1.148 |
-| write wordline falls through half VDDA, before CLK falls | 0.808 ahead | 0.319 ahead |
+| split of 120 mV | 0.600 | 0.840 |
+| DCLK rises | 0.613 | 0.852 |
+| SAE rises | 0.634 | 0.885 |
+| read wordline falls through half VDDA | 0.784 | 1.087 |
+| write wordline falls through half VDDA, before CLK falls | 0.972 ahead | 0.545 ahead |
 | CLK falls | 2.00 | 2.00 |
 
-PCHB stands 292 mV or more above VDD - 0.3 V when the selected row reaches half VDDA, at every corner.
+PCHB stands 298 mV or more above VDD - 0.3 V when the selected row reaches half VDDA, at every corner.
 
-## Sense amplifier: pair, latch, dip and offset
+## Sense amplifier: pair, tail, latch, dip and offset
 
-The offset is the root sum of squares of each device's threshold and length errors, each weighted by how far it
-moves the decision. The weights were measured at fast on the extracted column, one error of one sigma at a time
-(hand runs of the offset bench on copies of the netlists, 2026-12-25). The kit's threshold mismatch is 3.9 mV um
-for sg13_lv_nmos and 2.2 mV um for sg13_lv_pmos, and its length error 2 nm a device, which the input pair's four
-fingers a side average down by half.
+The sense pair's inverted gate charge is taken from the floating bitlines when SAE fires, and the precharge puts it
+back after CLK falls, so the pair's area sets most of a read's restore. Returning that charge to the bitlines before
+the precharge would save nothing, because whatever lifts the channel draws the same charge from VDD. The pair's
+area was set by the offset. With version 1's sizes the weights of each device's threshold error on the decision,
+measured at fast on the extracted column one error of one sigma at a time (hand runs of the offset bench,
+2026-12-25), were 1.00 for the input pair, 1.36 for the latch pull-down, 0.13 for the latch pull-up and 0.01 for the
+output reset. The pull-down conducted from the first moment, because XL and XR start each decision a threshold
+below SO and SOB and a 2 um tail pulled them down at once.
 
-| Device, one side | Size (um) | Threshold sigma (mV) | Weight | Offset from threshold (mV) | From length (mV) |
-|---|---|---|---|---|---|
-| input MINL | 8/0.5, four fingers | 1.95 | 1.00 | 1.95 | 1.01 |
-| latch pull-down MNL | 3/0.5 | 3.18 | 1.36 | 4.33 | 1.70 |
-| latch pull-up MPL | 2/0.5 | 2.20 | 0.13 | 0.29 | 0.91 |
-| output reset MRSO | 2/0.26 | 3.05 | 0.01 | 0.03 | 1.26 |
-| one side, root sum of squares | | | | 5.38 | |
-| both sides | | | | 7.61 | |
+A 0.7 um tail limits the first phase's current, so the pair stays saturated while XL and XR fall and gains before
+the latch turns, and the pull-down's error counts for less. The pair then shrinks to 2 um2 a side, and the pull-ups
+and resets, whose weights are small, to 1 um. The kit's threshold mismatch is 3.9 mV um for sg13_lv_nmos and 2.2 mV
+um for sg13_lv_pmos, and its length error 2 nm a device, so the pair keeps four fingers a side.
 
-The 40-sample runs give 7.58 mV at fast and 6.48 mV at typical on the extracted column (commit 88b005c, `signoff
-sim signoff/nutsa.toml offset --corner fast --samples 40`, and typical). The latch pull-down's threshold is the
-largest term. A smaller latch (2/0.5 and 1/0.5 um) would save 10 % of a column's charge a read, about 0.2 pJ, but
-would raise the pull-down's term to 5.3 mV and the sigma to about 8.9 mV. Halving the pair (4/0.5 um) would take the
-kickback from 605 to 529 mV and save 6 % of the charge, and would raise the sigma to about 8.1 mV. Both figures of
-charge and dip are from the kickback bench's column with the devices scaled in its extracted netlist (typical,
-hand runs). Neither fits under the 8 mV limit, so the pair and latch keep version 1's sizes, and the design's aim of
-7 mV at fast is missed by 0.58 mV.
+| Device, one side | Version 2 before (um) | Now (um) |
+|---|---|---|
+| input MINL | 8/0.5, four fingers | 4/0.5, four fingers |
+| tail MTAIL (one) | 2/0.13 | 0.7/0.13 |
+| latch pull-down MNL | 3/0.5 | 3/0.5 |
+| latch pull-up MPL | 2/0.5 | 1/0.5 |
+| output reset MRSO | 2/0.26 | 1/0.26 |
+| gate area on SAE, one column | 1.30 um2 | 0.61 um2 |
 
-The split at SAE must cover what the kickback takes before the decision and six sigma of the offset: 59 to 70 mV at
-a 120 mV split (kickback bench, version 1) and 45.5 mV, about 116 mV in all. The smallest split at SAE over the
-corners is given below.
+| Figure | Version 2 before | Now | Run |
+|---|---|---|---|
+| offset sigma at fast, 40 samples | 7.59 mV | 7.40 mV | CI |
+| offset sigma at typical, 40 samples | 6.48 mV | 6.58 mV | CI |
+| nominal offset, typical / fast | 0.19 / 0.22 mV | 0.06 / 0.06 mV | CI |
+| kickback bench at typical: common-mode dip, split lost before the decision, decision | 553 mV, 63.5 mV, 0.166 ns | 401 mV, 46.9 mV, 0.233 ns | `signoff sim -j 1 signoff/nutsa.toml kickback --corner typical`, commits f429c63 and 024ea43 |
+| read at typical: dip, SAE to decision | 667 mV, 0.165 ns | 627 mV, 0.211 ns | CI |
+
+A 1.0 um tail with the same pair gave 8.93 mV at fast on the schematic after 12 of 40 samples, and that run was
+stopped (doc/notes/smaller-sense-pair.md). The design's aim of 7 mV at fast is missed by 0.40 mV, inside the
+specification's 8 mV. The split at SAE must cover what the kickback takes before the decision and six sigma of the
+offset: 46.9 mV at a 120 mV split and 44.4 mV for six sigma at fast, about 91 mV in all. The smallest split at SAE
+over the corners is 209 mV, at sf and 85 C.
 
 ## Split, swing, dip and energy at every corner
 
 The split is taken when SAE rises, the swing when the selected row falls back through half VDDA (the drop of the
 lower bitline from its level at the CLK edge), and the dip is the fall of the bitlines' common mode from SAE to CLK
 falling, each the worst over every read and column. The wordline figure is the lowest over the reads. Energies are
-of both rails over one 4 ns cycle. CI run of commit f4efe0f; commit 5bb89d3 changed only the buffer of WEN into the
-window gate, and its runs at typical, slow and 85 C and fs and 85 C moved no figure here by more than 1 %.
+of both rails over one 4 ns cycle.
 
 | Corner | Temp. | Access (ns) | Split at SAE (mV) | Wordline at SAE (% of VDDA) | Swing less split (mV) | Dip (mV) | Read (pJ) | Write (pJ) |
 |---|---|---|---|---|---|---|---|---|
-| typical | 27 C | 1.134 | 216 | 95.8 | 373 | 668 | 3.81 | 2.15 |
-| typical | -40 C | 1.087 | 217 | 96.4 | 381 | 655 | 3.75 | 2.14 |
-| typical | 85 C | 1.183 | 212 | 95.7 | 389 | 684 | 3.90 | 2.17 |
-| slow | -40 C | 1.523 | 206 | 97.7 | 339 | 581 | 3.26 | 1.93 |
-| slow | 85 C | 1.623 | 204 | 97.0 | 335 | 607 | 3.35 | 1.96 |
-| fast | -40 C | 0.811 | 217 | 96.0 | 435 | 726 | 4.33 | 2.37 |
-| fast | 85 C | 0.904 | 195 | 95.4 | 463 | 749 | 4.57 | 2.44 |
-| sf | -40 C | 1.219 | 209 | 98.1 | 392 | 605 | 3.36 | 1.95 |
-| sf | 85 C | 1.292 | 199 | 97.5 | 409 | 636 | 3.49 | 1.97 |
-| fs | -40 C | 0.992 | 232 | 94.5 | 352 | 704 | 4.16 | 2.33 |
-| fs | 85 C | 1.104 | 222 | 92.2 | 362 | 719 | 4.33 | 2.38 |
+| typical | 27 C | 1.065 | 228 | 96.7 | 489 | 627 | 3.35 | 2.04 |
+| typical | -40 C | 1.023 | 234 | 97.2 | 510 | 613 | 3.32 | 2.03 |
+| typical | 85 C | 1.112 | 226 | 96.6 | 488 | 640 | 3.39 | 2.06 |
+| slow | -40 C | 1.435 | 230 | 98.3 | 482 | 536 | 2.87 | 1.83 |
+| slow | 85 C | 1.526 | 222 | 97.6 | 450 | 553 | 2.92 | 1.84 |
+| fast | -40 C | 0.767 | 241 | 96.6 | 546 | 692 | 3.81 | 2.24 |
+| fast | 85 C | 0.855 | 232 | 96.1 | 523 | 705 | 3.94 | 2.31 |
+| sf | -40 C | 1.150 | 223 | 98.5 | 491 | 557 | 2.96 | 1.84 |
+| sf | 85 C | 1.218 | 209 | 97.9 | 464 | 586 | 3.03 | 1.87 |
+| fs | -40 C | 0.925 | 244 | 96.1 | 527 | 668 | 3.68 | 2.22 |
+| fs | 85 C | 1.033 | 244 | 95.5 | 499 | 683 | 3.76 | 2.26 |
 
-The energy row is judged at typical and 27 C, where the mean of a read and a write is 2.981 pJ against 3.0 pJ.
-The split stays between 195 and 232 mV, inside the design's window of 100 to 250 mV and above the 116 mV that the
-kickback and six sigma of the offset take. The row stands at 95 % of VDDA or more when SAE fires everywhere but at
-fs, where the driver's slow PMOS raises it last. The swing exceeds the split by far more than the 50 mV aimed at,
-because the cut must wait for the row to reach VDDA and the row's fall takes the WLEN gate, its NAND3 and both
-shifter stages (doc/notes/swing-at-the-cut.md). Both rows stand in signoff/pending.
-
-With VDDA tied to VDD the access at slow, 85 C and 1.14 V is 1.663 ns and the reads at sf, -40 C and 1.26 V have no
-error (read bench, `signoff sim signoff/nutsa.toml read`, 2026-12-25, before a write's window moved to the
-precharge). The weak-cell writes there have no error, with 0.127 ns of slack (weak-write bench on commit 5bb89d3's
-design). The CI run checks the same rows. The boost's gain at typical has not been run (signoff/pending).
+The energy rows are judged at typical and 27 C, where the mean of a read and a write is 2.694 pJ against the
+specification's 3.0 pJ and the design's 2.7 pJ. The split stays between 209 and 244 mV, inside the design's window
+of 100 to 250 mV. The row stands at 95.5 % of VDDA or more when SAE fires at every corner, fs and 85 C being the
+lowest. The swing still exceeds the split by 450 to 546 mV against the 50 mV aimed at, because the cut must wait
+for the row to reach VDDA and the row's fall takes the WLEN gate, its NAND3 and both shifter stages
+(doc/notes/swing-at-the-cut.md). That row stands in signoff/pending.
 
 ## Where a read's energy goes
 
 The read bench integrates both supplies over the windows of the first read of word 15 and of the write before it,
-at typical and 27 C (CI run of commit f4efe0f).
+at typical and 27 C.
 
-| Window | Read (pJ) | Write (pJ) |
-|---|---|---|
-| CLK edge to the selected wordline (clock, control, decoder, shifter, replica row) | 0.47 | |
-| wordline to SAE (cell current, read cut, DCLK) | 0.33 | |
-| SAE to CLK fall (SAE line, amplifiers, output latches, Q) | 1.29 | |
-| high phase in all | 2.08 | 1.02 |
-| low phase (amplifier reset, then bitline restore) | 1.73 | 1.13 |
-| VDDA part of the cycle | 0.32 | 0.15 |
-| cycle | 3.81 | 2.15 |
+| Window | Version 2 before, read (pJ) | Now, read (pJ) | Version 2 before, write (pJ) | Now, write (pJ) |
+|---|---|---|---|---|
+| CLK edge to the selected wordline (clock, control, decoder, shifter, replica row) | 0.47 | 0.50 | | |
+| wordline to SAE (cell current, read cut, DCLK) | 0.33 | 0.27 | | |
+| SAE to CLK fall (SAE line, amplifiers, output latches, Q) | 1.29 | 1.05 | | |
+| high phase in all | 2.08 | 1.82 | 1.02 | 1.00 |
+| low phase (amplifier reset, then bitline restore) | 1.73 | 1.53 | 1.13 | 1.04 |
+| VDDA part of the cycle | 0.32 | 0.34 | 0.15 | 0.16 |
+| cycle | 3.81 | 3.35 | 2.15 | 2.04 |
 
-A run with each block on its own supply (timing block, row decoder, input and output latches, columns), against
-version 1 at the same point, first showed the columns 0.30 pJ a read higher, the timing block 0.22 pJ and the
-replica row's VDDA 0.12 pJ (hand runs of the read deck, 2026-12-25). The precharge now waits for SAE, which took
-0.24 pJ off a read, and the replica row fires on reads only. A read's VDDA energy is the selected row and the
-replica row, about 0.1 pJ each. The rest of a read is the sense amplifiers: about 75 fC of VDD charge a column, of
-which the latch devices' gate load on SO and SOB is the largest part (see above), and the kickback's restore.
+A read costs 0.46 pJ less and a write 0.11 pJ less. The smaller pair and tail take 0.24 pJ off the restore and
+0.18 pJ off the sense window (the SAE line, SO and SOB), and the lighter bitlines take 0.06 pJ off the signal
+window (doc/notes/smaller-sense-pair.md). The control block that ends SAE with the enable and lets WE lead a
+write's row costs 0.03 pJ of a read and 0.04 pJ of a write in its own gates, and saves 0.02 pJ of a write elsewhere
+(doc/notes/five-hundred-megahertz.md). A read's VDDA energy rose from 0.32 to 0.34 pJ with the row driver's wider
+output PMOS. An
+idle cycle costs 0.51 pJ. The rest of a read is the sense amplifiers' internal nodes and the restore of the
+kickback's dip, 627 mV on both bitlines of every column.
 
 ## Setup and hold
 
@@ -158,21 +172,67 @@ over plus and minus 0.6 ns, the latest change at which the new state acts cleanl
 one does. A state acts cleanly when its wordline and WE cross half their rail no more than 20 ps later than with
 settled inputs of that state, and no other wordline or WE rises above 0.1 V. Times are taken at the pins.
 
-| Corner, at its own temperature | Setup (ns) | Worst pin | Hold (ns) |
-|---|---|---|---|
-| typical, 27 C | 0.057 | WEN rising | 0.072 |
-| slow, -40 C | 0.162 | WEN rising | 0.099 |
-| sf, 85 C | 0.043 | WEN rising | 0.088 |
-| published, every corner | 0.10 | | 0.15 |
+| Corner, at its own temperature | Setup (ns) | Worst pin | WEN rising (ns) | Hold (ns) | Worst pin |
+|---|---|---|---|---|---|
+| typical, 27 C | 0.036 | CEN falling | 0.033 | 0.045 | CEN falling |
+| slow, -40 C | 0.064 | CEN falling | 0.053 | 0.063 | CEN falling |
+| fast, 85 C | 0.021 | WEN rising | 0.021 | 0.036 | CEN falling |
+| sf, 85 C | 0.047 | CEN falling | 0.037 | 0.056 | CEN falling |
+| fs, -40 C | 0.027 | CEN falling | 0.026 | 0.039 | CEN falling |
+| published, every corner | 0.10 | | | 0.15 | |
 
-Typical and slow are from `signoff sim signoff/nutsa.toml setup --corner typical|slow` on 2026-12-25, typical before
-and slow and sf after the WEN buffer of commit 5bb89d3. The setup of WEN rising misses the published 0.10 ns at the
-slow corner: a read's window now starts at the enable, so the latched WEN must reach the window gate first. It
-stands in signoff/pending with its fix.
+WEN rising, a read that follows a write, needed 0.162 ns at slow before the window gate took WEN from the latch's
+complement output (doc/notes/setup-of-wen-rising.md).
+
+## 500 MHz
+
+The checkerboard and its inverse at 2 ns (the stretch row function_500) write and read every word with no error at
+typical in the CI run, and at slow (-40 C) and fast (85 C) in `signoff sim signoff/nutsa.toml pattern --corner slow
+--at tclk=2e-9` and `--corner fast` on commit 5be34f0, whose row driver's output PMOS was 5.0/0.15 um, outside CI.
+Version 2 before this work gave 224 errors at typical, because the write cut's chain was still low when the next
+enable rose (doc/notes/five-hundred-megahertz.md). At 250 MHz a write's row falls through half VDDA 1.03 ns after
+CLK rises at typical, and at 500 MHz the enable ends a write's window as CLK falls.
+
+## Boost off
+
+With VDDA tied to VDD the read bench reads and writes with no error at every corner and both temperature ends
+(`make boostoff`, the read bench at each corner's own VDD, run on commit eb16ddd on 2026-12-26). CI judges the mode
+where it is weakest: the access at slow and 85 C (1.571 ns) and the errors at sf and -40 C with 1.26 V on both rails.
+
+| Corner | VDD = VDDA (V) | Access, -40 C / 85 C (ns) | Boosted (ns) | Split, -40 C / 85 C (mV) | Errors |
+|---|---|---|---|---|---|
+| typical | 1.20 | 1.050 / 1.139 | 1.023 / 1.112 | 216 / 208 | 0 |
+| slow | 1.14 | 1.478 / 1.571 | 1.435 / 1.526 | 201 / 195 | 0 |
+| fast | 1.26 | 0.783 / 0.874 | 0.767 / 0.855 | 229 / 218 | 0 |
+| sf | 1.14 | 1.180 / 1.251 | 1.150 / 1.218 | 199 / 187 | 0 |
+| fs | 1.26 | 0.950 / 1.055 | 0.925 / 1.033 | 231 / 226 | 0 |
+
+The boost is worth 27 ps of access at typical and 43 to 45 ps at slow, and 18 mV of split at typical. SAE follows
+the replica row, whose rise follows VDDA as the selected row's does, so the boost moves SAE little and widens the
+split at SAE instead. With the boost the split at typical reaches 120 mV, more than the 91 mV that the kickback and
+the offset take, 34 ps before SAE, but SAE must wait for the row to stand at VDDA. The boost therefore buys margin on the split rather than
+speed, and its gain in access stays near the 25 ps of version 1. This stands in signoff/pending.
 
 ## CPU time
 
-The CI run of commit 5bb89d3 took 48 min 50 s on 8 cores and 246 CPU minutes (14,742 s of user and system time,
-/usr/bin/time over .ci/run): 29 minutes of rows in nutsa.toml (1738 s as signoff printed), under a minute for
-column.toml, and 20 minutes of planted faults (1180 s). Version 1's run took 50 minutes and 305 CPU minutes. The
-plan's ceiling of 300 CPU minutes is met, its aim of 220 is not. Every simulation now uses KLU.
+The CI run of commit eb16ddd took 27 min 43 s on 8 cores and 193 CPU minutes (11,587 s of user and system time,
+as .ci/run prints it at its end), within the design's 200 CPU minutes, so a 2-core machine needs about 97 minutes
+of its 120. Version 2 before this work took 246 CPU minutes (commit 5bb89d3), and the CI run of commit 44943d9, with
+the offset searches of twelve steps and two model runs at the same corner and temperature, 208 CPU minutes.
+signoff runs each bench in a folder of its own, so each bench's share below is its run time summed over its runs
+(the pattern bench's two halves each), scaled to the measured total. The benches run side by side on 8 cores, so a
+share is an estimate.
+
+| Bench | Runs | Share | CPU (min) |
+|---|---|---|---|
+| pattern: checkerboard and inverse, five corners at 250 MHz and typical at 500 MHz | 6, two halves each | 37 % | 71 |
+| read: ten corner and temperature points, typical at 27 C, the crossings and boost off | 15 | 14 % | 28 |
+| setup: bisections at five corners | 5 | 12 % | 23 |
+| model: block benches and a transistor read, five corners and two temperature ends | 7 | 12 % | 23 |
+| offset: 40 samples at typical and at fast, nominal at both | 82 | 10 % | 20 |
+| planted faults of nutsa.toml, each on one row at one corner | 6 | 9 % | 18 |
+| bist, snm, standby, flow, weakwrite, wm and column.toml | | 6 % | 11 |
+
+The pattern bench steps at 50 ps (doc/notes/pattern-step.md) and the planted faults are judged on one run each
+(doc/notes/faults-on-one-run.md). The offset searches take ten steps over plus and minus 60 mV, so they resolve
+0.12 mV, and the model's temperature ends run only the points that the model row leaves out.

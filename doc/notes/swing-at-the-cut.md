@@ -14,6 +14,12 @@ the last).
 | 3 | replica driver's Y, MND gated from NB so the row falls before the shifter turns | 0.2 to 7.3 | -18 to -10 | 3.33 |
 | 4 | replica driver's Y, moderate shifter, cut inverter 2.0/1.0 um, AOI 5/4 um (landed) | 96.0 to 97.6 | 337 to 444 | 2.985 |
 
+A fifth attempt on the design of commit 5be34f0 (smaller sense pair, new control block, the row driver's output
+PMOS at 5.0/0.15 um) widened the shifter's MNI to 0.5 um and MPY to 1.2 um: the swing less the split fell from 583
+to 515 mV at typical and 27 C, the row stayed at 96.6 % of VDDA or more at SAE, and the mean energy rose from 2.711
+to 2.740 pJ (doc/notes/row-driver-against-an-earlier-sae.md). In the CI run of commit eb16ddd the swing exceeds the
+split by 450 to 546 mV.
+
 ## Cause
 The row's fall runs through the WLEN gate, the row's NAND3 and both shifter stages, about 0.15 ns at typical, and
 the fall from 95 % to half VDDA takes another 50 to 60 ps. For the row to stand at VDDA when SAE fires, the cut must
