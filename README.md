@@ -127,7 +127,10 @@ Every open item stands in signoff/pending with its best figure and reason. The o
 cut: the row must stand at VDDA when SAE fires, and its fall takes the WLEN gate, its NAND3 and both shifter stages,
 so the lower bitline falls 450 to 546 mV further than the split before the row is off. Four steps of the access
 budget at slow and 85 C are over their share while the whole access is 0.16 ns inside it, and the offset sigma at
-fast, 7.40 mV, is over the design's 7 mV while inside the specification's 8 mV.
+fast, 7.40 mV, is over the design's 7 mV while inside the specification's 8 mV. The boost is worth only 27 ps of
+access at typical: SAE follows the replica row, whose rise follows VDDA, and waits for the row to stand at VDDA, so
+the boost widens the split at SAE rather than moving SAE earlier. A sense enable timed from a replica bitline, which
+would follow the boosted cell current, is the way to turn the split into speed; it is not built.
 
 The planted faults and the rows that catch them: SAE taken from the window's start (sae_early_tap) fails the split
 row at typical; the driver's output PMOS gated from the VDD domain (wldrv_vdd_gate) the standby row at the largest

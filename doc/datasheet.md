@@ -8,8 +8,7 @@ Q changes only when a read's sense amplifiers decide. A cycle with CEN high does
 
 Every figure below names its source: the transistors with the drawn and extracted column in all 16 column
 positions and the rest of the macro as schematic (extracted), the schematic alone (schematic), or the real-number
-model (model). Unless a line says otherwise, the figures come from the CI run described under Sign-off. The model's
-parameter table is still that of version 1's CI run (commit d6158cc), as it says there.
+model (model). Unless a line says otherwise, the figures come from the CI run described under Sign-off.
 
 ## Pins
 
@@ -173,41 +172,40 @@ a one through a wordline driver, with a copy of the macro's SAE stage into 16 co
 read stream). It then holds the model's access time to a transistor read of the whole macro at the same corner:
 word 0, two deselected cycles and word 15, every Q bit moving.
 
-The table below is from version 1's CI run (commit d6158cc) and was not regenerated for version 2. The CI run named
-under Sign-off measured the model's access within 0.23 to 0.88 % of the transistors' at every corner and
-temperature end but slow at -40 C, where the model reads 1.404 ns against 1.472 ns, 4.59 %. Version 2 before this
-work gave 0.73 % or less. The model's steps at slow and -40 C sum to within 5 ps of the read bench's column 0, and
-the model has no delay that differs from one column to the next; the rest of the difference was not traced
-(doc/notes/model-sae-stage-copy.md).
+The table below is from the CI run named under Sign-off. The model's access lies within 0.23 to 0.88 % of the
+transistors' at every corner and temperature end but slow at -40 C, where the model reads 1.404 ns against 1.472 ns,
+4.59 %. Version 2 before this work gave 0.73 % or less. The model's steps at slow and -40 C sum to within 5 ps of the
+read bench's column 0, and the model has no delay that differs from one column to the next; the rest of the
+difference was not traced (doc/notes/model-sae-stage-copy.md).
 
 | Parameter | typical | slow | fast | sf | fs | slow, 85 C | fast, -40 C | Unit |
 |---|---|---|---|---|---|---|---|---|
-| t_clk_wl | 0.794 | 1.085 | 0.613 | 0.888 | 0.707 | 1.106 | 0.581 | ns |
-| wl_start | 0.031 | 0.050 | 0.018 | 0.037 | 0.024 | 0.051 | 0.019 | ns |
-| i_cell | 56.8 | 41.0 | 62.4 | 43.2 | 68.3 | 39.2 | 74.5 | uA |
-| c_bl | 27.1 | 26.8 | 27.5 | 27.5 | 26.8 | 27.6 | 26.7 | fF |
-| t_clk_sae | 0.961 | 1.311 | 0.745 | 1.070 | 0.860 | 1.338 | 0.705 | ns |
-| t_clk_dclk | 0.903 | 1.234 | 0.699 | 1.007 | 0.807 | 1.257 | 0.662 | ns |
-| t_decide, stream (0 / 1) | 0.176 / 0.174 | 0.211 / 0.208 | 0.156 / 0.155 | 0.225 / 0.222 | 0.139 / 0.138 | 0.248 / 0.245 | 0.127 / 0.125 | ns |
-| t_decide, after a gap (0 / 1) | 0.184 / 0.182 | 0.218 / 0.216 | 0.165 / 0.163 | 0.237 / 0.234 | 0.144 / 0.143 | 0.263 / 0.260 | 0.131 / 0.130 | ns |
-| t_latch (Q falling / rising) | 0.311 / 0.219 | 0.421 / 0.301 | 0.250 / 0.180 | 0.359 / 0.261 | 0.271 / 0.188 | 0.476 / 0.346 | 0.215 / 0.151 | ns |
-| offset mean / sigma | -5.6 / 4.8 | -4.3 / 4.0 | -6.8 / 5.6 | -5.4 / 5.1 | -5.7 / 4.3 | -5.2 / 5.1 | -5.8 / 4.3 | mV |
-| t_clk_cut (read) | 0.976 | 1.317 | 0.747 | 1.089 | 0.865 | 1.362 | 0.706 | ns |
-| t_clk_cutw (write) | 1.724 | 2.182 | 1.430 | 1.992 | 1.468 | 2.403 | 1.248 | ns |
-| t_write | 0.075 | 0.095 | 0.059 | 0.090 | 0.062 | 0.101 | 0.054 | ns |
-| t_restore | 0.258 | 0.324 | 0.196 | 0.256 | 0.246 | 0.354 | 0.177 | ns |
-| wordline peak, read | 90.4 | 92.9 | 86.4 | 91.7 | 88.8 | 92.4 | 88.1 | % of VDDA |
-| model access | 1.456 | 1.950 | 1.160 | 1.666 | 1.275 | 2.076 | 1.051 | ns |
-| transistor access | 1.446 | 1.935 | 1.153 | 1.653 | 1.268 | 2.051 | 1.049 | ns |
-| model error | 0.67 | 0.78 | 0.60 | 0.80 | 0.51 | 1.23 | 0.28 | % |
-| model split at SAE | 287 | 268 | 258 | 229 | 327 | 257 | 295 | mV |
-| transistor split at SAE | 320 | 308 | 294 | 270 | 361 | 297 | 321 | mV |
+| t_clk_wl | 0.543 | 0.748 | 0.417 | 0.598 | 0.489 | 0.758 | 0.396 | ns |
+| wl_start | 0.019 | 0.030 | 0.011 | 0.023 | 0.015 | 0.031 | 0.012 | ns |
+| i_cell | 70.2 | 55.9 | 83.7 | 55.6 | 87.6 | 49.5 | 98.7 | uA |
+| c_bl | 20.7 | 20.7 | 20.7 | 20.8 | 20.6 | 20.8 | 20.6 | fF |
+| t_clk_sae | 0.636 | 0.870 | 0.490 | 0.705 | 0.568 | 0.890 | 0.462 | ns |
+| t_clk_dclk | 0.606 | 0.828 | 0.472 | 0.674 | 0.542 | 0.846 | 0.444 | ns |
+| t_decide, stream (0 / 1) | 0.208 / 0.208 | 0.249 / 0.248 | 0.187 / 0.187 | 0.263 / 0.263 | 0.165 / 0.165 | 0.294 / 0.294 | 0.150 / 0.150 | ns |
+| t_decide, after a gap (0 / 1) | 0.212 / 0.212 | 0.252 / 0.252 | 0.192 / 0.192 | 0.270 / 0.270 | 0.168 / 0.168 | 0.301 / 0.301 | 0.152 / 0.152 | ns |
+| t_latch (Q falling / rising) | 0.191 / 0.192 | 0.278 / 0.282 | 0.148 / 0.147 | 0.212 / 0.213 | 0.169 / 0.169 | 0.296 / 0.300 | 0.130 / 0.129 | ns |
+| offset mean / sigma, 8 samples | 0.1 / 4.5 | 0.1 / 4.6 | 0.1 / 4.4 | -0.2 / 4.5 | 0.3 / 4.5 | -0.2 / 4.5 | 0.4 / 4.4 | mV |
+| t_clk_cut (read) | 0.779 | 1.062 | 0.609 | 0.882 | 0.689 | 1.087 | 0.572 | ns |
+| t_clk_cutw (write) | 1.028 | 1.329 | 0.833 | 1.176 | 0.887 | 1.452 | 0.736 | ns |
+| t_write | 0.060 | 0.073 | 0.050 | 0.073 | 0.049 | 0.079 | 0.045 | ns |
+| t_restore | 0.213 | 0.269 | 0.161 | 0.211 | 0.201 | 0.294 | 0.147 | ns |
+| wordline peak, read | 101.7 | 102.6 | 101.2 | 102.1 | 101.4 | 102.0 | 101.7 | % of VDDA |
+| model access | 1.039 | 1.404 | 0.830 | 1.188 | 0.906 | 1.491 | 0.744 | ns |
+| transistor access | 1.044 | 1.472 | 0.836 | 1.193 | 0.914 | 1.494 | 0.750 | ns |
+| model error | 0.49 | 4.59 | 0.67 | 0.43 | 0.88 | 0.23 | 0.83 | % |
+| model split at SAE | 248 | 248 | 255 | 224 | 271 | 241 | 265 | mV |
+| transistor split at SAE | 240 | 236 | 249 | 220 | 258 | 233 | 253 | mV |
 
-The model's split is 9 to 16 % below the transistor read's. Its bitline capacitance and cell current are those of a
-read stream, where the sense pair sits half on and adds its gate to the bitline, while the transistor read comes
-after two deselected cycles, with the pair off again. The read cut comes before the wordline reaches VDDA (86 % of VDDA at
-fast and 85 C, 93 % at slow), so a read gets only part of the boost. The smallest split, the model's 229 mV at sf,
-is still 7.5 times six sigma of the offset there (31 mV).
+The model's split is 2 to 5 % above the transistor read's. Its bitline capacitance and cell current are those of a
+read stream, while the transistor read comes after two deselected cycles. The offset of the model's columns is drawn
+from the eight fixed-seed runs of its own bench, whose sigma (4.4 to 4.6 mV) is below the 40-sample figure of the
+offset rows (6.58 mV at typical, 7.40 mV at fast). The smallest split, the transistors' 220 mV at sf, is 5 times
+six sigma of the offset at fast (44 mV).
 
 The regeneration constant tau measured zero within a picosecond between the full split and a quarter of it: the
 decision is set by SAE's edge at these splits. Long records on the model (`make records`) are in doc/records.md.
