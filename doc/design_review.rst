@@ -423,7 +423,9 @@ drawing.
      - high
      - The tail is 0.7 um, so the pair stays saturated and gains before the latch turns, and the pair is 2 um2 a
        side in four 1 um fingers. The latch pull-ups and the resets are 1 um. The row driver's output PMOS is
-       5.0/0.15 um and the SAE driver 10/5 um, so the row still stands at VDDA when the earlier SAE fires.
+       4.0/0.15 um and the SAE driver 10/5 um, so the row still stands at VDDA when the earlier SAE fires. A read
+       costs 3.35 pJ and the mean is 2.694 pJ (CI run of commit eb16ddd); the offset sigma at fast is 7.40 mV,
+       over the design's 7 mV and listed in signoff/pending.
      - energy and energy_budget rows at typical; dip_mv printed by the read bench at every corner; offset,
        offset_fast and offset_nominal rows on the new extraction; wordline_at_sae and split_window rows.
    * - W2
@@ -449,4 +451,4 @@ drawing.
      - The pattern bench steps at 50 ps, which counted the same errors as 20 ps on a planted failure. The early-SAE
        fault is judged on a split row at typical alone and the output latch's fault on the access budget at slow
        and 85 C, each one read. .ci/run prints its own CPU time.
-     - CPU table of the error budget, from the CI run.
+     - CPU table of the error budget: 193 CPU minutes in the CI run of commit eb16ddd.
