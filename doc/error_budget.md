@@ -221,7 +221,8 @@ of its 120. Version 2 before this work took 246 CPU minutes (commit 5bb89d3), an
 the offset searches of twelve steps and two model runs at the same corner and temperature, 208 CPU minutes.
 signoff runs each bench in a folder of its own, so each bench's share below is its run time summed over its runs
 (the pattern bench's two halves each), scaled to the measured total. The benches run side by side on 8 cores, so a
-share is an estimate.
+share is an estimate. A later CI run on commit f4c7b4f, whose circuits and benches are those of eb16ddd, printed
+the same values.csv and took 31 min 32 s and 188 CPU minutes while `make crossings` ran beside it on two cores.
 
 | Bench | Runs | Share | CPU (min) |
 |---|---|---|---|
