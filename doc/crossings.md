@@ -46,6 +46,37 @@ The three crossing rows in signoff/nutsa.toml (snm_crossing, read_crossing_boost
 offset_fast and standby_boost that the first crossing runs led to, are judged on the present design by every CI run,
 and the README and the datasheet give their figures.
 
+## Run of 2026-12-26 on version 2's read path
+
+`make crossings` was run on commit 4b70058 (started 05:39 UTC), whose circuits and benches are those of the CI run
+of commit eb16ddd: the smaller sense pair, the new control block, the row driver's 4.0/0.15 um output PMOS and the
+output latch of version 2. The noise margin, write margin and setup benches hold no column and are schematic
+figures; the rest come from the extracted column.
+
+| Bench | Figure | Limit | slow_cold | fast_hot_low | fs_hot_low | ff_wcs | fs_wcs | ss_bcs |
+|---|---|---|---|---|---|---|---|---|
+| setup | setup time (ns) | at most 0.10 | 0.064 | 0.032 | 0.043 | 0.021 | 0.027 | 0.064 |
+| setup | hold time (ns) | at most 0.15 | 0.063 | 0.043 | 0.046 | 0.036 | 0.039 | 0.063 |
+| read | access time (ns) | at most 3.0 | 1.435 | 0.991 | 1.226 | 0.860 | 0.931 | 1.427 |
+| read | split at SAE (mV) | 100 to 250, the design's | 230 | 233 | 250 | 250 | 271 | 209 |
+| read | wordline at SAE (% of VDDA) | at least 95 | 98.3 | 96.5 | 95.7 | 96.7 | 96.9 | 97.8 |
+| read | errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| read | energy (pJ) | at most 3.0 at typical | 2.35 | 2.59 | 2.51 | 3.13 | 2.96 | 2.34 |
+| standby | standby current (uA) | at most 5 | 0.0017, not judged | 1.30 | 0.30 | 1.39 | 0.017 | 0.0017, not judged |
+| offset | offset sigma (mV) | at most 8 | 5.76 | 7.19 | 7.04 | 7.42 | 6.34 | 5.76 |
+| offset | nominal offset (mV) | within 1 | 0.06 | -0.06 | -0.18 | 0.06 | 0.29 | 0.06 |
+| weakwrite | weak-cell errors | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| snm | noise margin, mean minus 3 sigma (mV) | at least 20 | 197.5 | 127.4 | 123.7 | 182.5 | 211.8 | 197.5 |
+| wm | write margin, mean minus 3 sigma (mV) | at least 0 | 494.0 | 475.2 | 507.0 | 450.4 | 524.1 | 494.0 |
+
+Every row of the specification was met at every crossing but the energy row, which the specification states at
+typical and 27 C and which reaches 3.13 pJ at ff_wcs with 1.26 V. Eight of the 42 runs exited non-zero. The six
+read runs missed the project's swing_at_cut row, as every sign-off corner does (signoff/pending). The two standby
+runs at slow_cold and ss_bcs measured 1.7 nA, which signoff took for a figure printed without its unit's prefix
+and did not judge; the standby rows are stated at the fast corner, where the current is 1.39 uA. The split at SAE
+left the design's 100 to 250 mV window at fs_wcs (271 mV) and reached its edge at fs_hot_low and ff_wcs; this stands
+in signoff/pending. Every other row of the project's own was met.
+
 ## Run of 2026-12-25 on the drawn column
 
 `make crossings` was run on commit 0f3b9f9 (started 11:49 UTC), whose circuits are those of the release: the sense
