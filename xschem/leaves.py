@@ -151,29 +151,26 @@ def aoi21(name, out, first, second, alone, wp, wn, reason):
             (f"MN{name}C", "n", f"{out} {alone} VSS VSS", wn / 2, 0.13, reason)]
 
 
-# the write cut, an odd count of inverters from PCHB: (source, stages, L, wp, wn, fast wp, fast wn). Each stage is
-# slow on the edge that carries the cut and fast on the one that resets it, so the chain is ready again within a
-# 1 ns low phase. It sets the write's window, which ends within a 1 ns high phase at typical.
+# the write cut, an odd count of inverters from PCHB: (source, stages, L, wp, wn). Each stage is slow (channel L) on
+# the edge that carries the cut and short on the one that resets it, so the chain is ready again within a 1 ns low
+# phase. It ends a write's window at 250 MHz; at 500 MHz the enable ends it as CLK falls.
 CHAINS = {
-    "CUTWB": ("PCHB", 3, 0.35, 0.30, 0.15, 0.30, 0.15),
+    "CUTWB": ("PCHB", 3, 0.35, 0.30, 0.15),
 }
 
 
 def _chain_nets():
     devices = []
-    for tap, (source, stages, length, wp, wn, fast_wp, fast_wn) in CHAINS.items():
+    for tap, (source, stages, length, wp, wn) in CHAINS.items():
         for stage in range(1, stages + 1):
             target = tap if stage == stages else f"{tap}{stage}"
             # odd stages fall on the cut through the long NMOS, even stages rise through the long PMOS
             slow_n = stage % 2 == 1
-            devices += [
-                (f"MP{tap}{stage}", "p", f"{target} {source} VDD VDD", wp if not slow_n else fast_wp,
-                 length if not slow_n else 0.13,
-                 "long channel sets the cut's delay" if not slow_n else "short, resets the chain"),
-                (f"MN{tap}{stage}", "n", f"{target} {source} VSS VSS", wn if slow_n else fast_wn,
-                 length if slow_n else 0.13,
-                 "long channel sets the cut's delay" if slow_n else "short, resets the chain"),
-            ]
+            lengths = {"p": 0.13 if slow_n else length, "n": length if slow_n else 0.13}
+            for kind, width, rail in (("p", wp, "VDD"), ("n", wn, "VSS")):
+                reason = "long channel sets the cut's delay" if lengths[kind] > 0.13 else "short, resets the chain"
+                devices.append((f"M{kind.upper()}{tap}{stage}", kind, f"{target} {source} {rail} {rail}", width,
+                                lengths[kind], reason))
             source = target
     return devices
 
