@@ -1,5 +1,5 @@
 LEAVES := nutsa_halfcell nutsa_bitcell nutsa_precharge nutsa_writedrv nutsa_senseamp nutsa_outlatch nutsa_rowrep \
-	nutsa_inlatch nutsa_predec nutsa_wldrv nutsa_delaychain nutsa_ctrl
+	nutsa_inlatch nutsa_mask nutsa_predec nutsa_wldrv nutsa_delaychain nutsa_ctrl
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3

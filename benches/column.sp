@@ -21,13 +21,14 @@ Vdclk pdclk 0 PWL(0 0 4.4n 0 {4.4n+te} {vdd} 5.4n {vdd} {5.4n+te} 0 10.4n 0 {10.
 
 XBPCHB pchb ppchb vbench 0 sg13g2_buf_4
 XBWE we pwe vbench 0 sg13g2_buf_1
-XBD d pd vbench 0 sg13g2_buf_1
+XBDT dt pd vbench 0 sg13g2_buf_1
+XBDC dc pd vbench 0 sg13g2_inv_1
 XBSAE sae psae vbench 0 sg13g2_buf_8
 XBDCLK dclk pdclk vbench 0 sg13g2_buf_1
 * the wordline buffer on the VDDA rail, as the wordline driver's
 XBWL wl pwl vdda 0 sg13g2_buf_4
 
-XDUT 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl pchb we d sae so sob bl blb vdd 0 nutsa_column
+XDUT 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl pchb we dt dc sae so sob bl blb vdd 0 nutsa_column
 
 * its own output latch as the load, from the netlist that make netlists writes
 .include $ROOT/build/netlist/nutsa_outlatch.spice

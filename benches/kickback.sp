@@ -15,7 +15,8 @@ Vpchb ppchb 0 PWL(0 0 0.6n 0 {0.6n+te} {vdd})
 Vlow plow 0 0
 XBPCHB pchb ppchb vbench 0 sg13g2_buf_4
 XBWE we plow vbench 0 sg13g2_buf_1
-XBD d plow vbench 0 sg13g2_buf_1
+XBDT dt plow vbench 0 sg13g2_buf_1
+XBDC dc plow vbench 0 sg13g2_inv_1
 
 * wordline from a buffer on VDDA, SAE as in the offset bench
 Vwl pwl 0 PWL(0 0 {twl} 0 {twl+te} {vdda} {twl+te+width} {vdda} {twl+2*te+width} 0)
@@ -23,7 +24,7 @@ XBWL wl pwl vdda 0 sg13g2_buf_4
 Vsae psae 0 PWL(0 0 {twl+2*te+width+gap} 0 {twl+3*te+width+gap} {vdd})
 XBSAE sae psae vbench 0 sg13g2_buf_8
 
-XDUT 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl pchb we d sae so sob bl blb vdd 0 nutsa_column
+XDUT 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl pchb we dt dc sae so sob bl blb vdd 0 nutsa_column
 
 * its own output latch as the load
 XLOAD so sob 0 q vdd 0 nutsa_outlatch

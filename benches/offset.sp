@@ -25,10 +25,11 @@ Vlow plow 0 0
 Vsae psae 0 PWL(0 0 0.2n 0 {0.2n+te} {vdd} 0.7n {vdd} {0.7n+te} 0 3.7n 0 {3.7n+te} {vdd})
 XBPCHB pchb ppchb vbench 0 sg13g2_buf_4
 XBWE we plow vbench 0 sg13g2_buf_1
-XBD d plow vbench 0 sg13g2_buf_1
+XBDT dt plow vbench 0 sg13g2_buf_1
+XBDC dc plow vbench 0 sg13g2_inv_1
 XBSAE sae psae vbench 0 sg13g2_buf_8
 
-XDUT 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb we d sae so sob bl blb vdd 0 nutsa_column
+XDUT 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pchb we dt dc sae so sob bl blb vdd 0 nutsa_column
 
 * its own output latch as the load, placed below the column
 XLOAD so sob 0 q vdd 0 nutsa_outlatch

@@ -31,13 +31,14 @@ Vsae psae 0 PWL(0 0 {r1+0.8n} 0 {r1+0.8n+te} {vdd} {r1+1.9n} {vdd} {r1+1.9n+te} 
 
 XBPCHB pchb ppchb vbench 0 sg13g2_buf_4
 XBWE we pwe vbench 0 sg13g2_buf_1
-XBD d pd vbench 0 sg13g2_buf_1
+XBDT dt pd vbench 0 sg13g2_buf_1
+XBDC dc pd vbench 0 sg13g2_inv_1
 * SAE's edge about as slow as the macro's, where one driver serves 16 columns
 XBSAE sae psae vbench 0 sg13g2_buf_1
 XBDCLK dclk psae vbench 0 sg13g2_buf_1
 XBWL wl pwl vdda 0 sg13g2_buf_4
 
-XDUT 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl pchb we d sae so sob bl blb vdd 0 nutsa_column
+XDUT 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 wl pchb we dt dc sae so sob bl blb vdd 0 nutsa_column
 XLATCH so sob dclk q vdd 0 nutsa_outlatch
 * one standard input on Q, as in the read bench
 XLQ nq q vbench 0 sg13g2_inv_1

@@ -36,7 +36,7 @@ XBCEN cen pcen vbench 0 sg13g2_buf_1
 XBWEN wen pwen vbench 0 sg13g2_buf_1
 
 * the macro's address and control path, wired as in nutsa_macro
-XTIME clk cenl wenl wenlb clki wlen pchb we sae dclk vdd vdda 0 nutsa_timing
+XTIME clk cenl wenl wenlb clki clkd wlen pchb we sae dclk vdd vdda 0 nutsa_timing
 XLA0 a0 clki al0 al0b vdd 0 nutsa_inlatch
 XLA1 a1 clki al1 al1b vdd 0 nutsa_inlatch
 XLA2 a2 clki al2 al2b vdd 0 nutsa_inlatch

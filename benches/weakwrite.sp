@@ -60,19 +60,21 @@ XBWEN wen plow vbench 0 sg13g2_buf_1
 XBD d pd vbench 0 sg13g2_buf_1
 
 * the macro's address, data and control path, wired as in nutsa_macro
-XTIME clk cenl wenl wenlb clki wlen pchb we sae dclk vdd vdda 0 nutsa_timing
+XTIME clk cenl wenl wenlb clki clkd wlen pchb we sae dclk vdd vdda 0 nutsa_timing
 XLA0 a clki al0 al0b vdd 0 nutsa_inlatch
 XLA1 a clki al1 al1b vdd 0 nutsa_inlatch
 XLA2 a clki al2 al2b vdd 0 nutsa_inlatch
 XLA3 a clki al3 al3b vdd 0 nutsa_inlatch
 XLCEN cen clki cenl cenlb vdd 0 nutsa_inlatch
 XLWEN wen clki wenl wenlb vdd 0 nutsa_inlatch
-XLD d clki dl dlb vdd 0 nutsa_inlatch
+XLD d clkd dl dlb vdd 0 nutsa_inlatch
+XLBW 0 clkd bwl bwlb vdd 0 nutsa_inlatch
+XMK dl dlb bwl dt dc vdd 0 nutsa_mask
 XROW al0 al0b al1 al1b al2 al2b al3 al3b wlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vdda 0 nutsa_rowdec
 
 * column 0 and the two weak cells
-XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pchb we dl sae so sob bl blb vdd 0 nutsa_column
+XCOL wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 pchb we dt dc sae so sob bl blb vdd 0 nutsa_column
 XWA bl blb wl0 vdd 0 weak_bitcell
 XWB blb bl wl0 vdd 0 weak_bitcell
 XOUT so sob dclk q vdd 0 nutsa_outlatch

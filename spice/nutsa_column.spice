@@ -1,7 +1,7 @@
 * nutsa_column
 
 .subckt nutsa_column WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ PCHB WE D SAE SO SOB BL BLB VDD VSS
++ PCHB WE DT DC SAE SO SOB BL BLB VDD VSS
 
 * array, row 0 nearest the periphery
 XR0 BL BLB WL0 VDD VSS nutsa_bitcell
@@ -23,7 +23,7 @@ XR15 BL BLB WL15 VDD VSS nutsa_bitcell
 
 * periphery
 XPRE BL BLB PCHB VDD nutsa_precharge
-XWD BL BLB D WE VDD VSS nutsa_writedrv
+XWD BL BLB DT DC WE VDD VSS nutsa_writedrv
 XSA BL BLB SAE SO SOB VDD VSS nutsa_senseamp
 
 .ends nutsa_column

@@ -24,13 +24,11 @@ LEAVES = {
         ("MPBLB", "p", "BLB PCHB VDD VDD", 0.80, 0.13, "as MPBL"),
         ("MEQ", "p", "BL PCHB BLB VDD", 0.40, 0.13, "equalize, half the precharge width"),
     ]),
-    "nutsa_writedrv": ("BL BLB D WE VDD VSS", [
-        ("MPDB", "p", "DB D VDD VDD", 0.30, 0.13, "local data inverter"),
-        ("MNDB", "n", "DB D VSS VSS", 0.15, 0.13, "local data inverter"),
+    "nutsa_writedrv": ("BL BLB DT DC WE VDD VSS", [
         ("MNWL", "n", "BL WE NL VSS", 1.00, 0.13, "stack of two beats the boosted access"),
-        ("MNDL", "n", "NL DB VSS VSS", 1.00, 0.13, "pulls BL low to write a zero"),
+        ("MNDL", "n", "NL DC VSS VSS", 1.00, 0.13, "pulls BL low to write a zero"),
         ("MNWR", "n", "BLB WE NR VSS", 1.00, 0.13, "as MNWL"),
-        ("MNDR", "n", "NR D VSS VSS", 1.00, 0.13, "pulls BLB low to write a one"),
+        ("MNDR", "n", "NR DT VSS VSS", 1.00, 0.13, "pulls BLB low to write a one"),
     ]),
     "nutsa_senseamp": ("BL BLB SAE SO SOB VDD VSS", [
         ("MTAIL", "n", "TAIL SAE VSS VSS", 0.70, 0.13, "narrow, so the pair stays saturated and gains before the latch turns"),
@@ -81,6 +79,7 @@ LEAVES = {
         ("MNF", "n", "N1 CLKI Q VSS", 0.15, 0.13, "feedback gate, closed while CLKI is high"),
         ("MPF", "p", "N1 CKB Q VDD", 0.15, 0.13, "feedback gate"),
     ]),
+    "nutsa_mask": ("DL DLB BWL DT DC VDD VSS", []),
     "nutsa_predec": ("A1 A1B A0 A0B P0 P1 P2 P3 VDD VSS", [
         *(device for index, (high, low) in enumerate((("A1", "A0"), ("A1", "A0B"), ("A1B", "A0"), ("A1B", "A0B")))
           for device in (
@@ -107,14 +106,14 @@ LEAVES = {
         ("MND", "n", "WL Y VSS VSS", 1.20, 0.13, "pulls the row down at the cut"),
     ]),
     "nutsa_delaychain": ("PCHB CUTWB VDD VSS", []),
-    "nutsa_ctrl": ("CLK CENL WENL WENLB RY DWL CUTWB CLKI WSTART WLEN PCHB WE SAE DCLK VDD VSS", []),
+    "nutsa_ctrl": ("CLK CENL WENL WENLB RY DWL CUTWB CLKI CLKD WSTART WLEN PCHB WE SAE DCLK VDD VSS", []),
 }
 
 
 OUTPUTS = {
-    "nutsa_halfcell": "", "nutsa_bitcell": "", "nutsa_precharge": "", "nutsa_writedrv": "", "nutsa_senseamp": "SO SOB",
+    "nutsa_halfcell": "", "nutsa_bitcell": "", "nutsa_precharge": "", "nutsa_writedrv": "", "nutsa_mask": "DT DC", "nutsa_senseamp": "SO SOB",
     "nutsa_outlatch": "Q", "nutsa_inlatch": "Q QB", "nutsa_predec": "P0 P1 P2 P3", "nutsa_wldrv": "WL", "nutsa_rowrep": "WL Y",
-    "nutsa_delaychain": "CUTWB", "nutsa_ctrl": "CLKI WSTART WLEN PCHB WE SAE DCLK",
+    "nutsa_delaychain": "CUTWB", "nutsa_ctrl": "CLKI CLKD WSTART WLEN PCHB WE SAE DCLK",
 }
 
 
@@ -181,10 +180,20 @@ LEAVES["nutsa_delaychain"] = (LEAVES["nutsa_delaychain"][0], _chain_nets())
 LEAVES["nutsa_rowrep"] = ("PL PH WLEN WL Y VDD VDDA VSS", LEAVES["nutsa_wldrv"][1])
 
 
+# both data gates low on a masked bit, so neither bitline is pulled and the cell keeps its value
+LEAVES["nutsa_mask"] = (LEAVES["nutsa_mask"][0], [
+    *nor("T", "DT", ["BWL", "DLB"], 0.60, 0.30, "one write driver gate and the wire down the column"),
+    *nor("C", "DC", ["BWL", "DL"], 0.60, 0.30, "as DT"),
+])
+
 
 LEAVES["nutsa_ctrl"] = (LEAVES["nutsa_ctrl"][0], [
     *inverter("CB", "CLKB", "CLK", 2.00, 1.00, "first clock stage, drives the enable NOR"),
-    *inverter("CI", "CLKI", "CLKB", 4.00, 2.00, "22 latch clocks"),
+    *inverter("CI", "CLKI", "CLKB", 1.20, 0.60, "six address and control latches, each edge as with 22 before"),
+    # the 32 data and mask latches on a clock of their own, so the address latches' edge and CLKB's load stay as in
+    # the setup bench
+    *inverter("CD", "CLKDB", "CLK", 2.00, 1.00, "first data clock stage"),
+    *inverter("DI", "CLKD", "CLKDB", 6.00, 3.00, "32 data and mask latch clocks"),
     # CENL nearest the output, so a late CENL still raises EN promptly
     *nor("EN", "EN", ["CENL", "CLKB"], 3.20, 1.20, "enabled high phase, 15 um of gate; CLKB sized for it"),
     *inverter("WB", "WENB", "WENL", 0.60, 0.30, "write select, settled before the precharge is off"),

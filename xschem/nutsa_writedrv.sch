@@ -7,43 +7,32 @@ E {}
 T {typed out by xschem/leaves.py, edit the table there} -360 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -340 -240 0 0 {name=p0 lab=BL}
 C {iopin.sym} -340 -210 0 0 {name=p1 lab=BLB}
-C {ipin.sym} -340 -180 0 0 {name=p2 lab=D}
-C {ipin.sym} -340 -150 0 0 {name=p3 lab=WE}
-C {iopin.sym} -340 -120 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -340 -90 0 0 {name=p5 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPDB l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 30 0 1 {name=l0_0 lab=DB}
-C {lab_pin.sym} -20 0 0 0 {name=l0_1 lab=D}
-C {lab_pin.sym} 20 -30 0 1 {name=l0_2 lab=VDD}
-C {lab_pin.sym} 20 0 0 1 {name=l0_3 lab=VDD}
-T {local data inverter} -40 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MNDB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 260 -30 0 1 {name=l1_0 lab=DB}
-C {lab_pin.sym} 220 0 0 0 {name=l1_1 lab=D}
+C {ipin.sym} -340 -180 0 0 {name=p2 lab=DT}
+C {ipin.sym} -340 -150 0 0 {name=p3 lab=DC}
+C {ipin.sym} -340 -120 0 0 {name=p4 lab=WE}
+C {iopin.sym} -340 -90 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -340 -60 0 0 {name=p6 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MNWL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l0_0 lab=BL}
+C {lab_pin.sym} -20 0 0 0 {name=l0_1 lab=WE}
+C {lab_pin.sym} 20 30 0 1 {name=l0_2 lab=NL}
+C {lab_pin.sym} 20 0 0 1 {name=l0_3 lab=VSS}
+T {stack of two beats the boosted access} -40 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 0 0 0 {name=MNDL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 -30 0 1 {name=l1_0 lab=NL}
+C {lab_pin.sym} 220 0 0 0 {name=l1_1 lab=DC}
 C {lab_pin.sym} 260 30 0 1 {name=l1_2 lab=VSS}
 C {lab_pin.sym} 260 0 0 1 {name=l1_3 lab=VSS}
-T {local data inverter} 200 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MNWL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 500 -30 0 1 {name=l2_0 lab=BL}
+T {pulls BL low to write a zero} 200 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=MNWR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 500 -30 0 1 {name=l2_0 lab=BLB}
 C {lab_pin.sym} 460 0 0 0 {name=l2_1 lab=WE}
-C {lab_pin.sym} 500 30 0 1 {name=l2_2 lab=NL}
+C {lab_pin.sym} 500 30 0 1 {name=l2_2 lab=NR}
 C {lab_pin.sym} 500 0 0 1 {name=l2_3 lab=VSS}
-T {stack of two beats the boosted access} 440 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNDL l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 -30 0 1 {name=l3_0 lab=NL}
-C {lab_pin.sym} 700 0 0 0 {name=l3_1 lab=DB}
+T {as MNWL} 440 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 0 0 0 {name=MNDR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 -30 0 1 {name=l3_0 lab=NR}
+C {lab_pin.sym} 700 0 0 0 {name=l3_1 lab=DT}
 C {lab_pin.sym} 740 30 0 1 {name=l3_2 lab=VSS}
 C {lab_pin.sym} 740 0 0 1 {name=l3_3 lab=VSS}
-T {pulls BL low to write a zero} 680 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 0 0 0 {name=MNWR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 1 {name=l4_0 lab=BLB}
-C {lab_pin.sym} 940 0 0 0 {name=l4_1 lab=WE}
-C {lab_pin.sym} 980 30 0 1 {name=l4_2 lab=NR}
-C {lab_pin.sym} 980 0 0 1 {name=l4_3 lab=VSS}
-T {as MNWL} 920 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MNDR l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l5_0 lab=NR}
-C {lab_pin.sym} 1180 0 0 0 {name=l5_1 lab=D}
-C {lab_pin.sym} 1220 30 0 1 {name=l5_2 lab=VSS}
-C {lab_pin.sym} 1220 0 0 1 {name=l5_3 lab=VSS}
-T {pulls BLB low to write a one} 1160 50 0 0 0.15 0.15 {}
+T {pulls BLB low to write a one} 680 50 0 0 0.15 0.15 {}
