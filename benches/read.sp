@@ -1,11 +1,11 @@
-* nutsa read bench: two writes, a deselected cycle, two reads of word 0 and of word 15
+* nutsa read bench: two writes, a deselected cycle, two reads of word 0 and of word 15, two masked writes and a read
 
 .param vdd=1.2 vdda=1.35
 * th and tsu are the published hold and setup times, which the setup and hold rows hold the circuit to. The clock's
 * buffer reaches its pin about tskew later than the inputs' buffers reach theirs, so each input's source crosses
 * half VDD tskew later than the times at the pins are meant to be; post prints the times found at the pins.
 .param tclk=4n t0=6n th=0.15n te=50p tskew=12p
-.csparam tstop={t0+7*tclk+0.2n}
+.csparam tstop={t0+10*tclk+0.2n}
 
 .include $ROOT/spice/nutsa_timing.spice
 .include $ROOT/spice/nutsa_rowdec.spice
@@ -24,29 +24,43 @@ Vbench vbench 0 {vdd}
 Vclk pclk 0 PULSE(0 {vdd} {t0-tclk-te/2} {te} {te} {tclk/2-te} {tclk})
 XBCLK clk pclk vbench 0 sg13g2_buf_4
 
-* input sequences, one value a cycle, each changed one hold time after the edge, except into cycles 1 and 3
-* cycle:       0 write 0, 1 write 15, 2 deselected, 3-4 read 0, 5-6 read 15
+* input sequences, one value a cycle, each changed one hold time after the edge, except into cycles 1, 3 and 7
+* cycle:       0 write 0, 1 write 15, 2 deselected, 3-4 read 0, 5-6 read 15, 7-8 write 15 under a mask, 9 read 15
 * A and D change to the write of cycle 1 exactly one setup time, tsu, before its edge. In the deselected cycle A0,
 * A3 and D toggle while CLK is high, WEN stays low, and then A, CEN, WEN and D all change to the read of cycle 3
-* one setup time before its edge.
+* one setup time before its edge. Cycle 7 writes the complement of word 15 with the even bits masked, and cycle 8
+* the complement of what cycle 7 left with the odd bits masked, so every bit's data differs from its cell in both
+* writes and the read of cycle 9 moves every Q bit. WEN and both mask halves change to cycle 7 one setup time
+* before its edge.
 .param tsu=0.10n
 .param tc={th+tskew-te/2}
 .param e0={t0+tc} e1={t0+tclk+tc} e2={t0+2*tclk+tc} e3={t0+3*tclk+tc} e4={t0+4*tclk+tc} e5={t0+5*tclk+tc}
-.param s1={t0+tclk-tsu+tskew-te/2} s3={t0+3*tclk-tsu+tskew-te/2}
-* A0 and A3: 0, at s1 to 1, 1 0, toggled to 1, at s3 to 0, then 0 1 1
+.param e7={t0+7*tclk+tc} e8={t0+8*tclk+tc}
+.param s1={t0+tclk-tsu+tskew-te/2} s3={t0+3*tclk-tsu+tskew-te/2} s7={t0+7*tclk-tsu+tskew-te/2}
+* A0 and A3: 0, at s1 to 1, 1 0, toggled to 1, at s3 to 0, then 0 1 1 1 1 1
 Va03 pa03 0 PWL(0 0 {s1} 0 {s1+te} {vdd} {e1} {vdd} {e1+te} 0 {e2} 0 {e2+te} {vdd} {s3} {vdd} {s3+te} 0
 + {e4} 0 {e4+te} {vdd})
-* A1 and A2: 0, at s1 to 1, 1 1, at s3 to 0, then 0 1 1
+* A1 and A2: 0, at s1 to 1, 1 1, at s3 to 0, then 0 1 1 1 1 1
 Va12 pa12 0 PWL(0 0 {s1} 0 {s1+te} {vdd} {s3} {vdd} {s3+te} 0 {e4} 0 {e4+te} {vdd})
-* WEN: 1 for the settling read, 0 0 0, at s3 to 1, then 1 1 1
+* WEN: 1 for the settling read, 0 0 0, at s3 to 1, then 1 1 1, at s7 to 0, 0, then 1
 .param es={t0-tclk+tc}
-Vwen pwen 0 PWL(0 {vdd} {es} {vdd} {es+te} 0 {s3} 0 {s3+te} {vdd})
-* CEN: 0 0 1, at s3 to 0, then 0 0 0
+Vwen pwen 0 PWL(0 {vdd} {es} {vdd} {es+te} 0 {s3} 0 {s3+te} {vdd} {s7} {vdd} {s7+te} 0 {e8} 0 {e8+te} {vdd})
+* CEN: 0 0 1, at s3 to 0, then 0 0 0 0 0 0
 Vcen pcen 0 PWL(0 0 {e1} 0 {e1+te} {vdd} {s3} {vdd} {s3+te} 0)
-* data bits that are one in A5C3: 1, at s1 to 0, 0 1, toggled to 0, at s3 to 1, then held
-Vdone pdone 0 PWL(0 {vdd} {s1} {vdd} {s1+te} 0 {e1} 0 {e1+te} {vdd} {e2} {vdd} {e2+te} 0 {s3} 0 {s3+te} {vdd})
-* data bits that are zero in A5C3: 0, at s1 to 1, 1 0, toggled to 1, at s3 to 0, then held
-Vdzero pdzero 0 PWL(0 0 {s1} 0 {s1+te} {vdd} {e1} {vdd} {e1+te} 0 {e2} 0 {e2+te} {vdd} {s3} {vdd} {s3+te} 0)
+* data bits that are one in A5C3: 1, at s1 to 0, 0 1, toggled to 0, at s3 to 1, then held, and the odd bits at e7
+* to 0
+Vdone_e pdone_e 0 PWL(0 {vdd} {s1} {vdd} {s1+te} 0 {e1} 0 {e1+te} {vdd} {e2} {vdd} {e2+te} 0 {s3} 0 {s3+te} {vdd})
+Vdone_o pdone_o 0 PWL(0 {vdd} {s1} {vdd} {s1+te} 0 {e1} 0 {e1+te} {vdd} {e2} {vdd} {e2+te} 0 {s3} 0 {s3+te} {vdd}
++ {e7} {vdd} {e7+te} 0)
+* data bits that are zero in A5C3: 0, at s1 to 1, 1 0, toggled to 1, at s3 to 0, then held, and the odd bits at e7
+* to 1
+Vdzero_e pdzero_e 0 PWL(0 0 {s1} 0 {s1+te} {vdd} {e1} {vdd} {e1+te} 0 {e2} 0 {e2+te} {vdd} {s3} {vdd} {s3+te} 0)
+Vdzero_o pdzero_o 0 PWL(0 0 {s1} 0 {s1+te} {vdd} {e1} {vdd} {e1+te} 0 {e2} 0 {e2+te} {vdd} {s3} {vdd} {s3+te} 0
++ {e7} 0 {e7+te} {vdd})
+* BWEN of the even bits: low, at s7 high (masked in cycle 7), at e7 low. Of the odd bits: low, at e3 high, at s7 low,
+* at e7 high (masked in cycle 8), at e8 low. Every change is a setup or a hold at the published times.
+Vbwe pbwe 0 PWL(0 0 {s7} 0 {s7+te} {vdd} {e7} {vdd} {e7+te} 0)
+Vbwo pbwo 0 PWL(0 0 {e3} 0 {e3+te} {vdd} {s7} {vdd} {s7+te} 0 {e7} 0 {e7+te} {vdd} {e8} {vdd} {e8+te} 0)
 
 XBA0 a0 pa03 vbench 0 sg13g2_buf_1
 XBA1 a1 pa12 vbench 0 sg13g2_buf_1
@@ -54,24 +68,41 @@ XBA2 a2 pa12 vbench 0 sg13g2_buf_1
 XBA3 a3 pa03 vbench 0 sg13g2_buf_1
 XBWEN wen pwen vbench 0 sg13g2_buf_1
 XBCEN cen pcen vbench 0 sg13g2_buf_1
-XBD0 d0 pdone vbench 0 sg13g2_buf_1
-XBD1 d1 pdone vbench 0 sg13g2_buf_1
-XBD2 d2 pdzero vbench 0 sg13g2_buf_1
-XBD3 d3 pdzero vbench 0 sg13g2_buf_1
-XBD4 d4 pdzero vbench 0 sg13g2_buf_1
-XBD5 d5 pdzero vbench 0 sg13g2_buf_1
-XBD6 d6 pdone vbench 0 sg13g2_buf_1
-XBD7 d7 pdone vbench 0 sg13g2_buf_1
-XBD8 d8 pdone vbench 0 sg13g2_buf_1
-XBD9 d9 pdzero vbench 0 sg13g2_buf_1
-XBD10 d10 pdone vbench 0 sg13g2_buf_1
-XBD11 d11 pdzero vbench 0 sg13g2_buf_1
-XBD12 d12 pdzero vbench 0 sg13g2_buf_1
-XBD13 d13 pdone vbench 0 sg13g2_buf_1
-XBD14 d14 pdzero vbench 0 sg13g2_buf_1
-XBD15 d15 pdone vbench 0 sg13g2_buf_1
+XBD0 d0 pdone_e vbench 0 sg13g2_buf_1
+XBD1 d1 pdone_o vbench 0 sg13g2_buf_1
+XBD2 d2 pdzero_e vbench 0 sg13g2_buf_1
+XBD3 d3 pdzero_o vbench 0 sg13g2_buf_1
+XBD4 d4 pdzero_e vbench 0 sg13g2_buf_1
+XBD5 d5 pdzero_o vbench 0 sg13g2_buf_1
+XBD6 d6 pdone_e vbench 0 sg13g2_buf_1
+XBD7 d7 pdone_o vbench 0 sg13g2_buf_1
+XBD8 d8 pdone_e vbench 0 sg13g2_buf_1
+XBD9 d9 pdzero_o vbench 0 sg13g2_buf_1
+XBD10 d10 pdone_e vbench 0 sg13g2_buf_1
+XBD11 d11 pdzero_o vbench 0 sg13g2_buf_1
+XBD12 d12 pdzero_e vbench 0 sg13g2_buf_1
+XBD13 d13 pdone_o vbench 0 sg13g2_buf_1
+XBD14 d14 pdzero_e vbench 0 sg13g2_buf_1
+XBD15 d15 pdone_o vbench 0 sg13g2_buf_1
+XBBW0 bwen0 pbwe vbench 0 sg13g2_buf_1
+XBBW1 bwen1 pbwo vbench 0 sg13g2_buf_1
+XBBW2 bwen2 pbwe vbench 0 sg13g2_buf_1
+XBBW3 bwen3 pbwo vbench 0 sg13g2_buf_1
+XBBW4 bwen4 pbwe vbench 0 sg13g2_buf_1
+XBBW5 bwen5 pbwo vbench 0 sg13g2_buf_1
+XBBW6 bwen6 pbwe vbench 0 sg13g2_buf_1
+XBBW7 bwen7 pbwo vbench 0 sg13g2_buf_1
+XBBW8 bwen8 pbwe vbench 0 sg13g2_buf_1
+XBBW9 bwen9 pbwo vbench 0 sg13g2_buf_1
+XBBW10 bwen10 pbwe vbench 0 sg13g2_buf_1
+XBBW11 bwen11 pbwo vbench 0 sg13g2_buf_1
+XBBW12 bwen12 pbwe vbench 0 sg13g2_buf_1
+XBBW13 bwen13 pbwo vbench 0 sg13g2_buf_1
+XBBW14 bwen14 pbwe vbench 0 sg13g2_buf_1
+XBBW15 bwen15 pbwo vbench 0 sg13g2_buf_1
 
 XDUT clk a0 a1 a2 a3 cen wen d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ bwen0 bwen1 bwen2 bwen3 bwen4 bwen5 bwen6 bwen7 bwen8 bwen9 bwen10 bwen11 bwen12 bwen13 bwen14 bwen15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdda 0 nutsa_macro
 
 * one standard input on every Q
@@ -92,7 +123,7 @@ XLQ13 nq13 q13 vbench 0 sg13g2_inv_1
 XLQ14 nq14 q14 vbench 0 sg13g2_inv_1
 XLQ15 nq15 q15 vbench 0 sg13g2_inv_1
 
-.save v(clk) v(vdd) v(vdda) i(vvdd) i(vvdda) v(a0) v(a1) v(cen) v(wen) v(d0) v(d2) v(xdut.sae) v(xdut.we) v(xdut.dclk)
+.save v(clk) v(vdd) v(vdda) i(vvdd) i(vvdda) v(a0) v(a1) v(cen) v(wen) v(d0) v(d1) v(d2) v(bwen0) v(bwen1) v(xdut.sae) v(xdut.we) v(xdut.dclk)
 .save v(xdut.clki) v(xdut.wlen) v(xdut.so0) v(xdut.sob0) v(xdut.xtime.dwl) v(xdut.xtime.wstart) v(xdut.xtime.ry) v(xdut.xtime.xctrl.saeb) v(xdut.xtime.xctrl.cutr) v(xdut.pchb)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 .save v(xdut.wl0) v(xdut.wl1) v(xdut.wl2) v(xdut.wl3) v(xdut.wl4) v(xdut.wl5) v(xdut.wl6) v(xdut.wl7)

@@ -25,6 +25,7 @@ XBA addr plow vbench 0 sg13g2_buf_1
 XBD data plow vbench 0 sg13g2_buf_1
 
 XDUT clk addr addr addr addr cen wen data data data data data data data data data data data data data data data data
++ data data data data data data data data data data data data data data data data
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdd vdda 0 nutsa_macro
 
 XLQ0 nq0 q0 vbench 0 sg13g2_inv_1

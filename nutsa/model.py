@@ -151,10 +151,13 @@ def control_deck(env):
              f"Vwen pwen 0 {pwl([wen for _, wen, _ in sequence], period)}", "XBWEN wen pwen vbench 0 sg13g2_buf_1",
              "Vaddr paddr 0 {vdd}", "XBA addr paddr vbench 0 sg13g2_buf_1",
              "Vdata pdata 0 0", "XBD data pdata vbench 0 sg13g2_buf_1",
-             "XTIME clk cenl wenl wenlb clki wlen pchb we sae dclk vdd vdda 0 nutsa_timing",
+             "XTIME clk cenl cengb wenl wenlb wengb clki clkd wlen pchb we sae dclk vdd vdda 0 nutsa_timing",
              *[f"XLA{bit} addr clki al{bit} alb{bit} vdd 0 nutsa_inlatch" for bit in range(4)],
              "XLCEN cen clki cenl cenlb vdd 0 nutsa_inlatch", "XLWEN wen clki wenl wenlb vdd 0 nutsa_inlatch",
-             *[f"XLD{bit} data clki dl{bit} dlb{bit} vdd 0 nutsa_inlatch" for bit in range(BITS)],
+             "XLWG wen clki weng wengb vdd 0 nutsa_inlatch", "XLCG cen clki ceng cengb vdd 0 nutsa_inlatch",
+             *[f"XLD{bit} data clkd dl{bit} dlb{bit} vdd 0 nutsa_inlatch" for bit in range(BITS)],
+             *[f"XLBW{bit} data clkd bwl{bit} bwlb{bit} vdd 0 nutsa_inlatch" for bit in range(BITS)],
+             *[f"XMK{bit} dl{bit} dlb{bit} bwl{bit} dt{bit} dc{bit} vdd 0 nutsa_mask" for bit in range(BITS)],
              "XROW al0 alb0 al1 alb1 al2 alb2 al3 alb3 wlen " + " ".join(f"wl{row}" for row in range(WORDS))
              + " vdd vdda 0 nutsa_rowdec",
              "XWLW " + " ".join(f"wl{row}" for row in range(WORDS)) + " 0 nutsa_wlwire"]
@@ -162,7 +165,7 @@ def control_deck(env):
     # the loads of 16 columns: their periphery, one cell each on the selected row, and their extracted wires
     for bit in range(BITS):
         lines += [f"XPRE{bit} vdd low pchb vdd nutsa_precharge",
-                  f"XWD{bit} vdd low dl{bit} we vdd 0 nutsa_writedrv",
+                  f"XWD{bit} vdd low dt{bit} dc{bit} we vdd 0 nutsa_writedrv",
                   f"XSA{bit} vdd low sae so{bit} sob{bit} vdd 0 nutsa_senseamp",
                   f"XQ{bit} so{bit} sob{bit} dclk q{bit} vdd 0 nutsa_outlatch",
                   f"XLQ{bit} nq{bit} q{bit} vbench 0 sg13g2_inv_1",
@@ -216,7 +219,7 @@ def cell_ic(separator, column="xcol", row=None, value=0):
 def column_instance(wordline_row=None, name="XCOL", suffix=""):
     wordlines = " ".join(f"wl{row}" if row == wordline_row else "0" for row in range(WORDS))
     ports = " ".join(f"{port}{suffix}" for port in ("so", "sob", "bl", "blb"))
-    return f"{name} {wordlines} pchb we d sae {ports} vdd 0 nutsa_column"
+    return f"{name} {wordlines} pchb we dt dc sae {ports} vdd 0 nutsa_column"
 
 
 def bitline_deck(env, separator):
@@ -233,7 +236,7 @@ def bitline_deck(env, separator):
              f"Vwe pwe 0 PWL(0 0 {LATER + 2e-9:.4e} 0 {LATER + 2.05e-9:.4e} {{vdd}} {LATER + 3e-9:.4e} {{vdd}} "
              f"{LATER + 3.05e-9:.4e} 0)",
              "XBWE we pwe vbench 0 sg13g2_buf_1",
-             "Vlow plow 0 0", "XBD d plow vbench 0 sg13g2_buf_1",
+             "Vlow plow 0 0", "XBDT dt plow vbench 0 sg13g2_buf_1", "XBDC dc plow vbench 0 sg13g2_inv_1",
              f"Vsae psae 0 {pre_fire()}", "XBSAE sae psae vbench 0 sg13g2_buf_1",
              f"Itest bl 0 PULSE(0 {TEST_CURRENT:.4e} {start:.4e} 5p 5p {TEST_WIDTH:.4e} 1)",
              *driven_row(wires, BITS - 1, LATER + 2.1e-9, LATER + 2.9e-9),
@@ -311,7 +314,7 @@ def sense_deck(env, separator, name, fire, cut, later=LATER):
              "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}",
              f"Vpchb ppchb 0 PWL(0 0 {later + 0.5e-9:.4e} 0 {later + 0.55e-9:.4e} {{vdd}})",
              "XBPCHB pchb ppchb vbench 0 sg13g2_buf_4",
-             "Vlow plow 0 0", "XBWE we plow vbench 0 sg13g2_buf_1", "XBD d plow vbench 0 sg13g2_buf_1",
+             "Vlow plow 0 0", "XBWE we plow vbench 0 sg13g2_buf_1", "XBDT dt plow vbench 0 sg13g2_buf_1", "XBDC dc plow vbench 0 sg13g2_inv_1",
              *driven_row(wires, BITS - 2, later + OPENS, cut),
              f"Vfire pfire 0 {pre_fire(fire)}",
              "XBFIRE saet pfire vbench 0 sg13g2_buf_1",
@@ -392,7 +395,7 @@ def offset_deck(env, header, name):
              "Vpchb ppchb 0 {vdd}", "Vlow plow 0 0",
              "Vsae psae 0 PWL(0 0 0.2n 0 0.25n {vdd} 0.7n {vdd} 0.75n 0 3.7n 0 3.75n {vdd})",
              "XBPCHB pchb ppchb vbench 0 sg13g2_buf_4", "XBWE we plow vbench 0 sg13g2_buf_1",
-             "XBD d plow vbench 0 sg13g2_buf_1", "XBSAE sae psae vbench 0 sg13g2_buf_8",
+             "XBDT dt plow vbench 0 sg13g2_buf_1", "XBDC dc plow vbench 0 sg13g2_inv_1", "XBSAE sae psae vbench 0 sg13g2_buf_8",
              column_instance(), "XLOAD so sob 0 q vdd 0 nutsa_outlatch",
              ".control", f"let low = {low}", f"let high = {high}", "let step = 0", f"while step < {SEARCH_STEPS}",
              "  let middle = (low + high) / 2", "  alterparam dv = $&middle", "  reset", "  tran 10p 4.7n",
@@ -444,7 +447,7 @@ def read_deck(env, separator):
              "Vhigh phigh 0 {vdd}", "Vlow plow 0 0",
              "XBA addr paddr vbench 0 sg13g2_buf_1", "XBCEN cen pcen vbench 0 sg13g2_buf_1",
              "XBWEN wen phigh vbench 0 sg13g2_buf_1", "XBD data plow vbench 0 sg13g2_buf_1",
-             f"XDUT clk addr addr addr addr cen wen {' '.join('data' for _ in range(BITS))} {outputs} vdd vdda 0 nutsa_macro",
+             f"XDUT clk addr addr addr addr cen wen {' '.join('data' for _ in range(2 * BITS))} {outputs} vdd vdda 0 nutsa_macro",
              *[f"XLQ{bit} nq{bit} q{bit} vbench 0 sg13g2_inv_1" for bit in range(BITS)],
              ".save v(clk) v(xdut.sae) v(xdut.bl0) v(xdut.blb0) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
              "* uic: Newton finds no operating point for the whole macro at sf and -40 C",

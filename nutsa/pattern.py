@@ -86,7 +86,9 @@ def deck(half, period, separator):
              "XBCLK clk pclk vbench 0 sg13g2_buf_4"]
     for pin, levels in pins.items():
         lines += [f"V{pin} p{pin} 0 {pwl(levels, period)}", f"XB{pin} {pin} p{pin} vbench 0 sg13g2_buf_1"]
-    data_pins = " ".join(f"d{bit}" for bit in range(BITS))
+    # whole words: every BWEN low
+    lines += ["Vbwen pbwen 0 0", "XBbwen bwen pbwen vbench 0 sg13g2_buf_1"]
+    data_pins = " ".join([f"d{bit}" for bit in range(BITS)] + ["bwen"] * BITS)
     outputs = " ".join(f"q{bit}" for bit in range(BITS))
     lines.append(f"XDUT clk a0 a1 a2 a3 cen wen {data_pins} {outputs} vdd vdda 0 nutsa_macro")
     lines += [f"XLQ{bit} nq{bit} q{bit} vbench 0 sg13g2_inv_1" for bit in range(BITS)]

@@ -12,7 +12,21 @@ BITS = 16
 READ_WORD = 0xA5C3
 
 # read bench cycles: (operation, word)
-READ_CYCLES = [("write", 0), ("write", 15), ("idle", 6), ("read", 0), ("read", 0), ("read", 15), ("read", 15)]
+READ_CYCLES = [("write", 0), ("write", 15), ("idle", 6), ("read", 0), ("read", 0), ("read", 15), ("read", 15),
+               ("write", 15), ("write", 15), ("read", 15)]
+
+# the masked writes of word 15: cycle 7 with these bits' BWEN high, cycle 8 with the others'
+MASK_CYCLES = (7, 8)
+MASKED_FIRST = 0x5555
+
+
+def expected_word(cycle, word):
+    """Word 0 or 15 as the read bench's cycles leave it before cycle's edge."""
+    if word == 0 or cycle > MASK_CYCLES[1]:
+        return READ_WORD
+    if cycle <= MASK_CYCLES[0]:
+        return ~READ_WORD & 0xFFFF
+    return ~READ_WORD & MASKED_FIRST | READ_WORD & ~MASKED_FIRST & 0xFFFF
 
 
 def word_bits(word):
@@ -66,8 +80,8 @@ def edge(waves, name, level, start, rising=None):
 
 
 # the input pins that the read bench moves, and the cycles whose inputs arrive one setup time before their edge
-INPUT_PINS = ["a0", "a1", "cen", "wen", "d0", "d2"]
-SETUP_CYCLES = (1, 3)
+INPUT_PINS = ["a0", "a1", "cen", "wen", "d0", "d1", "d2", "bwen0", "bwen1"]
+SETUP_CYCLES = (1, 3, 7)
 
 
 def applied_timing(waves, rises, vdd):
@@ -267,13 +281,13 @@ def read_bench(waves):
     rises = clock_rises(waves, vdd, len(READ_CYCLES), SETTLING)
     q = [vector(waves, f"q{bit}") for bit in range(BITS)]
     sae = vector(waves, "xdut.sae")
-    stored = {word: word_bits(READ_WORD if word == 0 else ~READ_WORD & 0xFFFF) for word in (0, 15)}
 
     access, wrong, split = [], 0, []
     for cycle, (operation, word) in enumerate(READ_CYCLES):
         if operation != "read":
             continue
-        delay, missed = measure.read_q(t, q, stored[word], rises[cycle], rises[cycle + 1], vdd)
+        stored = word_bits(expected_word(cycle, word))
+        delay, missed = measure.read_q(t, q, stored, rises[cycle], rises[cycle + 1], vdd)
         wrong += missed
         access.append(delay)
         split += [measure.bitline_split(t, vector(waves, f"xdut.bl{bit}"), vector(waves, f"xdut.blb{bit}"), sae,
@@ -286,6 +300,14 @@ def read_bench(waves):
         before = measure.bits([measure.value_at(t, cell, rises[first]) for cell in cells], vdd)
         after = measure.bits([measure.value_at(t, cell, rises[second]) for cell in cells], vdd)
         changed += sum(a != b for a, b in zip(before, after))
+
+    # masked writes: every masked cell that a write changed and every unmasked cell that it left, from the cells
+    # of word 15 at the next edge
+    cells = [vector(waves, cell_node(bit, 15, "q", "_")) for bit in range(BITS)]
+    mask_errors = 0
+    for cycle in MASK_CYCLES:
+        held = measure.bits([measure.value_at(t, cell, rises[cycle + 1]) for cell in cells], vdd)
+        mask_errors += sum(a != b for a, b in zip(held, word_bits(expected_word(cycle + 1, 15))))
 
     # misfires in the deselected cycle
     idle = READ_CYCLES.index(("idle", 6))
@@ -309,6 +331,7 @@ def read_bench(waves):
         "wrong_bits": wrong,
         "changed_cells": changed,
         "misfires": misfires,
+        "mask_errors": mask_errors,
         "errors": wrong + changed + misfires + cycles["q_glitches"],
     } | bitline_swings(waves, rises, vdd, vdda) | cycles | write_cut_margin(waves, rises, vdd, vdda) \
         | precharge_margin(waves, rises, vdd, vdda) | energy_windows(waves, rises, vdd, vdda)
