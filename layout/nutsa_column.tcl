@@ -144,14 +144,6 @@ set centre 2.15
 set left 0.43
 set right 3.87
 
-# n devices turned as in the array, contact k at ybottom + k pitch
-proc row {cell ybottom l n} {
-    set pitch [expr {$l + 0.38}]
-    for {set k 0} {$k < $n} {incr k} {
-        place $cell $::centre [expr {$ybottom + ($k + 0.5) * $pitch}] 90
-    }
-}
-
 # gate of a device w wide at y, taken out to a contact at x
 proc gate {x y w l {centre {}}} {
     if {$centre eq ""} {set centre $::centre}
@@ -159,17 +151,6 @@ proc gate {x y w l {centre {}}} {
     set inner [expr {$x < $centre ? $centre - $w / 2.0 - 0.1 : $centre + $w / 2.0 + 0.1}]
     rect poly [expr {min($x, $inner)}] [expr {$y - $h / 2.0}] [expr {max($x, $inner)}] [expr {$y + $h / 2.0}]
     polycontact $x $y
-}
-
-# a source or drain reaches track x, the pad grown out where the device is narrower than the track's reach
-proc tap {x y w} {
-    set edge [expr {$w / 2.0 - 0.07}]
-    if {$x < $::centre - $edge + 0.15} {
-        rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$::centre - $edge + 0.01}] [expr {$y + 0.105}]
-    } elseif {$x > $::centre + $edge - 0.15} {
-        rect m1 [expr {$::centre + $edge - 0.01}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-    }
-    via 1 $x $y horz
 }
 
 proc track {x y1 y2} {
@@ -310,9 +291,9 @@ place dev_n070l013 2.15 21.30 90
 rect m3 0 20.60 $W 20.90
 via 2 2.15 20.75 vert
 
-# BLB's track reaches 2.2 um further down than BL's, to make up the load that the array's end rows and the write
-# driver put on BL alone. The length was set on the offset bench.
-track $right 17.95 20.30
+# BLB's track reaches 2.05 um further down than BL's, to make up the load that the array's end rows put on BL
+# alone. The length was set on the offset bench.
+track $right 18.10 20.30
 
 rect m1 2.02 21.50 2.28 25.90
 rail VSS 25.94
@@ -322,93 +303,80 @@ save sense
 device dev_n100 nmos 1.00 0.13
 device dev_p080 pmos 0.80 0.13
 device dev_p040 pmos 0.40 0.13
-device dev_p030 pmos 0.30 0.13
+
+load drive_half -silent
+
+# write driver, MNWL and MNDL in one strip across the column with MNWR and MNDR in the mirror, sharing the ground
+# contact on the centre line
+place dev_n100 1.385 27.65
+place dev_n100 1.895 27.65
+
+# WE gate contacted below the strip, onto WE's line
+polycontact 1.385 26.85
+via 1 1.385 26.85 tall
+rect m1 1.28 26.55 1.49 27.00
+rect m2 1.28 26.30 1.49 27.00
+via 2 1.385 26.45 vert
+
+# bitline contact out to the track
+via 1 1.13 27.65 horz
+rect m2 0.33 27.55 1.23 27.75
+
+# data gate contacted above the strip, out to its Metal4 track, down to the pin at the bottom edge
+# The track runs outside the straps, 0.5 um from the ground strap, and so carries about 5 fF. Between the straps,
+# beside its mirror at the minimum spacing, it carried 14 fF.
+set data_track 0.80
+polycontact 1.895 28.45
+via 1 1.895 28.45 tall
+rect m1 1.79 28.30 2.00 28.75
+rect m2 1.79 28.30 2.00 29.00
+via 2 1.895 28.85 vert
+rect m3 0.70 28.70 2.01 29.00
+via 3 $data_track 28.85 vert
+rect m4 [expr {$data_track - 0.1}] -2.90 [expr {$data_track + 0.1}] 29.00
+save drive_half
 
 load drive -silent
+place drive_half 0 0
+place drive_half $W 0 h
 
-# write driver, one stack each side sharing the ground contact, turned as the array
-row dev_n100 26.54 0.13 4
-# ground contact out to the left, past the WE strip, down to the rail
-rect m1 0.77 27.48 1.73 27.64
-rect m1 0.77 25.94 0.93 27.64
-# both WE gates joined by a poly strip left of the stack
-gate 1.225 26.795 1.0 0.13
-rect poly 1.16 28.26 1.55 28.39
-rect poly 1.16 26.795 1.29 28.39
-rect m1 1.145 26.54 1.305 26.795
-via 1 1.225 26.54 vert
-rect m2 1.12 26.09 1.33 26.79
-via 2 1.225 26.45 vert
+# shared ground contact down to the rail, WE's line
+rect m1 2.02 25.94 2.28 27.22
 rect m3 0 26.30 $W 26.60
-gate 2.95 27.305 1.0 0.13
-gate 2.95 27.815 1.0 0.13
-foreach y {27.305 27.815} {
-    via 1 2.95 $y vert
-    rect m1 2.77 [expr {$y - 0.13}] 3.13 [expr {$y + 0.13}]
-}
-tap 2.35 26.54 1.0
-rect m2 2.25 26.44 3.97 26.64
-tap 1.75 28.58 1.0
-rect m2 0.33 28.48 1.85 28.68
-rail VSS 29.18 0.25 2.0 1.6
-
-# local data inverter, the p device in a tongue of the precharge well
-place dev_n015 1.0 29.78
-place dev_p030 3.2 29.78
-rect nwell 2.3 29.32 4.3 30.24
-rect m1 1.285 29.70 3.05 29.86
-polycontact 1.0 30.20 horz
-polycontact 3.2 30.20 horz
-rect poly 0.935 29.9 1.065 30.2
-rect poly 3.135 29.9 3.265 30.2
-rect m1 0.8 30.12 3.33 30.28
-rect m1 0.635 29.18 0.795 29.86
-rect m1 3.375 29.70 3.98 29.86
-rect m1 3.82 29.70 3.98 33.87
-rect m1 2.48 30.59 3.98 30.85
-via 1 2.95 29.78 vert
-rect m2 2.85 27.815 3.05 29.78
-via 1 2.4 30.2 vert
-rect m2 2.3 27.205 2.5 30.2
-rect m2 2.3 27.205 3.05 27.405
-via 1 0.95 30.2 horz
-rect m2 0.845 29.55 1.055 30.35
-via 2 0.95 29.7 horz
-rect m3 0.85 29.58 2.30 29.82
-via 3 2.15 29.7 horz
-rect m4 2.05 -2.90 2.25 29.82
 
 # precharge and equalize on PCHB, the well tied by the rail above
 # MEQ has contacts of its own, as its narrow gate between the wide contacts of a shared stack would break Gat.d
-rect nwell 0 30.24 $W 34.26
-place dev_p080 2.15 30.975 90
-place dev_p040 2.15 31.995 90
-place dev_p080 2.15 33.015 90
-gate 1.53 30.975 0.8 0.13
-gate 1.53 31.995 0.4 0.13
-gate 1.53 33.015 0.8 0.13
-rect m1 1.45 30.975 1.61 33.015
-via 1 1.53 30.975 vert
-rect m2 1.425 30.45 1.635 31.15
-via 2 1.53 30.6 vert
-rect m3 0 30.45 $W 30.75
-rect m1 2.02 31.23 2.28 31.74
-rect m1 2.02 32.25 2.28 32.76
-via 1 2.35 31.23 vert
-rect m2 2.35 31.13 3.97 31.33
-via 1 1.95 32.76 vert
-rect m2 0.33 32.66 1.95 32.86
-rect m1 1.82 33.27 2.48 33.87
-rail VDD 33.87
+rect nwell 0 29.00 $W 33.02
+place dev_p080 2.15 29.735 90
+place dev_p040 2.15 30.755 90
+place dev_p080 2.15 31.775 90
+gate 1.53 29.735 0.8 0.13
+gate 1.53 30.755 0.4 0.13
+gate 1.53 31.775 0.8 0.13
+rect m1 1.45 29.735 1.61 31.775
+via 1 1.53 29.735 vert
+rect m2 1.425 29.21 1.635 29.91
+via 2 1.53 29.36 vert
+rect m3 0 29.21 $W 29.51
+rect m1 2.48 29.35 3.98 29.61
+rect m1 3.82 29.35 3.98 32.63
+rect m1 2.02 29.99 2.28 30.50
+rect m1 2.02 31.01 2.28 31.52
+via 1 2.35 29.99 vert
+rect m2 2.35 29.89 3.97 30.09
+via 1 1.95 31.52 vert
+rect m2 0.33 31.42 1.95 31.62
+rect m1 1.82 32.03 2.48 32.63
+rail VDD 32.63
 
 # bitlines from the array's tracks to the periphery's
-track $left 20.15 33.97
-track $right 20.15 33.97
-rect m2 0.33 33.77 0.85 33.97
-rect m2 3.45 33.77 3.97 33.97
-rect m2 0.65 33.77 0.85 35.25
-rect m2 3.45 33.77 3.65 35.25
-track 2.15 33.87 35.25
+track $left 20.15 32.73
+track $right 20.15 32.73
+rect m2 0.33 32.53 0.85 32.73
+rect m2 3.45 32.53 3.97 32.73
+rect m2 0.65 32.53 0.85 34.01
+rect m2 3.45 32.53 3.65 34.01
+track 2.15 32.63 34.01
 save drive
 
 # tie strip under the array, mirrored over it; every n device of the array is within 14 um of one
@@ -447,7 +415,7 @@ proc pin {name layer x y} {
 load nutsa_column -silent
 place sense 0 0
 place drive 0 0
-set base 35.25
+set base 34.01
 set top [expr {$base + 16 * $H}]
 place ties 0 $base
 place ties 0 $top v
@@ -473,10 +441,11 @@ via 3 $vdd_strap [expr {$top + 1.2}] vert
 rect m4 [expr {$vss_strap - 0.1}] -2.90 [expr {$vss_strap + 0.1}] [expr {$top + 1.4}]
 rect m4 [expr {$vdd_strap - 0.1}] -2.90 [expr {$vdd_strap + 0.1}] [expr {$top + 1.4}]
 
-pin PCHB m3 0.1 30.6
+pin PCHB m3 0.1 29.36
 pin WE m3 0.1 26.45
 pin SAE m3 0.1 20.75
-pin D m4 2.15 -2.8
+pin DC m4 $data_track -2.8
+pin DT m4 [expr {$W - $data_track}] -2.8
 pin SO m2 $track_so -2.8
 pin SOB m2 [expr {$W - $track_so}] -2.8
 pin BL m2 $left 24
