@@ -10,8 +10,8 @@ GDS = "build/layout/nutsa_column.gds"
 PNG = "doc/column.png"
 LAYERS = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 
-# well, diffusion, poly, contacts and the first three metals, as GDS layer/datatype
-SHOWN = {(31, 0), (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (14, 0)}
+# well, diffusion, poly, contacts and the first four metals, as GDS layer/datatype
+SHOWN = {(31, 0), (1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (14, 0), (49, 0), (50, 0)}
 
 
 def main(gds=GDS, png=PNG):
