@@ -3,8 +3,8 @@
 ## Symptom
 The first drawing of the column for the bit-write mask ran DT and DC on Metal4 at x = 1.91 and 2.39 um, between
 the ground and supply straps, each 0.21 um from its strap and 0.28 um from the other. The extraction of that
-drawing, which was never committed (`signoff extract signoff/column.toml nutsa_column` on the working copy of
-commit 392f41c's parent), gave each data net 14.3 fF of wire, 6.0 fF of it to the other data net. The single D
+drawing, which was not committed (`signoff extract signoff/column.toml nutsa_column` on the working copy before
+commit 392f41c), gave each data net 14.3 fF of wire, 6.0 fF of it to the other data net. The single D
 track on the centre line of commit 024ea43 carried 10.1 fF. On a write that changes the data, one data gate rises
 while the other falls, so each gate of the mask's NOR pair, sized for one write driver gate and the wire down the
 column, would have driven about 20 fF.
