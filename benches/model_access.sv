@@ -16,7 +16,7 @@ module model_access;
   real rise;
   real settled = -1.0;
 
-  nutsa_model dut (.CLK(clk), .A(address), .CEN(cen), .WEN(wen), .D(data), .Q(q));
+  nutsa_model dut (.CLK(clk), .A(address), .CEN(cen), .WEN(wen), .D(data), .BWEN(16'h0000), .Q(q));
 
   always @(q) if (q === STORED) settled = $realtime;
 

@@ -6,6 +6,7 @@ module nutsa_model (
   input  logic        CEN,
   input  logic        WEN,
   input  logic [15:0] D,
+  input  logic [15:0] BWEN,
   output logic [15:0] Q
 );
 
@@ -39,6 +40,11 @@ module nutsa_model (
   real t_setup = 0.10;       // published setup (ns)
   real t_hold = 0.15;        // published hold (ns)
 
+  // zero-delay mode, for RTL whose inputs change at the clock edge: no timing rule is checked, inputs are taken at
+  // the edge and a read's Q moves t_zero_q after it
+  logic zero_delay = 1'b0;
+  real t_zero_q = 0.10;
+
   logic [BITS-1:0] mem [0:WORDS-1];
   real offset [0:BITS-1];
 
@@ -48,8 +54,8 @@ module nutsa_model (
   real access_ns = 0.0;
 
   real rise_time = -1.0e9, fall_time = -1.0e9, last_sae = -1.0e9;
-  real a_time = -1.0e9, cen_time = -1.0e9, wen_time = -1.0e9, d_time = -1.0e9;
-  logic a_held, cen_held, wen_held, d_held;
+  real a_time = -1.0e9, cen_time = -1.0e9, wen_time = -1.0e9, d_time = -1.0e9, bwen_time = -1.0e9;
+  logic a_held, cen_held, wen_held, d_held, bwen_held;
 
   initial begin
     void'($value$plusargs("t_clk_wl=%f", t_clk_wl));
@@ -77,6 +83,7 @@ module nutsa_model (
     void'($value$plusargs("t_write=%f", t_write));
     void'($value$plusargs("t_setup=%f", t_setup));
     void'($value$plusargs("t_hold=%f", t_hold));
+    zero_delay = $test$plusargs("nutsa_zero_delay");
 
     // one offset a column, drawn once in microvolts
     for (int column = 0; column < BITS; column++)
@@ -91,6 +98,7 @@ module nutsa_model (
   always @(CEN) begin cen_time = $realtime; if ($realtime - rise_time < t_hold - 1e-6) cen_held = 1'b0; end
   always @(WEN) begin wen_time = $realtime; if ($realtime - rise_time < t_hold - 1e-6) wen_held = 1'b0; end
   always @(D) begin d_time = $realtime; if ($realtime - rise_time < t_hold - 1e-6) d_held = 1'b0; end
+  always @(BWEN) begin bwen_time = $realtime; if ($realtime - rise_time < t_hold - 1e-6) bwen_held = 1'b0; end
 
   // split at SAE: cell current over bitline capacitance from the current's effective start (uA/fF = V/ns)
   function automatic real split_at_sae();
@@ -118,9 +126,16 @@ module nutsa_model (
     else for (int word = 0; word < WORDS; word++) mem[word] = 'x;
   endtask
 
+  // a masked bit keeps its value, and an unknown mask bit leaves its bit unknown
+  function automatic logic [BITS-1:0] merged(logic [BITS-1:0] old, logic [BITS-1:0] data, logic [BITS-1:0] mask);
+    for (int column = 0; column < BITS; column++)
+      merged[column] = mask[column] === 1'b1 ? old[column] : mask[column] === 1'b0 ? data[column] : 1'bx;
+  endfunction
+
   // an access, decided once the hold window has closed
   task automatic access(real start, logic [3:0] address, logic enable, logic write, logic [BITS-1:0] data,
-                        logic setup_a, logic setup_cen, logic setup_wen, logic setup_d, logic restored);
+                        logic [BITS-1:0] mask, logic setup_a, logic setup_cen, logic setup_wen, logic setup_d,
+                        logic setup_bwen, logic restored);
     logic address_good, enable_good, write_good;
     #(t_hold);
     address_good = setup_a && a_held && !$isunknown(address);
@@ -145,14 +160,16 @@ module nutsa_model (
 
     if (!write) begin
       if (!setup_d || !d_held) broken("D changed within setup or hold");
+      if (!setup_bwen || !bwen_held) broken("BWEN changed within setup or hold");
+      if (!setup_d || !d_held) data = 'x;
+      if (!setup_bwen || !bwen_held) mask = 'x;
       // the window ends at the write cut or when CLK falls, and the cell must flip inside it
       #(t_clk_wl + t_write - t_hold);
       if (fall_time > start || t_clk_cutw < t_clk_wl + t_write) begin
         broken("write wordline ended before the cell flipped");
-        mem[address] = 'x;
-      end else begin
-        mem[address] = (setup_d && d_held) ? data : 'x;
+        data = 'x;
       end
+      mem[address] = merged(mem[address], data, mask);
     end else begin
       read(start, address, restored);
     end
@@ -214,25 +231,45 @@ module nutsa_model (
     end
   endtask
 
+  // zero-delay access, decided at the edge
+  task automatic ideal(logic [3:0] address, logic enable, logic write, logic [BITS-1:0] data, logic [BITS-1:0] mask);
+    if (enable === 1'b1) return;
+    if ($isunknown(enable) || $isunknown(address) || $isunknown(write)) begin
+      broken("A, CEN or WEN unknown");
+      corrupt(address, !$isunknown(address));
+      Q <= #(t_zero_q) 'x;
+    end else if (!write) begin
+      mem[address] = merged(mem[address], data, mask);
+    end else begin
+      Q <= #(t_zero_q) mem[address];
+    end
+  endtask
+
   always @(negedge CLK) fall_time = $realtime;
 
   // static variables of the always block, so set on every start rather than declared with a value
   real start;
-  logic restored, setup_a, setup_cen, setup_wen, setup_d;
+  logic restored, setup_a, setup_cen, setup_wen, setup_d, setup_bwen;
 
+  // the setup checks take the hold checks' tolerance, because 10.0 - 9.9 falls just below 0.1 in binary
   always @(posedge CLK) begin
     start = $realtime;
     restored = start - fall_time >= t_restore;
-    setup_a = start - a_time >= t_setup;
-    setup_cen = start - cen_time >= t_setup;
-    setup_wen = start - wen_time >= t_setup;
-    setup_d = start - d_time >= t_setup;
+    setup_a = start - a_time >= t_setup - 1e-6;
+    setup_cen = start - cen_time >= t_setup - 1e-6;
+    setup_wen = start - wen_time >= t_setup - 1e-6;
+    setup_d = start - d_time >= t_setup - 1e-6;
+    setup_bwen = start - bwen_time >= t_setup - 1e-6;
     rise_time = start;
-    {a_held, cen_held, wen_held, d_held} = '1;
+    {a_held, cen_held, wen_held, d_held, bwen_held} = '1;
     if ($isunknown(CLK)) broken("CLK unknown");
-    fork
-      access(start, A, CEN, WEN, D, setup_a, setup_cen, setup_wen, setup_d, restored);
-    join_none
+    if (zero_delay) begin
+      ideal(A, CEN, WEN, D, BWEN);
+    end else begin
+      fork
+        access(start, A, CEN, WEN, D, BWEN, setup_a, setup_cen, setup_wen, setup_d, setup_bwen, restored);
+      join_none
+    end
   end
 
 endmodule

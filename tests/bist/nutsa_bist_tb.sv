@@ -31,7 +31,8 @@ module nutsa_bist_tb;
 
   nutsa_bist bist (.clk, .rst_n, .a, .cen, .wen, .d, .q, .done, .pass, .fail, .fail_address);
 
-  nutsa_model model (.CLK(macro_clk), .A(macro_a), .CEN(macro_cen), .WEN(macro_wen), .D(macro_d), .Q(q));
+  nutsa_model model (.CLK(macro_clk), .A(macro_a), .CEN(macro_cen), .WEN(macro_wen), .D(macro_d), .BWEN(16'h0000),
+                     .Q(q));
 
   always #(PERIOD / 2) clk = !clk;
 

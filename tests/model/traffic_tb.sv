@@ -28,7 +28,7 @@ module traffic_tb;
   assign #(arrival) wen_pin = wen;
   assign #(arrival) data_pin = data;
 
-  nutsa_model dut (.CLK(clk), .A(address_pin), .CEN(cen_pin), .WEN(wen_pin), .D(data_pin), .Q(q));
+  nutsa_model dut (.CLK(clk), .A(address_pin), .CEN(cen_pin), .WEN(wen_pin), .D(data_pin), .BWEN(16'h0000), .Q(q));
 
   initial begin
     void'($value$plusargs("period=%f", period));
