@@ -2,7 +2,7 @@ current_design nutsa_bist
 
 create_clock -name clk -period 4.0 [get_ports clk]
 
-set macro_inputs [get_ports {a[*] cen wen d[*]}]
+set macro_inputs [get_ports {a[*] cen wen d[*] bwen[*]}]
 set status_outputs [get_ports {done pass fail fail_address[*]}]
 
 # drive and load
