@@ -19,8 +19,7 @@ export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
 
-# port buffers on the outputs only
-# q settles as late as 1.0 ns before the next edge, and an input buffer took 0.13 ns of that at the slow corner
+# port buffers on the outputs only; each q bit feeds one register of its own
 export BUFFER_PORTS_ARGS = -outputs
 
 # clock tree

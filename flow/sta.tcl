@@ -11,6 +11,25 @@ proc figure { name value } {
   puts "figure $name $value"
 }
 
+# mean insertion delay of the rising edge at the registers
+proc tree_latency {} {
+  set sum 0.0
+  set count 0
+  foreach pin [all_registers -clock_pins] {
+    set sum [expr { $sum + ([get_property $pin arrival_min_rise] + [get_property $pin arrival_max_rise]) / 2.0 }]
+    incr count
+  }
+  if { $count == 0 } {
+    error "no register clock pin"
+  }
+  return [expr { $sum / $count }]
+}
+
+# the macro's clock at this corner's own tree latency
+set latency [tree_latency]
+set_clock_latency -source $latency [get_clocks macro_clk]
+figure clock_latency $latency
+
 # constraints and parasitics
 check_setup -verbose > $::env(STA_PREFIX)_checks.txt
 report_parasitic_annotation -report_unannotated > $::env(STA_PREFIX)_annotation.txt

@@ -89,7 +89,8 @@ def time_corner(work, results, corner, liberty, layout):
     if result.returncode or re.search(r"^(\[ERROR|Error)", text, re.MULTILINE):
         raise FlowError(f"timing at {corner} failed (exit {result.returncode}), see {log}")
     figures = {name: float(value) for name, value in re.findall(r"^figure (\w+) (\S+)$", text, re.MULTILINE)}
-    needed = ["setup_slack", "hold_slack", "slew_violations", "capacitance_violations", "fanout_violations"]
+    needed = ["clock_latency", "setup_slack", "hold_slack", "slew_violations", "capacitance_violations",
+              "fanout_violations"]
     if layout:
         needed += ["antenna_nets", "cells", "cell_area", "core_area"]
     missing = [name for name in needed if name not in figures]
@@ -156,7 +157,7 @@ def main():
     }
     for corner, values in timing.items():
         figures |= {f"setup_slack_{corner}_ns": values["setup_slack"], f"hold_slack_{corner}_ns": values["hold_slack"],
-                    f"electrical_{corner}": electrical[corner]}
+                    f"clock_latency_{corner}_ns": values["clock_latency"], f"electrical_{corner}": electrical[corner]}
     figures |= {"cells": int(layout["cells"]), "cell_area_um2": layout["cell_area"], "core_area_um2": layout["core_area"]}
     report(figures)
     return 0
