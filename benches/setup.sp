@@ -36,15 +36,13 @@ XBCEN cen pcen vbench 0 sg13g2_buf_1
 XBWEN wen pwen vbench 0 sg13g2_buf_1
 
 * the macro's address and control path, wired as in nutsa_macro
-XTIME clk cenl cengb wenl wenlb wengb clki clkd wlen pchb we sae dclk vdd vdda 0 nutsa_timing
+XTIME clk cen wen cenl wenl wenlb clki clkd wlen pchb we sae dclk vdd vdda 0 nutsa_timing
 XLA0 a0 clki al0 al0b vdd 0 nutsa_inlatch
 XLA1 a1 clki al1 al1b vdd 0 nutsa_inlatch
 XLA2 a2 clki al2 al2b vdd 0 nutsa_inlatch
 XLA3 a3 clki al3 al3b vdd 0 nutsa_inlatch
 XLCEN cen clki cenl cenlb vdd 0 nutsa_inlatch
 XLWEN wen clki wenl wenlb vdd 0 nutsa_inlatch
-XLWG wen clki weng wengb vdd 0 nutsa_inlatch
-XLCG cen clki ceng cengb vdd 0 nutsa_inlatch
 XROW al0 al0b al1 al1b al2 al2b al3 al3b wlen
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vdda 0 nutsa_rowdec
 

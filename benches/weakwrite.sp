@@ -60,15 +60,13 @@ XBWEN wen plow vbench 0 sg13g2_buf_1
 XBD d pd vbench 0 sg13g2_buf_1
 
 * the macro's address, data and control path, wired as in nutsa_macro
-XTIME clk cenl cengb wenl wenlb wengb clki clkd wlen pchb we sae dclk vdd vdda 0 nutsa_timing
+XTIME clk cen wen cenl wenl wenlb clki clkd wlen pchb we sae dclk vdd vdda 0 nutsa_timing
 XLA0 a clki al0 al0b vdd 0 nutsa_inlatch
 XLA1 a clki al1 al1b vdd 0 nutsa_inlatch
 XLA2 a clki al2 al2b vdd 0 nutsa_inlatch
 XLA3 a clki al3 al3b vdd 0 nutsa_inlatch
 XLCEN cen clki cenl cenlb vdd 0 nutsa_inlatch
 XLWEN wen clki wenl wenlb vdd 0 nutsa_inlatch
-XLWG wen clki weng wengb vdd 0 nutsa_inlatch
-XLCG cen clki ceng cengb vdd 0 nutsa_inlatch
 XLD d clkd dl dlb vdd 0 nutsa_inlatch
 XLBW 0 clkd bwl bwlb vdd 0 nutsa_inlatch
 XMK dl dlb bwl dt dc vdd 0 nutsa_mask

@@ -6,17 +6,15 @@
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VDDA VSS
 
 * control and timing
-XTIME CLK CENL CENGB WENL WENLB WENGB CLKI CLKD WLEN PCHB WE SAE DCLK VDD VDDA VSS nutsa_timing
+XTIME CLK CEN WEN CENL WENL WENLB CLKI CLKD WLEN PCHB WE SAE DCLK VDD VDDA VSS nutsa_timing
 
-* address and control latches, and the data clock gate's own CEN and WEN latches
+* address and control latches
 XLA0 A0 CLKI AL0 AL0B VDD VSS nutsa_inlatch
 XLA1 A1 CLKI AL1 AL1B VDD VSS nutsa_inlatch
 XLA2 A2 CLKI AL2 AL2B VDD VSS nutsa_inlatch
 XLA3 A3 CLKI AL3 AL3B VDD VSS nutsa_inlatch
 XLCEN CEN CLKI CENL CENLB VDD VSS nutsa_inlatch
 XLWEN WEN CLKI WENL WENLB VDD VSS nutsa_inlatch
-XLWG WEN CLKI WENG WENGB VDD VSS nutsa_inlatch
-XLCG CEN CLKI CENG CENGB VDD VSS nutsa_inlatch
 
 * data and mask latches, on the data clock
 XLD0 D0 CLKD DL0 DLB0 VDD VSS nutsa_inlatch

@@ -1,8 +1,8 @@
 * nutsa_timing
 
-.subckt nutsa_timing CLK CENL CENGB WENL WENLB WENGB CLKI CLKD WLEN PCHB WE SAE DCLK VDD VDDA VSS
+.subckt nutsa_timing CLK CEN WEN CENL WENL WENLB CLKI CLKD WLEN PCHB WE SAE DCLK VDD VDDA VSS
 
-XCTRL CLK CENL CENGB WENL WENLB WENGB RY DWL CUTWB CLKI CLKD WSTART WLEN PCHB WE SAE DCLK VDD VSS nutsa_ctrl
+XCTRL CLK CEN WEN CENL WENL WENLB RY DWL CUTWB CLKI CLKD WSTART WLEN PCHB WE SAE DCLK VDD VSS nutsa_ctrl
 XCHAIN PCHB CUTWB VDD VSS nutsa_delaychain
 
 * replica row: a row driver, selected on every read and never cut, into the load of a real row, so SAE and the read

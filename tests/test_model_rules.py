@@ -151,3 +151,20 @@ def test_unknown_address_corrupts_every_word_in_both_modes(image, plusargs):
     result = run(image, "unknown_address", *plusargs)
     assert result["violations"] == 1
     assert result["q"] == "xxxx" and result["unknown"] == 16
+
+
+def test_cell_name_wrapper_simulates_with_the_model(tmp_path):
+    image = tmp_path / "wrapper.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "tests" / "model" / "wrapper_tb.sv"),
+                    str(ROOT / "rtl" / "nutsa_macro.sv"), str(ROOT / "rtl" / "nutsa_model.sv")], check=True)
+    output = subprocess.run(["vvp", "-n", str(image), "+nutsa_zero_delay"], check=True, capture_output=True,
+                            text=True).stdout
+    # the second write changes only the low byte
+    assert "wrapper q=12ff" in output, output
+
+
+def test_stub_and_wrapper_have_the_same_ports():
+    def ports(path):
+        text = path.read_text()
+        return re.findall(r"^\s*(input|output)\s+logic\s*(\[[^\]]*\])?\s*(\w+)", text, re.M)
+    assert ports(ROOT / "rtl" / "nutsa_macro_stub.sv") == ports(ROOT / "rtl" / "nutsa_macro.sv")

@@ -106,7 +106,7 @@ LEAVES = {
         ("MND", "n", "WL Y VSS VSS", 1.20, 0.13, "pulls the row down at the cut"),
     ]),
     "nutsa_delaychain": ("PCHB CUTWB VDD VSS", []),
-    "nutsa_ctrl": ("CLK CENL CENGB WENL WENLB WENGB RY DWL CUTWB CLKI CLKD WSTART WLEN PCHB WE SAE DCLK VDD VSS", []),
+    "nutsa_ctrl": ("CLK CEN WEN CENL WENL WENLB RY DWL CUTWB CLKI CLKD WSTART WLEN PCHB WE SAE DCLK VDD VSS", []),
 }
 
 
@@ -189,12 +189,14 @@ LEAVES["nutsa_mask"] = (LEAVES["nutsa_mask"][0], [
 
 LEAVES["nutsa_ctrl"] = (LEAVES["nutsa_ctrl"][0], [
     *inverter("CB", "CLKB", "CLK", 2.00, 1.00, "first clock stage, drives the enable NOR"),
-    *inverter("CI", "CLKI", "CLKB", 1.20, 0.60, "eight address and control latches, each edge about as with 22 before"),
-    # The 32 data and mask latches have a clock of their own, gated by the latched CEN and WEN as a clock gate is.
-    # They close only on an enabled write and stay open through reads, which would otherwise spend about 0.1 pJ on
-    # their clocks. CEN and WEN come from latches of their own, because this gate's load on CENLB delayed CENL, and
-    # with it a read after a deselected cycle, by 44 ps.
-    *nand("DG", "CLKDB", ["CLK", "WENGB", "CENGB"], 1.50, 3.00, "gated data clock, CLK nearest the output"),
+    *inverter("CI", "CLKI", "CLKB", 1.20, 0.60, "six address and control latches, each edge about as with 22 before"),
+    # The 32 data and mask latches have a clock of their own that rises only on an enabled write, so they stay open
+    # through reads, which would otherwise spend about 0.1 pJ on their clocks. CEN and WEN reach the gate from the
+    # pins through one NAND each, which CLKDB holds once it has fallen, so the enable settles within the 0.10 ns
+    # setup; a gate fed from latched copies rose 0.1 ns late at slow and 85 C and the latches took D after its hold.
+    *nand("XW", "XW", ["WEN", "CLKDB"], 0.50, 0.50, "write gate, held by CLKDB"),
+    *nand("XC", "XC", ["CEN", "CLKDB"], 0.50, 0.50, "enable gate, held by CLKDB"),
+    *nand("DG", "CLKDB", ["CLK", "XW", "XC"], 1.50, 3.00, "gated data clock, CLK nearest the output"),
     *inverter("DI", "CLKD", "CLKDB", 6.00, 3.00, "32 data and mask latch clocks"),
     # CENL nearest the output, so a late CENL still raises EN promptly
     *nor("EN", "EN", ["CENL", "CLKB"], 3.20, 1.20, "enabled high phase, 15 um of gate; CLKB sized for it"),

@@ -67,12 +67,15 @@ inputs.
 
 rtl/nutsa_macro_stub.sv holds nutsa_macro, a module with the model's ports in the same order and no contents,
 marked `(* blackbox *)`. Synthesis keeps it as one cell instance (Yosys with read_slang), to be placed with the
-macro's own abstract once the macro is drawn. Its name is the macro's cell name, as in the SPICE netlist, and
-differs from the model's. A design that instances nutsa_macro is simulated with a module of that name which
-instances nutsa_model.
+macro's own abstract once the macro is drawn. Its name is the macro's cell name, as in the SPICE netlist. For
+simulation, rtl/nutsa_macro.sv gives a module of the same name and ports that instances nutsa_model, so a design
+that instances nutsa_macro is simulated with rtl/nutsa_macro.sv and rtl/nutsa_model.sv and synthesised with the
+stub.
 
 ## Verification
 
 The rule tests (tests/test_model_rules.py) run the model in Icarus with A, CEN, WEN and BWEN moved inside their
 windows, short clock phases, an early sense enable, a masked write, an unknown BWEN bit and an unknown address, with
-inputs at exactly the published setup and hold, and in zero-delay mode with inputs that move at the edge. The BIST testbench runs the whole BIST against the model in both modes (The BIST, section Bench).
+inputs at exactly the published setup and hold, and in zero-delay mode with inputs that move at the edge. A
+further test runs rtl/nutsa_macro.sv in zero-delay mode through a masked write and checks that its ports are the
+stub's. The BIST testbench runs the whole BIST against the model in both modes (The BIST, section Bench).
