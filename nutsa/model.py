@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure
-from .pattern import EDGE, FIRST_EDGE, cell_separator, initial_state, pwl, trouble
+from .pattern import EDGE, FIRST_EDGE, SKEW_CONTROL, cell_separator, initial_state, pwl, trouble
 from .post import BITS, edge, report, word_bits
 from .waves import WaveError, read_wrdata
 
@@ -147,8 +147,8 @@ def control_deck(env):
              "Vsplit low 0 {vdd-0.1}",
              f"Vclk pclk 0 PULSE(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {period / 2 - EDGE:.4e} {period:.4e})",
              "XBCLK clk pclk vbench 0 sg13g2_buf_4",
-             f"Vcen pcen 0 {pwl([cen for cen, _, _ in sequence], period)}", "XBCEN cen pcen vbench 0 sg13g2_buf_1",
-             f"Vwen pwen 0 {pwl([wen for _, wen, _ in sequence], period)}", "XBWEN wen pwen vbench 0 sg13g2_buf_1",
+             f"Vcen pcen 0 {pwl([cen for cen, _, _ in sequence], period, SKEW_CONTROL)}", "XBCEN cen pcen vbench 0 sg13g2_buf_1",
+             f"Vwen pwen 0 {pwl([wen for _, wen, _ in sequence], period, SKEW_CONTROL)}", "XBWEN wen pwen vbench 0 sg13g2_buf_1",
              "Vaddr paddr 0 {vdd}", "XBA addr paddr vbench 0 sg13g2_buf_1",
              "Vdata pdata 0 0", "XBD data pdata vbench 0 sg13g2_buf_1",
              "XTIME clk cen wen cenl wenl wenlb clki clkd wlen pchb we sae dclk vdd vdda 0 nutsa_timing",
@@ -442,7 +442,7 @@ def read_deck(env, separator):
              "Vvdd vdd 0 {vdd}", "Vvdda vdda 0 {vdda}", "Vbench vbench 0 {vdd}",
              f"Vclk pclk 0 PULSE(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {period / 2 - EDGE:.4e} {period:.4e})",
              "XBCLK clk pclk vbench 0 sg13g2_buf_4",
-             f"Vaddr paddr 0 {pwl([0, 0, 0, 1], period)}", f"Vcen pcen 0 {pwl([0, 1, 1, 0], period)}",
+             f"Vaddr paddr 0 {pwl([0, 0, 0, 1], period)}", f"Vcen pcen 0 {pwl([0, 1, 1, 0], period, SKEW_CONTROL)}",
              "Vhigh phigh 0 {vdd}", "Vlow plow 0 0",
              "XBA addr paddr vbench 0 sg13g2_buf_1", "XBCEN cen pcen vbench 0 sg13g2_buf_1",
              "XBWEN wen phigh vbench 0 sg13g2_buf_1", "XBD data plow vbench 0 sg13g2_buf_1",

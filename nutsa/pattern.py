@@ -13,8 +13,9 @@ from .waves import WaveError, read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 WORDS = 16
 # HOLD is the published hold time, which the hold row holds the circuit to. The clock's buffer reaches its pin
-# about SKEW later than the inputs' buffers, so each source crosses half VDD that much later, as in the read bench.
-FIRST_EDGE, HOLD, EDGE, SKEW = 2e-9, 0.15e-9, 50e-12, 12e-12
+# about SKEW later than the buffers of A and D, and SKEW_CONTROL later than those of CEN and WEN, so each source
+# crosses half VDD that much later, as in the read bench.
+FIRST_EDGE, HOLD, EDGE, SKEW, SKEW_CONTROL = 2e-9, 0.15e-9, 50e-12, 34e-12, 12e-12
 
 
 def checkerboard(word):
@@ -34,12 +35,12 @@ def cycles(data):
     return [(0, 0, word, data(word)) for word in range(WORDS)] + [(0, 1, word, 0) for word in range(WORDS)]
 
 
-def pwl(levels, period):
+def pwl(levels, period, skew=SKEW):
     """A PWL source that holds each cycle's level and moves one hold time after each edge, at the pins."""
     points = [f"0 {{{levels[0]}*vdd}}"]
     for cycle in range(1, len(levels)):
         if levels[cycle] != levels[cycle - 1]:
-            start = FIRST_EDGE + (cycle - 1) * period + HOLD + SKEW - EDGE / 2
+            start = FIRST_EDGE + (cycle - 1) * period + HOLD + skew - EDGE / 2
             points += [f"{start:.4e} {{{levels[cycle - 1]}*vdd}}", f"{start + EDGE:.4e} {{{levels[cycle]}*vdd}}"]
     return "PWL(" + " ".join(points) + ")"
 
@@ -85,7 +86,8 @@ def deck(half, period, separator):
              f"Vclk pclk 0 PULSE(0 {{vdd}} {FIRST_EDGE - EDGE / 2:.4e} {EDGE:.4e} {EDGE:.4e} {period / 2 - EDGE:.4e} {period:.4e})",
              "XBCLK clk pclk vbench 0 sg13g2_buf_4"]
     for pin, levels in pins.items():
-        lines += [f"V{pin} p{pin} 0 {pwl(levels, period)}", f"XB{pin} {pin} p{pin} vbench 0 sg13g2_buf_1"]
+        skew = SKEW_CONTROL if pin in ("cen", "wen") else SKEW
+        lines += [f"V{pin} p{pin} 0 {pwl(levels, period, skew)}", f"XB{pin} {pin} p{pin} vbench 0 sg13g2_buf_1"]
     # whole words: every BWEN low
     lines += ["Vbwen pbwen 0 0", "XBbwen bwen pbwen vbench 0 sg13g2_buf_1"]
     data_pins = " ".join([f"d{bit}" for bit in range(BITS)] + ["bwen"] * BITS)

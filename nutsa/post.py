@@ -12,11 +12,11 @@ BITS = 16
 READ_WORD = 0xA5C3
 
 # read bench cycles: (operation, word)
-READ_CYCLES = [("write", 0), ("write", 15), ("idle", 6), ("read", 0), ("read", 0), ("read", 15), ("read", 15),
-               ("write", 15), ("write", 15), ("read", 15)]
+READ_CYCLES = [("write", 0), ("write", 15), ("idle", 6), ("read", 0), ("read", 0), ("read", 15), ("write", 15),
+               ("write", 15), ("read", 15)]
 
-# the masked writes of word 15: cycle 7 with these bits' BWEN high, cycle 8 with the others'
-MASK_CYCLES = (7, 8)
+# the masked writes of word 15: cycle 6 with these bits' BWEN high, cycle 7 with the others'
+MASK_CYCLES = (6, 7)
 MASKED_FIRST = 0x5555
 
 
@@ -81,10 +81,10 @@ def edge(waves, name, level, start, rising=None):
 
 # the input pins that the read bench moves, and the cycles whose inputs arrive one setup time before their edge
 INPUT_PINS = ["a0", "a1", "cen", "wen", "d0", "d1", "d2", "bwen0", "bwen1"]
-SETUP_CYCLES = (1, 3, 7)
+SETUP_CYCLES = (1, 3, 6)
 
 
-def applied_timing(waves, rises, vdd):
+def applied_timing(waves, rises, vdd, setup_cycles=SETUP_CYCLES):
     """The longest setup given before a SETUP_CYCLES edge and the longest hold after any edge, at the pins, in ns:
     the bench gives no input more time than these. A change in a cycle's high phase is a hold after its edge, and
     one in the low phase before a SETUP_CYCLES edge is a setup to that edge."""
@@ -97,11 +97,11 @@ def applied_timing(waves, rises, vdd):
         low = changes[(changes >= middle) & (changes < following)]
         if high.size:
             holds.append(high.max() - rise)
-        if cycle + 1 in SETUP_CYCLES:
+        if cycle + 1 in setup_cycles:
             if not low.size:
                 raise WaveError(f"no input changed in the low phase before cycle {cycle + 1}")
             setups.append(following - low.min())
-    missing = [cycle for cycle in SETUP_CYCLES if cycle >= len(rises)]
+    missing = [cycle for cycle in setup_cycles if cycle >= len(rises)]
     if missing:
         raise WaveError(f"the clock did not rise for cycle {missing[0]}")
     if not holds:
@@ -196,15 +196,58 @@ def read_cycle_figures(waves, rises, vdd, vdda):
 
 
 def write_cut_margin(waves, rises, vdd, vdda):
-    """The least time in ns from a write's wordline falling through half VDDA to CLK falling."""
-    margins = []
+    """The least time in ns from a write's wordline falling through half VDDA to CLK falling, and the latest such
+    fall after CLK rises."""
+    margins, ends = [], []
     for cycle, (operation, word) in enumerate(READ_CYCLES):
         if operation != "write":
             continue
         rise = edge(waves, f"xdut.wl{word}", vdda / 2, rises[cycle], rising=True)
         cut = edge(waves, f"xdut.wl{word}", vdda / 2, rise, rising=False)
         margins.append(clock_fall(waves, rises[cycle], rises[cycle + 1], vdd) - cut)
-    return {"write_cut_margin_ns": min(margins) * 1e9}
+        ends.append(cut - rises[cycle])
+    return {"write_cut_margin_ns": min(margins) * 1e9, "write_end_ns": max(ends) * 1e9}
+
+
+# the bitlines count as restored at this share of VDD
+RESTORED = 0.9
+
+
+def restore_time(waves, rises, vdd):
+    """The longest time in ns from CLK falling after a read or a write until every bitline is back above RESTORED
+    of VDD."""
+    t = waves.time
+    lines = [vector(waves, f"xdut.{side}{bit}") for bit in range(BITS) for side in ("bl", "blb")]
+    longest = 0.0
+    for cycle, (operation, _) in enumerate(READ_CYCLES):
+        if operation == "idle":
+            continue
+        fall = clock_fall(waves, rises[cycle], rises[cycle + 1], vdd)
+        for line in lines:
+            window = (t >= fall) & (t < rises[cycle + 1])
+            if measure.value_at(t, line, rises[cycle + 1]) < RESTORED * vdd:
+                return {"restore_ns": math.nan}
+            if line[window].min() >= RESTORED * vdd:
+                continue
+            times = measure.crossings(t, line, RESTORED * vdd, rising=True)
+            times = times[(times > fall) & (times < rises[cycle + 1])]
+            longest = max(longest, float(times[-1]) - fall)
+    return {"restore_ns": longest * 1e9}
+
+
+def first_q(waves, rises, vdd):
+    """The earliest Q bit in ns to cross half VDD toward its new value in any read."""
+    t = waves.time
+    earliest = math.inf
+    for cycle, (operation, word) in enumerate(READ_CYCLES):
+        if operation != "read":
+            continue
+        for bit, value in enumerate(word_bits(expected_word(cycle, word))):
+            times = measure.crossings(t, vector(waves, f"q{bit}"), vdd / 2, rising=bool(value))
+            times = times[(times > rises[cycle]) & (times < rises[cycle + 1])]
+            if times.size:
+                earliest = min(earliest, float(times[0]) - rises[cycle])
+    return {"access_first_ns": earliest * 1e9 if math.isfinite(earliest) else math.nan}
 
 
 # the precharge counts as off once PCHB is this far below VDD
@@ -293,9 +336,9 @@ def read_bench(waves):
         split += [measure.bitline_split(t, vector(waves, f"xdut.bl{bit}"), vector(waves, f"xdut.blb{bit}"), sae,
                                         rises[cycle], rises[cycle + 1], vdd) for bit in range(BITS)]
 
-    # cells changed between the two reads of a word
+    # cells that a read changed: word 0 between its two reads, word 15 from its first read to the masked write
     changed = 0
-    for word, first, second in ((0, 4, 5), (15, 6, 7)):
+    for word, first, second in ((0, 4, 5), (15, 5, 6)):
         cells = [vector(waves, cell_node(bit, word, "q", "_")) for bit in range(BITS)]
         before = measure.bits([measure.value_at(t, cell, rises[first]) for cell in cells], vdd)
         after = measure.bits([measure.value_at(t, cell, rises[second]) for cell in cells], vdd)
@@ -334,7 +377,8 @@ def read_bench(waves):
         "mask_errors": mask_errors,
         "errors": wrong + changed + misfires + cycles["q_glitches"],
     } | bitline_swings(waves, rises, vdd, vdda) | cycles | write_cut_margin(waves, rises, vdd, vdda) \
-        | precharge_margin(waves, rises, vdd, vdda) | energy_windows(waves, rises, vdd, vdda)
+        | precharge_margin(waves, rises, vdd, vdda) | energy_windows(waves, rises, vdd, vdda) \
+        | restore_time(waves, rises, vdd) | first_q(waves, rises, vdd)
 
 
 def report(figures):

@@ -29,7 +29,7 @@ def pins(changes):
 def test_setup_and_hold_at_the_pins():
     # setup 0.12 ns before edge 1 and 0.10 ns before edge 3; hold 0.15 ns after edge 2 and 0.16 ns after edge 3
     waves = pins({"a0": [5.88e-9, 14.16e-9], "wen": [13.90e-9], "cen": [10.15e-9]})
-    figures = post.applied_timing(waves, RISES, VDD)
+    figures = post.applied_timing(waves, RISES, VDD, (1, 3))
     assert figures["setup_applied_ns"] == pytest.approx(0.12, abs=1e-3)
     assert figures["hold_applied_ns"] == pytest.approx(0.16, abs=1e-3)
 
@@ -37,7 +37,7 @@ def test_setup_and_hold_at_the_pins():
 def test_longest_setup_and_hold_count_in_either_order():
     for first, second in ((0.10e-9, 0.13e-9), (0.13e-9, 0.10e-9)):
         waves = pins({"a0": [6e-9 - first], "d2": [14e-9 - second], "cen": [2.15e-9, 10.2e-9]})
-        figures = post.applied_timing(waves, RISES, VDD)
+        figures = post.applied_timing(waves, RISES, VDD, (1, 3))
         assert figures["setup_applied_ns"] == pytest.approx(0.13, abs=1e-3)
         assert figures["hold_applied_ns"] == pytest.approx(0.20, abs=1e-3)
 
@@ -45,7 +45,7 @@ def test_longest_setup_and_hold_count_in_either_order():
 def test_pins_apart_report_the_longest_times():
     # before edge 3, a0 changes 0.12 ns and d0 0.10 ns ahead; after edge 2, cen 0.15 ns and wen 0.17 ns late
     waves = pins({"a0": [5.9e-9, 13.88e-9], "d0": [13.9e-9], "cen": [10.15e-9], "wen": [10.17e-9]})
-    figures = post.applied_timing(waves, RISES, VDD)
+    figures = post.applied_timing(waves, RISES, VDD, (1, 3))
     assert figures["setup_applied_ns"] == pytest.approx(0.12, abs=1e-3)
     assert figures["hold_applied_ns"] == pytest.approx(0.17, abs=1e-3)
 
@@ -53,13 +53,13 @@ def test_pins_apart_report_the_longest_times():
 def test_too_few_edges_fail():
     waves = pins({"a0": [5.9e-9, 6.15e-9]})
     with pytest.raises(WaveError, match="did not rise for cycle 3"):
-        post.applied_timing(waves, RISES[:3], VDD)
+        post.applied_timing(waves, RISES[:3], VDD, (1, 3))
 
 
 def test_latest_change_before_an_edge_is_its_setup():
     # a toggle after edge 2 and the change at setup before edge 3: the toggle is a hold, not a setup
     waves = pins({"a0": [5.9e-9, 10.15e-9, 13.9e-9]})
-    figures = post.applied_timing(waves, RISES, VDD)
+    figures = post.applied_timing(waves, RISES, VDD, (1, 3))
     assert figures["setup_applied_ns"] == pytest.approx(0.10, abs=1e-3)
     assert figures["hold_applied_ns"] == pytest.approx(0.15, abs=1e-3)
 
@@ -67,24 +67,24 @@ def test_latest_change_before_an_edge_is_its_setup():
 def test_no_change_before_a_setup_edge_fails():
     waves = pins({"a0": [5.9e-9, 6.15e-9]})
     with pytest.raises(WaveError, match="no input changed in the low phase before cycle 3"):
-        post.applied_timing(waves, RISES, VDD)
+        post.applied_timing(waves, RISES, VDD, (1, 3))
 
 
 def test_no_change_after_any_edge_fails():
     waves = pins({"a0": [5.9e-9], "a1": [13.9e-9]})
     with pytest.raises(WaveError, match="no input changed one hold time after any edge"):
-        post.applied_timing(waves, RISES, VDD)
+        post.applied_timing(waves, RISES, VDD, (1, 3))
 
 
 def test_missing_pin_fails():
     waves = Waves(["time", "a0"], np.column_stack([T, steps(5.9e-9, 13.9e-9)]))
     with pytest.raises(WaveError, match="no vector 'a1'"):
-        post.applied_timing(waves, RISES, VDD)
+        post.applied_timing(waves, RISES, VDD, (1, 3))
 
 
-# the read bench's seven cycles, with CLK high for the first 2 ns of each
-T_BENCH = np.linspace(0, 31e-9, 31001)
-BENCH_RISES = 2e-9 + 4e-9 * np.arange(8)
+# the read bench's nine cycles, with CLK high for the first 2 ns of each
+T_BENCH = np.linspace(0, 39e-9, 39001)
+BENCH_RISES = 2e-9 + 4e-9 * np.arange(10)
 VDDA = 1.4
 
 
@@ -137,7 +137,7 @@ def test_swing_at_the_cut_and_lowest_bitline_in_the_high_phase():
 
 def test_largest_swing_counts_in_either_order():
     for first, second in ((0.25, 0.15), (0.15, 0.25)):
-        figures = post.bitline_swings(bench(bitlines({"xdut.bl0": (3, first), "xdut.blb15": (6, second)})),
+        figures = post.bitline_swings(bench(bitlines({"xdut.bl0": (3, first), "xdut.blb15": (8, second)})),
                                       BENCH_RISES, VDD, VDDA)
         assert figures["swing_mv"] == pytest.approx(250, abs=1)
         assert figures["lowest_bitline_v"] == pytest.approx(0.825, abs=1e-3)

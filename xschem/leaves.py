@@ -191,13 +191,17 @@ LEAVES["nutsa_ctrl"] = (LEAVES["nutsa_ctrl"][0], [
     *inverter("CB", "CLKB", "CLK", 2.00, 1.00, "first clock stage, drives the enable NOR"),
     *inverter("CI", "CLKI", "CLKB", 1.20, 0.60, "six address and control latches, each edge about as with 22 before"),
     # The 32 data and mask latches have a clock of their own that rises only on an enabled write, so they stay open
-    # through reads, which would otherwise spend about 0.1 pJ on their clocks. CEN and WEN reach the gate from the
-    # pins through one NAND each, which CLKDB holds once it has fallen, so the enable settles within the 0.10 ns
-    # setup; a gate fed from latched copies rose 0.1 ns late at slow and 85 C and the latches took D after its hold.
-    *nand("XW", "XW", ["WEN", "CLKDB"], 0.50, 0.50, "write gate, held by CLKDB"),
-    *nand("XC", "XC", ["CEN", "CLKDB"], 0.50, 0.50, "enable gate, held by CLKDB"),
-    *nand("DG", "CLKDB", ["CLK", "XW", "XC"], 1.50, 3.00, "gated data clock, CLK nearest the output"),
-    *inverter("DI", "CLKD", "CLKDB", 6.00, 3.00, "32 data and mask latch clocks"),
+    # through reads, which would otherwise spend about 0.1 pJ on their clocks. The write enable GEN comes from the
+    # pins in one gate, which CLKDB holds high once it has fallen, so it settles within the 0.10 ns setup; a gate fed
+    # from latched copies rose 0.1 ns late at slow and 85 C, and the latches took D after its hold.
+    ("MPGEW", "p", "GEP WEN VDD VDD", 2.40, 0.13, "write enable, series pair, settles GEN before the edge"),
+    ("MPGEC", "p", "GEN CEN GEP VDD", 2.40, 0.13, "series pair"),
+    ("MPGEH", "p", "GEN CLKDB VDD VDD", 1.20, 0.13, "holds GEN high through the high phase"),
+    ("MNGEW", "n", "GEN WEN GES VSS", 1.20, 0.13, "a read or a deselected cycle"),
+    ("MNGEC", "n", "GEN CEN GES VSS", 1.20, 0.13, "a read or a deselected cycle"),
+    ("MNGEH", "n", "GES CLKDB VSS VSS", 1.20, 0.13, "released as CLKDB falls"),
+    *nand("DG", "CLKDB", ["CLK", "GEN"], 2.50, 5.00, "gated data clock, CLK nearest the output"),
+    *inverter("DI", "CLKD", "CLKDB", 10.00, 5.00, "32 data and mask latch clocks, closing them within D's hold"),
     # CENL nearest the output, so a late CENL still raises EN promptly
     *nor("EN", "EN", ["CENL", "CLKB"], 3.20, 1.20, "enabled high phase, 15 um of gate; CLKB sized for it"),
     *inverter("WB", "WENB", "WENL", 0.60, 0.30, "write select, settled before the precharge is off"),
