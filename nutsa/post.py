@@ -12,11 +12,11 @@ BITS = 16
 READ_WORD = 0xA5C3
 
 # read bench cycles: (operation, word)
-READ_CYCLES = [("write", 0), ("write", 15), ("idle", 6), ("read", 0), ("read", 0), ("read", 15), ("write", 15),
-               ("write", 15), ("read", 15)]
+READ_CYCLES = [("write", 0), ("write", 15), ("idle", 6), ("read", 0), ("read", 0), ("read", 15), ("read", 15),
+               ("write", 15), ("write", 15), ("read", 15)]
 
-# the masked writes of word 15: cycle 6 with these bits' BWEN high, cycle 7 with the others'
-MASK_CYCLES = (6, 7)
+# the masked writes of word 15: cycle 7 with these bits' BWEN high, cycle 8 with the others'
+MASK_CYCLES = (7, 8)
 MASKED_FIRST = 0x5555
 
 
@@ -81,7 +81,7 @@ def edge(waves, name, level, start, rising=None):
 
 # the input pins that the read bench moves, and the cycles whose inputs arrive one setup time before their edge
 INPUT_PINS = ["a0", "a1", "cen", "wen", "d0", "d1", "d2", "bwen0", "bwen1"]
-SETUP_CYCLES = (1, 3, 6)
+SETUP_CYCLES = (1, 3, 7)
 
 
 def applied_timing(waves, rises, vdd, setup_cycles=SETUP_CYCLES):
@@ -336,9 +336,9 @@ def read_bench(waves):
         split += [measure.bitline_split(t, vector(waves, f"xdut.bl{bit}"), vector(waves, f"xdut.blb{bit}"), sae,
                                         rises[cycle], rises[cycle + 1], vdd) for bit in range(BITS)]
 
-    # cells that a read changed: word 0 between its two reads, word 15 from its first read to the masked write
+    # cells changed between the two reads of a word
     changed = 0
-    for word, first, second in ((0, 4, 5), (15, 5, 6)):
+    for word, first, second in ((0, 4, 5), (15, 6, 7)):
         cells = [vector(waves, cell_node(bit, word, "q", "_")) for bit in range(BITS)]
         before = measure.bits([measure.value_at(t, cell, rises[first]) for cell in cells], vdd)
         after = measure.bits([measure.value_at(t, cell, rises[second]) for cell in cells], vdd)

@@ -82,9 +82,9 @@ def test_missing_pin_fails():
         post.applied_timing(waves, RISES, VDD, (1, 3))
 
 
-# the read bench's nine cycles, with CLK high for the first 2 ns of each
-T_BENCH = np.linspace(0, 39e-9, 39001)
-BENCH_RISES = 2e-9 + 4e-9 * np.arange(10)
+# the read bench's ten cycles, with CLK high for the first 2 ns of each
+T_BENCH = np.linspace(0, 43e-9, 43001)
+BENCH_RISES = 2e-9 + 4e-9 * np.arange(11)
 VDDA = 1.4
 
 
@@ -137,7 +137,7 @@ def test_swing_at_the_cut_and_lowest_bitline_in_the_high_phase():
 
 def test_largest_swing_counts_in_either_order():
     for first, second in ((0.25, 0.15), (0.15, 0.25)):
-        figures = post.bitline_swings(bench(bitlines({"xdut.bl0": (3, first), "xdut.blb15": (8, second)})),
+        figures = post.bitline_swings(bench(bitlines({"xdut.bl0": (3, first), "xdut.blb15": (6, second)})),
                                       BENCH_RISES, VDD, VDDA)
         assert figures["swing_mv"] == pytest.approx(250, abs=1)
         assert figures["lowest_bitline_v"] == pytest.approx(0.825, abs=1e-3)
