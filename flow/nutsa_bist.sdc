@@ -9,11 +9,10 @@ set status_outputs [get_ports {done pass fail fail_address[*]}]
 set macro_setup 0.10
 set macro_hold 0.15
 
-# clock to q of the macro: earliest bit for the minimum, latest bit for the maximum
-# Provisional bounds until the read bench of the masked macro gives both figures. The datasheet's Timing section
-# gives 0.767 to 1.526 ns for version 1, and 1.60 ns is the access aim in the architecture's Version 2: the read path.
-set macro_access_min 0.70
-set macro_access_max 1.60
+# clock to q of the macro: the earliest bit of any read for the minimum (fast, -40 C), the latest for the maximum
+# (slow, 85 C, VDDA tied to VDD), from the read bench (datasheet, Timing)
+set macro_access_min 0.73
+set macro_access_max 1.57
 
 # The macro's CLK pin is a sink of the BIST's own tree, so its pins are timed against a virtual clock that carries
 # the tree's insertion delay. The flow repairs against the fast corner's mean, 0.20 ns in its own routed tree,

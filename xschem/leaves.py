@@ -131,12 +131,13 @@ def nand(name, out, inputs, wp, wn, reason):
     return devices
 
 
-def nor(name, out, inputs, wp, wn, reason):
+def nor(name, out, inputs, wp, wn, reason, length=0.13):
     """A PMOS stack, the first input nearest the output, and parallel NMOS."""
     nodes = [out] + [f"{name}S{index}" for index in range(1, len(inputs))] + ["VDD"]
-    devices = [(f"MP{name}{index}", "p", f"{nodes[index]} {net} {nodes[index + 1]} VDD", wp, 0.13, reason)
+    devices = [(f"MP{name}{index}", "p", f"{nodes[index]} {net} {nodes[index + 1]} VDD", wp, length, reason)
                for index, net in enumerate(inputs)]
-    devices += [(f"MN{name}{index}", "n", f"{out} {net} VSS VSS", wn, 0.13, reason) for index, net in enumerate(inputs)]
+    devices += [(f"MN{name}{index}", "n", f"{out} {net} VSS VSS", wn, length, reason)
+                for index, net in enumerate(inputs)]
     return devices
 
 
@@ -200,8 +201,13 @@ LEAVES["nutsa_ctrl"] = (LEAVES["nutsa_ctrl"][0], [
     ("MNGEW", "n", "GEN WEN GES VSS", 1.20, 0.13, "a read or a deselected cycle"),
     ("MNGEC", "n", "GEN CEN GES VSS", 1.20, 0.13, "a read or a deselected cycle"),
     ("MNGEH", "n", "GES CLKDB VSS VSS", 1.20, 0.13, "released as CLKDB falls"),
-    *nand("DG", "CLKDB", ["CLK", "GEN"], 2.50, 5.00, "gated data clock, CLK nearest the output"),
-    *inverter("DI", "CLKD", "CLKDB", 10.00, 5.00, "32 data and mask latch clocks, closing them within D's hold"),
+    # the devices that are off while the clock is stopped are 0.15 um long, so that they leak less
+    ("MPDG0", "p", "CLKDB CLK VDD VDD", 2.50, 0.13, "gated data clock"),
+    ("MPDG1", "p", "CLKDB GEN VDD VDD", 2.50, 0.13, "gated data clock"),
+    ("MNDG0", "n", "CLKDB CLK DGS1 VSS", 5.00, 0.15, "CLK nearest the output"),
+    ("MNDG1", "n", "DGS1 GEN VSS VSS", 5.00, 0.15, "off in standby with CLK high"),
+    ("MPDI", "p", "CLKD CLKDB VDD VDD", 10.00, 0.15, "32 data and mask latch clocks, closing them within D's hold"),
+    ("MNDI", "n", "CLKD CLKDB VSS VSS", 5.00, 0.13, "opens the latches after a write"),
     # CENL nearest the output, so a late CENL still raises EN promptly
     *nor("EN", "EN", ["CENL", "CLKB"], 3.20, 1.20, "enabled high phase, 15 um of gate; CLKB sized for it"),
     *inverter("WB", "WENB", "WENL", 0.60, 0.30, "write select, settled before the precharge is off"),
@@ -243,7 +249,7 @@ LEAVES["nutsa_ctrl"] = (LEAVES["nutsa_ctrl"][0], [
     *nand("RD", "RDB", ["EN", "WENL"], 1.20, 1.20, "read enable, ends with the enable"),
     *inverter("RD", "RD", "RDB", 0.60, 1.20, "read enable, falls fast into SAE's gate"),
     *nand("SA", "SAEB", ["DWL", "RD"], 4.00, 6.00, "reads only, on the replica row, ends with the enable"),
-    *inverter("SE", "SAE", "SAEB", 10.00, 5.00, "16 narrow tails and 32 small resets; slower than before, so the row stands at VDDA when SAE fires"),
+    *inverter("SE", "SAE", "SAEB", 10.20, 5.10, "16 narrow tails and 32 small resets; sized between the split's ceiling at fs and -40 C and the row at VDDA when SAE fires at fs and 85 C"),
     *inverter("DC", "DCLK", "SAEB", 4.00, 2.00, "16 output latches, rises with SAE"),
 ])
 

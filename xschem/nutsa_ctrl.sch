@@ -89,26 +89,26 @@ C {lab_pin.sym} 500 290 0 1 {name=l10_0 lab=CLKDB}
 C {lab_pin.sym} 460 260 0 0 {name=l10_1 lab=CLK}
 C {lab_pin.sym} 500 230 0 1 {name=l10_2 lab=VDD}
 C {lab_pin.sym} 500 260 0 1 {name=l10_3 lab=VDD}
-T {gated data clock, CLK nearest the output} 440 310 0 0 0.15 0.15 {}
+T {gated data clock} 440 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 720 260 0 0 {name=MPDG1 l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 740 290 0 1 {name=l11_0 lab=CLKDB}
 C {lab_pin.sym} 700 260 0 0 {name=l11_1 lab=GEN}
 C {lab_pin.sym} 740 230 0 1 {name=l11_2 lab=VDD}
 C {lab_pin.sym} 740 260 0 1 {name=l11_3 lab=VDD}
-T {gated data clock, CLK nearest the output} 680 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=MNDG0 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {gated data clock} 680 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 260 0 0 {name=MNDG0 l=0.15u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 1 {name=l12_0 lab=CLKDB}
 C {lab_pin.sym} 940 260 0 0 {name=l12_1 lab=CLK}
 C {lab_pin.sym} 980 290 0 1 {name=l12_2 lab=DGS1}
 C {lab_pin.sym} 980 260 0 1 {name=l12_3 lab=VSS}
-T {gated data clock, CLK nearest the output} 920 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MNDG1 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CLK nearest the output} 920 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 260 0 0 {name=MNDG1 l=0.15u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 230 0 1 {name=l13_0 lab=DGS1}
 C {lab_pin.sym} 1180 260 0 0 {name=l13_1 lab=GEN}
 C {lab_pin.sym} 1220 290 0 1 {name=l13_2 lab=VSS}
 C {lab_pin.sym} 1220 260 0 1 {name=l13_3 lab=VSS}
-T {gated data clock, CLK nearest the output} 1160 310 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 260 0 0 {name=MPDI l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {off in standby with CLK high} 1160 310 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 260 0 0 {name=MPDI l=0.15u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 290 0 1 {name=l14_0 lab=CLKD}
 C {lab_pin.sym} 1420 260 0 0 {name=l14_1 lab=CLKDB}
 C {lab_pin.sym} 1460 230 0 1 {name=l14_2 lab=VDD}
@@ -119,7 +119,7 @@ C {lab_pin.sym} 1700 230 0 1 {name=l15_0 lab=CLKD}
 C {lab_pin.sym} 1660 260 0 0 {name=l15_1 lab=CLKDB}
 C {lab_pin.sym} 1700 290 0 1 {name=l15_2 lab=VSS}
 C {lab_pin.sym} 1700 260 0 1 {name=l15_3 lab=VSS}
-T {32 data and mask latch clocks, closing them within D's hold} 1640 310 0 0 0.15 0.15 {}
+T {opens the latches after a write} 1640 310 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 520 0 0 {name=MPEN0 l=0.13u w=3.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=l16_0 lab=EN}
 C {lab_pin.sym} -20 520 0 0 {name=l16_1 lab=CENL}
@@ -480,18 +480,18 @@ C {lab_pin.sym} 700 2340 0 0 {name=l75_1 lab=RD}
 C {lab_pin.sym} 740 2370 0 1 {name=l75_2 lab=VSS}
 C {lab_pin.sym} 740 2340 0 1 {name=l75_3 lab=VSS}
 T {reads only, on the replica row, ends with the enable} 680 2390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 2340 0 0 {name=MPSE l=0.13u w=10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2340 0 0 {name=MPSE l=0.13u w=10.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 2370 0 1 {name=l76_0 lab=SAE}
 C {lab_pin.sym} 940 2340 0 0 {name=l76_1 lab=SAEB}
 C {lab_pin.sym} 980 2310 0 1 {name=l76_2 lab=VDD}
 C {lab_pin.sym} 980 2340 0 1 {name=l76_3 lab=VDD}
-T {16 narrow tails and 32 small resets; slower than before, so the row stands at VDDA when SAE fires} 920 2390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2340 0 0 {name=MNSE l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {16 narrow tails and 32 small resets; sized between the split's ceiling at fs and -40 C and the row at VDDA when SAE fires at fs and 85 C} 920 2390 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2340 0 0 {name=MNSE l=0.13u w=5.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2310 0 1 {name=l77_0 lab=SAE}
 C {lab_pin.sym} 1180 2340 0 0 {name=l77_1 lab=SAEB}
 C {lab_pin.sym} 1220 2370 0 1 {name=l77_2 lab=VSS}
 C {lab_pin.sym} 1220 2340 0 1 {name=l77_3 lab=VSS}
-T {16 narrow tails and 32 small resets; slower than before, so the row stands at VDDA when SAE fires} 1160 2390 0 0 0.15 0.15 {}
+T {16 narrow tails and 32 small resets; sized between the split's ceiling at fs and -40 C and the row at VDDA when SAE fires at fs and 85 C} 1160 2390 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1440 2340 0 0 {name=MPDC l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1460 2370 0 1 {name=l78_0 lab=DCLK}
 C {lab_pin.sym} 1420 2340 0 0 {name=l78_1 lab=SAEB}
