@@ -354,6 +354,35 @@ bench's waveforms at typical and at slow and 85 C. Every row passed; these findi
      - The write cut is five long-channel stages from PCHB, and a write's row waits for PCHB as WE does; a read's
        window no longer waits for PCHB.
      - write_cut row at every corner; weak_write and weak_write_boost_off rows.
+   * - V8
+     - The BIST caught a deceptive destructive read (the read returns the right value, then the cell flips) 0 times
+       in 7, and 30 of 600 coupling faults between neighbouring bits of one word.
+     - high
+     - Every read of March C- is repeated, the checkerboard is written and read again after its inverse, and two
+       masked-write elements follow. The BIST bench injects each fault type into the model's array.
+     - bist_bench row; the BIST bench's table of caught faults by type, with its one listed miss (doc/bist.md).
+   * - V9
+     - The flow's slacks held only because the macro's pins were timed against an ideal clock; at the BIST's own
+       clock latency the q to fail_address setup slack was -0.35 ns at slow.
+     - high
+     - The macro's pins are timed against a virtual clock with the tree's measured insertion delay and 0.10 ns of
+       uncertainty, q is registered in the BIST, and the q input delay spans the earliest and the latest bit.
+     - flow_setup, flow_hold and flow_violations rows.
+   * - V10
+     - The model flagged an input that changed exactly at the published 0.10 ns setup, could not run in a user's
+       zero-delay simulation, and had no port-only stub.
+     - medium
+     - The setup check allows the hold check's 1 fs; the plusarg +nutsa_zero_delay; rtl/nutsa_macro_stub.sv for
+       synthesis and rtl/nutsa_macro.sv, the cell name for simulation.
+     - rule tests legal_setup_read and legal_setup_write, the zero-delay rule test and the BIST bench's zero-delay
+       case; the wrapper test.
+   * - V11
+     - The datasheet's minimum access was above the earliest bit, its minimum CLK high and low were the half period,
+       and the README said that the write window ends well before CLK falls.
+     - low
+     - The minimum access is the earliest Q bit of any read at every corner and temperature, and the clock phases
+       are what the circuit's own sequence takes at each corner, all from the read bench.
+     - datasheet figures naming the CI run.
 
 Review of the version 2 plan
 ----------------------------
@@ -452,3 +481,37 @@ drawing.
        fault is judged on a split row at typical alone and the output latch's fault on the access budget at slow
        and 85 C, each one read. .ci/run prints its own CPU time.
      - CPU table of the error budget: 193 CPU minutes in the CI run of commit eb16ddd.
+
+Review of the plan for the mask and the drawn macro
+---------------------------------------------------
+
+A reader with no part in the plan looked for failures in the mask and the drawn macro before either was built.
+The findings that belong to the mask are below; D3 to D5 belong to the drawn macro.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The energy row held by 19 fJ, and the mask's latches were to add 0.07 to 0.14 pJ on the clock.
+     - high
+     - The read path's repair freed 0.46 pJ a read first (W1). The 32 data and mask latches sit on a data clock of
+       their own that rises only on an enabled write, so reads and deselected cycles do not clock them. The mean is
+       2.787 pJ at typical, within the specification's 3.0 pJ and over the design's 2.7 pJ, which stands in
+       signoff/pending (doc/notes/energy-of-the-mask.md).
+     - energy and energy_budget rows; the energy terms of the error budget.
+   * - D2
+     - A write enable of each column's own could not be drawn, since WE runs on Metal3 across the column's full
+       width.
+     - high
+     - WE stays shared. Each bit's mask gate drives the write driver's two data gates, DT and DC, both low on a
+       masked bit, in place of D and the column's local inverter; DT and DC run as a mirrored pair, and the column
+       was redrawn and signed again.
+     - masked_write row at every corner and both temperature ends and masked_write_typical with its planted fault
+       mask_ignored; column.toml with its layout fault; offset, offset_fast and offset_nominal rows on the new
+       extraction.
