@@ -450,7 +450,7 @@ def read_deck(env, separator):
              *[f"XLQ{bit} nq{bit} q{bit} vbench 0 sg13g2_inv_1" for bit in range(BITS)],
              ".save v(clk) v(xdut.sae) v(xdut.bl0) v(xdut.blb0) " + " ".join(f"v(q{bit})" for bit in range(BITS)),
              "* uic: Newton finds no operating point for the whole macro at sf and -40 C",
-             *transient("read", "20p", FIRST_EDGE + 4 * period + 0.1e-9, uic=True)]
+             *transient("read", "20p", FIRST_EDGE + 4 * period + 0.3e-9, uic=True)]
     return "\n".join(lines) + "\n"
 
 
