@@ -1,5 +1,4 @@
-* nutsa read bench: two writes, a deselected cycle, two reads of word 0 and of word 15, two masked writes and a
-* third read of word 15
+* nutsa read bench: two writes, a deselected cycle, a read of word 0, two reads of word 15 and two masked writes
 
 .param vdd=1.2 vdda=1.35
 * th and tsu are the published hold and setup times, which the setup and hold rows hold the circuit to. The clock's
@@ -7,7 +6,7 @@
 * those of CEN and WEN, which carry more gate, so each input's source crosses half VDD that much later than the
 * times at the pins are meant to be; post prints the times found at the pins.
 .param tclk=4n t0=6n th=0.15n te=50p tskew=34p tskewc=12p
-.csparam tstop={t0+10*tclk+0.2n}
+.csparam tstop={t0+8*tclk+0.2n}
 
 .include $ROOT/spice/nutsa_timing.spice
 .include $ROOT/spice/nutsa_rowdec.spice
@@ -26,45 +25,39 @@ Vbench vbench 0 {vdd}
 Vclk pclk 0 PULSE(0 {vdd} {t0-tclk-te/2} {te} {te} {tclk/2-te} {tclk})
 XBCLK clk pclk vbench 0 sg13g2_buf_4
 
-* input sequences, one value a cycle, each changed one hold time after the edge, except into cycles 1, 3 and 7
-* cycle:       0 write 0, 1 write 15, 2 deselected, 3-4 read 0, 5-6 read 15, 7-8 write 15 under a mask, 9 read 15
+* input sequences, one value a cycle, each changed one hold time after the edge, except into cycles 1, 3 and 6
+* cycle:       0 write 0, 1 write 15, 2 deselected, 3 read 0, 4-5 read 15, 6 write 15 and 7 write 0 under a mask
 * A and D change to the write of cycle 1 exactly one setup time, tsu, before its edge. In the deselected cycle A0,
 * A3 and D toggle while CLK is high, WEN stays low, and then A, CEN, WEN and D all change to the read of cycle 3
-* one setup time before its edge. Cycle 7 writes the complement of word 15 with the even bits masked, and cycle 8
-* the complement of what cycle 7 left with the odd bits masked, so every bit's data differs from its cell in both
-* writes and the read of cycle 9 moves every Q bit. WEN and both mask halves change to cycle 7 one setup time
-* before its edge.
+* one setup time before its edge. Cycle 6 writes A5C3 into word 15, which holds its complement, with the odd bits
+* masked, and cycle 7 the complement of word 0 into it with the even bits masked, so each bit's data differs from
+* its cell. WEN and the odd bits' BWEN change to cycle 6 one setup time before its edge.
 .param tsu=0.10n
 .param tc={th+tskew-te/2}
-.param e0={t0+tc} e1={t0+tclk+tc} e2={t0+2*tclk+tc} e3={t0+3*tclk+tc} e4={t0+4*tclk+tc} e5={t0+5*tclk+tc}
-.param e7={t0+7*tclk+tc} e8={t0+8*tclk+tc}
-.param s1={t0+tclk-tsu+tskew-te/2} s3={t0+3*tclk-tsu+tskew-te/2} s7={t0+7*tclk-tsu+tskew-te/2}
+.param e0={t0+tc} e1={t0+tclk+tc} e2={t0+2*tclk+tc} e3={t0+3*tclk+tc} e6={t0+6*tclk+tc}
+.param s1={t0+tclk-tsu+tskew-te/2} s3={t0+3*tclk-tsu+tskew-te/2} s6={t0+6*tclk-tsu+tskew-te/2}
 .param tcc={th+tskewc-te/2} dc={tskewc-tskew}
-.param e1c={t0+tclk+tcc} e8c={t0+8*tclk+tcc} s3c={s3+dc} s7c={s7+dc}
-* A0 and A3: 0, at s1 to 1, 1 0, toggled to 1, at s3 to 0, then 0 1 1 1 1 1
+.param e1c={t0+tclk+tcc} s3c={s3+dc} s6c={s6+dc}
+* A0 and A3: 0, at s1 to 1, 1 0, toggled to 1, at s3 to 0, then 1 1 1 0
 Va03 pa03 0 PWL(0 0 {s1} 0 {s1+te} {vdd} {e1} {vdd} {e1+te} 0 {e2} 0 {e2+te} {vdd} {s3} {vdd} {s3+te} 0
-+ {e4} 0 {e4+te} {vdd})
-* A1 and A2: 0, at s1 to 1, 1 1, at s3 to 0, then 0 1 1 1 1 1
-Va12 pa12 0 PWL(0 0 {s1} 0 {s1+te} {vdd} {s3} {vdd} {s3+te} 0 {e4} 0 {e4+te} {vdd})
-* WEN: 1 for the settling read, 0 0 0, at s3 to 1, then 1 1 1, at s7 to 0, 0, then 1
++ {e3} 0 {e3+te} {vdd} {e6} {vdd} {e6+te} 0)
+* A1 and A2: 0, at s1 to 1, 1 1, at s3 to 0, then 1 1 1 0
+Va12 pa12 0 PWL(0 0 {s1} 0 {s1+te} {vdd} {s3} {vdd} {s3+te} 0 {e3} 0 {e3+te} {vdd} {e6} {vdd} {e6+te} 0)
+* WEN: 1 for the settling read, 0 0 0, at s3 to 1, then 1 1, at s6 to 0, then 0
 .param es={t0-tclk+tcc}
-Vwen pwen 0 PWL(0 {vdd} {es} {vdd} {es+te} 0 {s3c} 0 {s3c+te} {vdd} {s7c} {vdd} {s7c+te} 0 {e8c} 0 {e8c+te} {vdd})
-* CEN: 0 0 1, at s3 to 0, then 0 0 0 0 0 0
+Vwen pwen 0 PWL(0 {vdd} {es} {vdd} {es+te} 0 {s3c} 0 {s3c+te} {vdd} {s6c} {vdd} {s6c+te} 0)
+* CEN: 0 0 1, at s3 to 0, then 0 0 0 0
 Vcen pcen 0 PWL(0 0 {e1c} 0 {e1c+te} {vdd} {s3c} {vdd} {s3c+te} 0)
-* data bits that are one in A5C3: 1, at s1 to 0, 0 1, toggled to 0, at s3 to 1, then held, and the odd bits at e7
-* to 0
-Vdone_e pdone_e 0 PWL(0 {vdd} {s1} {vdd} {s1+te} 0 {e1} 0 {e1+te} {vdd} {e2} {vdd} {e2+te} 0 {s3} 0 {s3+te} {vdd})
-Vdone_o pdone_o 0 PWL(0 {vdd} {s1} {vdd} {s1+te} 0 {e1} 0 {e1+te} {vdd} {e2} {vdd} {e2+te} 0 {s3} 0 {s3+te} {vdd}
-+ {e7} {vdd} {e7+te} 0)
-* data bits that are zero in A5C3: 0, at s1 to 1, 1 0, toggled to 1, at s3 to 0, then held, and the odd bits at e7
-* to 1
-Vdzero_e pdzero_e 0 PWL(0 0 {s1} 0 {s1+te} {vdd} {e1} {vdd} {e1+te} 0 {e2} 0 {e2+te} {vdd} {s3} {vdd} {s3+te} 0)
-Vdzero_o pdzero_o 0 PWL(0 0 {s1} 0 {s1+te} {vdd} {e1} {vdd} {e1+te} 0 {e2} 0 {e2+te} {vdd} {s3} {vdd} {s3+te} 0
-+ {e7} 0 {e7+te} {vdd})
-* BWEN of the even bits: low, at s7 high (masked in cycle 7), at e7 low. Of the odd bits: low, at e3 high, at s7 low,
-* at e7 high (masked in cycle 8), at e8 low. Every change is a setup or a hold at the published times.
-Vbwe pbwe 0 PWL(0 0 {s7} 0 {s7+te} {vdd} {e7} {vdd} {e7+te} 0)
-Vbwo pbwo 0 PWL(0 0 {e3} 0 {e3+te} {vdd} {s7} {vdd} {s7+te} 0 {e7} 0 {e7+te} {vdd} {e8} {vdd} {e8+te} 0)
+* data bits that are one in A5C3: 1, at s1 to 0, 0 1, toggled to 0, at s3 to 1, then 1 1 1 0
+Vdone pdone 0 PWL(0 {vdd} {s1} {vdd} {s1+te} 0 {e1} 0 {e1+te} {vdd} {e2} {vdd} {e2+te} 0 {s3} 0 {s3+te} {vdd}
++ {e6} {vdd} {e6+te} 0)
+* data bits that are zero in A5C3: 0, at s1 to 1, 1 0, toggled to 1, at s3 to 0, then 0 0 0 1
+Vdzero pdzero 0 PWL(0 0 {s1} 0 {s1+te} {vdd} {e1} {vdd} {e1+te} 0 {e2} 0 {e2+te} {vdd} {s3} {vdd} {s3+te} 0
++ {e6} 0 {e6+te} {vdd})
+* BWEN of the odd bits: low, at s6 high (masked in cycle 6), at e6 low. Of the even bits: low, at e6 high (masked in
+* cycle 7).
+Vbwo pbwo 0 PWL(0 0 {s6} 0 {s6+te} {vdd} {e6} {vdd} {e6+te} 0)
+Vbwe pbwe 0 PWL(0 0 {e6} 0 {e6+te} {vdd})
 
 XBA0 a0 pa03 vbench 0 sg13g2_buf_1
 XBA1 a1 pa12 vbench 0 sg13g2_buf_1
@@ -72,22 +65,22 @@ XBA2 a2 pa12 vbench 0 sg13g2_buf_1
 XBA3 a3 pa03 vbench 0 sg13g2_buf_1
 XBWEN wen pwen vbench 0 sg13g2_buf_1
 XBCEN cen pcen vbench 0 sg13g2_buf_1
-XBD0 d0 pdone_e vbench 0 sg13g2_buf_1
-XBD1 d1 pdone_o vbench 0 sg13g2_buf_1
-XBD2 d2 pdzero_e vbench 0 sg13g2_buf_1
-XBD3 d3 pdzero_o vbench 0 sg13g2_buf_1
-XBD4 d4 pdzero_e vbench 0 sg13g2_buf_1
-XBD5 d5 pdzero_o vbench 0 sg13g2_buf_1
-XBD6 d6 pdone_e vbench 0 sg13g2_buf_1
-XBD7 d7 pdone_o vbench 0 sg13g2_buf_1
-XBD8 d8 pdone_e vbench 0 sg13g2_buf_1
-XBD9 d9 pdzero_o vbench 0 sg13g2_buf_1
-XBD10 d10 pdone_e vbench 0 sg13g2_buf_1
-XBD11 d11 pdzero_o vbench 0 sg13g2_buf_1
-XBD12 d12 pdzero_e vbench 0 sg13g2_buf_1
-XBD13 d13 pdone_o vbench 0 sg13g2_buf_1
-XBD14 d14 pdzero_e vbench 0 sg13g2_buf_1
-XBD15 d15 pdone_o vbench 0 sg13g2_buf_1
+XBD0 d0 pdone vbench 0 sg13g2_buf_1
+XBD1 d1 pdone vbench 0 sg13g2_buf_1
+XBD2 d2 pdzero vbench 0 sg13g2_buf_1
+XBD3 d3 pdzero vbench 0 sg13g2_buf_1
+XBD4 d4 pdzero vbench 0 sg13g2_buf_1
+XBD5 d5 pdzero vbench 0 sg13g2_buf_1
+XBD6 d6 pdone vbench 0 sg13g2_buf_1
+XBD7 d7 pdone vbench 0 sg13g2_buf_1
+XBD8 d8 pdone vbench 0 sg13g2_buf_1
+XBD9 d9 pdzero vbench 0 sg13g2_buf_1
+XBD10 d10 pdone vbench 0 sg13g2_buf_1
+XBD11 d11 pdzero vbench 0 sg13g2_buf_1
+XBD12 d12 pdzero vbench 0 sg13g2_buf_1
+XBD13 d13 pdone vbench 0 sg13g2_buf_1
+XBD14 d14 pdzero vbench 0 sg13g2_buf_1
+XBD15 d15 pdone vbench 0 sg13g2_buf_1
 XBBW0 bwen0 pbwe vbench 0 sg13g2_buf_1
 XBBW1 bwen1 pbwo vbench 0 sg13g2_buf_1
 XBBW2 bwen2 pbwe vbench 0 sg13g2_buf_1

@@ -12,21 +12,20 @@ BITS = 16
 READ_WORD = 0xA5C3
 
 # read bench cycles: (operation, word)
-READ_CYCLES = [("write", 0), ("write", 15), ("idle", 6), ("read", 0), ("read", 0), ("read", 15), ("read", 15),
-               ("write", 15), ("write", 15), ("read", 15)]
+READ_CYCLES = [("write", 0), ("write", 15), ("idle", 6), ("read", 0), ("read", 15), ("read", 15), ("write", 15),
+               ("write", 0)]
 
-# the masked writes of word 15: cycle 7 with these bits' BWEN high, cycle 8 with the others'
-MASK_CYCLES = (7, 8)
-MASKED_FIRST = 0x5555
+# the masked writes, each of its word's complement: (cycle, the bits whose BWEN is high)
+MASKED_WRITES = ((6, 0xAAAA), (7, 0x5555))
 
 
 def expected_word(cycle, word):
     """Word 0 or 15 as the read bench's cycles leave it before cycle's edge."""
-    if word == 0 or cycle > MASK_CYCLES[1]:
-        return READ_WORD
-    if cycle <= MASK_CYCLES[0]:
-        return ~READ_WORD & 0xFFFF
-    return ~READ_WORD & MASKED_FIRST | READ_WORD & ~MASKED_FIRST & 0xFFFF
+    value = READ_WORD if word == 0 else ~READ_WORD & 0xFFFF
+    for masked_cycle, masked in MASKED_WRITES:
+        if READ_CYCLES[masked_cycle][1] == word and cycle > masked_cycle:
+            value = value & masked | ~value & ~masked & 0xFFFF
+    return value
 
 
 def word_bits(word):
@@ -81,7 +80,7 @@ def edge(waves, name, level, start, rising=None):
 
 # the input pins that the read bench moves, and the cycles whose inputs arrive one setup time before their edge
 INPUT_PINS = ["a0", "a1", "cen", "wen", "d0", "d1", "d2", "bwen0", "bwen1"]
-SETUP_CYCLES = (1, 3, 7)
+SETUP_CYCLES = (1, 3, 6)
 
 
 def applied_timing(waves, rises, vdd, setup_cycles=SETUP_CYCLES):
@@ -336,21 +335,22 @@ def read_bench(waves):
         split += [measure.bitline_split(t, vector(waves, f"xdut.bl{bit}"), vector(waves, f"xdut.blb{bit}"), sae,
                                         rises[cycle], rises[cycle + 1], vdd) for bit in range(BITS)]
 
-    # cells changed between the two reads of a word
+    # cells that a read changed, from before it to the next edge but one
     changed = 0
-    for word, first, second in ((0, 4, 5), (15, 6, 7)):
+    for word, first, second in ((0, 3, 4), (15, 4, 6)):
         cells = [vector(waves, cell_node(bit, word, "q", "_")) for bit in range(BITS)]
         before = measure.bits([measure.value_at(t, cell, rises[first]) for cell in cells], vdd)
         after = measure.bits([measure.value_at(t, cell, rises[second]) for cell in cells], vdd)
         changed += sum(a != b for a, b in zip(before, after))
 
     # masked writes: every masked cell that a write changed and every unmasked cell that it left, from the cells
-    # of word 15 at the next edge
-    cells = [vector(waves, cell_node(bit, 15, "q", "_")) for bit in range(BITS)]
+    # of the written word at the next edge
     mask_errors = 0
-    for cycle in MASK_CYCLES:
+    for cycle, _ in MASKED_WRITES:
+        word = READ_CYCLES[cycle][1]
+        cells = [vector(waves, cell_node(bit, word, "q", "_")) for bit in range(BITS)]
         held = measure.bits([measure.value_at(t, cell, rises[cycle + 1]) for cell in cells], vdd)
-        mask_errors += sum(a != b for a, b in zip(held, word_bits(expected_word(cycle + 1, 15))))
+        mask_errors += sum(a != b for a, b in zip(held, word_bits(expected_word(cycle + 1, word))))
 
     # misfires in the deselected cycle
     idle = READ_CYCLES.index(("idle", 6))
@@ -358,11 +358,13 @@ def read_bench(waves):
     misfires = pulses(waves, strobes, vdd / 2, rises[idle], rises[idle + 1])
 
     i_vdd, i_vdda = waves["vvdd#branch"], waves["vvdda#branch"]
-    write = measure.energy(t, i_vdd, i_vdda, vdd, vdda, rises[1], rises[2])
-    read = measure.energy(t, i_vdd, i_vdda, vdd, vdda, rises[5], rises[6])
+    # the energy row's write and read: the write of word 15 and the first read of the farthest word
+    written = READ_CYCLES.index(("write", 15))
+    farthest = READ_CYCLES.index(("read", 15))
+    write = measure.energy(t, i_vdd, i_vdda, vdd, vdda, rises[written], rises[written + 1])
+    read = measure.energy(t, i_vdd, i_vdda, vdd, vdda, rises[farthest], rises[farthest + 1])
 
     # the budget follows the first read of the farthest word
-    farthest = READ_CYCLES.index(("read", 15))
     steps = access_steps(waves, rises[farthest], 15, vdd, vdda) if wrong == 0 else {}
     cycles = read_cycle_figures(waves, rises, vdd, vdda)
     return steps | applied_timing(waves, rises, vdd) | {

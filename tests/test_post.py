@@ -82,9 +82,9 @@ def test_missing_pin_fails():
         post.applied_timing(waves, RISES, VDD, (1, 3))
 
 
-# the read bench's ten cycles, with CLK high for the first 2 ns of each
-T_BENCH = np.linspace(0, 43e-9, 43001)
-BENCH_RISES = 2e-9 + 4e-9 * np.arange(11)
+# the read bench's eight cycles, with CLK high for the first 2 ns of each
+T_BENCH = np.linspace(0, 35e-9, 35001)
+BENCH_RISES = 2e-9 + 4e-9 * np.arange(9)
 VDDA = 1.4
 
 
@@ -137,7 +137,7 @@ def test_swing_at_the_cut_and_lowest_bitline_in_the_high_phase():
 
 def test_largest_swing_counts_in_either_order():
     for first, second in ((0.25, 0.15), (0.15, 0.25)):
-        figures = post.bitline_swings(bench(bitlines({"xdut.bl0": (3, first), "xdut.blb15": (6, second)})),
+        figures = post.bitline_swings(bench(bitlines({"xdut.bl0": (3, first), "xdut.blb15": (5, second)})),
                                       BENCH_RISES, VDD, VDDA)
         assert figures["swing_mv"] == pytest.approx(250, abs=1)
         assert figures["lowest_bitline_v"] == pytest.approx(0.825, abs=1e-3)
@@ -285,3 +285,15 @@ def test_a_read_whose_wordline_never_rose_has_no_swing():
     figures = post.bitline_swings(waves, BENCH_RISES, VDD, VDDA)
     assert np.isnan(figures["swing_mv"])
     assert figures["lowest_bitline_v"] == pytest.approx(0.975, abs=1e-3)
+
+
+def test_masked_writes_flip_only_the_unmasked_bits():
+    for cycle, masked in post.MASKED_WRITES:
+        word = post.READ_CYCLES[cycle][1]
+        before, after = post.expected_word(cycle, word), post.expected_word(cycle + 1, word)
+        assert after & masked == before & masked
+        assert after & ~masked & 0xFFFF == ~before & ~masked & 0xFFFF
+    # the two masks together cover every bit
+    assert post.MASKED_WRITES[0][1] ^ post.MASKED_WRITES[1][1] == 0xFFFF
+    # the reads before the masked writes see the words as written
+    assert post.expected_word(3, 0) == post.READ_WORD and post.expected_word(4, 15) == ~post.READ_WORD & 0xFFFF
