@@ -39,10 +39,10 @@ XCSO so 0 cparasitic c=0.75f
 XCSOB sob 0 cparasitic c=0.75f
 
 .control
-let low = -0.06
-let high = 0.06
+let low = -0.03
+let high = 0.03
 let step = 0
-while step < 10
+while step < 9
   let middle = (low + high) / 2
   alterparam dv = $&middle
   reset
@@ -56,6 +56,11 @@ while step < 10
   end
   let step = step + 1
 end
+* an offset at the end of the search is no figure
 let offset_mv = (low + high) / 2 * 1000
-print offset_mv
+if abs(offset_mv) < 29.9
+  print offset_mv
+else
+  echo error: the offset reached the end of the search
+end
 .endc

@@ -8,7 +8,7 @@
 * at which U does. Times are taken at the macro's pins, from CLK's crossing to the input's crossing.
 
 .param vdd=1.2 vdda=1.35
-.param te=50p t0=1.0n
+.param te=50p t0=0.5n
 * the transition: A (all four bits), CEN and WEN before and after the change at t0 + x
 .param x=0 au=0 cenu=0 wenu=1 av=1 cenv=0 wenv=1
 .csparam tstop={t0+1.3n}
@@ -112,8 +112,8 @@ let swen[3] = 0
 
 let vlow = 0.1
 let tol = 20e-12
-let xmax = 0.6e-9
-let steps = 8
+let xmax = 0.16e-9
+let steps = 6
 * settled delays from CLK to word 0, word 15 and WE; large until the reference runs have set them
 let ref0 = 1
 let ref15 = 1

@@ -24,7 +24,7 @@ STORED = sum((ROW + bit) % 2 << bit for bit in range(BITS))
 
 # the offset bench's drop of both bitlines below VDD, the split of its first decision and its search, as in
 # benches/offset.sp
-COMMON_DROP, HISTORY, SEARCH_SPAN, SEARCH_STEPS = 0.08, 0.1, 0.06, 10
+COMMON_DROP, HISTORY, SEARCH_SPAN, SEARCH_STEPS = 0.08, 0.1, 0.03, 9
 MISMATCH_SEEDS = range(1, 9)
 # test current into a bitline for its capacitance, and how long
 TEST_CURRENT, TEST_WIDTH = 20e-6, 0.5e-9

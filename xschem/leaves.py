@@ -192,7 +192,7 @@ LEAVES["nutsa_ctrl"] = (LEAVES["nutsa_ctrl"][0], [
     *inverter("CB", "CLKB", "CLK", 2.00, 1.00, "first clock stage, drives the enable NOR"),
     *inverter("CI", "CLKI", "CLKB", 1.20, 0.60, "six address and control latches, each edge about as with 22 before"),
     # The 32 data and mask latches have a clock of their own that rises only on an enabled write, so they stay open
-    # through reads, which would otherwise spend about 0.1 pJ on their clocks. The write enable GEN comes from the
+    # through reads, which would otherwise spend about 0.17 pJ on their clocks. The write enable GEN comes from the
     # pins in one gate, which CLKDB holds high once it has fallen, so it settles within the 0.10 ns setup; a gate fed
     # from latched copies rose 0.1 ns late at slow and 85 C, and the latches took D after its hold.
     ("MPGEW", "p", "GEP WEN VDD VDD", 2.40, 0.13, "write enable, series pair, settles GEN before the edge"),
@@ -249,7 +249,7 @@ LEAVES["nutsa_ctrl"] = (LEAVES["nutsa_ctrl"][0], [
     *nand("RD", "RDB", ["EN", "WENL"], 1.20, 1.20, "read enable, ends with the enable"),
     *inverter("RD", "RD", "RDB", 0.60, 1.20, "read enable, falls fast into SAE's gate"),
     *nand("SA", "SAEB", ["DWL", "RD"], 4.00, 6.00, "reads only, on the replica row, ends with the enable"),
-    *inverter("SE", "SAE", "SAEB", 10.20, 5.10, "16 narrow tails and 32 small resets; sized between the split's ceiling at fs and -40 C and the row at VDDA when SAE fires at fs and 85 C"),
+    *inverter("SE", "SAE", "SAEB", 10.40, 5.20, "16 narrow tails and 32 small resets; sized between the split's ceiling at fs and -40 C and the row at VDDA when SAE fires at fs and 85 C"),
     *inverter("DC", "DCLK", "SAEB", 4.00, 2.00, "16 output latches, rises with SAE"),
 ])
 

@@ -480,13 +480,13 @@ C {lab_pin.sym} 700 2340 0 0 {name=l75_1 lab=RD}
 C {lab_pin.sym} 740 2370 0 1 {name=l75_2 lab=VSS}
 C {lab_pin.sym} 740 2340 0 1 {name=l75_3 lab=VSS}
 T {reads only, on the replica row, ends with the enable} 680 2390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 2340 0 0 {name=MPSE l=0.13u w=10.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 2340 0 0 {name=MPSE l=0.13u w=10.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 2370 0 1 {name=l76_0 lab=SAE}
 C {lab_pin.sym} 940 2340 0 0 {name=l76_1 lab=SAEB}
 C {lab_pin.sym} 980 2310 0 1 {name=l76_2 lab=VDD}
 C {lab_pin.sym} 980 2340 0 1 {name=l76_3 lab=VDD}
 T {16 narrow tails and 32 small resets; sized between the split's ceiling at fs and -40 C and the row at VDDA when SAE fires at fs and 85 C} 920 2390 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2340 0 0 {name=MNSE l=0.13u w=5.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2340 0 0 {name=MNSE l=0.13u w=5.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 2310 0 1 {name=l77_0 lab=SAE}
 C {lab_pin.sym} 1180 2340 0 0 {name=l77_1 lab=SAEB}
 C {lab_pin.sym} 1220 2370 0 1 {name=l77_2 lab=VSS}

@@ -6,40 +6,45 @@ second rail, VDDA, above the core supply, so the accessed cells draw more read c
 by the sense amplifiers arrives earlier.
 
 ```
-            A[3:0] CEN WEN D[15:0]       CLK
-                 |                        |
-          +------v------+          +------v------+     +--------------+
-          | input       |<--CLKI---| nutsa_ctrl  |<----| replica row  |
-          | latches x22 |          |             |---->| and write    |
-          +--+-------+--+          +--+--+--+--+-+     | cut chain    |
-             |       |     WLEN       |  |  |  |       +--------------+
-      A,AB   |       | D      +-------+  |  |  | SAE, DCLK
-   +---------v---+   |        |    PCHB, WE |  |
-   | predecoders |   |   +----v----------------v-----------------------+
-   | 2 x NOR 2:4 |   |   | 16 columns: 16 bitcells, precharge,         |
-   +------+------+   +-->| write driver, strong-arm sense amplifier    |
-          |              +-----^---------------------------+-----------+
-   +------v------+  WL[15:0]   |                           | SO, SOB
-   | 16 wordline +-------------+                    +------v------+
-   | drivers     | to VDDA                          | 16 output   |---> Q[15:0]
-   +-------------+                                  | latches     |
-        VDDA                                        +-------------+
+        A[3:0] CEN WEN     D[15:0] BWEN[15:0]     CLK
+            |                  |                    |
+   +--------v------+   +-------v-------+     +------v------+     +--------------+
+   | address and   |   | data and mask |<----| nutsa_ctrl  |<--->| replica row  |
+   | control       |   | latches x32,  | CLKD|             |     | and write    |
+   | latches x6    |   | mask gates    |     |             |     | cut chain    |
+   +--+---------+--+   +-------+-------+     +--+--+--+--+-+     +--------------+
+      |   ^ CLKI        DT, DC |     WLEN       |  |  |  |
+      |   +--------------------|----------------+  |  |  | SAE, DCLK
+   +--v----------+             |          PCHB, WE |  |
+   | predecoders |        +----v-------------------v--v--------------------+
+   | 2 x NOR 2:4 |        | 16 columns: 16 bitcells, precharge,            |
+   +------+------+        | write driver, strong-arm sense amplifier       |
+          |               +-----^------------------------------+-----------+
+   +------v------+  WL[15:0]    |                              | SO, SOB
+   | 16 wordline +--------------+                       +------v------+
+   | drivers     | to VDDA                              | 16 output   |---> Q[15:0]
+   +-------------+                                      | latches     |
+        VDDA                                            +-------------+
 ```
-
 While CLK is low the bitlines precharge. At the rising edge the input latches close, the precharge turns off, and
 on a read the addressed wordline rises to VDDA together with a replica row, a row driver of the same cell into a
 real row's load. The replica row fires the sense amplifiers and opens the output latches when it stands near VDDA,
 and its driver launches the cut of the selected row, which falls back through half VDDA 0.12 to 0.20 ns after the
 sense amplifiers fire. A write's row rises once the precharge is off, after its write drivers, and is cut by a
-chain of three stages from the precharge, 0.55 ns or more before CLK falls at 250 MHz. The sense amplifiers reset
+chain of three stages from the precharge. A write stores only the bits whose BWEN is low: each bit's mask gate
+holds both data inputs of its column's write driver low on a masked bit, so that column's bitlines stay precharged
+while the shared write enable fires. The sense amplifiers reset
 as CLK falls, and the precharge starts again once they have, so the macro also runs at 500 MHz. A cycle with CEN
 high does nothing and Q holds. A user without a second rail ties VDDA to VDD; the macro then reads and writes at
-every corner, a little slower.
+every corner, a little slower. The 32 data and mask latches have a clock of their own, gated from the CEN and WEN
+pins, that closes them only on enabled writes.
 
 The macro comes with a real-number model in SystemVerilog (rtl/nutsa_model.sv), whose delays, cell current, bitline
 capacitance and sense offset are measured at each corner by block benches of the macro's own cells and which is held
-to a transistor read of the whole macro, and with a BIST (rtl/nutsa_bist.sv) that runs March C- and a checkerboard
-pair through the macro's pins and goes through the kit's OpenROAD flow. doc/datasheet.md is the reference for users
+to a transistor read of the whole macro. It runs timed or in a zero-delay mode for a user's RTL, and
+rtl/nutsa_macro.sv and rtl/nutsa_macro_stub.sv give the macro's cell name for simulation and synthesis
+(doc/simulation.md). A BIST (rtl/nutsa_bist.sv) runs March C- with every read repeated, a checkerboard pair and
+masked writes through the macro's pins and goes through the kit's OpenROAD flow. doc/datasheet.md is the reference for users
 of the macro.
 
 ## Pins
@@ -51,6 +56,7 @@ of the macro.
 | CEN | input | chip enable, active low, captured at the rising edge |
 | WEN | input | write enable, active low, captured at the rising edge |
 | D[15:0] | input | write data, captured at the rising edge |
+| BWEN[15:0] | input | bit-write enable, active low, captured at the rising edge with D |
 | Q[15:0] | output | read data, changes only after sense enable of a read |
 | VDD | supply | core, 1.14 V to 1.26 V |
 | VDDA | supply | wordline, 1.30 V to 1.40 V, at least 0.12 V above VDD, or tied to VDD with the boost off |

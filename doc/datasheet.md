@@ -4,7 +4,8 @@ Nutsa is a synchronous single-port SRAM macro of 16 words by 16 bits (256 bits) 
 bitcells and sg13_lv devices only. It reads and writes one word every cycle at 250 MHz. The selected wordline is
 driven to a second supply, VDDA, above the core supply VDD, which raises the accessed cells' read current so that
 the bitline split needed by the sense amplifiers arrives sooner. Inputs are captured at the rising edge of CLK, and
-Q changes only when a read's sense amplifiers decide. A cycle with CEN high does nothing.
+Q changes only when a read's sense amplifiers decide. A write stores only the bits whose BWEN is low. A cycle with
+CEN high does nothing.
 
 Every figure below names its source: the transistors with the drawn and extracted column in all 16 column
 positions and the rest of the macro as schematic (extracted), the schematic alone (schematic), or the real-number
@@ -19,6 +20,7 @@ model (model). Unless a line says otherwise, the figures come from the CI run de
 | CEN | input | chip enable, active low, captured at the rising edge |
 | WEN | input | write enable, active low (high reads), captured at the rising edge |
 | D[15:0] | input | write data, captured at the rising edge |
+| BWEN[15:0] | input | bit-write enable, active low, captured at the rising edge with D; tie low to write whole words |
 | Q[15:0] | output | read data, moves only at a read's sense decision and holds otherwise |
 | VDD | supply | core supply, 1.14 to 1.26 V |
 | VDDA | supply | wordline supply, 1.30 to 1.40 V, and at least 0.12 V above VDD |
@@ -26,11 +28,17 @@ model (model). Unless a line says otherwise, the figures come from the CI run de
 
 ## Operation
 
-| CEN | WEN | Cycle | Q |
-|---|---|---|---|
-| 1 | x | deselected: no wordline, sense amplifier or write driver fires, the bitlines stay precharged | holds |
-| 0 | 0 | write D into word A | holds |
-| 0 | 1 | read word A | word A, from the sense decision on |
+| CEN | WEN | BWEN[i] | Cycle | Q |
+|---|---|---|---|---|
+| 1 | x | x | deselected: no wordline, sense amplifier or write driver fires, the bitlines stay precharged | holds |
+| 0 | 0 | 0 | write D[i] into bit i of word A | holds |
+| 0 | 0 | 1 | bit i of word A keeps its value: neither of its bitlines is pulled | holds |
+| 0 | 1 | x | read word A | word A, from the sense decision on |
+
+The mask acts in the data path. Each bit's BWEN latch and D latch drive a gate that holds both of the write
+driver's data inputs low on a masked bit, so the shared write enable reaches every column and the masked column's
+bitlines stay precharged. The data and mask latches are clocked only on enabled writes; D and BWEN may move during
+reads and deselected cycles at no cost to the clock.
 
 Q is unknown after power-up until the first read. CEN must be known at every rising edge of CLK, also during the
 system's reset (the BIST holds it high from its first reset edge). A rule broken at an edge (setup, hold, a clock
