@@ -502,7 +502,7 @@ The findings that belong to the mask are below; D3 to D5 belong to the drawn mac
      - high
      - The read path's repair freed 0.46 pJ a read first (W1). The 32 data and mask latches sit on a data clock of
        their own that rises only on an enabled write, so reads and deselected cycles do not clock them. The mean is
-       2.787 pJ at typical, within the specification's 3.0 pJ and over the design's 2.7 pJ, which stands in
+       2.787 pJ at typical (CI run of commit 7da7a52), within the specification's 3.0 pJ and over the design's 2.7 pJ, which stands in
        signoff/pending (doc/notes/energy-of-the-mask.md).
      - energy and energy_budget rows; the energy terms of the error budget.
    * - D2

@@ -17,7 +17,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from nutsa import measure
-from nutsa.post import READ_CYCLES, SETTLING, clock_rises
+from nutsa.post import MASKED_WRITES, READ_CYCLES, SETTLING, clock_rises
 from nutsa.waves import read_wrdata
 
 CORNERS = ["typical", "slow", "fast", "sf", "fs"]
@@ -130,21 +130,22 @@ def timing_plot(run, out, corner="typical"):
     t = waves.time
     vdd = float(np.median(waves["vdd"]))
     rises = clock_rises(waves, vdd, len(READ_CYCLES), SETTLING)
-    window = (t > rises[0] - 0.5e-9) & (t < rises[len(READ_CYCLES) - 1] + 0.5e-9)
+    window = t > rises[0] - 0.5e-9
     time = t[window] * 1e9
-    traces = [("CLK", "clk"), ("A0", "a0"), ("CEN", "cen"), ("WEN", "wen"), ("D0", "d0"), ("WL0", "xdut.wl0"),
-              ("WL15", "xdut.wl15"), ("SAE", "xdut.sae"), ("Q0", "q0")]
+    traces = [("CLK", "clk"), ("A0", "a0"), ("CEN", "cen"), ("WEN", "wen"), ("D0", "d0"), ("BWEN1", "bwen1"),
+              ("WL0", "xdut.wl0"), ("WL15", "xdut.wl15"), ("SAE", "xdut.sae"), ("Q0", "q0")]
     figure, axes = plt.subplots(figsize=(7.0, 4.2))
     for index, (label, name) in enumerate(traces):
         level = len(traces) - 1 - index
         axes.plot(time, level * 1.6 + waves[name][window], linewidth=0.9)
         axes.text(time[0] - 0.3, level * 1.6 + 0.4, label, ha="right", fontsize=8)
+    masked = {cycle for cycle, _ in MASKED_WRITES}
     for cycle, (operation, word) in enumerate(READ_CYCLES):
-        axes.text((rises[cycle] + 1.0e-9) * 1e9, len(traces) * 1.6 - 0.1, f"{operation} {word}", ha="center", fontsize=7)
+        label = f"masked {operation} {word}" if cycle in masked else f"{operation} {word}"
+        axes.text((rises[cycle] + 1.0e-9) * 1e9, len(traces) * 1.6 - 0.1, label, ha="center", fontsize=6)
     axes.set_yticks([])
     axes.set_xlabel("time (ns)")
-    axes.set_title("Read bench at typical: writes of words 0 and 15, a deselected cycle, two reads of each "
-                   "(extracted column)", fontsize=8)
+    axes.set_title("Read bench at typical, extracted column", fontsize=8)
     axes.set_xlim(time[0] - 1.5, time[-1])
     figure.tight_layout()
     figure.savefig(out, dpi=DPI)

@@ -175,15 +175,16 @@ clock propagated after the tree and so drops a virtual clock's network latency.
 | clock on clk | 4.0 ns |
 | macro_clk, virtual | 4.0 ns, the tree's latency at each corner, 0.10 ns of uncertainty from and to clk |
 | a, cen, wen, d, bwen (the macro's setup and hold) | output delay on macro_clk, -max 0.10 ns, -min -0.15 ns |
-| q (the macro's latest and earliest bit) | input delay on macro_clk, -max 1.60 ns, -min 0.70 ns |
+| q (the macro's latest and earliest bit) | input delay on macro_clk, -max 1.57 ns, -min 0.73 ns |
 | rst_n | input delay -max 1.0 ns, -min 0.2 ns |
 | done, pass, fail, fail_address | output delay -max 1.0 ns, -min 0 ns |
 | inputs and outputs | driven by sg13g2_buf_4, loaded by 10 fF |
 | derate | 0.95 early, 1.05 late |
 
-The access bounds of q are provisional until the read bench of the masked macro gives the earliest bit at the fast
-corner and the latest at the slow corner. They are set once, as macro_access_min and macro_access_max at the top of
-the SDC, beside the macro's setup and hold.
+The access bounds of q are the read bench's: the earliest Q bit of any read, 0.732 ns at fast and -40 C, and the
+latest, 1.565 ns at slow and 85 C with VDDA tied to VDD (CI run of commit 7da7a52, datasheet, Timing), rounded out
+to 0.73 and 1.57 ns. They are set once, as macro_access_min and macro_access_max at the top of the SDC, beside the
+macro's setup and hold.
 
 The flow repairs both corners at once (CORNERS = slow fast, with 0.05 ns of setup and hold margin). The clock tree
 has at most 8 sinks a buffer and a buffer every 50 um, because every Liberty pin of the kit carries a fanout limit of
@@ -191,13 +192,14 @@ has at most 8 sinks a buffer and a buffer every 50 um, because every Liberty pin
 is unconstrained, any net lacks parasitics or any count can't be read. flow.violations adds the router's DRC count,
 the antenna violations, and the slew, capacitance and fanout violations at both corners.
 
-The flow run of commit f9c99e5 (`signoff sim -j 2 signoff/nutsa.toml flow --corner typical`) gave the figures below
-on the routed BIST, each corner timed on its own with the 5 % derate.
+The CI run of commit 7da7a52 gave the figures below on the routed BIST, each corner timed on its own with the 5 %
+derate. The flow run of commit f9c99e5 (`signoff sim -j 2 signoff/nutsa.toml flow --corner typical`), with the
+provisional bounds of 0.70 and 1.60 ns, gave the same but for the setup slack at fast, 2.209 ns.
 
 | Figure | slow | fast |
 |---|---|---|
 | clock tree latency, mean at the registers (ns) | 0.462 | 0.198 |
-| setup slack (ns) | 1.124 | 2.209 |
+| setup slack (ns) | 1.124 | 2.239 |
 | hold slack (ns) | 0.160 | 0.142 |
 | slew, capacitance and fanout violations | 0 | 0 |
 

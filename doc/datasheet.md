@@ -48,38 +48,58 @@ model shows.
 ![Timing diagram](timing.png)
 
 The diagram is the read bench at typical (extracted): writes of words 0 and 15, a deselected cycle in which A and D
-toggle, and two reads of each word. The inputs change one hold time after each edge and, into the first write and
-the first read, one setup time before it. A read's wordline stands at VDDA when SAE rises and falls back through
-half VDDA 0.12 to 0.20 ns later, while a write keeps a longer window that ends 0.55 ns or more before CLK falls at
-250 MHz.
+toggle, a read of word 0, two reads of word 15, and masked writes of word 15 and word 0. The inputs change one hold
+time after each edge and, into the first write, the first read and the first masked write, one setup time before
+it. A read's wordline stands at VDDA when SAE rises and falls back through half VDDA 0.12 to 0.20 ns later, while a
+write keeps a longer window that ends 0.55 ns or more before CLK falls at 250 MHz.
 
 ## Timing
 
-Times are at the pins, from CLK rising through half VDD, with each Q loaded by one sg13g2_inv_1.
+Times are at the pins, from CLK rising through half VDD, with each Q loaded by one sg13g2_inv_1. The figures are
+from the CI run named under Sign-off.
 
 | Parameter | Min | Max | Unit | Notes |
 |---|---|---|---|---|
 | clock period | 4.0 | | ns | 250 MHz; the 2.0 ns checkerboard pattern passes at typical, slow and fast, see below |
-| CLK high | 2.0 | | ns | a write's row falls 0.55 ns or more before CLK falls at 250 MHz at every corner |
-| CLK low | 2.0 | | ns | the sense amplifiers reset as CLK falls, then the bitlines restore |
-| setup of A, CEN, WEN, D | 0.10 | | ns | published; measured worst per corner below |
-| hold of A, CEN, WEN, D | 0.15 | | ns | published; measured worst per corner below |
-| CLK to Q valid (access) | 0.7 | 3.0 | ns | specification's limit; measured 0.767 to 1.526 ns |
+| CLK high | see below | | ns | until a read's Q and a write's cut, at each corner |
+| CLK low | see below | | ns | until the bitlines are restored, at each corner |
+| setup of A, CEN, WEN, D, BWEN | 0.10 | | ns | published; measured worst per corner below |
+| hold of A, CEN, WEN, D, BWEN | 0.15 | | ns | published; measured worst per corner below |
+| CLK to Q valid (access) | 0.73 | 3.0 | ns | the earliest Q bit of any read (fast, -40 C) to the specification's limit; measured 0.751 to 1.520 ns for the last bit |
 
-| Corner | Process | VDD/VDDA (V) | Temperature | Setup (ns) | Hold (ns) | Access (ns) | Source |
+| Corner | Process | VDD/VDDA (V) | Temperature | Setup (ns) | Hold (ns) | Earliest Q bit (ns) | Access (ns) |
 |---|---|---|---|---|---|---|---|
-| typical | tt | 1.20/1.35 | -40, 27, 85 C | 0.036 | 0.045 | 1.023 to 1.112 | setup, hold: schematic; access: extracted |
-| slow | ss | 1.14/1.30 | -40, 85 C | 0.064 | 0.063 | 1.435 to 1.526 | |
-| fast | ff | 1.26/1.40 | -40, 85 C | 0.021 | 0.036 | 0.767 to 0.855 | |
-| sf | sf | 1.14/1.30 | -40, 85 C | 0.047 | 0.056 | 1.150 to 1.218 | |
-| fs | fs | 1.26/1.40 | -40, 85 C | 0.027 | 0.039 | 0.925 to 1.033 | |
-| boost off, slow | ss | 1.14/1.14 | 85 C | | | 1.571 | extracted |
+| typical | tt | 1.20/1.35 | -40, 27, 85 C | 0.055 | 0.055 | 0.983 / 1.024 / 1.065 | 1.006 / 1.049 / 1.097 |
+| slow | ss | 1.14/1.30 | -40, 85 C | 0.089 | 0.071 | 1.394 / 1.462 | 1.429 / 1.520 |
+| fast | ff | 1.26/1.40 | -40, 85 C | 0.035 | 0.040 | 0.732 / 0.816 | 0.751 / 0.842 |
+| sf | sf | 1.14/1.30 | -40, 85 C | 0.070 | 0.060 | 1.108 / 1.164 | 1.133 / 1.204 |
+| fs | fs | 1.26/1.40 | -40, 85 C | 0.042 | 0.048 | 0.893 / 0.994 | 0.912 / 1.019 |
+| boost off, slow | ss | 1.14/1.14 | 85 C | | | 1.505 | 1.565 |
 
-Setup and hold are the worst pin and direction of A, CEN and WEN, at each corner's own temperature. D reaches only
-the write drivers through the same latch and is not swept on its own. The setup is set by CEN falling at every corner
-but fast, where WEN rising, a read that follows a write, needs 0.021 ns. The checkerboard and its inverse at 2.0 ns
-(500 MHz) pass at typical in the CI run and at slow (-40 C) and fast (85 C) in runs outside CI
-(doc/error_budget.md); the datasheet's clock is still 250 MHz.
+Setup and hold are the worst pin and direction of A, CEN and WEN at each corner's own temperature, from the setup
+bench (schematic periphery); the access figures are from the read bench (extracted). D and BWEN reach only the mask
+gates and the write drivers through latches of the same cell and are not swept; the read bench changes them at
+exactly the published setup and hold at every corner and both temperature ends, and its masked writes and reads
+found no error. The setup is set by CEN falling at every corner.
+
+The clock phases that the circuit needs are those of its own sequence at each corner. CLK must stay high until the
+last Q bit of a read has moved and a write's row has been cut (the later of the two is the read's Q at every
+corner), and low until the bitlines stand at 90 % of VDD again after the write that pulled one of them to ground.
+
+| Corner | CLK high, -40 C / 85 C (ns) | CLK low, -40 C / 85 C (ns) |
+|---|---|---|
+| typical | 1.01 / 1.10 (1.05 at 27 C) | 0.82 / 0.86 (0.85 at 27 C) |
+| slow | 1.43 / 1.52 | 1.12 / 1.16 |
+| fast | 0.75 / 0.84 | 0.61 / 0.65 |
+| sf | 1.13 / 1.20 | 0.88 / 0.91 |
+| fs | 0.91 / 1.02 | 0.77 / 0.82 |
+
+The model holds a user to its own versions of these rules: CLK may not fall before a read's decision or its
+wordline's cut or before a written cell flips, and may not rise again before the bitlines are restored (t_restore
+in the table under Model, from the precharge's start). The checkerboard and its inverse at 2.0 ns (500 MHz, 1.0 ns
+high and low) pass at typical in the CI run and at slow (-40 C) and fast (85 C) in runs outside CI on commit
+7da7a52 (doc/error_budget.md), although the low phase is shorter than the 90 % restore at slow, because a read
+needs much less than a full restore; the datasheet's clock is still 250 MHz.
 
 ## Specification
 
@@ -89,67 +109,72 @@ The periphery is the schematic, every column the extracted one; the noise and wr
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Read access time, CLK rise to Q valid, extracted column | at most 3 ns | 1.526 ns | slow temp=85 | met |
+| Read access time, CLK rise to Q valid, extracted column | at most 3 ns | 1.5201 ns | slow temp=85 | met |
 | Checkerboard then inverse, all 16 words written and read at 250 MHz | at most 0 | 0 | typical | met |
 | Checkerboard then inverse at 250 MHz, typical corner | at most 0 | 0 | typical | met |
-| Sense amplifier input offset sigma, untrimmed, extracted column | at most 8 mV | 6.5758 mV | typical, sigma of 40 samples | met |
-| Bitline split at sense enable | at least 50 mV | 209.05 mV | sf temp=85 | met |
+| Sense amplifier input offset sigma, untrimmed, extracted column | at most 8 mV | 6.2969 mV | typical, sigma of 40 samples | met |
+| Bitline split at sense enable | at least 50 mV | 212.21 mV | sf temp=85 | met |
 | Read static noise margin, wordline at VDDA, mean minus 3 sigma | at least 20 mV | 182.48 mV | fast temp=85, 3sigma of 40 samples | met |
-| Standby current, CEN high and clock stopped, VDD plus VDDA | at most 5 uA | 1.392 uA | fast | met |
-| Mean energy of a read and a write, VDD plus VDDA | at most 3 pJ | 2.6938 pJ | typical | met |
-| Model access time against the transistors | at most 10 % | 4.5858 % | slow | met |
+| Standby current, CEN high and clock stopped, VDD plus VDDA | at most 5 uA | 1.5792 uA | fast | met |
+| Mean energy of a read and a write, VDD plus VDDA | at most 3 pJ | 2.7874 pJ | typical | met |
+| Model access time against the transistors | at most 10 % | 4.9408 % | slow | met |
 | Self-checking BIST bench around the model, failures | at most 0 | 0 | typical | met |
 | BIST outputs unknown after reset | at most 0 | 0 | typical | met |
 | BIST routed, DRC and antenna violations | at most 0 | 0 | typical | met |
-| BIST worst setup slack, slow and fast, 5% derate | at least 0 ns | 0.091079 ns | typical | met |
-| BIST worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.12376 ns | typical | met |
-| Read access time, extracted column, stretch | at most 2 ns | 1.526 ns | slow temp=85 | met (stretch) |
+| BIST worst setup slack, slow and fast, 5% derate | at least 0 ns | 1.1244 ns | typical | met |
+| BIST worst hold slack, slow and fast, 5% derate | at least 0 ns | 0.14201 ns | typical | met |
+| Read access time, extracted column, stretch | at most 2 ns | 1.5201 ns | slow temp=85 | met (stretch) |
 | Checkerboard then inverse at 500 MHz, typical corner, stretch | at most 0 | 0 | typical tclk=2e-09 | met (stretch) |
 | Write margin of two half-cells, mean minus 3 sigma, smallest boost | at least 0 mV | 479.11 mV | sf temp=-40 vdd=1.26 vdda=1.38, 3sigma of 40 samples | met |
 | Read static noise margin, mean minus 3 sigma, largest boost, fast and fs at both temperature ends | at least 20 mV | 123.7 mV | fs temp=85 vdd=1.14 vdda=1.4, 3sigma of 40 samples | met |
 | Wrong Q bits, cells changed between two reads of a word, and misfires, largest boost | at most 0 | 0 | fast temp=85 vdd=1.14 vdda=1.4 | met |
 | Wrong Q bits, cells changed between two reads of a word, and misfires, smallest boost | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
-| Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.4048 mV | fast, sigma of 40 samples | met |
-| Sense amplifier input offset with no mismatch, extracted column, its output latch and routes as the load | at least -1, at most 1 mV | 0.058594 mV | typical | met |
-| Standby current, CEN high and clock stopped, VDD plus VDDA, largest boost | at most 5 uA | 1.2962 uA | fast temp=85 vdd=1.14 vdda=1.4 | met |
-| Setup time of A, CEN and WEN to CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.1 ns | 0.063892 ns | slow | met |
-| Hold time of A, CEN and WEN after CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.15 ns | 0.062622 ns | slow | met |
-| Model access time against the transistors, slow corner at 85 C | at most 10 % | 0.23098 % | slow temp=85 | met |
-| Model access time against the transistors, fast corner at -40 C | at most 10 % | 0.82772 % | fast temp=-40 | met |
+| Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.4084 mV | fast, sigma of 40 samples | met |
+| Sense amplifier input offset with no mismatch, extracted column, its output latch and routes as the load | at least -1, at most 1 mV | -0.058594 mV | typical | met |
+| Standby current, CEN high and clock stopped, VDD plus VDDA, largest boost | at most 5 uA | 1.4732 uA | fast temp=85 vdd=1.14 vdda=1.4 | met |
+| Setup time of A, CEN and WEN to CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.1 ns | 0.08875 ns | slow | met |
+| Hold time of A, CEN and WEN after CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.15 ns | 0.071038 ns | slow | met |
+| Model access time against the transistors, slow corner at 85 C | at most 10 % | 0.59046 % | slow temp=85 | met |
+| Model access time against the transistors, fast corner at -40 C | at most 10 % | 1.0641 % | fast temp=-40 | met |
 | Two cells with all six devices 3 sigma toward a failed write, written both ways in the real wordline window | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
-| Selected wordline when SAE rises, share of VDDA, lowest read | at least 95 % | 95.517 % | fs temp=85 | met |
-| Bitline swing at the read cut less the split at SAE, largest read and column | at most 50 mV | 545.64 mV | fast temp=-40 | missed |
-| A write's wordline below half VDDA before CLK falls, 250 MHz | at least 0.2 ns | 0.54539 ns | slow temp=85 | met |
-| Mean energy of a read and a write, VDD plus VDDA, design budget | at most 2.7 pJ | 2.6938 pJ | typical | met |
-| Bitline split at sense enable, typical corner | at least 50 mV | 227.61 mV | typical | met |
-| Bitline split at SAE within the design's window | at least 100, at most 250 mV | 244.26 mV | fs temp=85 | met |
-| Read access time with VDDA tied to VDD | at most 3 ns | 1.5708 ns | slow temp=85 vdd=1.14 vdda=1.14 | met |
+| Selected wordline when SAE rises, share of VDDA, lowest read | at least 95 % | 95.016 % | fs temp=85 | met |
+| Bitline swing at the read cut less the split at SAE, largest read and column | at most 50 mV | 554.05 mV | fast temp=-40 | missed |
+| A write's wordline below half VDDA before CLK falls, 250 MHz | at least 0.2 ns | 0.55297 ns | slow temp=85 | met |
+| Mean energy of a read and a write, VDD plus VDDA, design budget | at most 2.7 pJ | 2.7874 pJ | typical | missed |
+| Bitline split at sense enable, typical corner | at least 50 mV | 231.51 mV | typical | met |
+| Bitline split at SAE within the design's window | at least 100, at most 250 mV | 247.78 mV | fs temp=-40 | met |
+| Read access time with VDDA tied to VDD | at most 3 ns | 1.5649 ns | slow temp=85 vdd=1.14 vdda=1.14 | met |
 | Wrong Q bits, changed cells, misfires and Q glitches with VDDA tied to VDD | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.26 | met |
 | Two 3-sigma weak cells written both ways with VDDA tied to VDD | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.26 | met |
-| Standby current, CEN high and clock stopped, VDD plus VDDA, design budget | at most 1.5 uA | 1.392 uA | fast | met |
-| Read access time, design budget | at most 1.69 ns | 1.526 ns | slow temp=85 | met |
+| Standby current, CEN high and clock stopped, VDD plus VDDA, design budget | at most 1.5 uA | 1.5792 uA | fast | missed |
+| Read access time, design budget | at most 1.69 ns | 1.5201 ns | slow temp=85 | met |
+| Cells wrong after a masked write of word 15 and one of word 0 under the complementary mask: masked cells changed and unmasked cells left | at most 0 | 0 | typical temp=-40 | met |
+| Cells wrong after the two masked writes, typical corner | at most 0 | 0 | typical | met |
 
 ## Power
 
 | Figure | Value | Where | Source |
 |---|---|---|---|
-| energy of a read (every Q bit moving) | 3.35 pJ | typical, 27 C | extracted |
-| energy of a write | 2.04 pJ | typical, 27 C | extracted |
-| power at 250 MHz, reads and writes alternating | 0.67 mW | typical, 27 C | extracted |
-| power at 250 MHz, reads only | 0.84 mW | typical, 27 C | extracted |
-| standby current, CEN high, clock stopped, both rails | 1.39 uA (1.8 uW) | fast, 85 C | extracted |
+| energy of a read (every Q bit moving) | 3.28 pJ | typical, 27 C | extracted |
+| energy of a write (every bit written) | 2.30 pJ | typical, 27 C | extracted |
+| energy of a deselected cycle | 0.48 pJ | typical, 27 C | extracted |
+| power at 250 MHz, reads and writes alternating | 0.70 mW | typical, 27 C | extracted |
+| power at 250 MHz, reads only | 0.82 mW | typical, 27 C | extracted |
+| standby current, CEN high, clock stopped, both rails | 1.58 uA (2.0 uW) | fast, 85 C | extracted |
 
 A read's VDDA energy is 0.34 pJ, the selected row and the replica row. Most of the rest is the sense amplifiers'
 internal nodes and the bitlines' restore after the sense pair's kickback, which pulls both bitlines of every column
-down by 0.54 to 0.71 V once SAE fires (doc/error_budget.md). CI run named under Sign-off.
+down by 0.55 to 0.72 V once SAE fires (doc/error_budget.md). The data and mask latches are clocked only on enabled
+writes, so D and BWEN may move during reads and deselected cycles without clocking them. CI run named under
+Sign-off.
 
 ## Area
 
-The column (16 bitcells, precharge, write driver and sense amplifier) is drawn: 4.30 by 65.15 um, 280.14 um2
-(column.area_um2 of the CI run, from the drawn layout). Sixteen columns take 68.8 by 65.15 um, 4,480 um2. The periphery (16 wordline drivers and the
-replica row's, two predecoders, the timing block, 22 input latches and 16 output latches, 986 devices) is not drawn,
-and at the density of the kit's sg13g2_inv_1 it would take about 2,660 um2 before routing, so the macro is
-estimated at 7,100 um2.
+The column (16 bitcells, precharge, write driver and sense amplifier) is drawn: 4.30 by 63.91 um, 274.81 um2
+(column.area_um2 of the CI run, from the drawn layout). Sixteen columns take 68.8 by 63.91 um, 4,397 um2. The
+periphery (16 wordline drivers and the replica row's, two predecoders, the timing block, 38 input latches, 16 mask
+gates and 16 output latches, 1,280 devices) is not drawn, and at the density of the kit's sg13g2_inv_1 it would take
+about 3,460 um2 before routing, so the macro is estimated at 7,850 um2.
 
 ## Model
 
@@ -165,7 +190,7 @@ after CLK, where v is the bit read and the split at SAE is
 with s_net, s less the column's offset, signed by the bit. t_decide moves from its value in a read stream to its
 value after a gap, with the gap g since the previous read's SAE. A column whose s_net is not positive reads unknown.
 Each column's offset is drawn once from the offset mean and sigma with a fixed seed. A write stores D when its cell
-flips, t_clk_wl + t_write after CLK. Q goes unknown, and the addressed word (or every word, when A is at fault) is
+flips, t_clk_wl + t_write after CLK, in the bits whose BWEN is low. Q goes unknown, and the addressed word (or every word, when A is at fault) is
 corrupted, when an input moves inside its setup or hold window, when CLK falls before a read's decision or its
 wordline's cut or before a written cell flips, or when it rises again before the bitlines are restored: two
 accesses in one clock phase.
@@ -180,39 +205,40 @@ a one through a wordline driver, with a copy of the macro's SAE stage into 16 co
 read stream). It then holds the model's access time to a transistor read of the whole macro at the same corner:
 word 0, two deselected cycles and word 15, every Q bit moving.
 
-The table below is from the CI run named under Sign-off. The model's access lies within 0.23 to 0.88 % of the
-transistors' at every corner and temperature end but slow at -40 C, where the model reads 1.404 ns against 1.472 ns,
-4.59 %. Version 2 before this work gave 0.73 % or less. The model's steps at slow and -40 C sum to within 5 ps of the
-read bench's column 0, and the model has no delay that differs from one column to the next; the rest of the
-difference was not traced (doc/notes/model-sae-stage-copy.md).
+The table below is from the CI run named under Sign-off. The model's access lies within 0.51 to 1.73 % of the
+transistors' at every corner and temperature end but slow at -40 C, where the model reads 1.382 ns against 1.454 ns,
+4.94 % (4.59 % before the mask). The model's steps at slow and -40 C summed to within 5 ps of the read bench's
+column 0 before the mask, and the model has no delay that differs from one column to the next; the rest of the
+difference was not traced (doc/notes/model-sae-stage-copy.md). The model bench's transistor read and block benches
+carry BWEN tied low; the model's masked writes are checked by the rule tests and the BIST bench.
 
 | Parameter | typical | slow | fast | sf | fs | slow, 85 C | fast, -40 C | Unit |
 |---|---|---|---|---|---|---|---|---|
-| t_clk_wl | 0.543 | 0.748 | 0.417 | 0.598 | 0.489 | 0.758 | 0.396 | ns |
+| t_clk_wl | 0.530 | 0.729 | 0.406 | 0.581 | 0.478 | 0.739 | 0.386 | ns |
 | wl_start | 0.019 | 0.030 | 0.011 | 0.023 | 0.015 | 0.031 | 0.012 | ns |
-| i_cell | 70.2 | 55.9 | 83.7 | 55.6 | 87.6 | 49.5 | 98.7 | uA |
-| c_bl | 20.7 | 20.7 | 20.7 | 20.8 | 20.6 | 20.8 | 20.6 | fF |
-| t_clk_sae | 0.636 | 0.870 | 0.490 | 0.705 | 0.568 | 0.890 | 0.462 | ns |
-| t_clk_dclk | 0.606 | 0.828 | 0.472 | 0.674 | 0.542 | 0.846 | 0.444 | ns |
-| t_decide, stream (0 / 1) | 0.208 / 0.208 | 0.249 / 0.248 | 0.187 / 0.187 | 0.263 / 0.263 | 0.165 / 0.165 | 0.294 / 0.294 | 0.150 / 0.150 | ns |
-| t_decide, after a gap (0 / 1) | 0.212 / 0.212 | 0.252 / 0.252 | 0.192 / 0.192 | 0.270 / 0.270 | 0.168 / 0.168 | 0.301 / 0.301 | 0.152 / 0.152 | ns |
-| t_latch (Q falling / rising) | 0.191 / 0.192 | 0.278 / 0.282 | 0.148 / 0.147 | 0.212 / 0.213 | 0.169 / 0.169 | 0.296 / 0.300 | 0.130 / 0.129 | ns |
-| offset mean / sigma, 8 samples | 0.1 / 4.5 | 0.1 / 4.6 | 0.1 / 4.4 | -0.2 / 4.5 | 0.3 / 4.5 | -0.2 / 4.5 | 0.4 / 4.4 | mV |
-| t_clk_cut (read) | 0.779 | 1.062 | 0.609 | 0.882 | 0.689 | 1.087 | 0.572 | ns |
-| t_clk_cutw (write) | 1.028 | 1.329 | 0.833 | 1.176 | 0.887 | 1.452 | 0.736 | ns |
+| i_cell | 69.9 | 55.7 | 83.4 | 55.2 | 87.3 | 49.3 | 98.2 | uA |
+| c_bl | 20.2 | 20.2 | 20.2 | 20.2 | 20.1 | 20.3 | 20.1 | fF |
+| t_clk_sae | 0.621 | 0.850 | 0.478 | 0.686 | 0.556 | 0.869 | 0.452 | ns |
+| t_clk_dclk | 0.593 | 0.810 | 0.462 | 0.658 | 0.532 | 0.828 | 0.434 | ns |
+| t_decide, stream (0 / 1) | 0.207 / 0.206 | 0.247 / 0.246 | 0.187 / 0.186 | 0.262 / 0.262 | 0.164 / 0.164 | 0.292 / 0.292 | 0.149 / 0.149 | ns |
+| t_decide, after a gap (0 / 1) | 0.211 / 0.210 | 0.250 / 0.250 | 0.191 / 0.191 | 0.269 / 0.268 | 0.167 / 0.166 | 0.299 / 0.299 | 0.151 / 0.151 | ns |
+| t_latch (Q falling / rising) | 0.191 / 0.191 | 0.278 / 0.282 | 0.148 / 0.147 | 0.212 / 0.213 | 0.169 / 0.169 | 0.296 / 0.300 | 0.130 / 0.129 | ns |
+| offset mean / sigma, 8 samples | -0.1 / 5.2 | -0.1 / 4.5 | 0.1 / 5.9 | -0.2 / 5.2 | 0.3 / 5.0 | -0.3 / 5.0 | 0.3 / 5.2 | mV |
+| t_clk_cut (read) | 0.766 | 1.044 | 0.598 | 0.865 | 0.678 | 1.069 | 0.563 | ns |
+| t_clk_cutw (write) | 1.025 | 1.325 | 0.829 | 1.169 | 0.885 | 1.448 | 0.732 | ns |
 | t_write | 0.060 | 0.073 | 0.050 | 0.073 | 0.049 | 0.079 | 0.045 | ns |
-| t_restore | 0.213 | 0.269 | 0.161 | 0.211 | 0.201 | 0.294 | 0.147 | ns |
-| wordline peak, read | 101.7 | 102.6 | 101.2 | 102.1 | 101.4 | 102.0 | 101.7 | % of VDDA |
-| model access | 1.039 | 1.404 | 0.830 | 1.188 | 0.906 | 1.491 | 0.744 | ns |
-| transistor access | 1.044 | 1.472 | 0.836 | 1.193 | 0.914 | 1.494 | 0.750 | ns |
-| model error | 0.49 | 4.59 | 0.67 | 0.43 | 0.88 | 0.23 | 0.83 | % |
-| model split at SAE | 248 | 248 | 255 | 224 | 271 | 241 | 265 | mV |
-| transistor split at SAE | 240 | 236 | 249 | 220 | 258 | 233 | 253 | mV |
+| t_restore | 0.207 | 0.263 | 0.156 | 0.205 | 0.196 | 0.289 | 0.141 | ns |
+| wordline peak, read | 101.7 | 102.6 | 101.2 | 102.1 | 101.4 | 102.0 | 101.8 | % of VDDA |
+| model access | 1.023 | 1.382 | 0.818 | 1.168 | 0.892 | 1.468 | 0.732 | ns |
+| transistor access | 1.029 | 1.454 | 0.824 | 1.174 | 0.908 | 1.477 | 0.740 | ns |
+| model error | 0.61 | 4.94 | 0.72 | 0.51 | 1.73 | 0.59 | 1.06 | % |
+| model split at SAE | 248 | 248 | 256 | 225 | 271 | 241 | 265 | mV |
+| transistor split at SAE | 242 | 237 | 250 | 222 | 259 | 234 | 255 | mV |
 
-The model's split is 2 to 5 % above the transistor read's. Its bitline capacitance and cell current are those of a
-read stream, while the transistor read comes after two deselected cycles. The offset of the model's columns is drawn
-from the eight fixed-seed runs of its own bench, whose sigma (4.4 to 4.6 mV) is below the 40-sample figure of the
-offset rows (6.58 mV at typical, 7.40 mV at fast). The smallest split, the transistors' 220 mV at sf, is 5 times
+The model's split is 1.5 to 4.7 % above the transistor read's. Its bitline capacitance and cell current are those
+of a read stream, while the transistor read comes after two deselected cycles. The offset of the model's columns is
+drawn from the eight fixed-seed runs of its own bench, whose sigma (4.5 to 5.9 mV) is below the 40-sample figure of
+the offset rows (6.30 mV at typical, 7.41 mV at fast). The smallest split, the transistors' 222 mV at sf, is 5 times
 six sigma of the offset at fast (44 mV).
 
 The regeneration constant tau measured zero within a picosecond between the full split and a quarter of it: the
@@ -228,11 +254,37 @@ no wrong bit (read bench on a patched copy, 2026-12-26), and the split row at ty
 
 ## BIST
 
-rtl/nutsa_bist.sv runs March C- and the checkerboard pair over the macro's pins and reports pass, fail and the
-first failing address (doc/bist.md). Its bench around the model, on the model's parameters at typical, passed its ten cases,
-and no output was unknown after reset. It goes through the kit's OpenROAD flow at 250 MHz: 275 cells, 3,912 um2 of
-cells, no routing, antenna, slew, capacitance or fanout violation, and a worst setup and hold slack of 0.091 and
-0.124 ns, both at the slow library corner, with a 5 % derate.
+rtl/nutsa_bist.sv runs March C- with every read repeated, the checkerboard, its inverse and the checkerboard again,
+and two masked-write elements over the macro's pins, registers q before comparing it, and reports pass, fail and the
+first failing address (doc/bist.md). Its bench runs it around the model on the model's parameters at typical, in the
+timed mode and in the zero-delay mode, and injects faults into the model's array. In the CI run it passed with no
+output unknown after reset, and caught these faults:
+
+| Fault | Caught |
+|---|---|
+| stuck-at | 4 of 4 |
+| transition | 2 of 2 |
+| coupling between words | 5 of 5 |
+| coupling between bits of one word | 6 of 7 |
+| address decoder | 2 of 2 |
+| destructive read | 2 of 2 |
+| deceptive destructive read (the read returns the right value, then the cell flips) | 2 of 2 |
+| a masked write that writes a masked bit | 2 of 2 |
+
+The one miss is a listed case: coupling between bits 2 and 4 of one word, which every background sets alike. The
+BIST goes through the kit's OpenROAD flow at 250 MHz with the macro's pins timed against a clock that carries the
+BIST's own clock-tree latency (0.46 ns at slow, 0.20 ns at fast) and 0.10 ns of uncertainty: 408 cells, 6,280 um2 of
+cells, no routing, antenna, slew, capacitance or fanout violation, and a worst setup and hold slack of 1.124 and
+0.142 ns, setup at the slow library corner and hold at the fast one, with a 5 % derate.
+
+## Simulation
+
+rtl/nutsa_model.sv is the model for a user's logic simulation and rtl/nutsa_macro.sv gives it the macro's cell name,
+nutsa_macro; rtl/nutsa_macro_stub.sv holds the same ports with no contents for synthesis. The model is timed by
+default. The plusarg +nutsa_zero_delay turns every timing check off, takes the inputs as they stand when CLK rises
+and moves Q 0.10 ns after the edge, so a design whose flip-flops change the macro's inputs at the clock edge
+simulates. doc/simulation.md describes both modes, the rules that the timed mode checks and what a broken rule
+spoils.
 
 ## Plots
 
@@ -246,9 +298,9 @@ The plots are written by doc/plots.py from the waveforms and figures of a sign-o
 
 ## Sign-off
 
-The figures come from the CI run of 2026-12-26 on commit eb16ddd (`.ci/run`, which calls `signoff run` on
+The figures come from the CI run of 2026-12-26 on commit 7da7a52 (`.ci/run`, which calls `signoff run` on
 signoff/nutsa.toml and signoff/column.toml) in a fresh clone with an empty HOME and a copy of the shared folder
 beside it. column.toml ended in SIGNOFF PASS (lock, DRC, LVS, extraction, its bench and planted layout fault).
-nutsa.toml ended in SIGNOFF OPEN: 36 of its 37 rows were met, the one missed (the swing at the read cut) is an open
-item of signoff/pending, and its six planted faults were all caught. The plots are drawn by doc/plots.py from the
-CI run of commit 44943d9, whose read, snm and pattern benches and circuits are those of commit eb16ddd.
+nutsa.toml ended in SIGNOFF OPEN: 36 of its 39 rows were met, the three missed (the swing at the read cut and the
+design's energy and standby budgets) are open items of signoff/pending, and its seven planted faults were all
+caught. The plots are drawn by doc/plots.py from the same run.

@@ -7,10 +7,11 @@ amplifier's offset, its kickback and margin, and sets the energy of a read and a
 
 Every figure here comes from the extracted column, simulated in every column position of the macro, with the
 schematic of the periphery, unless it says otherwise. The figures of the tables come from the CI run of commit
-eb16ddd (`.ci/run` in a fresh clone with an empty HOME, 2026-12-26), each from the post.log of its run. Typical is
+7da7a52 (`.ci/run` in a fresh clone with an empty HOME, 2026-12-26), each from the post.log of its run. Typical is
 tt, 1.20/1.35 V and 27 C, and slow is ss, 1.14/1.30 V and 85 C, the worse of its two temperatures for access.
-Version 2 before this work means commit f429c63, whose figures come from its own CI run and, at typical, from
-`signoff sim signoff/nutsa.toml read --corner typical` on that commit.
+Before the mask means the CI run of commit eb16ddd, and version 2 before the read path's repair commit f429c63,
+whose figures come from its own CI run and, at typical, from `signoff sim signoff/nutsa.toml read --corner typical`
+on that commit.
 
 ## Sense timing
 
@@ -42,35 +43,37 @@ that of the version 2 plan at the slow corner and 85 C.
 
 | Step | Event that ends it | Budget (ns) | Typical (ns) | Slow, 85 C (ns) |
 |---|---|---|---|---|
-| CLK pin to CLKI | CLKI at half VDD | 0.20 | 0.103 | 0.141 |
-| CLKI to WLEN | WLEN at half VDD | 0.25 | 0.208 | 0.288 |
+| CLK pin to CLKI | CLKI at half VDD | 0.20 | 0.088 | 0.118 |
+| CLKI to WLEN | WLEN at half VDD | 0.25 | 0.211 | 0.293 |
 | WLEN to wordline | WL at half VDDA | 0.30 | 0.234 | 0.329 |
-| wordline to SAE | SAE at half VDD | 0.22 | 0.089 | 0.127 |
-| sense decision | SO or SOB at half VDD | 0.26 | 0.211 | 0.298 |
-| decision to Q | Q at half VDD | 0.30 | 0.194 | 0.300 |
-| between the measuring points | | 0.06 | 0.026 | 0.044 |
+| wordline to SAE | SAE at half VDD | 0.22 | 0.089 | 0.125 |
+| sense decision | SO or SOB at half VDD | 0.26 | 0.210 | 0.296 |
+| decision to Q | Q at half VDD | 0.30 | 0.195 | 0.301 |
+| between the measuring points | | 0.06 | 0.024 | 0.058 |
 | named margin | | 0.10 | | |
-| CLK to Q valid | | 1.69 | 1.065 | 1.526 |
+| CLK to Q valid | | 1.69 | 1.049 | 1.520 |
 
-The whole access at slow and 85 C is 1.526 ns, within the design's aim of 1.60 ns, against 1.623 ns before. Four
-steps are over their budget there and stand in signoff/pending. CLKI to WLEN is 0.288 ns against 0.25 ns, because
-the enable NOR shares CLKB with the clock inverter that closes the input latches (doc/notes/enable-gate-and-the-
-data-hold.md). The wordline step is 0.329 ns against 0.30 ns with the row driver's output PMOS at 0.15 um. The
-narrow tail takes the decision to 0.298 ns against 0.26 ns, and Q follows it by 0.3001 ns, 0.1 ps over its 0.30 ns
-budget. The wordline-to-SAE step, at 0.127 ns against 0.22 ns, pays for all four.
+The whole access at slow and 85 C is 1.520 ns, within the design's aim of 1.60 ns (1.526 ns before the mask, 1.623
+ns before the read path's repair). CLKI now closes only the six address and control latches and comes 15 to 23 ps
+earlier. Four steps are over their budget and stand in signoff/pending. CLKI to WLEN is 0.293 ns
+against 0.25 ns, because the enable NOR shares CLKB with the clock inverter that closes the input latches
+(doc/notes/enable-gate-and-the-data-hold.md). The wordline step is 0.329 ns against 0.30 ns with the row driver's
+output PMOS at 0.15 um. The narrow tail takes the decision to 0.296 ns against 0.26 ns, and Q follows it by
+0.301 ns. The wordline-to-SAE step, at 0.125 ns against 0.22 ns, pays for all four.
 
 ## Events in the high phase
 
 | Event, from the CLK edge (ns) | Typical | Slow, 85 C |
 |---|---|---|
-| split of 120 mV | 0.600 | 0.840 |
-| DCLK rises | 0.613 | 0.852 |
-| SAE rises | 0.634 | 0.885 |
-| read wordline falls through half VDDA | 0.784 | 1.087 |
-| write wordline falls through half VDDA, before CLK falls | 0.972 ahead | 0.545 ahead |
+| split of 120 mV | 0.587 | 0.821 |
+| DCLK rises | 0.602 | 0.835 |
+| SAE rises | 0.621 | 0.865 |
+| read wordline falls through half VDDA | 0.771 | 1.069 |
+| write wordline falls through half VDDA, before CLK falls | 0.975 ahead | 0.553 ahead |
 | CLK falls | 2.00 | 2.00 |
 
-PCHB stands 298 mV or more above VDD - 0.3 V when the selected row reaches half VDDA, at every corner.
+PCHB stands 299 mV or more above VDD - 0.3 V when the selected row reaches half VDDA, at typical and at slow and
+85 C.
 
 ## Sense amplifier: pair, tail, latch, dip and offset
 
@@ -99,17 +102,18 @@ um for sg13_lv_pmos, and its length error 2 nm a device, so the pair keeps four 
 
 | Figure | Version 2 before | Now | Run |
 |---|---|---|---|
-| offset sigma at fast, 40 samples | 7.59 mV | 7.40 mV | CI |
-| offset sigma at typical, 40 samples | 6.48 mV | 6.58 mV | CI |
-| nominal offset, typical / fast | 0.19 / 0.22 mV | 0.06 / 0.06 mV | CI |
+| offset sigma at fast, 40 samples | 7.59 mV | 7.41 mV | CI |
+| offset sigma at typical, 40 samples | 6.48 mV | 6.30 mV | CI |
+| nominal offset, typical / fast | 0.19 / 0.22 mV | -0.06 / 0.06 mV | CI |
 | kickback bench at typical: common-mode dip, split lost before the decision, decision | 553 mV, 63.5 mV, 0.166 ns | 401 mV, 46.9 mV, 0.233 ns | `signoff sim -j 1 signoff/nutsa.toml kickback --corner typical`, commits f429c63 and 024ea43 |
-| read at typical: dip, SAE to decision | 667 mV, 0.165 ns | 627 mV, 0.211 ns | CI |
+| read at typical: dip, SAE to decision | 667 mV, 0.165 ns | 641 mV, 0.210 ns | CI |
 
 A 1.0 um tail with the same pair gave 8.93 mV at fast on the schematic after 12 of 40 samples, and that run was
-stopped (doc/notes/smaller-sense-pair.md). The design's aim of 7 mV at fast is missed by 0.40 mV, inside the
+stopped (doc/notes/smaller-sense-pair.md). The "Now" column is the column redrawn for the mask, whose data gates
+DT and DC run as a mirrored pair (doc/column.md). The design's aim of 7 mV at fast is missed by 0.41 mV, inside the
 specification's 8 mV. The split at SAE must cover what the kickback takes before the decision and six sigma of the
-offset: 46.9 mV at a 120 mV split and 44.4 mV for six sigma at fast, about 91 mV in all. The smallest split at SAE
-over the corners is 209 mV, at sf and 85 C.
+offset: 46.9 mV at a 120 mV split and 44.5 mV for six sigma at fast, about 91 mV in all. The smallest split at SAE
+over the corners is 212 mV, at sf and 85 C.
 
 ## Split, swing, dip and energy at every corner
 
@@ -118,86 +122,132 @@ lower bitline from its level at the CLK edge), and the dip is the fall of the bi
 falling, each the worst over every read and column. The wordline figure is the lowest over the reads. Energies are
 of both rails over one 4 ns cycle.
 
-| Corner | Temp. | Access (ns) | Split at SAE (mV) | Wordline at SAE (% of VDDA) | Swing less split (mV) | Dip (mV) | Read (pJ) | Write (pJ) |
-|---|---|---|---|---|---|---|---|---|
-| typical | 27 C | 1.065 | 228 | 96.7 | 489 | 627 | 3.35 | 2.04 |
-| typical | -40 C | 1.023 | 234 | 97.2 | 510 | 613 | 3.32 | 2.03 |
-| typical | 85 C | 1.112 | 226 | 96.6 | 488 | 640 | 3.39 | 2.06 |
-| slow | -40 C | 1.435 | 230 | 98.3 | 482 | 536 | 2.87 | 1.83 |
-| slow | 85 C | 1.526 | 222 | 97.6 | 450 | 553 | 2.92 | 1.84 |
-| fast | -40 C | 0.767 | 241 | 96.6 | 546 | 692 | 3.81 | 2.24 |
-| fast | 85 C | 0.855 | 232 | 96.1 | 523 | 705 | 3.94 | 2.31 |
-| sf | -40 C | 1.150 | 223 | 98.5 | 491 | 557 | 2.96 | 1.84 |
-| sf | 85 C | 1.218 | 209 | 97.9 | 464 | 586 | 3.03 | 1.87 |
-| fs | -40 C | 0.925 | 244 | 96.1 | 527 | 668 | 3.68 | 2.22 |
-| fs | 85 C | 1.033 | 244 | 95.5 | 499 | 683 | 3.76 | 2.26 |
+| Corner | Temp. | Access (ns) | Earliest Q bit (ns) | Split at SAE (mV) | Wordline at SAE (% of VDDA) | Swing less split (mV) | Dip (mV) | Read (pJ) | Write (pJ) |
+|---|---|---|---|---|---|---|---|---|---|
+| typical | 27 C | 1.049 | 1.024 | 232 | 96.4 | 507 | 641 | 3.28 | 2.30 |
+| typical | -40 C | 1.006 | 0.983 | 236 | 96.8 | 527 | 624 | 3.25 | 2.29 |
+| typical | 85 C | 1.097 | 1.065 | 229 | 96.1 | 497 | 650 | 3.31 | 2.32 |
+| slow | -40 C | 1.429 | 1.394 | 222 | 98.0 | 496 | 548 | 2.81 | 2.06 |
+| slow | 85 C | 1.520 | 1.462 | 217 | 97.2 | 464 | 565 | 2.85 | 2.08 |
+| fast | -40 C | 0.751 | 0.732 | 244 | 96.6 | 554 | 697 | 3.72 | 2.52 |
+| fast | 85 C | 0.842 | 0.816 | 233 | 95.9 | 533 | 716 | 3.84 | 2.59 |
+| sf | -40 C | 1.133 | 1.108 | 226 | 98.4 | 500 | 566 | 2.89 | 2.08 |
+| sf | 85 C | 1.204 | 1.164 | 212 | 97.6 | 474 | 594 | 2.96 | 2.11 |
+| fs | -40 C | 0.912 | 0.893 | 248 | 95.8 | 539 | 680 | 3.60 | 2.50 |
+| fs | 85 C | 1.019 | 0.994 | 247 | 95.0 | 514 | 695 | 3.68 | 2.54 |
 
-The energy rows are judged at typical and 27 C, where the mean of a read and a write is 2.694 pJ against the
-specification's 3.0 pJ and the design's 2.7 pJ. The split stays between 209 and 244 mV, inside the design's window
-of 100 to 250 mV. The row stands at 95.5 % of VDDA or more when SAE fires at every corner, fs and 85 C being the
-lowest. The swing still exceeds the split by 450 to 546 mV against the 50 mV aimed at, because the cut must wait
-for the row to reach VDDA and the row's fall takes the WLEN gate, its NAND3 and both shifter stages
-(doc/notes/swing-at-the-cut.md). That row stands in signoff/pending.
+The energy rows are judged at typical and 27 C, where the mean of a read and a write is 2.787 pJ against the
+specification's 3.0 pJ and the design's 2.7 pJ, which stands in signoff/pending (The mask, below). The split stays
+between 212 and 248 mV, inside the design's window of 100 to 250 mV, and the row stands at 95.0 % of VDDA or more
+when SAE fires, fs and 85 C being the lowest. Both bind at fs, from opposite sides, and the SAE driver of 10.4/5.2 um
+sits between them with 2.2 mV and 0.02 % to spare (doc/notes/split-after-the-redraw.md). The earliest Q bit is the
+first of any read's Q bits to cross half VDD toward its new value. The swing still exceeds the split by 464 to
+554 mV against the 50 mV aimed at, because the cut must wait for the row to reach VDDA and the row's fall takes the
+WLEN gate, its NAND3 and both shifter stages (doc/notes/swing-at-the-cut.md). That row stands in signoff/pending.
 
 ## Where a read's energy goes
 
-The read bench integrates both supplies over the windows of the first read of word 15 and of the write before it,
-at typical and 27 C.
+The read bench integrates both supplies over the windows of the first read of word 15 and of the write of word 15,
+at typical and 27 C. Version 2 before is commit f429c63, before the mask the CI run of commit eb16ddd, and with the
+mask the CI run of commit 7da7a52.
 
-| Window | Version 2 before, read (pJ) | Now, read (pJ) | Version 2 before, write (pJ) | Now, write (pJ) |
-|---|---|---|---|---|
-| CLK edge to the selected wordline (clock, control, decoder, shifter, replica row) | 0.47 | 0.50 | | |
-| wordline to SAE (cell current, read cut, DCLK) | 0.33 | 0.27 | | |
-| SAE to CLK fall (SAE line, amplifiers, output latches, Q) | 1.29 | 1.05 | | |
-| high phase in all | 2.08 | 1.82 | 1.02 | 1.00 |
-| low phase (amplifier reset, then bitline restore) | 1.73 | 1.53 | 1.13 | 1.04 |
-| VDDA part of the cycle | 0.32 | 0.34 | 0.15 | 0.16 |
-| cycle | 3.81 | 3.35 | 2.15 | 2.04 |
+| Window | Read: version 2 before | before the mask | with the mask | Write: version 2 before | before the mask | with the mask |
+|---|---|---|---|---|---|---|
+| CLK edge to the selected wordline (clock, control, decoder, shifter, replica row) | 0.47 | 0.50 | 0.46 | | | |
+| wordline to SAE (cell current, read cut, DCLK) | 0.33 | 0.27 | 0.27 | | | |
+| SAE to CLK fall (SAE line, amplifiers, output latches, Q) | 1.29 | 1.05 | 1.06 | | | |
+| high phase in all | 2.08 | 1.82 | 1.79 | 1.02 | 1.00 | 1.13 |
+| low phase (amplifier reset, then bitline restore) | 1.73 | 1.53 | 1.49 | 1.13 | 1.04 | 1.17 |
+| VDDA part of the cycle | 0.32 | 0.34 | 0.34 | 0.15 | 0.16 | 0.16 |
+| cycle | 3.81 | 3.35 | 3.28 | 2.15 | 2.04 | 2.30 |
 
-A read costs 0.46 pJ less and a write 0.11 pJ less. The smaller pair and tail take 0.24 pJ off the restore and
-0.18 pJ off the sense window (the SAE line, SO and SOB), and the lighter bitlines take 0.06 pJ off the signal
-window (doc/notes/smaller-sense-pair.md). The control block that ends SAE with the enable and lets WE lead a
-write's row costs 0.03 pJ of a read and 0.04 pJ of a write in its own gates, and saves 0.02 pJ of a write elsewhere
-(doc/notes/five-hundred-megahertz.md). A read's VDDA energy rose from 0.32 to 0.34 pJ with the row driver's wider
-output PMOS. An
-idle cycle costs 0.51 pJ. The rest of a read is the sense amplifiers' internal nodes and the restore of the
-kickback's dip, 627 mV on both bitlines of every column.
+All figures are in pJ. The read path's repair took 0.46 pJ off a read and 0.11 pJ off a write. The smaller pair and
+tail took 0.24 pJ off the restore and 0.18 pJ off the sense window (the SAE line, SO and SOB), and the lighter
+bitlines 0.06 pJ off the signal window (doc/notes/smaller-sense-pair.md). The control block that ends SAE with the
+enable and lets WE lead a write's row costs 0.03 pJ of a read and 0.04 pJ of a write in its own gates, and saves
+0.02 pJ of a write elsewhere (doc/notes/five-hundred-megahertz.md). A read's VDDA energy rose from 0.32 to 0.34 pJ
+with the row driver's wider output PMOS.
+
+The mask took 0.07 pJ off a read and added 0.26 pJ to a write, 0.09 pJ on the mean. A data or mask latch spends about 5.4 fJ on
+its clock in each cycle that clocks it (the 32 latches and their driver took 0.17 pJ a read on the schematic when
+they were clocked every cycle, doc/notes/energy-of-the-mask.md). The gated data clock spends that only on writes,
+so the 16 data latches that CLKI clocked on every read before are now idle then, and the read's clock window fell by
+0.04 pJ. A write pays the clock of all 32 latches and four moving nodes for each bit whose data changes (DL, DLB and
+DT or DC into the write driver's 1 um gate and 5.3 fF of track), where the column's local inverter moved two. The mean is 2.787 pJ, inside the specification's 3.0 pJ and over the design's 2.7 pJ
+(signoff/pending). An idle cycle costs 0.48 pJ. The rest of a read is the sense amplifiers' internal nodes and the
+restore of the kickback's dip, 641 mV on both bitlines of every column. The charge of the 32 reset gates on the SAE
+line was not measured apart from the rest of the sense window.
+
+## The mask
+
+Each bit's data latch and BWEN latch drive its mask gate, two NOR2 gates of 0.6/0.3 um, whose outputs are the write
+driver's data gates: DT = NOR(BWL, DLB) pulls BLB down to write a one, DC = NOR(BWL, DL) pulls BL down to write a
+zero, and both are low on a masked bit, so neither bitline moves and the cell keeps its value. DT and DC run down the
+column as a mirrored pair of Metal4 tracks outside the supply straps, 5.3 fF each (doc/column.md). WE stays one line
+across the 16 columns.
+
+The 32 data and mask latches have a clock of their own, CLKD, which rises only on an enabled write. Its enable GEN
+is one OAI gate from the CEN and WEN pins, NOR(CEN, WEN) while CLKDB is high, and CLKDB holds it high once the clock
+has risen, so a change of WEN after the hold cannot reopen the latches during the write. CLKDB is a NAND2 of CLK and
+GEN with 5 um pull-downs and CLKD a 10/5 um inverter, so the latches close within the 0.15 ns hold at slow and 85 C
+(doc/notes/gated-data-clock.md). CLK carries 10.5 um of gate, 3 um before. The six address and control latches keep
+CLKI, now 1.2/0.6 um for their lighter load.
+
+The read bench writes word 15 with its odd bits masked and then word 0 with its even bits masked, each with the
+complement of its word as data, and counts every cell of the two words that does not hold what the masks allow. WEN
+and half of BWEN change to the first masked write one setup time before its edge, and D and BWEN change one hold
+time after each edge, so the published setup and hold of D and BWEN are held at every corner and both temperature
+ends. In the CI run no cell was wrong at any of the 16 points of the read bench. The mask's sixteen latches and the
+data clock's driver raised the standby current at fast and 85 C from 1.392 to 1.579 uA, over the design's 1.5 uA
+and inside the specification's 5 uA (doc/notes/standby-of-the-mask.md).
 
 ## Setup and hold
 
-The setup bench (benches/setup.sp) holds the input latches, both predecoders, the timing block (control, write
-chain and replica row) and the sixteen wordline drivers, each input and CLK driven through a kit buffer as in the
-read bench. For each of six transitions (A from 0 to 15 and back, CEN and WEN each way) it bisects, in eight steps
-over plus and minus 0.6 ns, the latest change at which the new state acts cleanly and the earliest at which the old
-one does. A state acts cleanly when its wordline and WE cross half their rail no more than 20 ps later than with
-settled inputs of that state, and no other wordline or WE rises above 0.1 V. Times are taken at the pins.
+The setup bench (benches/setup.sp) holds the address and control latches, both predecoders, the timing block
+(control with the data clock's gate, write chain and replica row) and the sixteen wordline drivers, each input and
+CLK driven through a kit buffer as in the read bench. For each of six transitions (A from 0 to 15 and back, CEN and
+WEN each way) it bisects, in six steps over plus and minus 0.16 ns, the latest change at which the new state acts
+cleanly and the earliest at which the old one does, to 5.0 ps. A state acts cleanly when its wordline and WE cross
+half their rail no more than 20 ps later than with settled inputs of that state, and no other wordline or WE rises
+above 0.1 V. The wanted state must act at the far end of each search, or the run gives no figure. Times are taken
+at the pins.
 
 | Corner, at its own temperature | Setup (ns) | Worst pin | WEN rising (ns) | Hold (ns) | Worst pin |
 |---|---|---|---|---|---|
-| typical, 27 C | 0.036 | CEN falling | 0.033 | 0.045 | CEN falling |
-| slow, -40 C | 0.064 | CEN falling | 0.053 | 0.063 | CEN falling |
-| fast, 85 C | 0.021 | WEN rising | 0.021 | 0.036 | CEN falling |
-| sf, 85 C | 0.047 | CEN falling | 0.037 | 0.056 | CEN falling |
-| fs, -40 C | 0.027 | CEN falling | 0.026 | 0.039 | CEN falling |
+| typical, 27 C | 0.055 | CEN falling | 0.039 | 0.055 | CEN falling |
+| slow, -40 C | 0.089 | CEN falling | 0.073 | 0.071 | CEN falling |
+| fast, 85 C | 0.035 | CEN falling | 0.024 | 0.040 | CEN falling |
+| sf, 85 C | 0.070 | CEN falling | 0.053 | 0.060 | A falling |
+| fs, -40 C | 0.042 | CEN falling | 0.031 | 0.048 | CEN falling |
 | published, every corner | 0.10 | | | 0.15 | |
 
-WEN rising, a read that follows a write, needed 0.162 ns at slow before the window gate took WEN from the latch's
-complement output (doc/notes/setup-of-wen-rising.md).
+Before the mask the setup was 0.064 ns and the hold 0.063 ns at slow (CI run of commit eb16ddd, eight steps over
+0.6 ns). The CEN and WEN pins now drive the data clock's enable gate as well as their latches, and CLKI's driver is
+sized for six latches; the two changes were not measured apart. WEN rising, a read that follows a write, needed
+0.162 ns at slow before the window gate took WEN from the latch's complement output
+(doc/notes/setup-of-wen-rising.md).
+
+D and BWEN are not swept. The read bench applies them one setup time before the edges of a write and of a masked
+write and one hold time after every edge, and its masked-write and error rows hold at every corner and both
+temperature ends. The setup and hold it applied at the pins, the longest over its pins, were 0.096 to 0.101 ns and
+0.152 to 0.166 ns in the CI run (doc/notes/read-bench-skew.md).
 
 ## 500 MHz
 
 The checkerboard and its inverse at 2 ns (the stretch row function_500) write and read every word with no error at
 typical in the CI run, and at slow (-40 C) and fast (85 C) in `signoff sim signoff/nutsa.toml pattern --corner slow
---at tclk=2e-9` and `--corner fast` on commit 5be34f0, whose row driver's output PMOS was 5.0/0.15 um, outside CI.
-Version 2 before this work gave 224 errors at typical, because the write cut's chain was still low when the next
-enable rose (doc/notes/five-hundred-megahertz.md). At 250 MHz a write's row falls through half VDDA 1.03 ns after
-CLK rises at typical, and at 500 MHz the enable ends a write's window as CLK falls.
+--at tclk=2e-9` and `--corner fast` on commit 7da7a52, outside CI. Version 2 before the read path's repair gave 224
+errors at typical, because the write cut's chain was still low when the next enable rose
+(doc/notes/five-hundred-megahertz.md). At 250 MHz a write's row falls through half VDDA 1.02 ns after CLK rises at
+typical, and at 500 MHz the enable ends a write's window as CLK falls.
 
 ## Boost off
 
-With VDDA tied to VDD the read bench reads and writes with no error at every corner and both temperature ends
-(`make boostoff`, the read bench at each corner's own VDD, run on commit eb16ddd on 2026-12-26). CI judges the mode
-where it is weakest: the access at slow and 85 C (1.571 ns) and the errors at sf and -40 C with 1.26 V on both rails.
+With VDDA tied to VDD the read bench read and wrote with no error at every corner and both temperature ends (`make
+boostoff`, the read bench at each corner's own VDD, run on commit eb16ddd before the mask). CI judges the mode where
+it is weakest: the access at slow and 85 C and the errors at sf and -40 C with 1.26 V on both rails. In the CI run
+of commit 7da7a52 these gave 1.565 ns (1.520 ns boosted) and no error, with no masked-write error either. The table
+is the run on commit eb16ddd; `make boostoff` was not rerun with the mask.
 
 | Corner | VDD = VDDA (V) | Access, -40 C / 85 C (ns) | Boosted (ns) | Split, -40 C / 85 C (mV) | Errors |
 |---|---|---|---|---|---|
@@ -210,30 +260,30 @@ where it is weakest: the access at slow and 85 C (1.571 ns) and the errors at sf
 The boost is worth 27 ps of access at typical and 43 to 45 ps at slow, and 18 mV of split at typical. SAE follows
 the replica row, whose rise follows VDDA as the selected row's does, so the boost moves SAE little and widens the
 split at SAE instead. With the boost the split at typical reaches 120 mV, more than the 91 mV that the kickback and
-the offset take, 34 ps before SAE, but SAE must wait for the row to stand at VDDA. The boost therefore buys margin on the split rather than
-speed, and its gain in access stays near the 25 ps of version 1. This stands in signoff/pending.
+the offset take, 34 ps before SAE, but SAE must wait for the row to stand at VDDA. The boost therefore buys margin
+on the split rather than speed, and its gain in access stays near the 25 ps of version 1. This stands in
+signoff/pending.
 
 ## CPU time
 
-The CI run of commit eb16ddd took 27 min 43 s on 8 cores and 193 CPU minutes (11,587 s of user and system time,
-as .ci/run prints it at its end), within the design's 200 CPU minutes, so a 2-core machine needs about 97 minutes
-of its 120. Version 2 before this work took 246 CPU minutes (commit 5bb89d3), and the CI run of commit 44943d9, with
-the offset searches of twelve steps and two model runs at the same corner and temperature, 208 CPU minutes.
-signoff runs each bench in a folder of its own, so each bench's share below is its run time summed over its runs
-(the pattern bench's two halves each), scaled to the measured total. The benches run side by side on 8 cores, so a
-share is an estimate. A later CI run on commit f4c7b4f, whose circuits and benches are those of eb16ddd, printed
-the same values.csv and took 31 min 32 s and 188 CPU minutes while `make crossings` ran beside it on two cores.
+The CI run of commit 7da7a52 took 31 min 37 s on 8 cores and 199.4 CPU minutes (11,890 s of user and 74 s of
+system time, as .ci/run prints it at its end), within the design's 200 CPU minutes, so a 2-core machine needs about
+100 minutes of its 120. The run of commit 68ba094 before it took 207.6 CPU minutes, and the setup and offset
+searches were narrowed to the range that their rows can reach, at their old resolution
+(doc/notes/cpu-of-the-mask.md). Before the mask the CI run of commit eb16ddd took 193 CPU minutes. signoff runs each
+bench in a folder of its own, so each bench's share below is its run time summed over its runs (the pattern bench's
+two halves each), from the times of the files in each run's folder, scaled to the measured total. The benches run
+side by side on 8 cores, so a share is an estimate.
 
 | Bench | Runs | Share | CPU (min) |
 |---|---|---|---|
-| pattern: checkerboard and inverse, five corners at 250 MHz and typical at 500 MHz | 6, two halves each | 37 % | 71 |
-| read: ten corner and temperature points, typical at 27 C, the crossings and boost off | 15 | 14 % | 28 |
-| setup: bisections at five corners | 5 | 12 % | 23 |
-| model: block benches and a transistor read, five corners and two temperature ends | 7 | 12 % | 23 |
-| offset: 40 samples at typical and at fast, nominal at both | 82 | 10 % | 20 |
-| planted faults of nutsa.toml, each on one row at one corner | 6 | 9 % | 18 |
-| bist, snm, standby, flow, weakwrite, wm and column.toml | | 6 % | 11 |
+| pattern: checkerboard and inverse, five corners at 250 MHz and typical at 500 MHz | 6, two halves each | 43 % | 85 |
+| read: ten corner and temperature points, typical at 27 C, the crossings and boost off | 16 | 20 % | 39 |
+| model: block benches and a transistor read, five corners and two temperature ends | 7 | 11 % | 22 |
+| offset: 40 samples at typical and at fast, nominal at both | 82 | 9 % | 19 |
+| setup: bisections at five corners | 5 | 7 % | 14 |
+| planted faults of nutsa.toml, each on one row at one corner | 7 | 5 % | 10 |
+| bist, snm, standby, flow, weakwrite, wm and column.toml | | 5 % | 10 |
 
 The pattern bench steps at 50 ps (doc/notes/pattern-step.md) and the planted faults are judged on one run each
-(doc/notes/faults-on-one-run.md). The offset searches take ten steps over plus and minus 60 mV, so they resolve
-0.12 mV, and the model's temperature ends run only the points that the model row leaves out.
+(doc/notes/faults-on-one-run.md).
