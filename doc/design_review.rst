@@ -27,8 +27,9 @@ requirement was eased.
        case (VDD 1.26 V with VDDA 1.38 V, sf, cold) were never simulated, and one read of a word cannot show that
        the read flipped it.
      - high
-     - The read bench reads each word twice and counts changed cells. Rows of the project's own add the noise
-       margin and read errors at those crossings.
+     - The read bench counts the cells that its reads change, from each word's cells before and after its reads
+       (word 15 is read twice, and word 0 once since the mask's cycles were added). Rows of the project's own add
+       the noise margin and read errors at those crossings.
      - read bench counts changed cells. Rows of the project's own: snm_crossing (fast and fs, 1.14/1.40 V, -40 and
        85 C), read_crossing_boost (fast and fs, 85 C, 1.14/1.40 V) and read_crossing_write (sf, -40 C,
        1.26/1.38 V). Their figures and the crossing runs are in doc/crossings.md.

@@ -335,7 +335,7 @@ def read_bench(waves):
         split += [measure.bitline_split(t, vector(waves, f"xdut.bl{bit}"), vector(waves, f"xdut.blb{bit}"), sae,
                                         rises[cycle], rises[cycle + 1], vdd) for bit in range(BITS)]
 
-    # cells that a read changed, from before it to the next edge but one
+    # cells that the reads changed: word 0 across its read, word 15 across its two
     changed = 0
     for word, first, second in ((0, 3, 4), (15, 4, 6)):
         cells = [vector(waves, cell_node(bit, word, "q", "_")) for bit in range(BITS)]

@@ -127,8 +127,8 @@ The periphery is the schematic, every column the extracted one; the noise and wr
 | Checkerboard then inverse at 500 MHz, typical corner, stretch | at most 0 | 0 | typical tclk=2e-09 | met (stretch) |
 | Write margin of two half-cells, mean minus 3 sigma, smallest boost | at least 0 mV | 479.11 mV | sf temp=-40 vdd=1.26 vdda=1.38, 3sigma of 40 samples | met |
 | Read static noise margin, mean minus 3 sigma, largest boost, fast and fs at both temperature ends | at least 20 mV | 123.7 mV | fs temp=85 vdd=1.14 vdda=1.4, 3sigma of 40 samples | met |
-| Wrong Q bits, cells changed between two reads of a word, and misfires, largest boost | at most 0 | 0 | fast temp=85 vdd=1.14 vdda=1.4 | met |
-| Wrong Q bits, cells changed between two reads of a word, and misfires, smallest boost | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
+| Wrong Q bits, cells that a read changed, and misfires, largest boost | at most 0 | 0 | fast temp=85 vdd=1.14 vdda=1.4 | met |
+| Wrong Q bits, cells that a read changed, and misfires, smallest boost | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
 | Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.4084 mV | fast, sigma of 40 samples | met |
 | Sense amplifier input offset with no mismatch, extracted column, its output latch and routes as the load | at least -1, at most 1 mV | -0.058594 mV | typical | met |
 | Standby current, CEN high and clock stopped, VDD plus VDDA, largest boost | at most 5 uA | 1.4732 uA | fast temp=85 vdd=1.14 vdda=1.4 | met |
