@@ -23,7 +23,7 @@ model (model). Unless a line says otherwise, the figures come from the CI run de
 | BWEN[15:0] | input | bit-write enable, active low, captured at the rising edge with D; tie low to write whole words |
 | Q[15:0] | output | read data, moves only at a read's sense decision and holds otherwise |
 | VDD | supply | core supply, 1.14 to 1.26 V |
-| VDDA | supply | wordline supply, 1.30 to 1.40 V, and at least 0.12 V above VDD |
+| VDDA | supply | wordline supply, 1.30 to 1.40 V and at least 0.12 V above VDD, or tied to VDD (boost off) |
 | VSS | supply | ground |
 
 ## Operation
@@ -44,6 +44,12 @@ Q is unknown after power-up until the first read. CEN must be known at every ris
 system's reset (the BIST holds it high from its first reset edge). A rule broken at an edge (setup, hold, a clock
 phase too short) can corrupt the addressed word, or every word when A itself breaks it, and leaves Q unknown, as the
 model shows.
+
+With the boost off, VDDA is tied to VDD (1.14 to 1.26 V) and the macro needs one supply. It reads and writes at
+250 MHz at every corner, with the same pins, timing rules and mask. The access grows by 27 ps at typical and 45 ps
+at slow and 85 C, to 1.565 ns there (CI run named under Sign-off). In that run the read bench at sf, -40 C and
+1.26 V on both rails, where the mode is weakest for writes, wrote, read and masked with no error; the other corners
+were last run with the boost off on commit eb16ddd, before the mask (doc/error_budget.md, Boost off).
 
 ![Timing diagram](timing.png)
 
