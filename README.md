@@ -6,26 +6,27 @@ second rail, VDDA, above the core supply, so the accessed cells draw more read c
 by the sense amplifiers arrives earlier.
 
 ```
-        A[3:0] CEN WEN     D[15:0] BWEN[15:0]     CLK
-            |                  |                    |
-   +--------v------+   +-------v-------+     +------v------+     +--------------+
-   | address and   |   | data and mask |<----| nutsa_ctrl  |<--->| replica row  |
-   | control       |   | latches x32,  | CLKD|             |     | and write    |
-   | latches x6    |   | mask gates    |     |             |     | cut chain    |
-   +--+---------+--+   +-------+-------+     +--+--+--+--+-+     +--------------+
-      |   ^ CLKI        DT, DC |     WLEN       |  |  |  |
-      |   +--------------------|----------------+  |  |  | SAE, DCLK
-   +--v----------+             |          PCHB, WE |  |
-   | predecoders |        +----v-------------------v--v--------------------+
-   | 2 x NOR 2:4 |        | 16 columns: 16 bitcells, precharge,            |
-   +------+------+        | write driver, strong-arm sense amplifier       |
-          |               +-----^------------------------------+-----------+
-   +------v------+  WL[15:0]    |                              | SO, SOB
-   | 16 wordline +--------------+                       +------v------+
-   | drivers     | to VDDA                              | 16 output   |---> Q[15:0]
-   +-------------+                                      | latches     |
-        VDDA                                            +-------------+
+        A[3:0] CEN WEN D[15:0] BWEN[15:0]        CLK
+                 |                                |
+          +------v------+                  +------v------+     +--------------+
+          | input       |<--CLKI, CLKD-----| nutsa_ctrl  |<----| replica row  |
+          | latches x38,|                  |             |---->| and write    |
+          | mask gates  |                  +--+--+--+--+-+     | cut chain    |
+          +--+-------+--+          WLEN       |  |  |  |       +--------------+
+             |       |             +----------+  |  |  | SAE, DCLK
+      A,AB   |       | DT, DC      |     PCHB, WE |  |
+   +---------v---+   |        +----v----------------v-----------------------+
+   | predecoders |   |        | 16 columns: 16 bitcells, precharge,         |
+   | 2 x NOR 2:4 |   +------->| write driver, strong-arm sense amplifier    |
+   +------+------+            +-----^---------------------------+-----------+
+          |                         |                           | SO, SOB
+   +------v------+  WL[15:0]        |                    +------v------+
+   | 16 wordline +------------------+                    | 16 output   |---> Q[15:0]
+   | drivers     | to VDDA                               | latches     |
+   +-------------+                                       +-------------+
+        VDDA
 ```
+
 While CLK is low the bitlines precharge. At the rising edge the input latches close, the precharge turns off, and
 on a read the addressed wordline rises to VDDA together with a replica row, a row driver of the same cell into a
 real row's load. The replica row fires the sense amplifiers and opens the output latches when it stands near VDDA,
