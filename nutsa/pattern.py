@@ -99,6 +99,9 @@ def deck(half, period, separator):
     saved += [f"v(xdut.wl{row})" for row in range(WORDS)]
     saved += [f"v({cell_node(bit, word, 'q', separator)})" for bit in range(BITS) for word in range(WORDS)]
     lines += [".save " + " ".join(saved[start:start + 8]) for start in range(0, len(saved), 8)]
+    # the pattern counts errors and times nothing, so its solver may take a looser relative tolerance than the timing
+    # benches' (doc/notes/pattern-step.md)
+    lines += [".option reltol=3e-3"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 50p {stop:.4e} uic", f"wrdata {half}.dat all",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
