@@ -81,8 +81,11 @@ folder beside it. The column is the drawn one, redrawn for the mask, extracted w
 all 16 column positions of the macro; the rest of the macro is the schematic. column.toml ended in SIGNOFF PASS.
 nutsa.toml ended in SIGNOFF OPEN: every row but three is met, and the three missed (the swing at the read cut, and
 the design's energy and standby budgets) are open items of signoff/pending. Its seven planted faults were all
-caught. The run took 31 min 37 s on 8 cores and 199.4 CPU minutes, as .ci/run prints it. doc/error_budget.md gives
-each corner's figures and each bench's share of the CPU time, and doc/datasheet.md the pins and timing.
+caught. The run took 31 min 37 s on 8 cores and 199.4 CPU minutes, as .ci/run prints it. Two later CI runs, of
+commit bd78545 (documents only) and of commit d5fc09a (the pattern bench at a looser solver tolerance), printed the
+same figures and took 208.3 and 206.2 CPU minutes, so the 200-minute budget is missed by about 6 minutes and stands
+in signoff/pending. doc/error_budget.md gives each corner's figures and each bench's share of the CPU time, and
+doc/datasheet.md the pins and timing.
 
 | Row (signoff/nutsa.toml) | Limit | Worst | Where | Status |
 |---|---|---|---|---|

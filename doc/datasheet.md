@@ -309,4 +309,5 @@ signoff/nutsa.toml and signoff/column.toml) in a fresh clone with an empty HOME 
 beside it. column.toml ended in SIGNOFF PASS (lock, DRC, LVS, extraction, its bench and planted layout fault).
 nutsa.toml ended in SIGNOFF OPEN: 36 of its 39 rows were met, the three missed (the swing at the read cut and the
 design's energy and standby budgets) are open items of signoff/pending, and its seven planted faults were all
-caught. The plots are drawn by doc/plots.py from the same run.
+caught. The plots are drawn by doc/plots.py from the same run. Later CI runs of commits bd78545 and d5fc09a, which
+changed documents and the pattern bench's solver tolerance, printed the same figures.

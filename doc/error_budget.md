@@ -266,24 +266,27 @@ signoff/pending.
 
 ## CPU time
 
-The CI run of commit 7da7a52 took 31 min 37 s on 8 cores and 199.4 CPU minutes (11,890 s of user and 74 s of
-system time, as .ci/run prints it at its end), within the design's 200 CPU minutes, so a 2-core machine needs about
-100 minutes of its 120. The run of commit 68ba094 before it took 207.6 CPU minutes, and the setup and offset
-searches were narrowed to the range that their rows can reach, at their old resolution
-(doc/notes/cpu-of-the-mask.md). Before the mask the CI run of commit eb16ddd took 193 CPU minutes. signoff runs each
-bench in a folder of its own, so each bench's share below is its run time summed over its runs (the pattern bench's
-two halves each), from the times of the files in each run's folder, scaled to the measured total. The benches run
-side by side on 8 cores, so a share is an estimate.
+Three CI runs on the circuits of the mask, each in a fresh clone with an empty HOME on 8 cores, printed the same
+figures and took 199.4 CPU minutes (commit 7da7a52, 31 min 37 s), 208.3 (commit bd78545, which changed documents
+only, 29 min 43 s) and 206.2 (commit d5fc09a, the pattern bench at a looser relative tolerance, 29 min 52 s), as
+.ci/run prints them at its end. The same work thus varies by some 4 % from run to run, and the budget of 200 CPU
+minutes, which lets a 2-core machine finish in about 100 of its 120 minutes, is missed by about 6 minutes; it stands
+in signoff/pending (ci_cpu). Before the mask the CI run of commit eb16ddd took 193 CPU minutes, and the run of
+commit 68ba094, before the setup and offset searches were narrowed, 207.6 (doc/notes/cpu-of-the-mask.md,
+doc/notes/pattern-step.md). signoff runs each bench in a folder of its own, so each bench's share below is its run
+time summed over its runs (the pattern bench's two halves each), from the times of the files in each run's folder,
+scaled to the measured total of the run of commit d5fc09a. The benches run side by side on 8 cores, so a share is
+an estimate.
 
 | Bench | Runs | Share | CPU (min) |
 |---|---|---|---|
-| pattern: checkerboard and inverse, five corners at 250 MHz and typical at 500 MHz | 6, two halves each | 43 % | 85 |
-| read: ten corner and temperature points, typical at 27 C, the crossings and boost off | 16 | 20 % | 39 |
-| model: block benches and a transistor read, five corners and two temperature ends | 7 | 11 % | 22 |
-| offset: 40 samples at typical and at fast, nominal at both | 82 | 9 % | 19 |
-| setup: bisections at five corners | 5 | 7 % | 14 |
-| planted faults of nutsa.toml, each on one row at one corner | 7 | 5 % | 10 |
-| bist, snm, standby, flow, weakwrite, wm and column.toml | | 5 % | 10 |
+| pattern: checkerboard and inverse, five corners at 250 MHz and typical at 500 MHz | 6, two halves each | 36 % | 74 |
+| read: ten corner and temperature points, typical at 27 C, the crossings and boost off | 16 | 21 % | 42 |
+| model: block benches and a transistor read, five corners and two temperature ends | 7 | 13 % | 26 |
+| offset: 40 samples at typical and at fast, nominal at both | 82 | 10 % | 20 |
+| setup: bisections at five corners | 5 | 10 % | 20 |
+| planted faults of nutsa.toml, each on one row at one corner | 7 | 7 % | 14 |
+| bist, snm, standby, flow, weakwrite, wm and column.toml | | 4 % | 10 |
 
-The pattern bench steps at 50 ps (doc/notes/pattern-step.md) and the planted faults are judged on one run each
-(doc/notes/faults-on-one-run.md).
+The pattern bench steps at 50 ps with a relative tolerance of 3e-3 (doc/notes/pattern-step.md) and the planted
+faults are judged on one run each (doc/notes/faults-on-one-run.md).

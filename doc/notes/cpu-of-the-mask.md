@@ -20,4 +20,8 @@ Two searches now cover only the range that their rows can reach, at their old re
   bound; the largest of the 80 samples in the CI run of commit 7da7a52 is 14.7 mV.
 
 The CI run of commit 7da7a52 took 199.4 CPU minutes (198 min 10 s user, 1 min 14 s system) and 31 min 37 s on 8
-cores.
+cores. The next run, on commit bd78545, which changed documents only, took 208.3, so the same work varies by some
+4 % from run to run. The pattern bench then took a relative tolerance of 3e-3 (pattern-step.md), and the run of
+commit d5fc09a took 206.2 CPU minutes with the same figures. The budget stays missed by about 6 minutes and stands
+in signoff/pending. What is left to cut changes what a row measures or how often: fewer mismatch seeds in the
+model's offset, or fewer read bench points.
