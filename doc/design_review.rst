@@ -481,7 +481,8 @@ drawing.
      - The pattern bench steps at 50 ps, which counted the same errors as 20 ps on a planted failure. The early-SAE
        fault is judged on a split row at typical alone and the output latch's fault on the access budget at slow
        and 85 C, each one read. .ci/run prints its own CPU time.
-     - CPU table of the error budget: 193 CPU minutes in the CI run of commit eb16ddd.
+     - CPU table of the error budget: 193 CPU minutes in the CI run of commit eb16ddd. With the mask, 199.4 to 208.3
+       CPU minutes in three CI runs of the same figures, listed in signoff/pending (ci_cpu).
 
 Review of the plan for the mask and the drawn macro
 ---------------------------------------------------
