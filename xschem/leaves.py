@@ -131,13 +131,12 @@ def nand(name, out, inputs, wp, wn, reason):
     return devices
 
 
-def nor(name, out, inputs, wp, wn, reason, length=0.13):
+def nor(name, out, inputs, wp, wn, reason):
     """A PMOS stack, the first input nearest the output, and parallel NMOS."""
     nodes = [out] + [f"{name}S{index}" for index in range(1, len(inputs))] + ["VDD"]
-    devices = [(f"MP{name}{index}", "p", f"{nodes[index]} {net} {nodes[index + 1]} VDD", wp, length, reason)
+    devices = [(f"MP{name}{index}", "p", f"{nodes[index]} {net} {nodes[index + 1]} VDD", wp, 0.13, reason)
                for index, net in enumerate(inputs)]
-    devices += [(f"MN{name}{index}", "n", f"{out} {net} VSS VSS", wn, length, reason)
-                for index, net in enumerate(inputs)]
+    devices += [(f"MN{name}{index}", "n", f"{out} {net} VSS VSS", wn, 0.13, reason) for index, net in enumerate(inputs)]
     return devices
 
 
