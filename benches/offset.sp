@@ -46,7 +46,10 @@ while step < 9
   let middle = (low + high) / 2
   alterparam dv = $&middle
   reset
-  tran 10p 4.7n
+  * steps of at most 20 ps, so the 3 ns between the two decisions, when little moves, takes half the steps of a
+  * 10 ps cap; on the nominal column and two mismatch samples at fast a 5 ps cap found the same offsets
+  * (doc/notes/cpu-of-the-mask.md)
+  tran 10p 4.7n 0 20p
   let last = length(time) - 1
   * SOB falls when the amplifier sees BL above BLB
   if v(so)[last] > v(sob)[last]

@@ -8,7 +8,7 @@
 * at which U does. Times are taken at the macro's pins, from CLK's crossing to the input's crossing.
 
 .param vdd=1.2 vdda=1.35
-.param te=50p t0=0.5n
+.param te=50p t0=0.35n
 * the transition: A (all four bits), CEN and WEN before and after the change at t0 + x
 .param x=0 au=0 cenu=0 wenu=1 av=1 cenv=0 wenv=1
 .csparam tstop={t0+1.3n}

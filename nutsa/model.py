@@ -25,6 +25,9 @@ STORED = sum((ROW + bit) % 2 << bit for bit in range(BITS))
 # the offset bench's drop of both bitlines below VDD, the split of its first decision and its search, as in
 # benches/offset.sp
 COMMON_DROP, HISTORY, SEARCH_SPAN, SEARCH_STEPS = 0.08, 0.1, 0.03, 9
+# a mismatch sample's offset to 0.94 mV: eight samples give the sigma to about a quarter, and the step's 0.27 mV rms
+# of rounding changes a 6 mV sigma by a thousandth (doc/notes/cpu-of-the-mask.md)
+SEED_STEPS = 6
 MISMATCH_SEEDS = range(1, 9)
 # test current into a bitline for its capacitance, and how long
 TEST_CURRENT, TEST_WIDTH = 20e-6, 0.5e-9
@@ -380,7 +383,7 @@ def signal_start(waves, wordline, sae):
     return slope, -intercept / slope
 
 
-def offset_deck(env, header, name):
+def offset_deck(env, header, name, steps=SEARCH_STEPS):
     low, high = -SEARCH_SPAN, SEARCH_SPAN
     lines = [f"* nutsa model, sense offset ({name})", *includes(env, header=header),
              "Vvdd vdd 0 {vdd}", "Vbench vbench 0 {vdd}", ".param dv=0",
@@ -396,8 +399,8 @@ def offset_deck(env, header, name):
              "XBPCHB pchb ppchb vbench 0 sg13g2_buf_4", "XBWE we plow vbench 0 sg13g2_buf_1",
              "XBDT dt plow vbench 0 sg13g2_buf_1", "XBDC dc plow vbench 0 sg13g2_inv_1", "XBSAE sae psae vbench 0 sg13g2_buf_8",
              column_instance(), "XLOAD so sob 0 q vdd 0 nutsa_outlatch",
-             ".control", f"let low = {low}", f"let high = {high}", "let step = 0", f"while step < {SEARCH_STEPS}",
-             "  let middle = (low + high) / 2", "  alterparam dv = $&middle", "  reset", "  tran 10p 4.7n",
+             ".control", f"let low = {low}", f"let high = {high}", "let step = 0", f"while step < {steps}",
+             "  let middle = (low + high) / 2", "  alterparam dv = $&middle", "  reset", "  tran 10p 4.7n 0 20p",
              "  let last = length(time) - 1",
              "  if v(so)[last] > v(sob)[last]", "    let high = middle", "  else", "    let low = middle", "  end",
              "  let step = step + 1", "end", "let offset_mv = (low + high) / 2 * 1000", "print offset_mv", ".endc", ".end"]
@@ -416,12 +419,12 @@ def mismatch_header(env, folder, seed):
     return str(path)
 
 
-def offset_of(output, name):
+def offset_of(output, name, steps=SEARCH_STEPS):
     match = re.search(r"offset_mv\s*=\s*([-+0-9.eE]+)", output)
     if not match:
         raise BenchError(f"{name}: no offset printed")
     value = float(match.group(1))
-    if abs(value) >= SEARCH_SPAN * 1000 * (1 - 2.0 ** -SEARCH_STEPS) - 1e-6:
+    if abs(value) >= SEARCH_SPAN * 1000 * (1 - 2.0 ** -steps) - 1e-6:
         raise BenchError(f"{name}: the offset {value:.2f} mV reached the end of the search")
     return value
 
@@ -551,7 +554,8 @@ def measure_parameters(folder, env):
 
     nominal = offset_of(simulate(folder, "offset", offset_deck(env, env["header"], "nominal")), "offset")
     samples = [offset_of(simulate(folder, f"offset_seed{seed}", offset_deck(env, mismatch_header(env, folder, seed),
-                                                                             f"seed {seed}")), f"offset seed {seed}")
+                                                                             f"seed {seed}", SEED_STEPS)),
+                         f"offset seed {seed}", SEED_STEPS)
                for seed in MISMATCH_SEEDS]
 
     return {

@@ -22,6 +22,27 @@ Two searches now cover only the range that their rows can reach, at their old re
 The CI run of commit 7da7a52 took 199.4 CPU minutes (198 min 10 s user, 1 min 14 s system) and 31 min 37 s on 8
 cores. The next run, on commit bd78545, which changed documents only, took 208.3, so the same work varies by some
 4 % from run to run. The pattern bench then took a relative tolerance of 3e-3 (pattern-step.md), and the run of
-commit d5fc09a took 206.2 CPU minutes with the same figures. The budget stays missed by about 6 minutes and stands
-in signoff/pending. What is left to cut changes what a row measures or how often: fewer mismatch seeds in the
-model's offset, or fewer read bench points.
+commit d5fc09a took 206.2 CPU minutes with the same figures. The budget stayed missed by about 6 minutes.
+
+## Third attempt: steps where nothing moves
+Each offset search runs nine transients of 4.7 ns, and each spent some 300 of its steps in the 3 ns between its two
+decisions, where the 10 ps print step capped the step and little moves. Runs of single-threaded ngspice side by
+side on 8 cores, each deck run by hand from a `signoff sim` folder:
+
+| Change | Check | Before | After |
+|---|---|---|---|
+| offset searches (the offset bench and the model's) step at most 20 ps, printing at 10 ps | nominal column and two samples at fast, also with a 5 ps cap | 30 s a search | 22 to 23 s; the 5 ps cap found the same three offsets, the 10 ps cap differed from it by one step on one sample |
+| the same, 40 samples at fast (`signoff sim -j 4 signoff/nutsa.toml offset --corner fast`) | each sample against the 10 ps cap | sigma 7.41 mV, nominal 0.059 mV, 17.8 CPU min | sigma 7.48 mV, nominal 0.059 mV, 12.9 CPU min; 16 of 40 samples moved by one or two steps of 0.12 mV, by 0.009 mV on average |
+| the model's eight mismatch samples searched in six steps (0.94 mV) rather than nine; its nominal keeps nine | typical, `signoff sim -j 1 signoff/nutsa.toml model --corner typical --at temp=27` | offset sigma 5.18 mV, offset search part 233 s | offset sigma 5.28 mV, 100 s; access error 0.613 % and nominal offset -0.059 mV unchanged |
+| the setup bench's edge at 0.35 ns rather than 0.5 ns (the operating point is solved first) | slow, `signoff sim -j 1 signoff/nutsa.toml setup --corner slow` | 8 min 53 s user | 8 min 26 s user, all fifteen figures the same |
+| the pattern bench at abstol 1 nA and vntol 10 uV | checkerboard half at typical, by hand | 13,569 iterations | 13,186 iterations; every Q bit within 1 mV and every Q edge within 0.05 ps |
+
+Eight samples give a sigma to about a quarter of itself, and a step of 0.94 mV adds 0.27 mV rms of rounding, which
+moves a 5 mV sigma by about a thousandth. The three decks of the first row ran side by side under one
+load and compare; the before and after of the 40-sample and model runs ran under different loads, with more runs
+beside the before, so they overstate the saving, and the CI run below gives the figure that counts.
+
+Tried and dropped: in the pattern bench a 200 ps cap on the step (12 % fewer iterations, but Q edges moved by up to
+86 ps and SAE by 11 ps), a larger trtol (with the 200 ps cap it read 8 wrong bits on the working macro), and the
+trapezoidal method (3 % fewer iterations, Q edges moved by 14 ps). The pattern bench's load time is 91 % of its run:
+ngspice evaluates every PSP device at every iteration, so what is left is the number of iterations.
