@@ -482,7 +482,9 @@ drawing.
        fault is judged on a split row at typical alone and the output latch's fault on the access budget at slow
        and 85 C, each one read. .ci/run prints its own CPU time.
      - CPU table of the error budget: 193 CPU minutes in the CI run of commit eb16ddd. With the mask, 199.4 to 208.3
-       CPU minutes in three CI runs of the same figures, listed in signoff/pending (ci_cpu).
+       CPU minutes in three CI runs of the same figures, and on a slower machine 356.3 (commit d985ed3) and 358.9
+       (commit 7d01dc1, with coarser steps in the offset searches) CPU minutes, listed in signoff/pending (ci_cpu)
+       with three attempts.
 
 Review of the plan for the mask and the drawn macro
 ---------------------------------------------------

@@ -76,23 +76,23 @@ and the bench moves them 22 ps later than A, D and BWEN (doc/notes/read-bench-sk
 ## Results
 
 The figures below are from the CI run (`.ci/run`, which calls `signoff run` on signoff/nutsa.toml and
-signoff/column.toml) of 2026-12-26 in a fresh clone of commit 7da7a52 with an empty HOME and a copy of the shared
+signoff/column.toml) of 2026-12-26 in a fresh clone of commit 7d01dc1 with an empty HOME and a copy of the shared
 folder beside it. The column is the drawn one, redrawn for the mask, extracted with its capacitance and simulated in
 all 16 column positions of the macro; the rest of the macro is the schematic. column.toml ended in SIGNOFF PASS.
 nutsa.toml ended in SIGNOFF OPEN: every row but three is met, and the three missed (the swing at the read cut, and
 the design's energy and standby budgets) are open items of signoff/pending. Its seven planted faults were all
-caught. The run took 31 min 37 s on 8 cores and 199.4 CPU minutes, as .ci/run prints it. Two later CI runs, of
-commit bd78545 (documents only) and of commit d5fc09a (the pattern bench at a looser solver tolerance), printed the
-same figures and took 208.3 and 206.2 CPU minutes, so the 200-minute budget is missed by about 6 minutes and stands
-in signoff/pending. doc/error_budget.md gives each corner's figures and each bench's share of the CPU time, and
-doc/datasheet.md the pins and timing.
+caught. The run took 49 min 30 s on 8 cores and 358.9 CPU minutes, as .ci/run prints it, on a machine slower than
+the one on which the same circuits took 199.4 to 208.3 CPU minutes (CI runs of commits 7da7a52, bd78545 and
+d5fc09a, which printed the same figures but the offsets); the 200-minute budget stands in signoff/pending
+(doc/notes/cpu-of-the-mask.md). doc/error_budget.md gives each corner's figures and each bench's share of the CPU
+time, and doc/datasheet.md the pins and timing.
 
 | Row (signoff/nutsa.toml) | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Read access time, CLK rise to Q valid, extracted column | at most 3 ns | 1.5201 ns | slow temp=85 | met |
 | Checkerboard then inverse, all 16 words written and read at 250 MHz | at most 0 | 0 | typical | met |
 | Checkerboard then inverse at 250 MHz, typical corner | at most 0 | 0 | typical | met |
-| Sense amplifier input offset sigma, untrimmed, extracted column | at most 8 mV | 6.2969 mV | typical, sigma of 40 samples | met |
+| Sense amplifier input offset sigma, untrimmed, extracted column | at most 8 mV | 6.3401 mV | typical, sigma of 40 samples | met |
 | Bitline split at sense enable | at least 50 mV | 212.21 mV | sf temp=85 | met |
 | Read static noise margin, wordline at VDDA, mean minus 3 sigma | at least 20 mV | 182.48 mV | fast temp=85, 3sigma of 40 samples | met |
 | Standby current, CEN high and clock stopped, VDD plus VDDA | at most 5 uA | 1.5792 uA | fast | met |
@@ -109,7 +109,7 @@ doc/datasheet.md the pins and timing.
 | Read static noise margin, mean minus 3 sigma, largest boost, fast and fs at both temperature ends | at least 20 mV | 123.7 mV | fs temp=85 vdd=1.14 vdda=1.4, 3sigma of 40 samples | met |
 | Wrong Q bits, cells that a read changed, and misfires, largest boost | at most 0 | 0 | fast temp=85 vdd=1.14 vdda=1.4 | met |
 | Wrong Q bits, cells that a read changed, and misfires, smallest boost | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
-| Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.4084 mV | fast, sigma of 40 samples | met |
+| Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.4786 mV | fast, sigma of 40 samples | met |
 | Sense amplifier input offset with no mismatch, extracted column, its output latch and routes as the load | at least -1, at most 1 mV | -0.058594 mV | typical | met |
 | Standby current, CEN high and clock stopped, VDD plus VDDA, largest boost | at most 5 uA | 1.4732 uA | fast temp=85 vdd=1.14 vdda=1.4 | met |
 | Setup time of A, CEN and WEN to CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.1 ns | 0.08875 ns | slow | met |
@@ -141,7 +141,7 @@ the lower bitline falls 464 to 554 mV further than the split before the row is o
 its data clock take the mean energy to 2.787 pJ and the standby current to 1.579 uA, over the design's 2.7 pJ and
 1.5 uA and inside the specification's 3.0 pJ and 5 uA (doc/notes/energy-of-the-mask.md,
 doc/notes/standby-of-the-mask.md). Four steps of the access budget at slow and 85 C are over their share while the
-whole access is 0.17 ns inside it, and the offset sigma at fast, 7.41 mV, is over the design's 7 mV while inside the
+whole access is 0.17 ns inside it, and the offset sigma at fast, 7.48 mV, is over the design's 7 mV while inside the
 specification's 8 mV. The boost is worth 27 ps of access at typical and 45 ps at slow and 85 C: SAE follows the
 replica row, whose rise follows VDDA, and waits for the row to stand at VDDA, so the boost widens the split at SAE
 rather than moving SAE earlier. A sense enable timed from a replica bitline, which would follow the boosted cell
@@ -155,7 +155,7 @@ BLB's trim drawn on BL (bl_trim_swapped) the nominal offset; column 5's mask gat
 BWEN latch (mask_ignored) the masked writes at typical; the sense pair's crossover wired straight
 (sense_pair_straight, column.toml) LVS; and the BIST's counter ending at word 14 (bist_counter_14) the BIST bench.
 Each is judged on the runs of one row, at one corner for all but the nominal offset's two, so the seven faults of
-nutsa.toml took 203 s of the run.
+nutsa.toml took 302 s of the run.
 
 The column is 4.30 by 63.91 um, 274.81 um2 (column.area_um2 of the same CI run, extracted). Sixteen columns are
 68.8 by 63.91 um, 4,397 um2. The periphery (17 row drivers with the replica, two predecoders, the timing block, 38

@@ -118,7 +118,7 @@ The periphery is the schematic, every column the extracted one; the noise and wr
 | Read access time, CLK rise to Q valid, extracted column | at most 3 ns | 1.5201 ns | slow temp=85 | met |
 | Checkerboard then inverse, all 16 words written and read at 250 MHz | at most 0 | 0 | typical | met |
 | Checkerboard then inverse at 250 MHz, typical corner | at most 0 | 0 | typical | met |
-| Sense amplifier input offset sigma, untrimmed, extracted column | at most 8 mV | 6.2969 mV | typical, sigma of 40 samples | met |
+| Sense amplifier input offset sigma, untrimmed, extracted column | at most 8 mV | 6.3401 mV | typical, sigma of 40 samples | met |
 | Bitline split at sense enable | at least 50 mV | 212.21 mV | sf temp=85 | met |
 | Read static noise margin, wordline at VDDA, mean minus 3 sigma | at least 20 mV | 182.48 mV | fast temp=85, 3sigma of 40 samples | met |
 | Standby current, CEN high and clock stopped, VDD plus VDDA | at most 5 uA | 1.5792 uA | fast | met |
@@ -135,7 +135,7 @@ The periphery is the schematic, every column the extracted one; the noise and wr
 | Read static noise margin, mean minus 3 sigma, largest boost, fast and fs at both temperature ends | at least 20 mV | 123.7 mV | fs temp=85 vdd=1.14 vdda=1.4, 3sigma of 40 samples | met |
 | Wrong Q bits, cells that a read changed, and misfires, largest boost | at most 0 | 0 | fast temp=85 vdd=1.14 vdda=1.4 | met |
 | Wrong Q bits, cells that a read changed, and misfires, smallest boost | at most 0 | 0 | sf temp=-40 vdd=1.26 vdda=1.38 | met |
-| Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.4084 mV | fast, sigma of 40 samples | met |
+| Sense amplifier input offset sigma, untrimmed, fast corner | at most 8 mV | 7.4786 mV | fast, sigma of 40 samples | met |
 | Sense amplifier input offset with no mismatch, extracted column, its output latch and routes as the load | at least -1, at most 1 mV | -0.058594 mV | typical | met |
 | Standby current, CEN high and clock stopped, VDD plus VDDA, largest boost | at most 5 uA | 1.4732 uA | fast temp=85 vdd=1.14 vdda=1.4 | met |
 | Setup time of A, CEN and WEN to CLK rise, worst pin and direction, at the five corners' own temperatures | at most 0.1 ns | 0.08875 ns | slow | met |
@@ -207,8 +207,8 @@ control, the write chain and replica row, input latches and row decoder, loaded 
 each on the selected row and the extracted column's wire capacitance), the bitline bench (one extracted column: a
 test current for c_bl, a write for t_write, the restore), the sense bench (two extracted columns reading a zero and
 a one through a wordline driver, with a copy of the macro's SAE stage into 16 columns' load, in a stream and after a
-12 ns gap), and the offset bench (nominal, and eight fixed-seed mismatch runs, each after a first decision as in a
-read stream). It then holds the model's access time to a transistor read of the whole macro at the same corner:
+12 ns gap), and the offset bench (nominal, and eight fixed-seed mismatch runs searched to 0.94 mV, each after a first decision
+as in a read stream). It then holds the model's access time to a transistor read of the whole macro at the same corner:
 word 0, two deselected cycles and word 15, every Q bit moving.
 
 The table below is from the CI run named under Sign-off. The model's access lies within 0.51 to 1.73 % of the
@@ -229,7 +229,7 @@ carry BWEN tied low; the model's masked writes are checked by the rule tests and
 | t_decide, stream (0 / 1) | 0.207 / 0.206 | 0.247 / 0.246 | 0.187 / 0.186 | 0.262 / 0.262 | 0.164 / 0.164 | 0.292 / 0.292 | 0.149 / 0.149 | ns |
 | t_decide, after a gap (0 / 1) | 0.211 / 0.210 | 0.250 / 0.250 | 0.191 / 0.191 | 0.269 / 0.268 | 0.167 / 0.166 | 0.299 / 0.299 | 0.151 / 0.151 | ns |
 | t_latch (Q falling / rising) | 0.191 / 0.191 | 0.278 / 0.282 | 0.148 / 0.147 | 0.212 / 0.213 | 0.169 / 0.169 | 0.296 / 0.300 | 0.130 / 0.129 | ns |
-| offset mean / sigma, 8 samples | -0.1 / 5.2 | -0.1 / 4.5 | 0.1 / 5.9 | -0.2 / 5.2 | 0.3 / 5.0 | -0.3 / 5.0 | 0.3 / 5.2 | mV |
+| offset mean / sigma, 8 samples | -0.1 / 5.3 | -0.1 / 4.7 | 0.1 / 5.8 | -0.2 / 5.0 | 0.3 / 5.2 | -0.3 / 5.0 | 0.3 / 5.3 | mV |
 | t_clk_cut (read) | 0.766 | 1.044 | 0.598 | 0.865 | 0.678 | 1.069 | 0.563 | ns |
 | t_clk_cutw (write) | 1.025 | 1.325 | 0.829 | 1.169 | 0.885 | 1.448 | 0.732 | ns |
 | t_write | 0.060 | 0.073 | 0.050 | 0.073 | 0.049 | 0.079 | 0.045 | ns |
@@ -243,9 +243,9 @@ carry BWEN tied low; the model's masked writes are checked by the rule tests and
 
 The model's split is 1.5 to 4.7 % above the transistor read's. Its bitline capacitance and cell current are those
 of a read stream, while the transistor read comes after two deselected cycles. The offset of the model's columns is
-drawn from the eight fixed-seed runs of its own bench, whose sigma (4.5 to 5.9 mV) is below the 40-sample figure of
-the offset rows (6.30 mV at typical, 7.41 mV at fast). The smallest split, the transistors' 222 mV at sf, is 5 times
-six sigma of the offset at fast (44 mV).
+drawn from the eight fixed-seed runs of its own bench, whose sigma (4.7 to 5.8 mV) is below the 40-sample figure of
+the offset rows (6.34 mV at typical, 7.48 mV at fast). The smallest split, the transistors' 222 mV at sf, is 4.9 times
+six sigma of the offset at fast (45 mV).
 
 The regeneration constant tau measured zero within a picosecond between the full split and a quarter of it: the
 decision is set by SAE's edge at these splits. Long records on the model (`make records`) are in doc/records.md.
@@ -304,10 +304,11 @@ The plots are written by doc/plots.py from the waveforms and figures of a sign-o
 
 ## Sign-off
 
-The figures come from the CI run of 2026-12-26 on commit 7da7a52 (`.ci/run`, which calls `signoff run` on
+The figures come from the CI run of 2026-12-26 on commit 7d01dc1 (`.ci/run`, which calls `signoff run` on
 signoff/nutsa.toml and signoff/column.toml) in a fresh clone with an empty HOME and a copy of the shared folder
 beside it. column.toml ended in SIGNOFF PASS (lock, DRC, LVS, extraction, its bench and planted layout fault).
 nutsa.toml ended in SIGNOFF OPEN: 36 of its 39 rows were met, the three missed (the swing at the read cut and the
 design's energy and standby budgets) are open items of signoff/pending, and its seven planted faults were all
-caught. The plots are drawn by doc/plots.py from the same run. Later CI runs of commits bd78545 and d5fc09a, which
-changed documents and the pattern bench's solver tolerance, printed the same figures.
+caught. The plots are drawn by doc/plots.py from the CI run of commit 7da7a52, whose circuits are the same and whose
+figures are the same but the offsets, which the searches' coarser step moved (6.30 to 6.34 mV at typical, 7.41 to
+7.48 mV at fast; doc/notes/cpu-of-the-mask.md).

@@ -7,7 +7,9 @@ amplifier's offset, its kickback and margin, and sets the energy of a read and a
 
 Every figure here comes from the extracted column, simulated in every column position of the macro, with the
 schematic of the periphery, unless it says otherwise. The figures of the tables come from the CI run of commit
-7da7a52 (`.ci/run` in a fresh clone with an empty HOME, 2026-12-26), each from the post.log of its run. Typical is
+7da7a52 (`.ci/run` in a fresh clone with an empty HOME, 2026-12-26), each from the post.log of its run; the CI run
+of commit 7d01dc1, whose circuits are the same, printed the same figures but the offsets, whose searches took a
+coarser step (doc/notes/cpu-of-the-mask.md). Typical is
 tt, 1.20/1.35 V and 27 C, and slow is ss, 1.14/1.30 V and 85 C, the worse of its two temperatures for access.
 Before the mask means the CI run of commit eb16ddd, and version 2 before the read path's repair commit f429c63,
 whose figures come from its own CI run and, at typical, from `signoff sim signoff/nutsa.toml read --corner typical`
@@ -102,17 +104,17 @@ um for sg13_lv_pmos, and its length error 2 nm a device, so the pair keeps four 
 
 | Figure | Version 2 before | Now | Run |
 |---|---|---|---|
-| offset sigma at fast, 40 samples | 7.59 mV | 7.41 mV | CI |
-| offset sigma at typical, 40 samples | 6.48 mV | 6.30 mV | CI |
+| offset sigma at fast, 40 samples | 7.59 mV | 7.48 mV | CI of commit 7d01dc1 |
+| offset sigma at typical, 40 samples | 6.48 mV | 6.34 mV | CI of commit 7d01dc1 |
 | nominal offset, typical / fast | 0.19 / 0.22 mV | -0.06 / 0.06 mV | CI |
 | kickback bench at typical: common-mode dip, split lost before the decision, decision | 553 mV, 63.5 mV, 0.166 ns | 401 mV, 46.9 mV, 0.233 ns | `signoff sim -j 1 signoff/nutsa.toml kickback --corner typical`, commits f429c63 and 024ea43 |
 | read at typical: dip, SAE to decision | 667 mV, 0.165 ns | 641 mV, 0.210 ns | CI |
 
 A 1.0 um tail with the same pair gave 8.93 mV at fast on the schematic after 12 of 40 samples, and that run was
 stopped (doc/notes/smaller-sense-pair.md). The "Now" column is the column redrawn for the mask, whose data gates
-DT and DC run as a mirrored pair (doc/column.md). The design's aim of 7 mV at fast is missed by 0.41 mV, inside the
+DT and DC run as a mirrored pair (doc/column.md). The design's aim of 7 mV at fast is missed by 0.48 mV, inside the
 specification's 8 mV. The split at SAE must cover what the kickback takes before the decision and six sigma of the
-offset: 46.9 mV at a 120 mV split and 44.5 mV for six sigma at fast, about 91 mV in all. The smallest split at SAE
+offset: 46.9 mV at a 120 mV split and 44.9 mV for six sigma at fast, about 92 mV in all. The smallest split at SAE
 over the corners is 212 mV, at sf and 85 C.
 
 ## Split, swing, dip and energy at every corner
@@ -266,27 +268,26 @@ signoff/pending.
 
 ## CPU time
 
-Three CI runs on the circuits of the mask, each in a fresh clone with an empty HOME on 8 cores, printed the same
-figures and took 199.4 CPU minutes (commit 7da7a52, 31 min 37 s), 208.3 (commit bd78545, which changed documents
-only, 29 min 43 s) and 206.2 (commit d5fc09a, the pattern bench at a looser relative tolerance, 29 min 52 s), as
-.ci/run prints them at its end. The same work thus varies by some 4 % from run to run, and the budget of 200 CPU
-minutes, which lets a 2-core machine finish in about 100 of its 120 minutes, is missed by about 6 minutes; it stands
-in signoff/pending (ci_cpu). Before the mask the CI run of commit eb16ddd took 193 CPU minutes, and the run of
-commit 68ba094, before the setup and offset searches were narrowed, 207.6 (doc/notes/cpu-of-the-mask.md,
-doc/notes/pattern-step.md). signoff runs each bench in a folder of its own, so each bench's share below is its run
-time summed over its runs (the pattern bench's two halves each), from the times of the files in each run's folder,
-scaled to the measured total of the run of commit d5fc09a. The benches run side by side on 8 cores, so a share is
-an estimate.
+Three CI runs on the circuits of the mask, each in a fresh clone with an empty HOME on 8 cores of the earlier
+machine, printed the same figures and took 199.4 CPU minutes (commit 7da7a52, 31 min 37 s), 208.3 (commit bd78545,
+documents only) and 206.2 (commit d5fc09a, the pattern bench at a looser relative tolerance), as .ci/run prints them
+at its end. This session's machine is slower: the same work took 356.3 CPU minutes and 50.2 min (commit d985ed3) and,
+with the third attempt's coarser steps in the offset searches (doc/notes/cpu-of-the-mask.md), 358.9 CPU minutes and
+49.5 min (commit 7d01dc1). The budget of 200 CPU minutes, which lets a 2-core machine finish in about 100 of its 120
+minutes, stays open in signoff/pending (ci_cpu) with its three attempts. signoff runs each bench in a folder of its
+own, so each bench's share below is its run time summed over its runs (the pattern bench's two halves each), from
+the times of the files in each run's folder, scaled to the measured total of the CI run of commit 7d01dc1. The
+benches run side by side on 8 cores, so a share is an estimate.
 
 | Bench | Runs | Share | CPU (min) |
 |---|---|---|---|
-| pattern: checkerboard and inverse, five corners at 250 MHz and typical at 500 MHz | 6, two halves each | 36 % | 74 |
-| read: ten corner and temperature points, typical at 27 C, the crossings and boost off | 16 | 21 % | 42 |
-| model: block benches and a transistor read, five corners and two temperature ends | 7 | 13 % | 26 |
-| offset: 40 samples at typical and at fast, nominal at both | 82 | 10 % | 20 |
-| setup: bisections at five corners | 5 | 10 % | 20 |
-| planted faults of nutsa.toml, each on one row at one corner | 7 | 7 % | 14 |
-| bist, snm, standby, flow, weakwrite, wm and column.toml | | 4 % | 10 |
+| pattern: checkerboard and inverse, five corners at 250 MHz and typical at 500 MHz | 6, two halves each | 38 % | 136 |
+| read: ten corner and temperature points, typical at 27 C, the crossings and boost off | 16 | 20 % | 74 |
+| model: block benches and a transistor read, five corners and two temperature ends | 7 | 11 % | 40 |
+| setup: bisections at five corners | 5 | 10 % | 36 |
+| offset: 40 samples at typical and at fast, nominal at both | 82 | 9 % | 32 |
+| planted faults of nutsa.toml, each on one row at one corner (302 s of the run) | 7 | 6 % | 21 |
+| bist, snm, standby, flow, weakwrite, wm and column.toml | | 5 % | 20 |
 
 The pattern bench steps at 50 ps with a relative tolerance of 3e-3 (doc/notes/pattern-step.md) and the planted
 faults are judged on one run each (doc/notes/faults-on-one-run.md).

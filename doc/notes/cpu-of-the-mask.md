@@ -46,3 +46,26 @@ Tried and dropped: in the pattern bench a 200 ps cap on the step (12 % fewer ite
 86 ps and SAE by 11 ps), a larger trtol (with the 200 ps cap it read 8 wrong bits on the working macro), and the
 trapezoidal method (3 % fewer iterations, Q edges moved by 14 ps). The pattern bench's load time is 91 % of its run:
 ngspice evaluates every PSP device at every iteration, so what is left is the number of iterations.
+
+## The CI runs of the third attempt
+This session's machine is slower than the one of the runs above. The pattern deck of the checkerboard half at
+typical took 342 s of one core alone here (13,186 iterations), 429 s beside three other runs and 503 s beside about
+nine, where the earlier machine took about 275 s a half with two runs side by side (550 s for both, pattern-step.md).
+So the same work was run twice here, each time `.ci/run` in a fresh clone with an empty HOME on 8 cores, once on
+commit d985ed3 (the circuits and benches before the attempt) and once on commit 7d01dc1 (with it):
+
+| Commit | CPU (min, user and system) | Wall (min) | model | offset | setup | pattern | read |
+|---|---|---|---|---|---|---|---|
+| d985ed3, before | 356.3 | 50.2 | 58.0 | 50.1 | 41.9 | 151.6 | 82.8 |
+| 7d01dc1, after | 358.9 | 49.5 | 49.8 | 39.9 | 44.7 | 167.2 | 90.7 |
+
+The benches' columns are the run times of each bench's runs added up, from the times of the files in each run's
+folder, the pattern's two halves each; with eight or more runs on 8 cores they add up to more than the CPU time. Both
+runs printed the same figures but the offsets and the hold at typical (0.05456 against 0.05458 ns). The model and
+offset benches' runs took 18 minutes less, as the hand runs foretold, but the whole run did not fall: the pattern
+and read runs, which shared the machine with them, took 23 minutes more. On this machine the CPU time of the whole
+run is set less by the work than by how many runs share the cores, and 356 to 359 CPU minutes is far over the 200
+that the plan allows; on the earlier machine the same work took 199 to 208. The budget stays open in signoff/pending
+with its three attempts. A 2-core run of the whole of .ci/run, which would show what the budget is for, was not made:
+the pattern deck alone took 0.68 of its time beside nine runs, so such a run would need some 240 CPU minutes,
+two hours on two cores, more than the session had left.
