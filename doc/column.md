@@ -123,7 +123,9 @@ figures below are from the extracted column at commit 392f41c, run on 2026-12-26
 | `signoff sim -j 2 signoff/nutsa.toml offset --corner fast --samples 40`, no mismatch | fast | 0.059 | | within 1 mV |
 | same command, 40 samples | fast | -14.24 to 14.71 | 7.41 | at most 8 mV |
 
-The search resolves 0.12 mV, so both nominal figures are the smallest magnitude that it can report. Each of the two runs took about
+The search resolves 0.12 mV, so both nominal figures are the smallest magnitude that it can report. Since commit
+7d01dc1 the search's transients step at most 20 ps (doc/notes/cpu-of-the-mask.md); the CI run of that commit gave
+-0.059 mV and 6.34 mV at typical and 0.059 mV and 7.48 mV at fast on the same column. Each of the two runs took about
 9 CPU minutes. The column of commit 024ea43 gave nominal offsets of 0.015 mV at typical and 0.19 mV at fast and
 sigmas of 6.59 and 7.44 mV, and the column of commit 88b005c, with an input pair of 8/0.5 um and a 2 um tail, gave
 6.48 mV at typical and 7.58 mV at fast (7.58 mV again with `--seed 2`). Version 1's column gave sigmas of 5.91 mV at
