@@ -81,7 +81,7 @@ folder beside it. The column is the drawn one, redrawn for the mask, extracted w
 all 16 column positions of the macro; the rest of the macro is the schematic. column.toml ended in SIGNOFF PASS.
 nutsa.toml ended in SIGNOFF OPEN: every row but three is met, and the three missed (the swing at the read cut, and
 the design's energy and standby budgets) are open items of signoff/pending. Its seven planted faults were all
-caught. The run took 49 min 30 s on 8 cores and 358.9 CPU minutes, as .ci/run prints it, on a machine slower than
+caught. The run took 49 min 27 s on 8 cores and 358.9 CPU minutes, as .ci/run prints it, on a machine slower than
 the one on which the same circuits took 199.4 to 208.3 CPU minutes (CI runs of commits 7da7a52, bd78545 and
 d5fc09a, which printed the same figures but the offsets); the 200-minute budget stands in signoff/pending
 (doc/notes/cpu-of-the-mask.md). doc/error_budget.md gives each corner's figures and each bench's share of the CPU
