@@ -419,13 +419,15 @@ def mismatch_header(env, folder, seed):
     return str(path)
 
 
-def offset_of(output, name, steps=SEARCH_STEPS):
+def searched_offset(folder, env, file, header, name, steps=SEARCH_STEPS):
+    """Runs one offset search of the given steps and returns its offset in mV, which must lie inside the search."""
+    output = simulate(folder, file, offset_deck(env, header, name, steps))
     match = re.search(r"offset_mv\s*=\s*([-+0-9.eE]+)", output)
     if not match:
-        raise BenchError(f"{name}: no offset printed")
+        raise BenchError(f"offset {name}: no offset printed")
     value = float(match.group(1))
     if abs(value) >= SEARCH_SPAN * 1000 * (1 - 2.0 ** -steps) - 1e-6:
-        raise BenchError(f"{name}: the offset {value:.2f} mV reached the end of the search")
+        raise BenchError(f"offset {name}: the offset {value:.2f} mV reached the end of the search")
     return value
 
 
@@ -552,10 +554,9 @@ def measure_parameters(folder, env):
     if tau < -TAU_NOISE:
         raise BenchError(f"sense bench: the smaller split decided {-tau * 1e12:.1f} ps a neper sooner")
 
-    nominal = offset_of(simulate(folder, "offset", offset_deck(env, env["header"], "nominal")), "offset")
-    samples = [offset_of(simulate(folder, f"offset_seed{seed}", offset_deck(env, mismatch_header(env, folder, seed),
-                                                                             f"seed {seed}", SEED_STEPS)),
-                         f"offset seed {seed}", SEED_STEPS)
+    nominal = searched_offset(folder, env, "offset", env["header"], "nominal")
+    samples = [searched_offset(folder, env, f"offset_seed{seed}", mismatch_header(env, folder, seed), f"seed {seed}",
+                               SEED_STEPS)
                for seed in MISMATCH_SEEDS]
 
     return {

@@ -100,8 +100,8 @@ def deck(half, period, separator):
     saved += [f"v({cell_node(bit, word, 'q', separator)})" for bit in range(BITS) for word in range(WORDS)]
     lines += [".save " + " ".join(saved[start:start + 8]) for start in range(0, len(saved), 8)]
     # the pattern counts errors and times nothing, so its solver may take a looser relative tolerance than the timing
-    # benches' (doc/notes/pattern-step.md)
-    # nor its absolute tolerances, which leave the waveforms as they were to a millivolt and save a few iterations
+    # benches' (doc/notes/pattern-step.md), and looser absolute ones, which left its waveforms within a millivolt and
+    # saved 3 % of the iterations (doc/notes/cpu-of-the-mask.md)
     lines += [".option reltol=3e-3 abstol=1e-9 vntol=1e-5"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames", f"tran 50p {stop:.4e} uic", f"wrdata {half}.dat all",
               ".endc", ".end"]
