@@ -85,7 +85,8 @@ caught. The run took 49 min 27 s on 8 cores and 358.9 CPU minutes, as .ci/run pr
 the one on which the same circuits took 199.4 to 208.3 CPU minutes (CI runs of commits 7da7a52, bd78545 and
 d5fc09a, which printed the same figures but the offsets); the 200-minute budget stands in signoff/pending
 (doc/notes/cpu-of-the-mask.md). doc/error_budget.md gives each corner's figures and each bench's share of the CPU
-time, and doc/datasheet.md the pins and timing.
+time, and doc/datasheet.md the pins and timing. The read rows (access, split and wordline at SAE, swing at the cut)
+come from the read bench's reads of words 0 and 15.
 
 | Row (signoff/nutsa.toml) | Limit | Worst | Where | Status |
 |---|---|---|---|---|

@@ -83,10 +83,10 @@ from the CI run named under Sign-off.
 | boost off, slow | ss | 1.14/1.14 | 85 C | | | 1.505 | 1.565 |
 
 Setup and hold are the worst pin and direction of A, CEN and WEN at each corner's own temperature, from the setup
-bench (schematic periphery); the access figures are from the read bench (extracted). D and BWEN reach only the mask
-gates and the write drivers through latches of the same cell and are not swept; the read bench changes them at
-exactly the published setup and hold at every corner and both temperature ends, and its masked writes and reads
-found no error. The setup is set by CEN falling at every corner.
+bench (schematic periphery); the access figures are from the read bench's reads of words 0 and 15 (extracted). D
+and BWEN reach only the mask gates and the write drivers through latches of the same cell and are not swept; the
+read bench changes them at exactly the published setup and hold at every corner and both temperature ends, and its
+masked writes and reads found no error. The setup is set by CEN falling at every corner.
 
 The clock phases that the circuit needs are those of its own sequence at each corner. CLK must stay high until the
 last Q bit of a read has moved and a write's row has been cut (the later of the two is the read's Q at every
@@ -111,7 +111,8 @@ needs much less than a full restore; the datasheet's clock is still 250 MHz.
 
 Every row of signoff/nutsa.toml, the specification's and the project's own, from the CI run named under Sign-off.
 The periphery is the schematic, every column the extracted one; the noise and write margins are of two half-cells
-(schematic), and the model and BIST rows of the model.
+(schematic), and the model and BIST rows of the model. The read rows (access, split and wordline at SAE, swing at
+the cut) come from the read bench's reads of words 0 and 15.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -241,11 +242,11 @@ carry BWEN tied low; the model's masked writes are checked by the rule tests and
 | model split at SAE | 248 | 248 | 256 | 225 | 271 | 241 | 265 | mV |
 | transistor split at SAE | 242 | 237 | 250 | 222 | 259 | 234 | 255 | mV |
 
-The model's split is 1.5 to 4.7 % above the transistor read's. Its bitline capacitance and cell current are those
-of a read stream, while the transistor read comes after two deselected cycles. The offset of the model's columns is
+The model's split is 1.5 to 4.7 % above the transistor read's. Its bitline capacitance and cell current are those of
+a read stream, while the transistor read comes after two deselected cycles. The offset of the model's columns is
 drawn from the eight fixed-seed runs of its own bench, whose sigma (4.7 to 5.8 mV) is below the 40-sample figure of
-the offset rows (6.34 mV at typical, 7.48 mV at fast). The smallest split, the transistors' 222 mV at sf, is 4.9 times
-six sigma of the offset at fast (45 mV).
+the offset rows (6.34 mV at typical, 7.48 mV at fast). The smallest split on words 0 and 15, the transistors' 222 mV
+at sf, is 4.9 times six sigma of the offset at fast (45 mV).
 
 The regeneration constant tau measured zero within a picosecond between the full split and a quarter of it: the
 decision is set by SAE's edge at these splits. Long records on the model (`make records`) are in doc/records.md.

@@ -25,10 +25,10 @@ only.
 
 SAE is the replica row's wordline DWL through a NAND with the read enable and the SAE driver, so it follows the
 decoder's last gate, the level shifter, VDDA and the row's load at every corner. The row driver's output PMOS is
-4.0/0.15 um, so the row stands at 95.5 % of VDDA or more when SAE fires at every corner. The read cut is launched
-from the replica driver's Y, which falls only once the replica's shifter has turned, so the selected row always
-rises whole, and it takes the row back through half VDDA 0.12 to 0.20 ns after SAE. DCLK rises with SAE from the
-same NAND.
+4.0/0.15 um, so words 0 and 15 stand at 95.0 % of VDDA or more when SAE fires at every corner. The read cut is
+launched from the replica driver's Y, which falls only once the replica's shifter has turned, so the selected row
+always rises whole, and it takes the row back through half VDDA 0.12 to 0.20 ns after SAE. DCLK rises with SAE
+from the same NAND.
 
 SAE, DCLK and the read enable end with the enable when CLK falls, no longer with the replica row's fall, so the
 sense amplifiers reset and the precharge starts about 0.3 ns after CLK falls at typical. A write's window waits for
@@ -115,14 +115,15 @@ stopped (doc/notes/smaller-sense-pair.md). The "Now" column is the column redraw
 DT and DC run as a mirrored pair (doc/column.md). The design's aim of 7 mV at fast is missed by 0.48 mV, inside the
 specification's 8 mV. The split at SAE must cover what the kickback takes before the decision and six sigma of the
 offset: 46.9 mV at a 120 mV split and 44.9 mV for six sigma at fast, about 92 mV in all. The smallest split at SAE
-over the corners is 212 mV, at sf and 85 C.
+on words 0 and 15 over the corners is 212 mV, at sf and 85 C.
 
 ## Split, swing, dip and energy at every corner
 
 The split is taken when SAE rises, the swing when the selected row falls back through half VDDA (the drop of the
 lower bitline from its level at the CLK edge), and the dip is the fall of the bitlines' common mode from SAE to CLK
-falling, each the worst over every read and column. The wordline figure is the lowest over the reads. Energies are
-of both rails over one 4 ns cycle.
+falling, each the worst over the reads of words 0 and 15 and every column. Rows 1 to 14 carry more wordline wire than
+the replica row, so they reach SAE with a smaller split and a lower wordline than these figures. The wordline figure
+is the lowest over the reads. Energies are of both rails over one 4 ns cycle.
 
 | Corner | Temp. | Access (ns) | Earliest Q bit (ns) | Split at SAE (mV) | Wordline at SAE (% of VDDA) | Swing less split (mV) | Dip (mV) | Read (pJ) | Write (pJ) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -139,13 +140,14 @@ of both rails over one 4 ns cycle.
 | fs | 85 C | 1.019 | 0.994 | 247 | 95.0 | 514 | 695 | 3.68 | 2.54 |
 
 The energy rows are judged at typical and 27 C, where the mean of a read and a write is 2.787 pJ against the
-specification's 3.0 pJ and the design's 2.7 pJ, which stands in signoff/pending (The mask, below). The split stays
-between 212 and 248 mV, inside the design's window of 100 to 250 mV, and the row stands at 95.0 % of VDDA or more
-when SAE fires, fs and 85 C being the lowest. Both bind at fs, from opposite sides, and the SAE driver of 10.4/5.2 um
-sits between them with 2.2 mV and 0.02 % to spare (doc/notes/split-after-the-redraw.md). The earliest Q bit is the
-first of any read's Q bits to cross half VDD toward its new value. The swing still exceeds the split by 464 to
-554 mV against the 50 mV aimed at, because the cut must wait for the row to reach VDDA and the row's fall takes the
-WLEN gate, its NAND3 and both shifter stages (doc/notes/swing-at-the-cut.md). That row stands in signoff/pending.
+specification's 3.0 pJ and the design's 2.7 pJ, which stands in signoff/pending (The mask, below). On words 0 and 15
+the split stays between 212 and 248 mV, inside the design's window of 100 to 250 mV, and the row stands at 95.0 % of
+VDDA or more when SAE fires, fs and 85 C being the lowest. Both bind at fs, from opposite sides, and the SAE driver
+of 10.4/5.2 um sits between them with 2.2 mV and 0.02 % to spare (doc/notes/split-after-the-redraw.md). The earliest
+Q bit is the first of any read's Q bits to cross half VDD toward its new value. The swing still exceeds the split by
+464 to 554 mV against the 50 mV aimed at, because the cut must wait for the row to reach VDDA and the row's fall
+takes the WLEN gate, its NAND3 and both shifter stages (doc/notes/swing-at-the-cut.md). That row stands in
+signoff/pending.
 
 ## Where a read's energy goes
 
