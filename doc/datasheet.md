@@ -242,8 +242,8 @@ carry BWEN tied low; the model's masked writes are checked by the rule tests and
 | model split at SAE | 248 | 248 | 256 | 225 | 271 | 241 | 265 | mV |
 | transistor split at SAE | 242 | 237 | 250 | 222 | 259 | 234 | 255 | mV |
 
-The model's split is 1.5 to 4.7 % above the transistor read's. Its bitline capacitance and cell current are those of
-a read stream, while the transistor read comes after two deselected cycles. The offset of the model's columns is
+The model's split is 1.5 to 4.7 % above the transistor read's. Its bitline capacitance and cell current are those
+of a read stream, while the transistor read comes after two deselected cycles. The offset of the model's columns is
 drawn from the eight fixed-seed runs of its own bench, whose sigma (4.7 to 5.8 mV) is below the 40-sample figure of
 the offset rows (6.34 mV at typical, 7.48 mV at fast). The smallest split on words 0 and 15, the transistors' 222 mV
 at sf, is 4.9 times six sigma of the offset at fast (45 mV).

@@ -140,14 +140,13 @@ is the lowest over the reads. Energies are of both rails over one 4 ns cycle.
 | fs | 85 C | 1.019 | 0.994 | 247 | 95.0 | 514 | 695 | 3.68 | 2.54 |
 
 The energy rows are judged at typical and 27 C, where the mean of a read and a write is 2.787 pJ against the
-specification's 3.0 pJ and the design's 2.7 pJ, which stands in signoff/pending (The mask, below). On words 0 and 15
-the split stays between 212 and 248 mV, inside the design's window of 100 to 250 mV, and the row stands at 95.0 % of
-VDDA or more when SAE fires, fs and 85 C being the lowest. Both bind at fs, from opposite sides, and the SAE driver
-of 10.4/5.2 um sits between them with 2.2 mV and 0.02 % to spare (doc/notes/split-after-the-redraw.md). The earliest
-Q bit is the first of any read's Q bits to cross half VDD toward its new value. The swing still exceeds the split by
-464 to 554 mV against the 50 mV aimed at, because the cut must wait for the row to reach VDDA and the row's fall
-takes the WLEN gate, its NAND3 and both shifter stages (doc/notes/swing-at-the-cut.md). That row stands in
-signoff/pending.
+specification's 3.0 pJ and the design's 2.7 pJ, which stands in signoff/pending (The mask, below). The split stays
+between 212 and 248 mV, inside the design's window of 100 to 250 mV, and the row stands at 95.0 % of VDDA or more
+when SAE fires, fs and 85 C being the lowest. Both bind at fs, from opposite sides, and the SAE driver of 10.4/5.2 um
+sits between them with 2.2 mV and 0.02 % to spare (doc/notes/split-after-the-redraw.md). The earliest Q bit is the
+first of any read's Q bits to cross half VDD toward its new value. The swing still exceeds the split by 464 to
+554 mV against the 50 mV aimed at, because the cut must wait for the row to reach VDDA and the row's fall takes the
+WLEN gate, its NAND3 and both shifter stages (doc/notes/swing-at-the-cut.md). That row stands in signoff/pending.
 
 ## Where a read's energy goes
 
